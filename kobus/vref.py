@@ -137,9 +137,9 @@ def code_pwl(vdd, bit, first, second, step_times):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def transient_deck(header, netlists, vdd, output):
-    step_down = STEP_UP + SEGMENT
-    stop = STEP_UP + 2 * SEGMENT
+def transient_deck(header, netlists, vdd, output, segment=SEGMENT):
+    step_down = STEP_UP + segment
+    stop = STEP_UP + 2 * segment
     lines = ["* vref_dac settling and ripple with 36 slicers on vref", f".include {Path(header).resolve()}",
              f".include {sim.STDCELLS}"]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
@@ -183,7 +183,7 @@ def reduce_transient(waves, vdd, low, high):
                 vref_settle_ns=1e9 * worst_of(rising, falling), vref_ripple_mv=1000 * worst_ripple)
 
 
-def characterise(folder, header, netlists, corner, transient=True):
+def characterise(folder, header, netlists, corner, transient=True, segment=SEGMENT):
     """Per-code levels from one DC run and settling from one transient, at one corner."""
     values = corner_values(corner)
     vdd = values["vdd"]
@@ -217,7 +217,7 @@ def characterise(folder, header, netlists, corner, transient=True):
         if output.exists():
             output.unlink()
         deck = folder / "vref_tran.spice"
-        deck.write_text(transient_deck(header, netlists, vdd, output.name))
+        deck.write_text(transient_deck(header, netlists, vdd, output.name, segment))
         sim.run(deck, folder)
         figures.update(reduce_transient(read_columns(output), vdd, levels[0], levels[-1]))
     return figures
