@@ -1,0 +1,56 @@
+// AC bus inversion of one byte lane (8 pins) over the 16 bit-times of a word. The transitions
+// between neighbouring raw bit-times are counted for all 16 in parallel, so the inversion
+// state only needs a one-bit recurrence: it flips wherever more than 4 raw bits toggle, which
+// keeps every bit-time at 4 transitions or fewer on the 8 pins and the DBI pin together.
+// Pin p, bit-time t sits at bit 16 * p + t of each vector.
+module dbi_ac (
+    input  logic         clk,
+    input  logic         rst,
+    input  logic         enable,
+    input  logic         advance,
+    input  logic [127:0] data,
+    output logic [127:0] encoded,
+    output logic [15:0]  dbi,
+    input  logic [127:0] received,
+    input  logic [15:0]  received_dbi,
+    output logic [127:0] decoded
+);
+
+    // raw bit-times of the byte, last one of the previous word in front
+    logic [7:0]  last_raw;
+    logic        last_inverted;
+    logic [7:0]  raw [16];
+    logic [15:0] flip, inverted;
+    logic [16:0] state;
+
+    assign state[0] = last_inverted;
+
+    for (genvar t = 0; t < 16; t++) begin : bit_time
+        for (genvar p = 0; p < 8; p++) begin : pin
+            assign raw[t][p] = data[16 * p + t];
+        end
+
+        // transition counts, all bit-times at once, then the one-bit recurrence
+        if (t == 0) begin : first
+            assign flip[t] = $countones(raw[t] ^ last_raw) > 4;
+        end else begin : later
+            assign flip[t] = $countones(raw[t] ^ raw[t - 1]) > 4;
+        end
+        assign state[t + 1] = state[t] ^ flip[t];
+        assign inverted[t] = enable & state[t + 1];
+    end
+
+    assign dbi = inverted;
+    assign encoded = data ^ {8{inverted}};
+    assign decoded = received ^ {8{received_dbi & {16{enable}}}};
+
+    always_ff @(posedge clk)
+        if (rst) begin
+            last_raw <= '0;
+            last_inverted <= 1'b0;
+        end else if (advance) begin
+            last_raw <= raw[15];
+            last_inverted <= inverted[15];
+        end
+
+endmodule
