@@ -49,15 +49,22 @@ def _receiver(tag, bump, vref):
     return lines
 
 
-def _lane(tag, length, din, strength, vdd_driver, neighbour_bits, vdd, t_first):
-    """tx_driver, pad_esd_tx, a channel and the receive pads for one victim; neighbours on a and c."""
+def _lane(tag, length, din, strength, vdd_driver, neighbour_bits, vdd, t_first, neighbour_ohms=NEIGHBOUR_OHMS,
+          neighbour_lines=None):
+    """tx_driver, pad_esd_tx, a channel and the receive pads for one victim; neighbours on a and c.
+
+    The neighbours send neighbour_bits through bench drivers, or neighbour_lines
+    (SPICE lines driving a<tag> and c<tag>) when given.
+    """
     lines = [f"Xdrv{tag} {din} {_enables(strength)} pad{tag} {vdd_driver} 0 tx_driver",
              f"Xtx{tag} bumptx{tag} pad{tag} {vdd_driver} 0 pad_esd_tx",
              f"Xch{tag} a{tag} bumptx{tag} c{tag} afar{tag} bump{tag} cfar{tag} channel_{length}mm"]
     lines += _receiver(tag, f"bump{tag}", "vref")
     lines += [f"Xrxa{tag} afar{tag} corea{tag} vdd 0 pad_esd_rx", f"Xrxc{tag} cfar{tag} corec{tag} vdd 0 pad_esd_rx"]
+    if neighbour_lines is not None:
+        return lines + list(neighbour_lines)
     for side, bits in zip("ac", neighbour_bits):
-        lines.append(txbench.neighbour_source(bits, vdd, f"{side}{tag}", t_first, r_ohm=NEIGHBOUR_OHMS).strip())
+        lines.append(txbench.neighbour_source(bits, vdd, f"{side}{tag}", t_first, r_ohm=neighbour_ohms).strip())
     return lines
 
 
@@ -74,12 +81,13 @@ def edge_window(t, v, t_edge, grid):
     return np.interp(times, t, v)
 
 
-def step_responses(folder, header, netlists, corner, lengths=(4, 8), strengths=(1, 2, 3, 4), channels=None):
+def step_responses(folder, header, netlists, corner, lengths=(4, 8), strengths=(1, 2, 3, 4), channels=None,
+                   neighbour_ohms=NEIGHBOUR_OHMS):
     """Rising and falling step responses of tx_driver through pads and channel, one ngspice run.
 
     Each (length, strength) gets its own driver, channel and receive pads side by side in
     one deck. din steps up at STEP_RISE and down at STEP_FALL through a kit buffer; the
-    neighbour traces are held low by bench drivers of NEIGHBOUR_OHMS. A second set of
+    neighbour traces are held low by bench drivers of neighbour_ohms. A second set of
     drivers with the pad held at mid-rail gives the pull-up and pull-down resistance of
     each strength from the operating point.
 
@@ -107,7 +115,7 @@ def step_responses(folder, header, netlists, corner, lengths=(4, 8), strengths=(
     for length in lengths:
         for strength in strengths:
             lines += _lane(f"_{length}_{strength}", length, "din", strength, "vdd", (quiet, quiet), vdd,
-                           txbench.FIRST_LAUNCH)
+                           txbench.FIRST_LAUNCH, neighbour_ohms=neighbour_ohms)
 
     lines.append("* output resistance at mid-rail")
     for strength in strengths:
@@ -120,7 +128,7 @@ def step_responses(folder, header, netlists, corner, lengths=(4, 8), strengths=(
     data_file = folder / f"steps_{name}.txt"
     lines += [".control", "op"]
     lines += [f"print i(vz{edge}{strength})" for strength in strengths for edge in ("up", "dn")]
-    lines += [f"tran 1p {STEP_STOP:.4e} 0 {MAX_STEP:.1e}", "set wr_singlescale", "set wr_vecnames",
+    lines += [f"tran 1p {STEP_STOP:.4e} 0 {MAX_STEP:.1e}", "rusage all", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
     deck = folder / f"steps_{name}.cir"
     deck.write_text("\n".join(lines) + "\n")
@@ -143,7 +151,84 @@ def step_responses(folder, header, netlists, corner, lengths=(4, 8), strengths=(
             responses[(length, strength)] = {
                 edge: {node: edge_window(t, data[f"v({node}{tag})"], t_edge, grid) for node in ("pad", "bump", "core")}
                 for edge, t_edge in edges.items()}
-    return dict(corner=name, vdd=vdd, time=grid, responses=responses, impedance=impedance)
+    return dict(corner=name, vdd=vdd, time=grid, responses=responses, impedance=impedance, log=log)
+
+
+CROSSTALK_EDGES = {"rise": 1.0e-9, "fall": 5.0e-9}
+CROSSTALK_STOP = 9.0e-9
+CROSSTALK_WINDOW = (-0.2e-9, 3.8e-9)
+
+
+def aggressor_source(net, vdd, times, r_ohm, edge_ps):
+    """A neighbour's bench driver: a PWL rising at times[0] and falling at times[1] (50 % points) behind r_ohm."""
+    edge = edge_ps * 1e-12
+    rise, fall = times
+    if not (0 < edge < fall - rise):
+        raise ValueError(f"edge of {edge_ps} ps does not fit between {rise:.3g} s and {fall:.3g} s")
+    points = [(0.0, 0.0), (rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    pwl = " ".join(f"{t:.6e} {level:.4g}" for t, level in points)
+    return [f"Vag{net} ag{net}_src 0 PWL({pwl})", f"Rag{net} ag{net}_src {net} {r_ohm:.4g}"]
+
+
+def crosstalk_responses(folder, header, netlists, corner, lengths=(4, 8), strengths=(1, 2, 3, 4), channels=None,
+                        neighbour_ohms=60.0, edge_ps=120.0):
+    """Responses at the victim's bump and core to each neighbour's rising and falling step.
+
+    Each (length, strength, victim level) gets a lane whose victim tx_driver holds its pad
+    low or high, so the victim's own output resistance is the one that damps the
+    crosstalk. Neighbour a steps up and then down from a bench driver of neighbour_ohms
+    with edge_ps edges, while neighbour c is held low by the same driver. The channel is
+    symmetric about the victim, so c's responses are a's.
+
+    Returns dict(corner, vdd, time, responses): time is the grid relative to the 50 %
+    point of the neighbour's source step; responses[(length, strength, level)][edge][node]
+    with edge "rise" or "fall" and node "bump" or "core".
+    """
+    name, values = (corner, sim.CORNERS[corner]) if isinstance(corner, str) else corner
+    vdd = values["vdd"]
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lengths, strengths = tuple(lengths), tuple(strengths)
+    if not lengths or not strengths:
+        raise ValueError("no length or no strength to run")
+
+    channel_files = sorted({channel_path(length, channels) for length in lengths})
+    lines = [f"* neighbour crosstalk into a held tx_driver, corner {name}", _includes(header, netlists, channel_files)]
+    lines += _common(vdd)
+    lines += ["* victim inputs held through kit buffers", "Vlow low_src 0 0", f"Vhigh high_src 0 {vdd:.4g}",
+              "Xlowbuf din_low low_src vdd 0 sg13g2_buf_4", "Xhighbuf din_high high_src vdd 0 sg13g2_buf_4"]
+    tags = []
+    for length in lengths:
+        for strength in strengths:
+            for level in (0, 1):
+                tag = f"_{length}_{strength}_{level}"
+                neighbours = aggressor_source(f"a{tag}", vdd, (CROSSTALK_EDGES["rise"], CROSSTALK_EDGES["fall"]),
+                                              neighbour_ohms, edge_ps)
+                neighbours.append(f"Rhold_c{tag} c{tag} 0 {neighbour_ohms:.4g}")
+                lines += _lane(tag, length, "din_high" if level else "din_low", strength, "vdd", None, vdd,
+                               txbench.FIRST_LAUNCH, neighbour_lines=neighbours)
+                tags.append(tag)
+
+    vectors = [f"v({node}{tag})" for tag in tags for node in ("bump", "core")]
+    data_file = folder / f"crosstalk_{name}.txt"
+    lines += [".control", f"tran 1p {CROSSTALK_STOP:.4e} 0 {MAX_STEP:.1e}", "rusage all", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
+    deck = folder / f"crosstalk_{name}.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    log = sim.run(deck, folder)
+
+    data = read_wrdata(data_file, vectors)
+    t = data["time"]
+    grid = np.arange(CROSSTALK_WINDOW[0], CROSSTALK_WINDOW[1] + GRID_STEP / 2, GRID_STEP)
+    responses = {}
+    for length in lengths:
+        for strength in strengths:
+            for level in (0, 1):
+                tag = f"_{length}_{strength}_{level}"
+                responses[(length, strength, level)] = {
+                    key: {node: edge_window(t, data[f"v({node}{tag})"], t_edge, grid) for node in ("bump", "core")}
+                    for key, t_edge in CROSSTALK_EDGES.items()}
+    return dict(corner=name, vdd=vdd, time=grid, responses=responses, log=log)
 
 
 def _printed(log, name):

@@ -1,0 +1,1 @@
+"""The link model: edge responses, peak-distortion eye, budget, error tables and margins."""

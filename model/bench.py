@@ -1,0 +1,225 @@
+"""The model's part of the blocks bench: its block runs, the budget, the error tables, training and margins."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import agreement, budget, characterise, margins, table
+
+LENGTHS = (8, 4)
+WORD_CLOCK_NS = 8.0
+
+
+def prepare(folder, header, netlists, corner_name, corner, note, measured=None, jobs=3):
+    """Characterisation of the corner with the strobe path's supply sensitivity at the code 8 mm should train to."""
+    folder = Path(folder)
+    char = characterise.run_blocks(folder, header, netlists, corner_name, corner, jobs=jobs, measured=measured,
+                                   note=note)
+    code = characterise.predicted_code(char, 8)
+    characterise.add_supply(char, folder, header, netlists, corner, code)
+    note(f"supply-step run at code {code}: {char['cpu_s']['supply']:.0f} s")
+    return char
+
+
+def write_tables(char, folder):
+    paths = {}
+    for length in LENGTHS:
+        path = Path(folder) / f"table_{length}mm.memh"
+        table.write_memh(path, table.error_table(char, length), table.info(char, length))
+        paths[length] = path
+    return paths
+
+
+def slug(name):
+    return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+
+
+def composition_check(char):
+    """Model against the launch run's transistor waveform at the slicer input, same bits, neighbours quiet.
+
+    Returns the median and largest difference of the crossing times (ps) and the
+    strobe_rx delay in place against its block figure.
+    """
+    check = char.get("launch_check") or {}
+    if check.get("core_t") is None:
+        return None
+    t = np.asarray(check["core_t"])
+    sent = characterise.prbs7(check["bits"])
+    pair = characterise.edge_pair(char, characterise.LAUNCH_LENGTH, characterise.LAUNCH_STRENGTH)
+    start = float(characterise.bit_starts(2))
+    keep = t > start
+    model = characterise.edges.superpose(pair, sent, float(characterise.bit_starts(0)) + char["launch"]["data_ps"]
+                                         * 1e-12, t[keep])
+    level = char["vdd"] / 2
+    modelled = characterise.driver.crossings(t[keep], model, level)
+    simulated = characterise.driver.crossings(t[keep], np.asarray(check["core_v"])[keep], level)
+
+    # the run goes on past the bits sent, so only crossings of sent bits are paired
+    simulated = simulated[simulated < modelled[-1] + characterise.UI / 2]
+    nearest = np.abs(simulated[:, None] - modelled[None, :]).argmin(axis=1)
+    if simulated.size < 4 or np.unique(nearest).size != simulated.size:
+        raise characterise.CharacterisationError("model and launch run crossings do not pair up")
+    modelled = modelled[nearest]
+    errors = 1e12 * (modelled - simulated)
+    return {"median_ps": float(np.median(errors)), "largest_ps": float(errors[np.argmax(np.abs(errors))]),
+            "strobe_rx_ps": char["launch"]["strobe_rx_in_situ_ps"] - char["strobe_rx"]["delay_ps"]}
+
+
+def print_budget(char, say, note, codes):
+    """Every term at the 8 mm codes, each with its source."""
+    strength, vref_code, delay_code = codes
+    for term in budget.terms(char, delay_code, vref_code):
+        say(f"budget_{slug(term.name)}_{term.unit}", term.value)
+        note(f"  {term.name}: {term.value:.1f} {term.unit}, {term.source}"
+             + ("" if term.charged else " (printed, not charged)"))
+
+
+def margin_plot(found_table, info, codes, path, title):
+    """Errors against delay code at the trained Vref, every strength, and the Vref shmoo of the trained one."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    strength, vref_code, delay_code = codes
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6), dpi=100, sharex=True)
+    for row in range(4):
+        top.plot(np.arange(256), found_table[row, vref_code], lw=1, label=f"{row + 1} seg")
+    top.axvline(delay_code, color="k", ls=":", lw=1)
+    top.set_ylabel(f"errors a window, Vref code {vref_code}")
+    top.set_ylim(-5, 260)
+    top.legend(fontsize=8, loc="upper right")
+    top.set_title(title, fontsize=9)
+    bottom.imshow(found_table[strength - 1] > 0, aspect="auto", origin="lower", cmap="Greys",
+                  extent=(-0.5, 255.5, -0.5, 63.5), interpolation="nearest")
+    bottom.plot([delay_code], [vref_code], "r+", ms=10)
+    bottom.set_xlabel(f"delay code ({info['codes_per_ui']:.0f} codes a UI)")
+    bottom.set_ylabel(f"Vref code, {strength} seg (black fails)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def run(folder, header, netlists, corner_name, corner, say, note, train=None, measured=None, plot_path=None):
+    """Block runs, budget, tables, training through train(table_path, workdir) and the margin rows."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    char = prepare(folder / "runs", header, netlists, corner_name, corner, note, measured)
+    say("strobe_ps_per_mv", char["supply"]["ps_per_mv"])
+    for name, seconds in char["cpu_s"].items():
+        say(f"model_run_{name}_cpu_s", seconds)
+
+    # composition of the sampling phase
+    check = composition_check(char)
+    if check:
+        say("model_core_crossing_error_ps", check["largest_ps"])
+        say("model_strobe_rx_in_place_error_ps", check["strobe_rx_ps"])
+    for name in ("data_input_slope_ps", "strobe_input_slope_ps"):
+        say(f"model_{name}", char["launch"][name])
+    composed = characterise.path_estimate_ps(char, char["supply"]["code"])
+    say("model_strobe_path_composition_error_ps", composed - char["supply"]["path_even_ps"])
+    note(f"delay table interpolated to 256 codes from the {len(char['delay']['codes'])} measured codes")
+
+    # tables
+    paths = write_tables(char, folder)
+    found = {length: table.read_memh(path) for length, path in paths.items()}
+
+    # training on each channel
+    codes, cycles = {}, {}
+    for length in LENGTHS:
+        found_table, info = found[length]
+        trained = None
+        if train is not None:
+            workdir = folder / f"train_{length}mm"
+            workdir.mkdir(exist_ok=True)
+            trained = train(paths[length], workdir)
+            cycles[length] = trained["cycles"]
+            if trained["failure"]:
+                note(f"{length} mm: training ended in failure {trained['failure']} ({trained['failure_name']}); "
+                     "margins below are at the best codes the model finds")
+                trained = None
+            else:
+                codes[length] = (trained["strength"], trained["vref_code"], trained["delay_code"])
+        else:
+            note(f"{length} mm: no training run; margins below are at the best codes the model finds")
+        if trained is None:
+            best = margins.best_codes(found_table, 4)
+            if best is None:
+                raise characterise.CharacterisationError(f"no passing code at all over {length} mm")
+            codes[length] = (4, *best)
+        strength, vref_code, delay_code = codes[length]
+        for name, value in zip(("strength", "vref_code", "delay_code"), codes[length]):
+            say(f"model_{name}_{length}mm", value)
+
+        threshold = characterise.vref_levels(char)[vref_code]
+        for node, (height, width) in margins.pda_eyes(char, length, strength, threshold).items():
+            say(f"model_pda_eye_height_{length}mm_{node}_mv", height)
+            say(f"model_pda_eye_width_{length}mm_{node}_ui", width)
+        result = margins.margins(char, length, strength, vref_code, delay_code)
+        say(f"setup_margin_{length}mm_ui", result["setup_ui"])
+        say(f"hold_margin_{length}mm_ui", result["hold_ui"])
+        note(f"{length} mm at strength {strength}, Vref {vref_code}, delay {delay_code}: worst-case eye "
+             f"{result['height_mv']:.0f} mV, setup edge {result['setup_edge_ps']:.0f} ps ({result['setup_slicer']} "
+             f"slicer), hold edge {result['hold_edge_ps']:.0f} ps ({result['hold_slicer']} slicer), less "
+             f"{result['side_terms_ps']:.0f} ps a side")
+
+    # the budget at the 8 mm codes
+    print_budget(char, say, note, codes[8])
+    found_terms = budget.terms(char, codes[8][2], codes[8][1])
+    height, left = margins.voltage_left_mv(char, 8, codes[8][0], codes[8][2], found_terms)
+    say("budget_voltage_left_8mm_mv", left)
+    ber, assumed = margins.log10_ber(char, 8, *codes[8], found=found_terms)
+    say("log10_ber_8mm", ber)
+    note(f"BER estimate: Gaussian noise of {assumed['sigma_v_mv']:.1f} mV sigma, Gaussian jitter of "
+         f"{assumed['sigma_t_ps']:.1f} ps sigma, fixed shifts of {assumed['fixed_t_ps']:.0f} ps and "
+         f"{assumed['fixed_v_mv']:.1f} mV in their worst direction, PRBS7 with both neighbours")
+    if cycles:
+        say("training_time_us", max(cycles.values()) * WORD_CLOCK_NS / 1000)
+        note("training cycles " + ", ".join(f"{length} mm {count}" for length, count in cycles.items()))
+
+    if plot_path is not None:
+        margin_plot(found[8][0], found[8][1], codes[8], plot_path,
+                    f"model, 8 mm, {corner_name}, from schematic block runs of the blocks bench")
+    return char, codes
+
+
+def agreement_figures(char, waves, bits, threshold, strength, start, say):
+    """The model's eye against the transistor lane's at the RX bump over 8 mm, same bits."""
+    result = agreement.compare(char, waves["time"], waves["bump"], bits, threshold, strength, start)
+    say("model_eye_height_error_pct", result["height_error_pct"])
+    say("model_eye_width_error_pct", result["width_error_pct"])
+    return result
+
+
+def main(argv=None):
+    """Tables from a committed characterisation, training on them and the margin scan."""
+    import argparse
+
+    from kobus.logic import train
+
+    parser = argparse.ArgumentParser(description="error tables, training and margin scan from a case file")
+    parser.add_argument("--case", type=Path, required=True)
+    parser.add_argument("--folder", type=Path, default=characterise.ROOT / "build/model/from_case")
+    parser.add_argument("--plot", type=Path)
+    args = parser.parse_args(argv)
+
+    char = characterise.read_case(args.case)
+    args.folder.mkdir(parents=True, exist_ok=True)
+    paths = write_tables(char, args.folder)
+    codes = {}
+    for length, path in paths.items():
+        result = train(path, args.folder / f"train_{length}mm")
+        codes[length] = (result["strength"], result["vref_code"], result["delay_code"])
+        found = margins.margins(char, length, *codes[length])
+        print(f"{length} mm: failure {result['failure_name']}, codes {codes[length]}, {result['cycles']} cycles, "
+              f"setup {found['setup_ui']:.3f} UI, hold {found['hold_ui']:.3f} UI")
+    if args.plot:
+        found_table, info = table.read_memh(paths[8])
+        margin_plot(found_table, info, codes[8], args.plot,
+                    f"model, 8 mm, {char['corner']}, from {args.case.name} (schematic block runs), "
+                    "codes trained by kobus.logic")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

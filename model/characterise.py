@@ -1,0 +1,693 @@
+"""Block runs that the model needs, and the characterisation they make, in memory or as a case file."""
+
+import argparse
+import json
+import pickle
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from kobus import delayline, driver, lane, rxclock, sim, slicer, strobe, txbench, vref  # noqa: E402
+from kobus.bits import as_bits  # noqa: E402
+from kobus.prbs import prbs7  # noqa: E402
+from kobus.waves import read_wrdata  # noqa: E402
+from model import edges  # noqa: E402
+
+UI = txbench.UI
+LENGTHS = (4, 8)
+STRENGTHS = (1, 2, 3, 4)
+NEIGHBOUR_OHMS = lane.NEIGHBOUR_OHMS
+NEIGHBOUR_EDGE_PS = lane.NEIGHBOUR_EDGE_PS
+LEAF_CELLS = ["tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer", "rx_demux4",
+              "strobe_rx", "strobe_delay", "rx_clktree", "vref_dac"]
+
+LAUNCH_BITS = 32
+LAUNCH_STRENGTH = 4
+LAUNCH_LENGTH = 8
+
+CODE_OHMS = 100.0
+SUPPLY_STEP_MV = 25.0
+SUPPLY_FIRST = 1.0e-9
+SUPPLY_RAMP = 100e-12
+SUPPLY_SETTLE = 300e-12
+SUPPLY_PERIODS = 4
+
+# The margins judge the eye open only beyond the noise band and the slicer offset (about
+# 37 mV together), so the aperture is taken from 40 mV of overdrive up. Smaller inputs
+# would charge their slow resolution twice.
+APERTURE_OVERDRIVES_MV = (40, 100, 300)
+APERTURE_SWING_MV = 300
+APERTURE_EDGE = 80e-12
+APERTURE_SEARCH = (-100e-12, 300e-12)
+APERTURE_ROUNDS = 7
+APERTURE_CLOCK = (1.0e-9, 2.0e-9)
+
+CASE_EDGE_STEP_PS = 5
+CASE_EDGE_SPAN_PS = (-200, 3000)
+CASE_CROSSTALK_STEP_PS = 10
+
+
+class CharacterisationError(ValueError):
+    pass
+
+
+def cpu_seconds(log):
+    """ngspice's total analysis time from `rusage all`, the last one printed; raises if absent."""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise CharacterisationError("no analysis time in the log (rusage all missing)")
+    return float(found[-1])
+
+
+def _includes(header, netlists, extra=()):
+    paths = [Path(header), sim.STDCELLS, *map(Path, netlists), *map(Path, extra)]
+    for path in paths:
+        if not path.is_file():
+            raise FileNotFoundError(f"missing netlist {path}")
+    return [f".include {path.resolve()}" for path in dict.fromkeys(paths)]
+
+
+def _tail(vectors, data_file, stop, max_step):
+    return [".control", f"tran 1p {stop:.4e} 0 {max_step:.1e}", "rusage all", "set wr_singlescale",
+            "set wr_vecnames", f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
+
+
+# launch of the data and the strobe
+
+def bit_starts(k):
+    """Bench ck1 edge (s) that launches serial bit k, the lane's time base for every offset below."""
+    return txbench.serial_bit_time(np.asarray(k)) - UI / 2 - txbench.OUTPUT_DELAY
+
+
+def folded(times, reference):
+    """Offsets of times from the nearest point of reference + k UI, in [-UI/2, UI/2)."""
+    return (np.asarray(times) - reference + UI / 2) % UI - UI / 2
+
+
+def launch_deck(header, netlists, vdd, bits, data_file):
+    """tx_ser8 and tx_strobe on bench clocks, each into tx_driver, pads, 8 mm and the receive pads.
+
+    The data trace's neighbours and the strobe pair's neighbour are held low by their
+    bench drivers. strobe_rx sits on the strobe pads with strobe_delay at code 0 behind it.
+    """
+    stop = float(txbench.serial_bit_time(bits.size - 1)) + 1.5e-9
+    lines = ["* serialiser and strobe launch into 8 mm", *_includes(header, netlists, [
+        ROOT / "circuits/tx_ser8.spice", ROOT / "circuits/tx_strobe.spice",
+        driver.channel_path(LAUNCH_LENGTH)])]
+    lines += [f"Vvdd vdd 0 {vdd:.4g}"]
+    lines.append(txbench.clock_sources(vdd, stop, {name: name for name in txbench.CLOCKS}))
+    lines.append(txbench.data_sources(bits, vdd, [f"d{j}" for j in range(8)]))
+    enables = " ".join(["vdd"] * LAUNCH_STRENGTH + ["0"] * (4 - LAUNCH_STRENGTH))
+    lines += [
+        "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b ck2 ck2b ck1 ck1b ser_q vdd 0 tx_ser8",
+        f"Xdrv ser_q {enables} pad vdd 0 tx_driver",
+        "Xesdtx bump_tx pad vdd 0 pad_esd_tx",
+        f"Rnba nba_tx 0 {NEIGHBOUR_OHMS:g}",
+        f"Rnbc nbc_tx 0 {NEIGHBOUR_OHMS:g}",
+        f"Xchd nba_tx bump_tx nbc_tx nba_rx bump nbc_rx channel_{LAUNCH_LENGTH}mm",
+        "Xesdrx bump core vdd 0 pad_esd_rx",
+        "Xesdra nba_rx nba_in vdd 0 pad_esd_rx",
+        "Xesdrc nbc_rx nbc_in vdd 0 pad_esd_rx",
+        "Xsle core vref 0 sleq sleqb vdd 0 rx_slicer",
+        "Xslo core vref 0 sloq sloqb vdd 0 rx_slicer",
+        f"Vref vref 0 {vdd / 2:.4g}",
+        "Xstbtx ck1 ck1b stb_qp stb_qn vdd 0 tx_strobe",
+        f"Xstbdp stb_qp {enables} stbp_out vdd 0 tx_driver",
+        f"Xstbdn stb_qn {enables} stbn_out vdd 0 tx_driver",
+        "Xesdsp stbp_tx stbp_out vdd 0 pad_esd_tx",
+        "Xesdsn stbn_tx stbn_out vdd 0 pad_esd_tx",
+        f"Rnbs nbs_tx 0 {NEIGHBOUR_OHMS:g}",
+        f"Xchs nbs_tx stbp_tx stbn_tx nbs_rx stbp_rx stbn_rx channel_{LAUNCH_LENGTH}mm",
+        "Xesdrs nbs_rx nbs_in vdd 0 pad_esd_rx",
+        "Xesdrp stbp_rx stbp_in vdd 0 pad_esd_rx",
+        "Xesdrn stbn_rx stbn_in vdd 0 pad_esd_rx",
+        "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx",
+    ]
+    lines += strobe.receiver_load(netlists, "stb_se", "l")
+    vectors = [f"v({name})" for name in ("ser_q", "stb_qp", "stb_qn", "pad", "core", "stbp_in", "stbn_in", "stb_se")]
+    lines += _tail(vectors, data_file, stop, driver.MAX_STEP)
+    return "\n".join(lines) + "\n", vectors
+
+
+def launch(folder, header, netlists, corner, bits=None):
+    """Launch offsets of the data and the strobe at the driver inputs, and the strobe's arrival.
+
+    Offsets are from the bench ck1 edge of each bit (bit_starts), folded into one UI for
+    the strobe. Returns the offsets in ps, the data's core crossings and the run's CPU.
+    """
+    vdd = corner["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = prbs7(LAUNCH_BITS) if bits is None else as_bits(bits)
+    data_file = folder / "launch.txt"
+    text, vectors = launch_deck(header, netlists, vdd, bits, data_file)
+    deck = folder / "launch.cir"
+    deck.write_text(text)
+    log = sim.run(deck, folder)
+    waves = read_wrdata(data_file, vectors)
+    return reduce_launch(waves, bits, vdd) | {"cpu_s": cpu_seconds(log), "bits": int(bits.size)}
+
+
+def reduce_launch(waves, bits, vdd):
+    t = waves["time"]
+    level = vdd / 2
+    data = driver.launch_offset(t, waves["v(ser_q)"], level, bits) + txbench.OUTPUT_DELAY
+    reference = float(bit_starts(0)) + data
+    figures = {"data_ps": 1e12 * data}
+    for name, vector, rising in (("strobe_rise_ps", "v(stb_qp)", True), ("strobe_fall_ps", "v(stb_qp)", False),
+                                 ("strobe_n_fall_ps", "v(stb_qn)", False)):
+        times = driver.crossings(t, waves[vector], level, rising)
+        times = times[times > float(bit_starts(2))]
+        if times.size < 3:
+            raise CharacterisationError(f"{vector} barely toggles in the launch run")
+        figures[name] = 1e12 * (data + float(np.median(folded(times, reference))))
+
+    # flights from the driver inputs, for the launch as the step responses see it
+    figures["data_flight_ps"] = 1e12 * driver.flight_delay(t, waves["v(ser_q)"], waves["v(core)"], level)
+    differential = waves["v(stbp_in)"] - waves["v(stbn_in)"]
+    launches = driver.crossings(t, waves["v(stb_qp)"], level, True)
+    arrivals = driver.crossings(t, differential, 0.0, True)
+    flights = [arrivals[arrivals > time][0] - time for time in launches[launches > float(bit_starts(2))]
+               if np.any(arrivals > time)]
+    if len(flights) < 3:
+        raise CharacterisationError("the strobe does not reach strobe_rx in the launch run")
+    figures["strobe_flight_ps"] = 1e12 * float(np.median(flights))
+
+    # strobe arrival at strobe_rx, and strobe_rx's own delay there
+    arrivals = arrivals[arrivals > float(bit_starts(2))]
+    outputs = driver.crossings(t, waves["v(stb_se)"], level, True)
+    delays = [outputs[outputs > time][0] - time for time in arrivals if np.any(outputs > time)]
+    if len(delays) < 3:
+        raise CharacterisationError("strobe_rx output does not follow its input in the launch run")
+    figures["strobe_arrival_ps"] = 1e12 * (data + float(np.median(folded(arrivals, reference))))
+    figures["strobe_rx_in_situ_ps"] = 1e12 * float(np.median(delays))
+
+    # data crossings at the slicer input, for the check of the composition
+    figures["core_t"] = t
+    figures["core_v"] = waves["v(core)"]
+    return figures
+
+
+def calibrate_launch(char):
+    """Launch offsets as the step responses' driver inputs would have to switch.
+
+    tx_ser8 and tx_strobe drive the driver with other edges than the kit buffer of the
+    step-response deck, so the driver's delay behind them differs (by 20 to 30 ps at tt).
+    The launch run's own flights to the receive pads, against the step responses' flights
+    at the same length and strength, give that difference, which is added to the launch.
+    """
+    from model import timing
+
+    launch = char["launch"]
+    data = launch["data_flight_ps"] - timing.data_flight_ps(char, LAUNCH_LENGTH, LAUNCH_STRENGTH)
+    strobe = launch["strobe_flight_ps"] - timing.strobe_flight_ps(char, LAUNCH_LENGTH, LAUNCH_STRENGTH)
+    launch["data_input_slope_ps"], launch["strobe_input_slope_ps"] = data, strobe
+    launch["data_ps"] += data
+    for name in ("strobe_rise_ps", "strobe_fall_ps", "strobe_n_fall_ps"):
+        launch[name] += strobe
+    return char
+
+
+# strobe path against supply
+
+def supply_deck(header, netlists, vdd, code, step_mv, step_at, data_file, stop):
+    """strobe_rx, strobe_delay at one code and rx_clktree with its slicer and demux loads, supply stepped."""
+    low = vdd - step_mv / 1000
+    lines = ["* strobe path delay against a supply step", *_includes(header, netlists)]
+    lines += [f"Vvdd vdd 0 {vdd:.4g}",
+              f"Vstb stb 0 PWL(0 {vdd:.4g} {step_at:.4e} {vdd:.4g} {step_at + SUPPLY_RAMP:.4e} {low:.5g})"]
+    lines += delayline.differential_strobe(vdd, 0.0)
+    if not 0 <= code < 256:
+        raise CharacterisationError(f"delay code {code} is not 0 to 255")
+    lines += [f"Rdc{bit} dc{bit} {'stb' if code >> bit & 1 else '0'} {CODE_OHMS:g}" for bit in range(8)]
+    lines += [
+        "Xstbrx s_inp s_inn stb_se stb 0 strobe_rx",
+        "Xdelay stb_se dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 stb_dly stb 0 strobe_delay",
+        "Xtree stb_dly rst ck_even ck_odd ck2e ck2eb ck4e ck4eb ck2o ck2ob ck4o ck4ob stb 0 rx_clktree",
+        f"Vrstsrc rst_src 0 PWL(0 {vdd:.4g} 0.45e-9 {vdd:.4g} 0.5e-9 0)",
+        "Xrstbuf rst rst_src vdd 0 sg13g2_buf_1",
+    ]
+    lines += lane.slicer_gate_load("ck_even", lane.SLICERS_PER_PHASE, "stb")
+    lines += lane.slicer_gate_load("ck_odd", lane.SLICERS_PER_PHASE, "stb")
+    for phase in "eo":
+        nodes = {"ck2": f"ck2{phase}", "ck2b": f"ck2{phase}b", "ck4": f"ck4{phase}", "ck4b": f"ck4{phase}b"}
+        lines += rxclock.demux_clock_load(lane.DEMUXES_PER_PHASE, nodes, rail="stb", prefix=phase)
+    vectors = [f"v({name})" for name in ("s_inp", "s_inn", "stb_se", "ck_even", "ck_odd")]
+    lines += _tail(vectors, data_file, stop, 10e-12)
+    return "\n".join(lines) + "\n", vectors
+
+
+def path_delays(t, waves, level, after, before, path):
+    """Delays from differential input rises in (after, before) to their ck_even rise, and falls to ck_odd.
+
+    The path is longer than a strobe period, so each input edge is matched to the first
+    clock edge after it plus path less half a period.
+    """
+    differential = waves["v(s_inp)"] - waves["v(s_inn)"]
+    found = {}
+    for name, rising, clock in (("even", True, "v(ck_even)"), ("odd", False, "v(ck_odd)")):
+        inputs = driver.crossings(t, differential, 0.0, rising)
+        inputs = inputs[(inputs > after) & (inputs < before)]
+        outputs = driver.crossings(t, waves[clock], level, True)
+        start = path - delayline.PERIOD / 2
+        delays = [outputs[outputs > time + start][0] - time for time in inputs if np.any(outputs > time + start)]
+        if len(delays) < 2:
+            raise CharacterisationError(f"too few {name} clock edges in the supply-step run")
+        found[name] = np.array(delays)
+    return found
+
+
+def supply_sensitivity(folder, header, netlists, corner, code, path_ps):
+    """Strobe path delay at one code before and after a supply step down of SUPPLY_STEP_MV.
+
+    path_ps is the expected path delay, used only to place the measuring windows.
+    Returns ps per mV (positive when a lower supply delays the strobe), the path delays
+    and the run's CPU.
+    """
+    vdd = corner["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = path_ps * 1e-12
+    step_at = SUPPLY_FIRST + path + SUPPLY_PERIODS * delayline.PERIOD
+    settle = step_at + SUPPLY_RAMP + SUPPLY_SETTLE
+    stop = settle + SUPPLY_PERIODS * delayline.PERIOD + path + 0.3e-9
+    data_file = folder / "supply_step.txt"
+    text, vectors = supply_deck(header, netlists, vdd, code, SUPPLY_STEP_MV, step_at, data_file, stop)
+    deck = folder / "supply_step.cir"
+    deck.write_text(text)
+    log = sim.run(deck, folder)
+    figures = reduce_supply(read_wrdata(data_file, vectors), vdd, step_at, settle, path)
+    return figures | {"code": int(code), "cpu_s": cpu_seconds(log)}
+
+
+def reduce_supply(waves, vdd, step_at, settle, path):
+    """Path delays before the step and the change after it, as ps per mV of supply lost."""
+    t = waves["time"]
+
+    # edges whose whole path lies on one side of the step
+    before = path_delays(t, waves, vdd / 2, SUPPLY_FIRST, step_at - path - 0.1e-9, path)
+    after = path_delays(t, waves, vdd / 2, settle, t[-1] - path - 0.2e-9, path)
+    figures = {"step_mv": SUPPLY_STEP_MV}
+    for name in ("even", "odd"):
+        figures[f"path_{name}_ps"] = 1e12 * float(np.mean(before[name]))
+        figures[f"ps_per_mv_{name}"] = 1e12 * float(np.mean(after[name]) - np.mean(before[name])) / SUPPLY_STEP_MV
+    figures["ps_per_mv"] = max(figures["ps_per_mv_even"], figures["ps_per_mv_odd"])
+    return figures
+
+
+# slicer aperture
+
+def aperture_deck(header, netlists, vdd, trials, data_file):
+    """One rx_slicer per trial (overdrive in mV, rising, offset in s), its data crossing ref offset after the
+    second clock edge."""
+    ref = vdd / 2
+    swing = APERTURE_SWING_MV / 1000
+    first, second = APERTURE_CLOCK
+    lines = ["* rx_slicer aperture", *_includes(header, netlists)]
+    clock = " ".join(f"{time:.5e} {level:.4g}" for time, level in (
+        (0, 0), (first - 25e-12, 0), (first + 25e-12, vdd), (first + 0.475e-9, vdd), (first + 0.525e-9, 0),
+        (second - 25e-12, 0), (second + 25e-12, vdd), (second + 0.475e-9, vdd), (second + 0.525e-9, 0)))
+    lines += [f"Vvdd vdd 0 {vdd:.4g}", f"Vck ckin 0 PWL({clock})"]
+    vectors = []
+    for index, (overdrive, rising, offset) in enumerate(trials):
+        start = ref - swing if rising else ref + swing
+        end = ref + overdrive / 1000 if rising else ref - overdrive / 1000
+        # a linear edge from start to end crossing ref at second + offset
+        slope = (end - start) / APERTURE_EDGE
+        cross = second + offset
+        begin = cross - (ref - start) / slope
+        lines += [
+            f"Xckbuf{index} ck{index} ckin vdd 0 sg13g2_buf_4",
+            f"Vin{index} ins{index} 0 PWL(0 {start:.5f} {begin:.5e} {start:.5f} {begin + APERTURE_EDGE:.5e} {end:.5f})",
+            f"Rin{index} ins{index} in{index} {slicer.DATA_SOURCE_OHMS:g}",
+            f"Vref{index} refs{index} 0 {ref:.5f}",
+            f"Rref{index} refs{index} ref{index} {slicer.REF_SENSE_OHMS:g}",
+            f"Xdut{index} in{index} ref{index} ck{index} q{index} qb{index} vdd 0 rx_slicer",
+            f"Xlq{index} lq{index} q{index} vdd 0 sg13g2_inv_2",
+            f"Xlqb{index} lqb{index} qb{index} vdd 0 sg13g2_inv_2",
+        ]
+        vectors.append(f"v(q{index})")
+    vectors.append("v(ck0)")
+    lines += _tail(vectors, data_file, second + 0.45e-9, 5e-12)
+    return "\n".join(lines) + "\n", vectors
+
+
+def aperture(folder, header, netlists, corner):
+    """Time of the data crossing, against the slicer clock, at which each decision flips.
+
+    Bisection over APERTURE_ROUNDS short runs, all overdrives and both directions in
+    each. The aperture is the spread of the flip times over overdrives and directions.
+    """
+    vdd = corner["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = [(overdrive, rising) for overdrive in APERTURE_OVERDRIVES_MV for rising in (True, False)]
+    early = dict.fromkeys(cases, APERTURE_SEARCH[0])
+    late = dict.fromkeys(cases, APERTURE_SEARCH[1])
+    cpu = 0.0
+    clock_cross = None
+    for round_ in range(APERTURE_ROUNDS + 1):
+        # the first round checks both ends of the search
+        if round_ == 0:
+            trials = [(case, "early", early[case]) for case in cases] + [(case, "late", late[case]) for case in cases]
+        else:
+            trials = [(case, "mid", 0.5 * (early[case] + late[case])) for case in cases]
+        data_file = folder / f"aperture_{round_}.txt"
+        text, vectors = aperture_deck(header, netlists, vdd, [(*case, offset) for case, _, offset in trials], data_file)
+        deck = folder / f"aperture_{round_}.cir"
+        deck.write_text(text)
+        log = sim.run(deck, folder)
+        cpu += cpu_seconds(log)
+        waves = read_wrdata(data_file, vectors)
+        t = waves["time"]
+        if clock_cross is None:
+            crossing = driver.crossings(t, waves["v(ck0)"], vdd / 2, True)
+            if crossing.size < 2:
+                raise CharacterisationError("slicer clock does not reach its second edge")
+            clock_cross = crossing[1] - APERTURE_CLOCK[1]
+        for index, (case, kind, offset) in enumerate(trials):
+            level = waves[f"v(q{index})"][-1]
+
+            # near the flip time the slicer resolves slowly, so only the ends of the search must be clean
+            if kind != "mid" and abs(level - vdd / 2) < 0.3 * vdd:
+                raise CharacterisationError(f"slicer output undecided ({level:.3f} V) at {case}, {kind}")
+            new = (level > vdd / 2) == case[1]
+            if kind == "early" and not new:
+                raise CharacterisationError(f"data well before the clock is missed at {case}")
+            if kind == "late" and new:
+                raise CharacterisationError(f"data well after the clock is taken at {case}")
+            if kind == "mid":
+                if new:
+                    early[case] = offset
+                else:
+                    late[case] = offset
+    flips = {case: 0.5 * (early[case] + late[case]) - clock_cross for case in cases}
+    values = np.array(list(flips.values()))
+    return {"aperture_ps": 1e12 * float(np.ptp(values)), "sampling_ps": 0.5e12 * float(values.min() + values.max()),
+            "flip_ps": {f"{overdrive}mv_{'rise' if rising else 'fall'}": 1e12 * value
+                        for (overdrive, rising), value in flips.items()},
+            "resolution_ps": 1e12 * (APERTURE_SEARCH[1] - APERTURE_SEARCH[0]) / 2 ** APERTURE_ROUNDS,
+            "cpu_s": cpu}
+
+
+# the characterisation: one JSON-ready dict
+
+def _grid_of(time_s, step_ps):
+    """Start, step and count (ps) of a resampled grid inside time_s."""
+    start = float(np.ceil(time_s[0] * 1e12 / step_ps - 1e-9) * step_ps)
+    count = int(np.floor((time_s[-1] * 1e12 - start) / step_ps + 1e-9)) + 1
+    return [start, float(step_ps), count]
+
+
+def _resample(time_s, values, grid):
+    start, step, count = grid
+    return [round(float(value), 5) for value in np.interp((start + step * np.arange(count)) * 1e-12, time_s, values)]
+
+
+def grid_times(grid):
+    """The times (s) of a [start, step, count] grid in ps."""
+    start, step, count = grid
+    if count < 8 or step <= 0:
+        raise CharacterisationError(f"grid {grid} is too short or not increasing")
+    return (start + step * np.arange(int(count))) * 1e-12
+
+
+def assemble(corner_name, corner, steps, crosstalk, launch_figures, strobe_rx, tree, delay_table, vref_figures,
+             aperture_figures, supply=None, edge_step_ps=1, crosstalk_step_ps=1, edge_span_ps=None, generator=""):
+    """The characterisation of one corner from the block runs' results."""
+    span = np.asarray(steps["time"])
+    if edge_span_ps:
+        span = span[(span >= edge_span_ps[0] * 1e-12) & (span <= edge_span_ps[1] * 1e-12)]
+    edge_grid = _grid_of(span, edge_step_ps)
+    crosstalk_grid = _grid_of(np.asarray(crosstalk["time"]), crosstalk_step_ps)
+    responses = {}
+    for (length, strength), pair in steps["responses"].items():
+        if length not in LENGTHS or strength not in STRENGTHS:
+            continue
+        responses.setdefault(str(length), {})[str(strength)] = {
+            edge: {node: _resample(steps["time"], pair[edge][node], edge_grid) for node in ("bump", "core")}
+            for edge in ("rise", "fall")}
+    neighbours = {}
+    for (length, strength, level), pair in crosstalk["responses"].items():
+        neighbours.setdefault(str(length), {}).setdefault(str(strength), {})["high" if level else "low"] = {
+            edge: {node: _resample(crosstalk["time"], pair[edge][node], crosstalk_grid) for node in ("bump", "core")}
+            for edge in ("rise", "fall")}
+    codes, rise, fall = delayline.check_table(delay_table)
+    result = {
+        "generator": generator,
+        "corner": corner_name,
+        "vdd": float(corner["vdd"]),
+        "temp": float(corner["temp"]),
+        "ui_ps": round(UI * 1e12, 6),
+        "edge_grid_ps": edge_grid,
+        "edges": responses,
+        "crosstalk_grid_ps": crosstalk_grid,
+        "crosstalk": neighbours,
+        "neighbour": {"ohms": NEIGHBOUR_OHMS, "edge_ps": NEIGHBOUR_EDGE_PS,
+                      "launch_ps": txbench.OUTPUT_DELAY * 1e12, "offsets": [lane.OFFSET_A, lane.OFFSET_C]},
+        "launch": {key: float(value) for key, value in launch_figures.items() if key.endswith("_ps")},
+        "strobe_rx": {"delay_ps": float(strobe_rx["strobe_rx_delay_ps"]),
+                      "duty_ps": float(strobe_rx["strobe_rx_duty_error_ps"])},
+        "tree": {"insertion_ps": float(tree["clktree_insertion_ps"]), "duty_ps": float(tree["clktree_duty_error_ps"]),
+                 "skew_ps": float(tree["clktree_skew_ps"])},
+        "delay": {"codes": [int(code) for code in codes], "rise_ps": [float(value) for value in rise],
+                  "fall_ps": [float(value) for value in fall]},
+        "vref": {"levels_v": [float(level) for _, level in vref_figures["vref_table"]],
+                 "ripple_mv": float(vref_figures["vref_ripple_mv"]) if "vref_ripple_mv" in vref_figures else None},
+        "aperture": {key: value for key, value in aperture_figures.items() if key != "cpu_s"},
+        "supply": None if supply is None else {key: value for key, value in supply.items() if key != "cpu_s"},
+        "cpu_s": {},
+    }
+    check(result)
+    return calibrate_launch(result)
+
+
+REQUIRED = ("corner", "vdd", "ui_ps", "edge_grid_ps", "edges", "crosstalk_grid_ps", "crosstalk", "neighbour", "launch",
+            "strobe_rx", "tree", "delay", "vref", "aperture")
+
+
+def check(char):
+    """Raise CharacterisationError on a characterisation that misses a part or holds garbage."""
+    if not isinstance(char, dict):
+        raise CharacterisationError("characterisation is not a mapping")
+    missing = [key for key in REQUIRED if key not in char]
+    if missing:
+        raise CharacterisationError(f"characterisation lacks {missing}")
+    if abs(char["ui_ps"] - UI * 1e12) > 1e-6:
+        raise CharacterisationError(f"UI of {char['ui_ps']} ps where the slice runs {UI * 1e12:g} ps")
+    for length in LENGTHS:
+        for strength in STRENGTHS:
+            edge_pair(char, length, strength)
+            neighbour(char, length, strength)
+    for key in ("data_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_rx_in_situ_ps"):
+        if not np.isfinite(char["launch"].get(key, np.nan)):
+            raise CharacterisationError(f"launch lacks {key}")
+    delay_codes(char)
+    levels = vref_levels(char)
+    if np.any(np.diff(levels) <= 0):
+        raise CharacterisationError("Vref levels do not rise with the code")
+    for key in ("aperture_ps", "sampling_ps"):
+        if not np.isfinite(char["aperture"].get(key, np.nan)):
+            raise CharacterisationError(f"aperture lacks {key}")
+    return char
+
+
+def edge_pair(char, length, strength, node="core"):
+    try:
+        pair = char["edges"][str(length)][str(strength)]
+        return edges.EdgePair(grid_times(char["edge_grid_ps"]), pair["rise"][node], pair["fall"][node])
+    except (KeyError, TypeError) as error:
+        raise CharacterisationError(f"no edge responses for {length} mm, {strength} segments, {node}: {error!r}") from None
+
+
+def neighbour(char, length, strength, node="core"):
+    try:
+        held = char["crosstalk"][str(length)][str(strength)]
+        return edges.Crosstalk(grid_times(char["crosstalk_grid_ps"]), held["low"]["rise"][node],
+                               held["low"]["fall"][node], held["high"]["rise"][node], held["high"]["fall"][node])
+    except (KeyError, TypeError) as error:
+        raise CharacterisationError(f"no crosstalk for {length} mm, {strength} segments, {node}: {error!r}") from None
+
+
+def delay_codes(char):
+    """Rising and falling delay (ps) of all 256 codes, linearly interpolated between the measured codes."""
+    table = {"code": char["delay"]["codes"], "rise_ps": char["delay"]["rise_ps"], "fall_ps": char["delay"]["fall_ps"]}
+    codes, rise, fall = delayline.check_table(table)
+    if codes[-1] != 255:
+        raise CharacterisationError("delay table does not reach code 255")
+    every = np.arange(256)
+    return np.interp(every, codes, rise), np.interp(every, codes, fall)
+
+
+def vref_levels(char):
+    levels = np.asarray(char["vref"]["levels_v"], dtype=float)
+    if levels.shape != (64,) or not np.all(np.isfinite(levels)):
+        raise CharacterisationError("Vref table must hold 64 finite levels")
+    return levels
+
+
+# the case file
+
+def write_case(path, char):
+    path = Path(path)
+    text = json.dumps(check(char), separators=(",", ":"))
+    path.write_text(text + "\n")
+    return len(text)
+
+
+def read_case(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no characterisation at {path}")
+    try:
+        char = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterisationError(f"{path}: not JSON ({error})") from None
+    if not isinstance(char, dict) or next(iter(char), None) != "generator":
+        raise CharacterisationError(f"{path}: first key must name the generator")
+    return check(char)
+
+
+# the whole characterisation of one corner
+
+def predicted_code(char, length, strength=4):
+    """Code at which training should centre: the first zero of the even clock's offset from the bit centre
+    whose passing run cannot touch code 0."""
+    from model import timing
+
+    even, _ = timing.clock_phases_ps(char, length, strength)
+    offset = timing.offset_from_centre(even, timing.eye_centre_ps(char, length, strength))
+    start = int(np.ceil(0.4 * timing.codes_per_ui(char)))
+    for code in range(max(start, 1), 256):
+        if offset[code - 1] < 0 <= offset[code]:
+            return code if abs(offset[code]) <= abs(offset[code - 1]) else code - 1
+    raise CharacterisationError(f"no code centres the even clock over {length} mm")
+
+
+def path_estimate_ps(char, code):
+    """strobe_rx, the line at code and the tree, from their block figures."""
+    rise, _ = delay_codes(char)
+    return char["strobe_rx"]["delay_ps"] + rise[code] + char["tree"]["insertion_ps"]
+
+
+def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print):
+    """Every block run the model needs, at most `jobs` ngspice runs at once; measured results are reused.
+
+    measured may hold "steps", "delay_table", "vref", "strobe_rx" and "tree" from runs the
+    caller has already made. Returns the characterisation (without the supply term) and
+    the CPU seconds of each run made here.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = Path(folder)
+    measured = dict(measured or {})
+    named = (corner_name, corner)
+
+    def sub(name):
+        path = folder / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    tasks = {
+        "crosstalk": lambda: driver.crosstalk_responses(sub("crosstalk"), header, netlists, named,
+                                                        neighbour_ohms=NEIGHBOUR_OHMS, edge_ps=NEIGHBOUR_EDGE_PS),
+        "launch": lambda: launch(sub("launch"), header, netlists, corner),
+        "aperture": lambda: aperture(sub("aperture"), header, netlists, corner),
+        "steps": lambda: driver.step_responses(sub("steps"), header, netlists, named, neighbour_ohms=NEIGHBOUR_OHMS),
+        "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner)["table"],
+        "vref": lambda: vref.characterise(sub("vref"), header, netlists, corner),
+        "strobe_rx": lambda: strobe.characterise_rx(sub("strobe_rx"), header, netlists, corner),
+        "tree": lambda: rxclock.characterise(sub("rxclock"), header, netlists, corner),
+    }
+    cpu = {}
+
+    def timed(name):
+        started = time.time()
+        result = tasks[name]()
+        seconds = result.get("cpu_s") if isinstance(result, dict) and "cpu_s" in result else None
+        if seconds is None and isinstance(result, dict) and "log" in result:
+            seconds = cpu_seconds(result["log"])
+        cpu[name] = seconds if seconds is not None else round(time.time() - started, 1)
+        note(f"{name} run: {cpu[name]:.0f} s" + ("" if seconds is not None else " of wall time"))
+        return result
+
+    wanted = [name for name in tasks if name not in measured]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(timed, name) for name in wanted}
+        results = {name: future.result() for name, future in futures.items()}
+    measured.update(results)
+    char = assemble(corner_name, corner, measured["steps"], measured["crosstalk"], measured["launch"],
+                    measured["strobe_rx"], measured["tree"], measured["delay_table"], measured["vref"],
+                    measured["aperture"])
+    char["cpu_s"] = cpu
+    char["launch_check"] = {"core_t": measured["launch"].get("core_t"), "core_v": measured["launch"].get("core_v"),
+                            "bits": measured["launch"].get("bits")}
+    return char
+
+
+def add_supply(char, folder, header, netlists, corner, code):
+    figures = supply_sensitivity(Path(folder) / "supply", header, netlists, corner, code, path_estimate_ps(char, code))
+    char["supply"] = {key: value for key, value in figures.items() if key != "cpu_s"}
+    char.setdefault("cpu_s", {})["supply"] = figures["cpu_s"]
+    return char
+
+
+def _resample_tree(tree, old, grid):
+    if isinstance(tree, dict):
+        return {key: _resample_tree(value, old, grid) for key, value in tree.items()}
+    return _resample(old, tree, grid)
+
+
+def coarse(char):
+    """A copy small enough to commit: edges and crosstalk resampled, the launch waveform dropped."""
+    small = {key: value for key, value in char.items() if key != "launch_check"}
+    old = grid_times(char["edge_grid_ps"])
+    grid = _grid_of(old[(old >= CASE_EDGE_SPAN_PS[0] * 1e-12) & (old <= CASE_EDGE_SPAN_PS[1] * 1e-12)],
+                    CASE_EDGE_STEP_PS)
+    small["edge_grid_ps"], small["edges"] = grid, _resample_tree(char["edges"], old, grid)
+    old = grid_times(char["crosstalk_grid_ps"])
+    grid = _grid_of(old, CASE_CROSSTALK_STEP_PS)
+    small["crosstalk_grid_ps"], small["crosstalk"] = grid, _resample_tree(char["crosstalk"], old, grid)
+    return small
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise the blocks for the model at one corner")
+    parser.add_argument("--case", type=Path, required=True, help="case file to write")
+    parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    parser.add_argument("--folder", type=Path, default=ROOT / "build/model/case")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--reuse", action="store_true", help="take the block runs of the last call in this folder")
+    args = parser.parse_args(argv)
+
+    corner = sim.CORNERS[args.corner]
+    folder = (args.folder / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = sim.header_path(folder, corner)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in LEAF_CELLS))
+    kept = folder / "blocks.pickle"
+    if args.reuse and kept.is_file():
+        char = pickle.loads(kept.read_bytes())
+    else:
+        char = run_blocks(folder, header, [netlist], args.corner, corner, jobs=args.jobs)
+        kept.write_bytes(pickle.dumps(char))
+    code = predicted_code(char, 8)
+    add_supply(char, folder, header, [netlist], corner, code)
+    generator = (f"generated by python3 -m model.characterise --case {args.case} (corner {args.corner}, schematic "
+                 f"netlists of circuits/, ngspice, one run of each block deck)")
+    case = {"generator": generator, **{key: value for key, value in coarse(char).items() if key != "generator"}}
+    size = write_case(args.case, case)
+    print(f"wrote {args.case} ({size} bytes); CPU seconds: {json.dumps(char['cpu_s'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

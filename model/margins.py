@@ -1,0 +1,159 @@
+"""Setup and hold margins at trained codes, the BER estimate and the budget table."""
+
+import numpy as np
+from scipy.special import log_ndtr, logsumexp
+
+from model import budget, characterise, edges, table, timing
+
+UI_PS = 500.0
+PHASE_STEP = 1e-12
+JITTER_POINTS = 41
+JITTER_SIGMAS = 5.0
+
+
+def pda(char, length, strength, phases, node="core"):
+    """Worst-case 1 and 0 at phases (s after the sampled bit's edge at the driver input), neighbours included."""
+    pair = characterise.edge_pair(char, length, strength, node)
+    offset = (char["neighbour"]["launch_ps"] - char["launch"]["data_ps"]) * 1e-12
+    response = characterise.neighbour(char, length, strength, node)
+    return edges.pda_levels(pair, phases, [(response, offset), (response, offset)])
+
+
+def pda_eyes(char, length, strength, threshold):
+    """Worst-case eye height (mV) and width at threshold (UI) at the RX bump and at the slicer input."""
+    centre = timing.data_flight_ps(char, length, strength) + UI_PS / 2
+    phases = (centre - UI_PS + np.arange(0, 2 * UI_PS, PHASE_STEP * 1e12)) * 1e-12
+    found = {}
+    for node in ("bump", "core"):
+        worst_one, worst_zero = pda(char, length, strength, phases, node)
+        _, run = edges.longest_open((worst_one > threshold) & (worst_zero < threshold))
+        found[node] = (1e3 * float(np.max(worst_one - worst_zero)), run * PHASE_STEP * 1e12 / UI_PS)
+    return found
+
+
+def slicer_positions(char, length, strength, delay_code, insertion_shift_ps=0.0):
+    """Each slicer's sampling instant (ps after the sampled bit's edge at the driver input)."""
+    centre = timing.eye_centre_ps(char, length, strength)
+    even, odd = timing.clock_phases_ps(char, length, strength, insertion_shift_ps)
+    launch = char["launch"]["data_ps"]
+    return {name: centre - launch + float(timing.offset_from_centre(phase[delay_code], centre))
+            for name, phase in (("even", even), ("odd", odd))}
+
+
+def margins(char, length, strength, vref_code, delay_code, found=None):
+    """Setup and hold margins (UI) of the worse slicer, at Vref moved by the offset either way.
+
+    The eye is the peak-distortion eye at the slicer input with both neighbours, open
+    where the worst 1 and the worst 0 clear the threshold by the voltage noise band
+    (ripple, supply and thermal). Half of every charged timing term is taken from each
+    side. Returns dict(setup_ui, hold_ui, and the parts).
+    """
+    found = found if found is not None else budget.terms(char, delay_code, vref_code)
+    positions = slicer_positions(char, length, strength, delay_code)
+    centre = timing.data_flight_ps(char, length, strength) + UI_PS / 2
+    phases = (centre - UI_PS + np.arange(0, 2 * UI_PS, PHASE_STEP * 1e12)) * 1e-12
+    worst_one, worst_zero = pda(char, length, strength, phases)
+    band = sum(term.value for term in found if term.kind == "voltage" and term.seen_in_training) / 2e3
+    shift = budget.offset_each_mv() / 1e3
+    side_terms = budget.charged(found, "timing") / 2
+    threshold = characterise.vref_levels(char)[vref_code]
+    result = {"setup_ui": np.inf, "hold_ui": np.inf, "side_terms_ps": side_terms, "band_mv": band * 1e3,
+              "offset_mv": shift * 1e3, "threshold_v": float(threshold)}
+    for name, position in positions.items():
+        for sign in (1, -1):
+            level = threshold + sign * shift
+            open_ = (worst_one > level + band) & (worst_zero < level - band)
+            index = int(round((position * 1e-12 - phases[0]) / PHASE_STEP))
+            if not 0 <= index < phases.size or not open_[index]:
+                setup = hold = -side_terms / UI_PS
+                left = right = position
+            else:
+                closed = np.flatnonzero(~open_)
+                before = closed[closed < index]
+                after = closed[closed > index]
+                if before.size == 0 or after.size == 0:
+                    raise ValueError("eye open over the whole search, the phase window is too short")
+                left = phases[before[-1] + 1] * 1e12
+                right = phases[after[0] - 1] * 1e12
+                setup = (position - left - side_terms) / UI_PS
+                hold = (right - position - side_terms) / UI_PS
+            if setup < result["setup_ui"]:
+                result.update(setup_ui=setup, setup_slicer=name, setup_edge_ps=left - position)
+            if hold < result["hold_ui"]:
+                result.update(hold_ui=hold, hold_slicer=name, hold_edge_ps=right - position)
+    result["height_mv"] = 1e3 * float(np.max(worst_one - worst_zero))
+    return result
+
+
+def best_codes(found_table, strength):
+    """Vref and delay code at the middle of the widest error-free run at the middle of the passing Vref range.
+
+    A stand-in for training's result when it fails; returns None when nothing passes.
+    """
+    passing = found_table[strength - 1] == 0
+    if not passing.any():
+        return None
+    widths = []
+    for vref_code in range(64):
+        start, length = edges.longest_open(passing[vref_code])
+        widths.append(length)
+    widths = np.array(widths)
+    rows = np.flatnonzero(widths == widths.max())
+    vref_code = int(rows[rows.size // 2])
+    start, length = edges.longest_open(passing[vref_code])
+    return vref_code, start + length // 2
+
+
+def log10_ber(char, length, strength, vref_code, delay_code, found=None):
+    """Estimated log10 BER at trained codes over the lane's PRBS7 with both neighbours.
+
+    Gaussian noise of the thermal sigma and of the supply noise taken as 7 sigma, and
+    Gaussian jitter of the strobe path's share of the same supply noise, around the
+    worse slicer with the offset, the ripple and half of the other charged timing terms
+    as fixed shifts in their worst direction.
+    """
+    found = found if found is not None else budget.terms(char, delay_code, vref_code)
+    supply = char["supply"]
+    sigma_v = 1e-3 * np.hypot(budget.THERMAL_SIGMA_MV, budget.SUPPLY_NOISE_MV / 7)
+    sigma_t = 1e-12 * supply["ps_per_mv"] * budget.SUPPLY_NOISE_MV / 7
+    fixed_t = 1e-12 * sum(term.value for term in found if term.kind == "timing" and term.charged
+                          and not term.name.startswith("strobe path")) / 2
+    fixed_v = 1e-3 * (budget.offset_each_mv() + char["vref"]["ripple_mv"] / 2)
+    threshold = characterise.vref_levels(char)[vref_code]
+
+    bits, positions, samples, guard = table.bit_samples(char, length, strength, "prbs",
+                                                        fixed_t + JITTER_SIGMAS * sigma_t)
+    first = positions[guard] * 1e12
+    centre = timing.eye_centre_ps(char, length, strength)
+    even, odd = timing.clock_phases_ps(char, length, strength)
+    jitter = np.linspace(-JITTER_SIGMAS, JITTER_SIGMAS, JITTER_POINTS)
+    weights = -0.5 * jitter ** 2
+    weights -= logsumexp(weights)
+    worst = -np.inf
+    for phase in (even[delay_code], odd[delay_code]):
+        index, _ = table.sources(phase, centre, first, positions.size - 2 * guard)
+        for shift in (-fixed_t, fixed_t):
+            offsets = guard + index + np.round((shift + jitter * sigma_t) / 1e-12).astype(int)
+            values = samples[:, offsets]
+            for level in (threshold - fixed_v, threshold + fixed_v):
+                margin = np.where(bits[:, None] == 1, values - level, level - values)
+                per_bit = logsumexp(log_ndtr(-margin / sigma_v) + weights[None, :], axis=1)
+                worst = max(worst, float(logsumexp(per_bit) - np.log(bits.size)))
+    return worst / np.log(10), {"sigma_v_mv": sigma_v * 1e3, "sigma_t_ps": sigma_t * 1e12,
+                                "fixed_t_ps": fixed_t * 1e12, "fixed_v_mv": fixed_v * 1e3}
+
+
+def voltage_left_mv(char, length, strength, delay_code, found):
+    """Worst-case eye height at the worse slicer's instant less every charged voltage term."""
+    positions = slicer_positions(char, length, strength, delay_code)
+    heights = []
+    for position in positions.values():
+        one, zero = pda(char, length, strength, np.array([position * 1e-12]))
+        heights.append(1e3 * float(one[0] - zero[0]))
+    return min(heights), min(heights) - budget.charged(found, "voltage")
+
+
+def budget_rows(char, length, strength, vref_code, delay_code):
+    """(name, kind, value, unit, charged, source) for every term at the given codes."""
+    return [(term.name, term.kind, term.value, term.unit, term.charged, term.source)
+            for term in budget.terms(char, delay_code, vref_code)]

@@ -1,0 +1,69 @@
+"""Where each slicer's clock edge falls against the data, composed from block figures."""
+
+import numpy as np
+
+from model import characterise
+
+UI_PS = 500.0
+
+
+def crossing(time, values, level):
+    """First time (s) at which values crosses level, interpolated; raises if it never does."""
+    above = np.asarray(values) > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if index.size == 0:
+        raise ValueError(f"response never crosses {level:.3g} V")
+    i = index[0]
+    return time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
+
+
+def data_flight_ps(char, length, strength):
+    """Mean of the rising and falling 50 % delays from the driver input to the slicer input."""
+    pair = characterise.edge_pair(char, length, strength)
+    middle = 0.5 * (pair.low + pair.high)
+    return 0.5e12 * (crossing(pair.time, pair.rise, middle) + crossing(pair.time, pair.fall, middle))
+
+
+def strobe_flight_ps(char, length, strength):
+    """Driver input of the strobe's p side to the differential crossing at strobe_rx's pads.
+
+    The n side's driver input falls as far after p's rises as the launch run measured.
+    """
+    pair = characterise.edge_pair(char, length, strength)
+    lag = 1e-12 * (char["launch"].get("strobe_n_fall_ps", char["launch"]["strobe_rise_ps"])
+                   - char["launch"]["strobe_rise_ps"])
+    falling = np.interp(pair.time - lag, pair.time, pair.fall, left=pair.fall[0])
+    return 1e12 * crossing(pair.time, pair.rise - falling, 0.0)
+
+
+def eye_centre_ps(char, length, strength):
+    """Nominal centre of a bit at the slicer input, from the bench ck1 edge that launches it."""
+    return char["launch"]["data_ps"] + data_flight_ps(char, length, strength) + UI_PS / 2
+
+
+def clock_phases_ps(char, length, strength, insertion_shift_ps=0.0):
+    """Even and odd slicer clock edges at every code (ps from the bench ck1 edge of a bit, not folded).
+
+    Even: the strobe's rising launch, its flight, strobe_rx, the line's rising delay, the
+    tree's insertion and the slicer's own sampling instant after its clock edge (the
+    middle of its aperture). Odd: the falling launch, the line's falling delay and the
+    tree's even-to-odd error on top. strobe_rx is taken as the launch run measured it
+    behind the receive pads, whose edges it sees in the lane.
+    """
+    rise, fall = characterise.delay_codes(char)
+    flight = strobe_flight_ps(char, length, strength)
+    common = (flight + char["launch"]["strobe_rx_in_situ_ps"] + char["tree"]["insertion_ps"]
+              + char["aperture"]["sampling_ps"] + insertion_shift_ps)
+    even = char["launch"]["strobe_rise_ps"] + common + rise
+    odd = char["launch"]["strobe_fall_ps"] + common + fall + char["tree"]["duty_ps"]
+    return even, odd
+
+
+def offset_from_centre(phase_ps, centre_ps):
+    """Sampling instant against the nearest bit centre, in [-UI/2, UI/2) ps."""
+    return (np.asarray(phase_ps) - centre_ps + UI_PS / 2) % UI_PS - UI_PS / 2
+
+
+def codes_per_ui(char):
+    rise, fall = characterise.delay_codes(char)
+    return UI_PS / ((rise[-1] - rise[0]) / 255)

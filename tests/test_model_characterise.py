@@ -1,0 +1,160 @@
+import numpy as np
+import pytest
+
+from kobus import txbench
+from kobus.prbs import prbs7
+from model import characterise
+
+VDD = 1.2
+UI = txbench.UI
+
+
+def square(t, edges_at, start_high=False, edge=20e-12):
+    """A full-swing wave that toggles at each of edges_at with linear edges."""
+    level = np.full(t.shape, VDD if start_high else 0.0)
+    for k, at in enumerate(edges_at):
+        rising = (k % 2 == 0) != start_high
+        ramp = np.clip((t - at) / edge + 0.5, 0, 1)
+        level = np.where(t > at - edge / 2, VDD * ramp if rising else VDD * (1 - ramp), level)
+    return level
+
+
+def launch_waves(bits, data_ps, strobe_ps):
+    t = np.arange(0, float(txbench.serial_bit_time(bits.size)) + 2e-9, 1e-12)
+    starts = characterise.bit_starts(np.arange(bits.size))
+    changes = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    ser_q = square(t, starts[changes] + data_ps * 1e-12, start_high=bool(bits[0]))
+    strobe = starts + strobe_ps * 1e-12
+    stb_qp = square(t, strobe)
+    stb_qn = VDD - stb_qp
+    arrival = strobe + 300e-12
+    stbp = square(t, arrival)
+    stb_se = square(t, arrival + 130e-12)
+    return {"time": t, "v(ser_q)": ser_q, "v(stb_qp)": stb_qp, "v(stb_qn)": stb_qn, "v(stbp_in)": stbp,
+            "v(stbn_in)": VDD - stbp, "v(stb_se)": stb_se, "v(core)": ser_q}
+
+
+@pytest.mark.parametrize("strobe_ps", [272.0, 236.0])
+def test_launch_offsets_keep_their_sign(strobe_ps):
+    bits = prbs7(32)
+    figures = characterise.reduce_launch(launch_waves(bits, 255.0, strobe_ps), bits, VDD)
+    assert figures["data_ps"] == pytest.approx(255.0, abs=1.0)
+    assert figures["strobe_rise_ps"] == pytest.approx(strobe_ps, abs=1.0)
+    assert figures["strobe_fall_ps"] == pytest.approx(strobe_ps, abs=1.0)
+    assert figures["strobe_rx_in_situ_ps"] == pytest.approx(130.0, abs=1.0)
+    assert characterise.folded(figures["strobe_arrival_ps"] * 1e-12 - (strobe_ps + 300) * 1e-12, 0) == \
+        pytest.approx(0, abs=1e-12)
+
+
+def test_launch_with_a_dead_strobe_fails():
+    bits = prbs7(32)
+    waves = launch_waves(bits, 255.0, 272.0)
+    waves["v(stb_qp)"] = np.zeros_like(waves["time"])
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.reduce_launch(waves, bits, VDD)
+
+
+def supply_waves(before_ps, after_ps, step_at, odd_extra_ps=10.0):
+    t = np.arange(0, step_at + 8e-9, 1e-12)
+    rises = np.arange(0.1e-9, t[-1], 1e-9)
+    falls = rises + 0.5e-9
+    inp = square(t, np.sort(np.concatenate([rises, falls])))
+    delay = np.where(rises < step_at, before_ps, after_ps) * 1e-12
+    odd_delay = np.where(falls < step_at, before_ps + odd_extra_ps, after_ps + odd_extra_ps) * 1e-12
+    even = square(t, np.sort(np.concatenate([rises + delay, rises + delay + 0.25e-9])))
+    odd = square(t, np.sort(np.concatenate([falls + odd_delay, falls + odd_delay + 0.25e-9])))
+    return {"time": t, "v(s_inp)": inp, "v(s_inn)": VDD - inp, "v(ck_even)": even, "v(ck_odd)": odd}
+
+
+@pytest.mark.parametrize("after_ps, per_mv", [(2070.0, 2.8), (1930.0, -2.8)])
+def test_supply_step_gives_ps_per_mv_with_its_sign(after_ps, per_mv):
+    path = 2000e-12
+    step_at = characterise.SUPPLY_FIRST + path + 4e-9
+    waves = supply_waves(2000.0, after_ps, step_at - path + 0.05e-9)
+    figures = characterise.reduce_supply(waves, VDD, step_at, step_at + 0.4e-9, path)
+    assert figures["path_even_ps"] == pytest.approx(2000.0, abs=1.0)
+    assert figures["path_odd_ps"] == pytest.approx(2010.0, abs=1.0)
+    assert figures["ps_per_mv_even"] == pytest.approx(per_mv, abs=0.05)
+    assert figures["ps_per_mv"] == pytest.approx(per_mv, abs=0.05)
+
+
+def test_supply_step_without_clock_edges_fails():
+    path = 2000e-12
+    step_at = characterise.SUPPLY_FIRST + path + 4e-9
+    waves = supply_waves(2000.0, 2070.0, step_at)
+    waves["v(ck_even)"] = np.zeros_like(waves["time"])
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.reduce_supply(waves, VDD, step_at, step_at + 0.4e-9, path)
+
+
+def test_cpu_seconds_from_rusage():
+    log = "Total analysis time (seconds) = 12.5\nmore\nTotal analysis time (seconds) = 106.664\n"
+    assert characterise.cpu_seconds(log) == pytest.approx(106.664)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.cpu_seconds("Total elapsed time (seconds) = 110.407")
+
+
+def fake_slicer(monkeypatch, flips):
+    """Runs replaced by a slicer that takes new data when it crosses before flips[case] (s after the edge)."""
+    recorded = {}
+
+    def deck(header, netlists, vdd, trials, data_file):
+        recorded["trials"] = trials
+        return "", [f"v(q{index})" for index in range(len(trials))] + ["v(ck0)"]
+
+    def read(path, vectors):
+        t = np.array([0.0, 1.0e-9, 1.1e-9, 1.9e-9, 2.0e-9, 2.2e-9])
+        waves = {"time": t, "v(ck0)": np.array([0.0, 0.0, VDD, VDD, 0.0, VDD])}
+        for index, (overdrive, rising, offset) in enumerate(recorded["trials"]):
+            new = offset < flips[(overdrive, rising)]
+            high = new == rising
+            waves[f"v(q{index})"] = np.full(t.size, VDD if high else 0.0)
+        return waves
+
+    monkeypatch.setattr(characterise, "aperture_deck", deck)
+    monkeypatch.setattr(characterise, "read_wrdata", read)
+    monkeypatch.setattr(characterise.sim, "run", lambda deck, folder: "Total analysis time (seconds) = 1.0")
+
+
+def test_aperture_is_the_spread_of_flip_times(tmp_path, monkeypatch):
+    cases = [(overdrive, rising) for overdrive in characterise.APERTURE_OVERDRIVES_MV for rising in (True, False)]
+    flips = {case: 50e-12 for case in cases}
+    flips[(40, True)] = 20e-12
+    flips[(300, False)] = 95e-12
+    fake_slicer(monkeypatch, flips)
+    figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD})
+    clock = 2.1e-9 - characterise.APERTURE_CLOCK[1]
+    assert figures["aperture_ps"] == pytest.approx(75.0, abs=2 * figures["resolution_ps"])
+    assert figures["flip_ps"]["40mv_rise"] == pytest.approx(1e12 * (20e-12 - clock), abs=figures["resolution_ps"])
+    assert figures["sampling_ps"] == pytest.approx(1e12 * (57.5e-12 - clock), abs=figures["resolution_ps"])
+    assert figures["cpu_s"] == pytest.approx(characterise.APERTURE_ROUNDS + 1)
+
+
+def test_aperture_fails_when_the_search_does_not_hold_the_flip(tmp_path, monkeypatch):
+    cases = [(overdrive, rising) for overdrive in characterise.APERTURE_OVERDRIVES_MV for rising in (True, False)]
+    flips = {case: 50e-12 for case in cases}
+    flips[(100, False)] = 400e-12
+    fake_slicer(monkeypatch, flips)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.aperture(tmp_path, None, [], {"vdd": VDD})
+
+
+def test_aperture_starts_above_the_band_the_margins_judge():
+    from model import budget
+
+    band = (budget.SUPPLY_NOISE_MV + budget.THERMAL_SIGMAS * budget.THERMAL_SIGMA_MV + 5.0) / 2
+    assert characterise.APERTURE_OVERDRIVES_MV[0] >= band + budget.offset_each_mv()
+
+
+def test_aggressor_source_steps_at_its_times():
+    from kobus import driver
+
+    lines = driver.aggressor_source("a_8_4_0", VDD, (1e-9, 5e-9), 60.0, 120.0)
+    points = [float(value) for value in lines[0].split("PWL(")[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    assert np.interp(1e-9, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(5e-9, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(3e-9, times, levels) == pytest.approx(VDD)
+    assert lines[1].split()[-1] == "60"
+    with pytest.raises(ValueError):
+        driver.aggressor_source("a", VDD, (1e-9, 1.1e-9), 60.0, 120.0)

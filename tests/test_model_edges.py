@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from model import edges
+from model_synthetic import VDD, rc_edges
+
+UI = 500e-12
+TAU = 120e-12
+
+
+def rc_pair(tau=TAU, delay=0.0):
+    grid = np.arange(-200e-12, 3e-9, 1e-12)
+    rise, fall = rc_edges(grid * 1e12, tau * 1e12, delay * 1e12)
+    return edges.EdgePair(grid, rise, fall)
+
+
+def rc_exact(bits, times, tau=TAU):
+    """An RC low-pass driven by full-swing bits, bit k from k UI, solved piece by piece."""
+    out = np.empty_like(times)
+    level = VDD * bits[0]
+    index = np.floor(times / UI + 1e-9).astype(int)
+    for k, bit in enumerate(bits):
+        start = k * UI
+        inside = index == k
+        target = VDD * bit
+        out[inside] = target + (level - target) * np.exp(-(times[inside] - start) / tau)
+        level = target + (level - target) * np.exp(-UI / tau)
+    return out
+
+
+def test_superposition_of_rc_edges_is_the_rc_answer():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1])
+    times = np.arange(0, bits.size * UI - 1e-12, 2e-12)
+    model = edges.superpose(rc_pair(), bits, 0.0, times)
+    assert np.max(np.abs(model - rc_exact(bits, times))) < 2e-3
+
+
+def test_a_late_first_edge_delays_the_waveform():
+    bits = np.array([0, 1, 0, 0, 1, 1, 0, 1])
+    times = np.arange(0, 8 * UI, 1e-12)
+    early = edges.superpose(rc_pair(), bits, 0.0, times)
+    late = edges.superpose(rc_pair(), bits, 100e-12, times + 100e-12)
+    assert late == pytest.approx(early, abs=1e-9)
+
+
+def test_swapped_edges_are_refused():
+    pair = rc_pair()
+    with pytest.raises(ValueError, match="swapped"):
+        edges.EdgePair(pair.time, pair.fall, pair.rise)
+
+
+def test_garbled_or_unsettled_responses_are_refused():
+    pair = rc_pair()
+    broken = pair.rise.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        edges.EdgePair(pair.time, broken, pair.fall)
+    with pytest.raises(ValueError):
+        edges.EdgePair(pair.time[:-1], pair.rise, pair.fall)
+    uneven = pair.time.copy()
+    uneven[50] += 0.5e-12
+    with pytest.raises(ValueError):
+        edges.EdgePair(uneven, pair.rise, pair.fall)
+    with pytest.raises(ValueError, match="settle"):
+        edges.EdgePair(pair.time, pair.rise, pair.fall + 0.2)
+
+
+def test_pda_of_an_rc_pulse():
+    # linear and monotonic: the worst 1 is a lone 1, the worst 0 a lone 0 among ones
+    tau = 200e-12
+    pair = rc_pair(tau)
+    phases = np.array([250e-12, 500e-12])
+    one, zero = edges.pda_levels(pair, phases)
+    pulse = VDD * (1 - np.exp(-phases / tau))
+    assert one == pytest.approx(pulse, abs=2e-3)
+    assert zero == pytest.approx(VDD - pulse, abs=2e-3)
+    eye = edges.pda_eye(pair, np.arange(0, 2 * UI, 1e-12), VDD / 2)
+    assert eye["height"] == pytest.approx(VDD * (1 - 2 * np.exp(-UI / tau)), abs=3e-3)
+
+
+def test_pda_of_a_ringing_pulse_matches_the_sum_of_its_cursors():
+    grid = np.arange(-200e-12, 4e-9, 1e-12)
+    t = np.clip(grid, 0, None)
+    step = VDD * (1 - np.exp(-t / 150e-12) * np.cos(2 * np.pi * t / 900e-12))
+    pair = edges.EdgePair(grid, step, VDD - step)
+    phase = 400e-12
+    cursors = np.array([np.interp(phase - k * UI, grid, step) - np.interp(phase - (k + 1) * UI, grid, step)
+                        for k in range(-3, 12)])
+    main = cursors[3]
+    others = np.delete(cursors, 3)
+    one, zero = edges.pda_levels(pair, np.array([phase]), after=3)
+    assert one[0] == pytest.approx(main + np.minimum(others, 0).sum(), abs=2e-3)
+    assert zero[0] == pytest.approx(np.maximum(others, 0).sum(), abs=2e-3)
+    assert np.minimum(others, 0).sum() < -0.01
+
+
+def test_crosstalk_follows_the_victim_level():
+    grid = np.arange(-200e-12, 2e-9, 1e-12)
+    low = 0.01 * np.exp(-0.5 * ((grid - 100e-12) / 40e-12) ** 2)
+    neighbour = edges.Crosstalk(grid, low, -low, 2 * low, -2 * low)
+    times = np.array([100e-12, 600e-12])
+    bits = np.array([0, 1, 0, 0])
+    quiet = edges.crosstalk(neighbour, bits, 0.0, times, np.zeros(2))
+    held_high = edges.crosstalk(neighbour, bits, 0.0, times, np.ones(2))
+    assert quiet == pytest.approx([0.0, 0.01], abs=1e-6)
+    assert held_high == pytest.approx([0.0, 0.02], abs=1e-6)
+    one, zero = edges.pda_levels(rc_pair(), np.array([300e-12]), [(neighbour, 0.0)])
+    alone_one, alone_zero = edges.pda_levels(rc_pair(), np.array([300e-12]))
+    assert one[0] < alone_one[0] and zero[0] > alone_zero[0]
+
+
+def test_periodic_waveform_repeats():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0])
+    times = np.arange(0, bits.size * UI, 5e-12)
+    wave = edges.periodic_waveform(rc_pair(), bits, 0.0, times)
+    later = edges.periodic_waveform(rc_pair(), bits, 0.0, times, periods=5)
+    assert wave == pytest.approx(later, abs=1e-6)
+
+
+def test_longest_open_run():
+    assert edges.longest_open([0, 1, 1, 0, 1, 1, 1, 0]) == (4, 3)
+    assert edges.longest_open([0, 0]) == (0, 0)

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from kobus.prbs import prbs7
+from model import agreement, budget, characterise, margins
+from model_synthetic import characterisation
+
+
+@pytest.fixture(scope="module")
+def char():
+    return characterise.check(characterisation())
+
+
+def test_budget_sums_to_its_terms(char):
+    found = {term.name: term for term in budget.terms(char, delay_code=35, vref_code=31)}
+    assert found["slicer aperture"].value == 20
+    assert found["strobe path against supply noise"].value == pytest.approx(25.0)
+    assert found["delay quantisation"].value == pytest.approx(20.0)
+    assert found["Vref quantisation"].value == pytest.approx(16.0, abs=0.01)
+    assert found["slicer offset, even against odd"].value == pytest.approx(2 * 3 * 7 / np.sqrt(2))
+    assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20)
+    assert budget.charged(found.values(), "voltage") == pytest.approx(29.698 + 16.0 + 4 + 25 + 14, abs=0.01)
+    timing_band, voltage_band = budget.training_bands(char)
+    assert timing_band == pytest.approx((20 + 25 + 2) / 2 * 1e-12)
+    assert voltage_band == pytest.approx((4 + 25 + 14) / 2 * 1e-3)
+
+
+def test_budget_needs_the_supply_run():
+    partial = characterisation()
+    partial["supply"] = None
+    with pytest.raises(characterise.CharacterisationError):
+        budget.terms(partial)
+
+
+def rc_edges_of_eye(threshold, band, tau=40.0, start=260.0, ui=500.0, vdd=1.2):
+    """Ends of the open span of an RC eye (ps from the driver edge), lone ones and zeros worst."""
+    left = max(-tau * np.log(1 - (threshold + band) / vdd), -tau * np.log((threshold - band) / vdd))
+    right = min(-tau * np.log((threshold + band) / vdd), -tau * np.log(1 - (threshold - band) / vdd))
+    return start + left, start + ui + right
+
+
+def test_margins_of_an_rc_eye_at_its_centre(char):
+    result = margins.margins(char, 8, 4, 31, 35)
+    level = characterise.vref_levels(char)[31]
+    band = (4 + 25 + 14) / 2e3
+    shift = 3 * 7 / np.sqrt(2) / 1e3
+    lefts, rights = zip(*(rc_edges_of_eye(level + sign * shift, band) for sign in (1, -1)))
+    position = 260 + 40 * np.log(2) + 250
+    side = (20 + 25 + 2 + 10 + 20) / 2
+    assert result["setup_ui"] == pytest.approx((position - max(lefts) - side) / 500, abs=0.004)
+    assert result["hold_ui"] == pytest.approx((min(rights) - position - side) / 500, abs=0.004)
+
+
+def test_pda_eyes_of_the_rc_slice(char):
+    eyes = margins.pda_eyes(char, 8, 4, 0.6)
+    # tau 40 ps: a lone bit reaches all but exp(-12.5) of the swing
+    assert eyes["core"][0] == pytest.approx(1200, abs=1)
+    left, right = rc_edges_of_eye(0.6, 0.0)
+    assert eyes["bump"][1] == pytest.approx((right - left) / 500, abs=0.005)
+
+
+def test_margins_move_with_the_code(char):
+    centre = margins.margins(char, 8, 4, 31, 35)
+    late = margins.margins(char, 8, 4, 31, 40)
+    early = margins.margins(char, 8, 4, 31, 30)
+    assert late["setup_ui"] == pytest.approx(centre["setup_ui"] + 0.1, abs=0.004)
+    assert late["hold_ui"] == pytest.approx(centre["hold_ui"] - 0.1, abs=0.004)
+    assert early["setup_ui"] == pytest.approx(centre["setup_ui"] - 0.1, abs=0.004)
+
+
+def test_margins_of_a_clock_outside_the_eye_are_negative(char):
+    result = margins.margins(char, 8, 4, 31, 10)
+    assert min(result["setup_ui"], result["hold_ui"]) < 0
+
+
+def test_ber_falls_with_less_supply_jitter():
+    quiet, noisy = characterisation(), characterisation()
+    noisy["supply"]["ps_per_mv"] = 6.0
+    low, assumed = margins.log10_ber(characterise.check(quiet), 8, 4, 31, 35)
+    high, _ = margins.log10_ber(characterise.check(noisy), 8, 4, 31, 35)
+    assert np.isfinite(low) and low < high < 0
+    assert assumed["sigma_v_mv"] == pytest.approx(np.hypot(2.0, 25 / 7))
+    assert assumed["sigma_t_ps"] == pytest.approx(25 / 7)
+
+
+def test_best_codes_take_the_widest_run_in_either_order():
+    found = np.full((4, 64, 256), 9)
+    found[3, 20, 40:60] = 0
+    found[3, 30, 100:140] = 0
+    assert margins.best_codes(found, 4) == (30, 120)
+    found = np.full((4, 64, 256), 9)
+    found[3, 30, 40:80] = 0
+    found[3, 20, 100:120] = 0
+    assert margins.best_codes(found, 4) == (30, 60)
+    assert margins.best_codes(found, 1) is None
+
+
+def test_agreement_errors_in_both_orders():
+    assert agreement.error_pct(0.9, 1.0) == pytest.approx(10.0)
+    assert agreement.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert agreement.error_pct(1.0, 0.8) == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        agreement.error_pct(1.0, 0.0)
+
+
+def test_agreement_of_the_model_with_itself(char):
+    bits = prbs7(160)
+    time = np.arange(0, 90e-9, 2e-12)
+    bump = agreement.bump_waveform(char, bits, time, 4)
+    result = agreement.compare(char, time, bump, bits, 0.6, 4, 20e-9)
+    assert result["height_error_pct"] == pytest.approx(0, abs=0.5)
+    assert result["width_error_pct"] == pytest.approx(0, abs=2.5)
+    assert result["model_width_ui"] > 0.8
