@@ -2,6 +2,7 @@
 """kobus benches: `blocks` characterises every block at the corner, `lane` runs the whole transistor lane."""
 
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kobus import channel, lane, sim  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 LEAF_CELLS = ["tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer", "rx_demux4",
               "strobe_rx", "strobe_delay", "rx_clktree", "vref_dac"]
@@ -65,7 +67,9 @@ def blocks():
         say(f"channel_loss_{length}mm_db", channel.loss_db(length, 1e9, corner["temp"]))
 
     # strobe delay line at every code
+    measured = {}
     figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner)
+    measured["delay_table"] = figures["table"]
     for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
                  "delay_insertion_ps"):
         say(name, figures[name])
@@ -74,19 +78,25 @@ def blocks():
 
     # Vref DAC at every code, and its settling
     figures = vref.characterise(sub(folder, "vref"), header, netlists, corner)
+    measured["vref"] = figures
     for name in ("vref_low_pct", "vref_high_pct", "vref_max_step_mv", "vref_min_step_mv", "vref_settle_ns",
                  "vref_ripple_mv"):
         say(name, figures[name])
 
     # slicer, strobe receiver, clock tree and demux
-    for module, call in ((slicer, "characterise"), (strobe, "characterise_rx"), (rxclock, "characterise")):
+    for key, module, call in ((None, slicer, "characterise"), ("strobe_rx", strobe, "characterise_rx"),
+                              ("tree", rxclock, "characterise")):
         figures = getattr(module, call)(sub(folder, module.__name__.split(".")[-1]), header, netlists, corner)
+        if key:
+            measured[key] = figures
         for name, value in figures.items():
             if isinstance(value, (int, float)):
                 say(name, value)
 
     # driver edge responses through 4 mm and 8 mm at each strength
-    result = driver.step_responses(sub(folder, "driver"), header, netlists, (corner_name, corner))
+    result = driver.step_responses(sub(folder, "driver"), header, netlists, (corner_name, corner),
+                                   neighbour_ohms=lane.NEIGHBOUR_OHMS)
+    measured["steps"] = result
     for (length, strength), edges in sorted(driver.edge_figures(result).items()):
         for name, value in edges.items():
             say(f"driver_{length}mm_{strength}seg_{name}_ps", value * 1e12)
@@ -96,8 +106,84 @@ def blocks():
     if corner_name == "tt" and "SIGNOFF_DIR" not in os.environ:
         driver.plot_step_responses(result, ROOT / "doc/plots/driver_steps.png")
 
-    note("setup and hold margins, BER and training time need the model and the logic, which are not built")
+    # the model on these runs and its own, the budget, the error tables and training
+    from kobus.logic import train
+
+    plot = ROOT / "doc/plots/margin_scan.png" if corner_name == "tt" and "SIGNOFF_DIR" not in os.environ else None
+    model_bench.run(sub(folder, "model"), header, netlists, corner_name, corner, say, note, train=train,
+                    measured=measured, plot_path=plot)
+
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
+
+
+EYE_HEIGHT_MV = 500.0
+EYE_WIDTH_UI = 0.55
+
+
+def minimum_strength(char, length):
+    """Weakest strength whose worst-case eye at the RX bump meets the eye rows, from the model."""
+    from model import margins
+
+    for strength in range(1, 5):
+        height, width = margins.pda_eyes(char, length, strength, char["vdd"] / 2)["bump"]
+        if height >= EYE_HEIGHT_MV and width >= EYE_WIDTH_UI:
+            return strength
+    return 4
+
+
+def lane_bench():
+    """What training needs, training on the model, both transistor lanes at the trained codes, then the gearbox."""
+    from kobus import logic
+
+    corner_name, corner, folder, header, netlists = setup("lane")
+    vdd = corner["vdd"]
+
+    # block runs and the model's error tables
+    char = model_bench.prepare(sub(folder, "model"), header, netlists, corner_name, corner, note,
+                               jobs=2 * lane.parallel_jobs())
+    tables = model_bench.write_tables(char, sub(folder, "model"))
+
+    # the RTL sequencer trains each channel on its table
+    codes, trained = {}, {}
+    for length in (8, 4):
+        minimum = minimum_strength(char, length)
+        result = logic.train(tables[length], sub(folder, f"train{length}"), case=dict(min_strength=minimum))
+        if result["failure"]:
+            raise lane.LaneError(f"{length} mm: training ended in {result['failure_name']}")
+        codes[length] = (result["strength"], result["vref_code"], result["delay_code"])
+        trained[length] = result
+        note(f"{length} mm: trained in {result['cycles']} word clocks, minimum strength {minimum} from the model's "
+             f"eye at the bump, passing run {result['run_first']} to {result['run_last']}, "
+             f"Vref {result['vref_first']} to {result['vref_last']}")
+
+    # both transistor lanes at the trained codes
+    runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes)
+
+    # bits and latency through rx_gearbox at the alignment the RTL finds
+    # A lane whose words cannot be aligned at the fixed latency prints no bits or latency, so
+    # those rows fail, while its eye and energy still print.
+    for length, run in runs.items():
+        words = len(run["sent"]) // 16
+        try:
+            events = lane.demux_events(run["waves"], vdd)
+            replay = logic.replay_rx(events, lane.word_edges(words + 6), sub(folder, f"replay{length}"),
+                                     sent_words=words - 1)
+        except (lane.LaneError, logic.LogicError) as error:
+            note(f"{length} mm: no words at the trained alignment: {error}")
+            continue
+        say(f"errors_{length}mm", replay["errors"])
+        say(f"bits_{length}mm", replay["bits_compared"])
+        say(f"latency_{length}mm_words", replay["latency_words"])
+        say(f"latency_{length}mm_shift_words", replay["shift_words"])
+        say(f"write_to_read_slack_{length}mm_ns", replay["slack_ns"])
+
+    # the model's eye against the 8 mm lane's, same bits
+    waves = runs[8]["waves"]
+    threshold = float(waves["vref"][waves["time"] >= lane.SETTLE].mean())
+    try:
+        model_bench.agreement_figures(char, waves, runs[8]["sent"], threshold, codes[8][0], lane.SETTLE, say)
+    except ValueError as error:
+        note(f"no model agreement: {error}")
 
 
 def delay_sweep():
@@ -112,20 +198,25 @@ def delay_sweep():
     note(f"all 256 codes at {corner_name}, schematic")
 
 
+def cpu_minutes():
+    """CPU of this bench and every simulation it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main(argv):
-    modes = {"blocks": blocks, "delay-sweep": delay_sweep}
-    if len(argv) != 2 or argv[1] not in (*modes, "lane"):
+    modes = {"blocks": blocks, "lane": lane_bench, "delay-sweep": delay_sweep}
+    if len(argv) != 2 or argv[1] not in modes:
         print("usage: kobus_bench.py blocks|lane|delay-sweep", file=sys.stderr)
         return 2
     try:
-        if argv[1] in modes:
-            modes[argv[1]]()
-        else:
-            corner_name, corner, folder, header, netlists = setup("lane")
-            lane.run(folder, header, netlists, corner_name, corner, say, note)
+        modes[argv[1]]()
     except Exception as error:  # any failed run must fail the bench
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
         return 1
+    finally:
+        note(f"bench CPU {argv[1]} {os.environ.get('SIGNOFF_CORNER', 'tt')}: {cpu_minutes():.1f} min")
     return 0
 
 

@@ -19,8 +19,8 @@ RECENTRE = dict(recentre=1, interval=32)
 
 
 def table_source(length_mm, workdir):
-    """The error table the bench trains on."""
-    return ROOT / f"tests/cases/logic_table_{length_mm}mm.memh"
+    """The error table the bench trains on: the model's, from the committed typical-corner characterisation."""
+    return model_table(length_mm, workdir)
 
 
 def model_table(length_mm, workdir):
@@ -65,6 +65,33 @@ def judge_trained(result, extra=""):
         text = "chosen code outside the lane's passing region " if result["trained"] else ""
     return passed, (text + codes_text(result) + f" latency={result['latency_words']} "
                     f"failure={result['failure_name']} {extra}").strip()
+
+
+traces = {}
+
+
+def plot_trace(trace, path, title):
+    """Codes and window error counts against word clocks, from a training trace."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    rows = np.genfromtxt(trace, delimiter=",", names=True)
+    if rows.size < 2:
+        raise ValueError(f"training trace {trace} has no rows")
+    figure, axes = plt.subplots(4, 1, figsize=(7, 6), dpi=100, sharex=True)
+    for axis, name, label in zip(axes, ("strength", "vref_code", "delay_code", "errors"),
+                                 ("strength", "Vref code", "delay code", "window errors")):
+        axis.step(rows["cycle"], rows[name], where="post", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[-1].set_yscale("symlog", linthresh=1)
+    axes[-1].set_xlabel("word clocks from reset release (8 ns each)")
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def run_cases(workdir):
@@ -130,10 +157,15 @@ def run_cases(workdir):
     failures = 0
     tool_errors = 0
     cycles = {}
+    traces.clear()
     for name, length, settings, judge in cases:
         started = time.time()
         try:
             result = logic.train(table_source(length, workdir), workdir, case=settings)
+        except logic.TrainingHang as error:
+            failures += 1
+            case_line(name, False, f"sequencer hung: {error}")
+            continue
         except logic.LogicError as error:
             tool_errors += 1
             failures += 1
@@ -144,6 +176,7 @@ def run_cases(workdir):
         case_line(name, passed, f"{text} wall={time.time() - started:.0f}s")
         if name.startswith("train_"):
             cycles[length] = result["cycles"]
+            traces[length] = result["trace_path"]
     return cases, failures, tool_errors, cycles
 
 
@@ -209,6 +242,9 @@ def main():
     say("unknown_outputs", reset["unknown_outputs"])
     for length, value in sorted(cycles.items()):
         say(f"training_cycles_{length}mm", value)
+    if "SIGNOFF_DIR" not in os.environ and 8 in traces:
+        plot_trace(traces[8], ROOT / "doc/plots/training_trace.png",
+                   "Training over 8 mm on the model's typical-corner table (RTL in Icarus)")
     print(f"# logic bench wall time {time.time() - started:.0f} s, Python CPU {time.process_time() - cpu:.1f} s "
           f"(Icarus runs in child processes)", flush=True)
     if tool_errors:

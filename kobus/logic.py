@@ -37,6 +37,10 @@ class LogicError(RuntimeError):
     pass
 
 
+class TrainingHang(LogicError):
+    """The sequencer was still busy when the testbench's bounded run ended: a failure of the design, not the tool."""
+
+
 # tables
 
 def read_table(path):
@@ -294,7 +298,7 @@ def train(table_path, workdir, case=None, seed=1):
 
     values = read_results(run_dir / "result.txt", REGISTERS + BENCH_KEYS)
     if values["timed_out"]:
-        raise LogicError(f"training neither ended nor failed within the bench's time limit ({run_dir})")
+        raise TrainingHang(f"training neither ended nor failed within the bench's time limit ({run_dir})")
     status = int(values["status"])
     failure = status >> 12
     trained = bool(status & 2)
@@ -393,12 +397,13 @@ def lane_events(word_edges, strobe_delay_s, words, divider_phase=0, flip_bits=()
     return events
 
 
-def replay_rx(events, word_edges, workdir):
+def replay_rx(events, word_edges, workdir, sent_words=None):
     """Latency, errors and FIFO slack of the lane's pin 0 through rx_gearbox and rx_align in Icarus.
 
     events are (time_s, "e" or "o", (b0, b1, b2, b3)) at the demux clocks' rising edges, b0 the
     earliest bit; word k enters tx_gearbox at word_edges[k]. The aligner may use the first two
-    received words, which are not counted.
+    received words, which are not counted. Only words below sent_words (default: every edge) were
+    sent whole, so only those are judged.
     """
     from kobus.prbs import prbs7
 
@@ -454,12 +459,17 @@ def replay_rx(events, word_edges, workdir):
     if not votes:
         raise LogicError("no received word matches a sent word at any latency")
     latency = max(votes, key=votes.get)
-    errors = sum(bin(value ^ sent[m - FIXED_LATENCY]).count("1") for m, value in received.items()
-                 if m - FIXED_LATENCY >= 0)
-    if checker_errors > errors:
+    # a word is judged only if every one of its bits was sent
+    whole = edges.size if sent_words is None else int(sent_words)
+    judged = {m: value for m, value in received.items() if 0 <= m - FIXED_LATENCY < whole}
+    if not judged:
+        raise LogicError("no received word holds a sent word at the fixed latency")
+    errors = sum(bin(value ^ sent[m - FIXED_LATENCY]).count("1") for m, value in judged.items())
+    # the RTL checker also sees the words after the last one sent, so the two agree only when every word was sent
+    if sent_words is None and checker_errors > errors:
         raise LogicError(f"the RTL checker counted {checker_errors} errors where the words hold {errors}")
     return dict(latency_words=latency, shift_words=latency - FIXED_LATENCY, errors=errors,
-                bits_compared=16 * len(received), slack_ns=min(slack) / 1000.0, words=len(received),
+                bits_compared=16 * len(judged), slack_ns=min(slack) / 1000.0, words=len(judged),
                 aligned_at_word=aligned, checker_errors=checker_errors)
 
 
