@@ -130,13 +130,21 @@ Large insertion delay
    Code 0 of the delay line is 1.15 ns at ff, 1.47 ns at tt and 1.97 ns at ss, and strobe_rx and rx_clktree
    add about 0.45 ns at tt. That is about three times the 750 ps of untracked delay that the timing budget
    assumed, so supply noise moves the strobe about three times as far (about 70 ps per 25 mV instead of 25).
-   The model's budget must charge this term; it is not yet built.
+   The model's budget now charges it from a supply-step deck at the trained code: 3.27 ps/mV at tt and
+   5.35 ps/mV at ss (``blocks``, schematic), so 82 ps and 134 ps for 25 mV of supply noise.
 
 Cost of the delay sweep
    One short transient a code costs 8 to 13 CPU seconds, so all 256 codes take 45 to 57 CPU minutes a corner.
    The ``blocks`` bench measures the 48 codes that hold every fine step with the first coarse group off and on,
    every coarse wrap step, and the last step (``kobus.delayline.SUBSET``). The steps inside the other coarse
    groups are the same fine steps with more load behind them and are not measured at every corner.
+
+Duty error of strobe_rx when cold
+   At the crossing of ss transistors, 1.14 V and -40 C, the self-biased amplifier of strobe_rx delayed
+   rising edges by 305 ps and falling edges by 435 ps, which is 155 ps of duty error against 4 ps at the
+   locked ss corner, because the amplifier's output no longer centred on the output inverter's threshold.
+   Two inverter legs joined by weak cross-coupled pairs replace it. The strobe_rx deck gives 1.7 to 2.7 ps
+   of duty error at tt, ss, ff and all four crossings, and 151 ps of delay at tt against 164 ps.
 
 Clock tree
 ----------
@@ -192,3 +200,87 @@ Sampling point of the chosen delay code
    still carried 288 bits without error at ff over 4 mm, since the slicer decides some tens of picoseconds after
    its clock edge. The centre of the horizontal opening is the better target; training will replace the bench's
    choice, and the bench keeps the present rule until then.
+
+Crossed corners
+---------------
+
+Slicer at mid-rail when cold
+   At ss, 1.14 V and -40 C with the reference at 50 % of VDD, 5 mV decisions came out wrong or not at all,
+   20 mV took 495 to 506 ps and 50 mV 376 to 404 ps. At 40 and 60 % the slicer resolved 5 mV in 350 to
+   390 ps. Both input pairs are near threshold at mid-rail when cold. It is not mended and stands in
+   ``signoff/pending``.
+
+Vref settling when cold
+   At the same crossing the DAC settled in 151 ns rising and 90 ns falling, inside the 160 ns of the
+   project's row. The blocks deck gives each step 120 ns and so reports such a step as never settling;
+   the crossed-corner run lengthens the segment to 300 ns.
+
+Stop time of the delay deck
+   The first crossed run of the delay line at ss and -40 C lost the second falling edge from code 15 on.
+   The deck stops each code's run at the previous code's delay plus 0.6 ns, and the subset jumped from code
+   3 to 15. A margin of 2.5 ns gave every code: 2251 ps of range and steps of 8.1 to 9.4 ps.
+
+Logic
+-----
+
+Slow PRBS7 in Icarus
+   The first PRBS7 maps were 127-step unrolled function loops per pin, and the whole slice simulated 22 word
+   clocks a second. The words are now chunked 6-bit XOR nets with a second generator 31 bits ahead for the
+   checker, and a whole 8 mm training (7558 word clocks on the synthetic table) takes 9 to 14 s.
+
+Lost Vref blanking
+   The measure task cleared the flag that the Vref write raised in the same clock, since the last
+   non-blocking write wins, so Vref writes got only the 8-word guard. On the 4 mm synthetic table the search
+   found Vref 19 to 32 instead of 19 to 45. Now every guard compares Vref and strength with the values of
+   the last window and extends itself to 20 words on a change.
+
+Testbench ck4 high time
+   With a 4 ns high time on an 8 ns ck4 period, a probe that moved the strobe 150 ps earlier removed one
+   ck4 edge, the ring skipped a group, and every re-centring ended in a retraining (6 in 240 us). The
+   testbench's ck4 is now high for 2 ns.
+
+Byte capture at time zero
+   The testbench missed the byte captured at t = 0, so the slicer model read bytes one late and found about
+   880 errors at delay codes 112 to 128 that the table marks passing. Bytes are now indexed by capture time.
+
+Deep search logic
+   The run searches in train_seq were nested 32-step combinational loops and the aligner a 64-deep priority
+   chain. Runs are now tracked as results come in, and the aligner ORs the matching positions, since only
+   one position can match two words in a row.
+
+A hung sequencer counted as a tool error
+   With re-centring stepping the wrong way (the planted fault ``recentre_sign``), the sequencer was still
+   retraining when the testbench's bounded run ended, and the bench reported a tool error and exited 1, so
+   the fault gave no value rather than a failure. A sequencer that is still busy at the end of its bounded
+   run is now a failed case.
+
+Model
+-----
+
+Aperture at small overdrive
+   Over 10 to 300 mV the slicer's decision times spread 131 ps at tt and 144 ps at ss from 25 mV. The margins
+   already close the eye within about 37 mV of Vref (noise band plus offset), so the aperture is taken from
+   40 mV up: 15.6 ps at tt and 46.9 ps at ss.
+
+A second failing band every UI
+   Counting each sample against its own bit gave a false failing band every UI. The RTL checker is
+   self-synchronising, so the table now counts the checker's flags on the received stream, and a code where
+   the two slicers fall on different bits drops one bit and repeats another, which the checker flags.
+
+Dead stream passes the checker
+   A Vref code above the eye gives all zeros and no flags. Such windows are saturated, as the RTL's
+   transition count fails them.
+
+Driver input edges
+   The driver is 21 ps faster behind tx_ser8, and 30 ps faster behind tx_strobe, than behind the step deck's
+   kit buffer. The launch offsets are taken from the launch run's own flights.
+
+strobe_rx behind the pads
+   strobe_rx delays the strobe by 132.6 ps behind the real pads against 150.8 ps from its own deck's rounded
+   source. The composition of the sampling phase uses the value in place.
+
+Matching edges in the supply-step deck
+   The 2.2 ns strobe path is longer than a strobe period, so matching each edge to the next clock edge
+   measured it modulo 1 ns. Each edge is now matched to the clock edge after the expected path less half a
+   period.
+

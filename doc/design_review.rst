@@ -23,8 +23,9 @@ part stands in ``signoff/pending``.
      - Worst-case eye aim of 0.65 UI at ss, delay steps of at most 10 ps at ss with an 8-bit code, rise and
        fall matched within 10 ps per code, strobe_rx duty error at most 10 ps, every term charged in the
        model's budget.
-     - ``blocks`` prints the delay line's largest rise-minus-fall (``delay_rise_fall_ps``) and the strobe
-       receiver's duty error at each corner. The setup and hold rows need the model: not yet run.
+     - ``blocks`` prints the delay line's largest rise-minus-fall (``delay_rise_fall_ps``), the strobe
+       receiver's duty error and every budget term (``budget_*``) at each corner, and the setup and hold
+       rows after the RTL sequencer trains on the model (model).
    * - R2
      - Both demuxes shared one /2 and /4, which toggle 50 to 150 ps after a strobe edge while that edge's
        slicer decides 80 to 200 ps after it, so bits near threshold were latched new or old by pattern.
@@ -41,21 +42,22 @@ part stands in ``signoff/pending``.
      - Serious
      - Synchronous reset of the dividers in ``rx_clktree``, released on a known strobe edge; the lane
        starts in reset.
-     - ``blocks`` prints ``divider_phase``, which must be equal at every corner. The latency rows need the
-       logic: not yet run.
+     - ``blocks`` prints ``divider_phase``, which must be equal at every corner. The logic bench trains from
+       each of the four divider phases (``divider_phase_0`` to ``_3``). The latency rows replay the
+       transistor demux outputs through ``rx_gearbox``.
    * - R4
      - Training started Vref search at the reset delay code, whose phase moves by half a UI from ff to ss,
        and a weak strength with no passing point ended training.
      - Serious
      - Vref from mid-scale, a coarse delay sweep first, a strength with no passing point marked unusable.
-     - Logic bench cases stepping the insertion delay through one UI: not yet run.
+     - Logic bench cases ``insertion_4mm_*`` and ``insertion_8mm_*`` (eight steps of one UI each).
    * - R5
      - A self-synchronising PRBS7 checker counts no errors on an all-zero stream, so a dead lane passed.
      - Serious
      - Non-zero seed, a transition count per window, a strobe activity check before each loop. The lane
        bench fails a stream with too few transitions.
      - ``tests/test_prbs.py`` and ``tests/test_bits.py`` (an all-zero stream is flagged); logic bench cases
-       for stuck pins and a dead strobe: not yet run.
+       ``stuck_low``, ``stuck_high``, ``no_strobe`` and ``zero_seed``, each ending in its failure code.
    * - R6
      - A ladder tapped at exactly 30 and 70 % fails at a resistor corner, since contact resistance does not
        scale with the sheet and switch leakage at 110 C pulls the end taps inward.
@@ -74,7 +76,8 @@ part stands in ``signoff/pending``.
      - Trained at 1.26 V and run at 1.14 V, the untracked strobe delay grows by about 112 ps.
      - Serious
      - Periodic re-centring with a stated drift budget between probes (see S1 for how it probes).
-     - Logic bench case training at one supply and re-centring at the other: not yet run.
+     - Logic bench cases ``drift_ramp_4mm`` (350 ps at 2 ps/us, followed without an error) and
+       ``drift_step_4mm`` (350 ps at once, a detected slip and one retraining).
    * - R9
      - Switching a delay tap while the strobe runs made a runt pulse in 15 to 30 % of changes.
      - Minor
@@ -91,19 +94,22 @@ part stands in ``signoff/pending``.
      - 600 ps at ff was too short to hold one UI plus a passing window.
      - Minor
      - At least 1 ns at ff; runs touching a scan end are rejected.
-     - ``delay_range`` (``blocks``); the logic bench's insertion-delay cases are not yet run.
+     - ``delay_range`` (``blocks``) and the logic bench's insertion-delay cases.
    * - R12
      - The weakest strength that trains can leave a 0.50 UI or 300 mV eye.
      - Minor
      - The weakest strength whose margins meet 0.15 UI plus 0.05 UI and whose eye meets the
        specification (see S2 for how the hardware can judge it).
-     - The eye rows with trained codes: not yet run with training.
+     - The eye rows with trained codes. The ``lane`` bench sets the minimum-strength register from its
+       model's worst-case eye at the RX bump (500 mV and 0.55 UI), and the logic bench case
+       ``min_strength_above_4mm`` checks that training honours it.
    * - R13
      - A read latency of 3 word clocks leaves about 1 ns, and a trained read latency would not prove it
        constant.
      - Minor
      - Read latency is an RTL constant of 4 word clocks.
-     - The latency rows: not yet run (logic).
+     - The latency rows at every corner on both channels, from the transistor demux outputs replayed
+       through ``rx_gearbox`` in Icarus; the lane also prints the FIFO's write-to-read slack.
    * - R14
      - The AC-DBI encoder as a 16-step serial chain takes about 40 ns at the slow Liberty corner.
      - Minor
@@ -116,25 +122,148 @@ part stands in ``signoff/pending``.
      - Serious
      - Training stores the offsets of both edges of the passing run; each re-centring probes near both
        edges at those offsets and moves one code towards the centre.
-     - The logic bench with a drifting passing window: not yet run (logic).
+     - The logic bench's drift cases; the planted fault ``recentre_sign`` (re-centring moving the wrong
+       way) must fail the logic bench.
    * - S2
      - The sequencer sees passing codes only. The DAC spans 476 mV at 1.14 V, so a 500 mV eye cannot be
        confirmed, and a fixed threshold in codes means 0.09 UI at ff or rejects every eye at ss.
      - Serious
      - Codes per UI are measured from the spacing of like edges of adjacent passing runs, and the eye
        height test becomes a minimum-strength register per channel set from the model's worst corner.
-     - The logic bench's strength cases: not yet run (logic).
+     - The logic bench's training and ``min_strength_above_4mm`` cases.
    * - S3
      - One PRBS on all 18 pins makes neighbours always switch together, so training sees a wider and
        earlier passing run than traffic does.
      - Serious
      - Each pin sends PRBS7 at its own well-separated phase, with DBI bypassed during training. The lane
        bench already gives each neighbour and every other pin its own phase.
-     - The logic bench, checking that neighbours switch both together and in opposition: not yet run.
+     - The logic bench cases ``neighbours_together_8mm`` and ``neighbours_opposed_8mm``. They narrow the
+       table's passing runs by 2 and 4 codes each side; the model's own tables with neighbours together or
+       opposed exist (``model.table``) but the logic bench does not use them yet.
    * - S4
      - With about 14 pF of decoupling on a high-resistance ladder, Vref settles in 0.35 us (44 words), far
        longer than a search step of 8 words, so the search tests a Vref many codes behind.
      - Serious
      - A settling limit for ``vref_dac`` of 160 ns at every corner (a row of the project's own,
        ``vref_settle``), measured by ``blocks``; training discards 20 words after every Vref write.
-     - ``vref_settle`` (``blocks``) at every corner; the logic bench's settling model is not yet run.
+     - ``vref_settle`` (``blocks``) at every corner; the logic bench case ``vref_settling_8mm`` with the
+       DAC's settling modelled (on the typical-corner tables every Vref code passes at the trained strength,
+       so this case is weak there).
+
+Review of the first lane
+------------------------
+
+The landed lane was read as a design review reads one (every leaf netlist, the lane deck, the benches and
+their logs, the receiver waveforms at tt, ss and ff, a profile of one lane deck). Its findings follow, with
+those of one reader of the work planned after it (N1 to N5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A lane run cost about 15 CPU s a simulated ns, so CI took 66 to 87 minutes on 8 cores and could not
+       run on 2.
+     - Serious
+     - The lane deck is a plain testbench (``benches/lane.sp``) with KLU, whole slicers on the victim only
+       and the neighbour pads loaded by their slicers' input devices, no pre-runs, and the bench's own jobs
+       sized from the cores. See the design notes under Lane for each lever's measured effect.
+     - ``.ci/run`` prints the wall time, the core count and the CPU minutes of the whole check and of each
+       bench. The lane bench's target of 40 CPU minutes a corner is not met (``lane_cpu`` in
+       ``signoff/pending``).
+   * - L2
+     - The strobe path from the RX pad to the slicer clock holds about 1.9 ns at tt that the data does not
+       share, about three times the budget's 750 ps.
+     - Serious
+     - A supply-step deck on strobe_rx, strobe_delay and rx_clktree at the trained code gives ps per mV
+       (``blocks.strobe_ps_per_mv``), and the budget charges it against 25 mV of stated supply noise.
+     - The setup and hold rows with that term: 3.27 ps/mV at tt (82 ps for 25 mV) and 5.35 ps/mV at ss
+       (134 ps), and the trained margins still meet 0.15 UI at tt and ss (model). Whether the drawn line
+       needs taps is decided with these figures when it is drawn.
+   * - L3
+     - The lane's comparison searched 48 bit shifts for its best alignment, so a lane with a wrong word
+       alignment passed.
+     - Moderate
+     - The transistor demux outputs, read at their measured ck4 edges, are replayed through ``rx_gearbox``
+       and the aligner of the RTL in Icarus, and words are compared at the fixed read latency.
+     - ``lane.errors_*``, ``bits_*`` and the latency rows at every corner; ``tests/test_logic.py`` (a
+       flipped bit, a byte shift, garbled events).
+   * - L4
+     - The bench's codes sampled 0.14 UI from an edge at tt and ff.
+     - Serious
+     - Codes come from the RTL sequencer trained on the model's error tables, which centres on the
+       passing run. The lane prints its own clock-to-crossing setup and hold from its waveforms.
+     - ``lane.lane_setup_*_ui`` and ``lane.lane_hold_*_ui`` beside the model's margins.
+   * - L5
+     - ``make lane`` on a fresh machine stopped at ``import skrf``.
+     - Moderate
+     - The Makefile's ``install`` step installs ``requirements.txt`` once; ``lane``, ``blocks``, ``logic``
+       and ``test`` depend on it, and ``.ci/run`` reaches it through ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME. ``make lane`` on a machine without the packages was
+       not tried separately.
+   * - N1
+     - On 2 cores the planned levers still leave about 80 CPU minutes a corner.
+     - Serious
+     - A CPU budget of about 200 minutes for the whole check, printed by CI.
+     - Not met. The whole check's CPU minutes are in the README.
+   * - N2
+     - A fault meant to move a model row can be bought back by training, and one that fails every strength
+       crashes the bench.
+     - Serious
+     - The model fault aims at a term training cannot restore, and ``blocks`` prints margins even when
+       training fails.
+     - ``blocks`` prints the margins at the model's best codes when training ends in a failure code. The
+       two circuit faults are not written yet (``faults`` in ``signoff/pending``).
+   * - N3
+     - Latency measured in ns cannot hold both latency rows.
+     - Moderate
+     - Latency is counted in word clocks at the edges where a word enters and leaves, through the RTL.
+     - The latency rows and ``lane.write_to_read_slack_*_ns``.
+   * - N4
+     - A supply step after training cannot be followed one code at a time.
+     - Moderate
+     - A ramp at a stated rate that re-centring follows, and a step that must end in a detected slip and
+       retraining.
+     - Logic bench cases ``drift_ramp_4mm`` and ``drift_step_4mm``.
+   * - N5
+     - A new lock file breaks every run until it is copied.
+     - Minor
+     - The whole lock is copied before anything else.
+     - ``signoff run`` compares the lock.
+
+Crossed corners
+---------------
+
+Each block's short characterisation was run once at four crossings of the specification's ranges
+(``make crossed-corners``, schematic, outside CI): ss transistors at 1.14 V and -40 C with slow passives,
+ff at 1.14 V and 110 C with fast passives, ss with fast passives and ff with slow passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, 1.14 V and -40 C the self-biased amplifier of strobe_rx gave 155 ps of duty error (4 ps at the
+       locked ss corner).
+     - Serious
+     - strobe_rx is now two inverter legs joined by weak cross-coupled pairs: 1.7 to 2.7 ps of duty error at
+       tt, ss, ff and all four crossings.
+     - ``blocks.strobe_rx_duty_error_ps`` at every corner, and ``make crossed-corners``.
+   * - C2
+     - At ss, 1.14 V and -40 C the slicer does not resolve 5 mV with its reference at 50 % of VDD (20 mV takes
+       about 500 ps), because both input pairs sit near threshold at mid-rail when cold. At 40 and 60 % it
+       resolves 5 mV.
+     - Moderate
+     - Not mended. The lane's eye is about 1 V high, so the slicer sees far more than 20 mV except within a
+       few ps of a crossing, but the aperture term at that crossing is larger than at ss.
+     - Listed as ``crossed_slicer_cold`` in ``signoff/pending``.
