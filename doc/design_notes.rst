@@ -201,6 +201,41 @@ Sampling point of the chosen delay code
    its clock edge. The centre of the horizontal opening is the better target; training will replace the bench's
    choice, and the bench keeps the present rule until then.
 
+Cost of the lane, second pass
+   Measured on one 16 ns window of a 64-bit 8 mm run at tt (ngspice CPU on a shared machine, so the
+   iterations a ns are the steadier figure): today's deck 14.5 CPU s a ns and 497 iterations a ns; KLU
+   13.0; whole slicers on the victim only 12.2; the deck as a plain testbench 11.6; the trapezoidal method at
+   reltol 2e-3 8.9 s and 351 iterations a ns. Every one of these took the same decisions in all 78 demux
+   groups, with the eye at the bump within 4 mV and the energy within 0.8 %. A 40 ps step limit, sine bench
+   clocks (which changed the bits) and abstol and vntol changes did not help. About 2,040 devices are
+   evaluated at every iteration, 538 of them in the delay line and 435 in the DAC, and the delay line's
+   stages keep edges in flight all the time, so the step is always set by the error limit. A 304-bit lane
+   run now takes 1503 CPU s over 8 mm and 1565 s over 4 mm (0 errors in 290 bits each with the old
+   comparison), so the lane bench still costs about 75 to 85 CPU minutes a corner against the 40 aimed for.
+
+Gear damping in the lane
+   At reltol 1e-3, trtol 15 and 20 ps steps, the gear method made the slicer clocks 38 ps late and the bump
+   6 ps late against a reference at reltol 1e-4 and 5 ps steps, so the lane's hold read 0.185 UI where the
+   reference gives 0.26. The error adds up over the delay line's 34 stages. The trapezoidal method at reltol
+   2e-3 leaves 12 ps and 2.5 ps. Part of the 0.14 UI of the first lane review's finding on the sampling
+   point was this error.
+
+Strobe start-up
+   Both strobe legs sit at 1.2 V at the operating point, and strobe_rx settles high or low depending on the
+   deck's element order (``.ic`` and ``.nodeset`` did not pin it). Half the delay line's off-unit plates
+   then start on the wrong side, and the clocks land 30 to 39 ps apart between the two starts. Not fixed;
+   it needs the strobe pair apart at reset or a DC path for the floating plates. Levers were compared only
+   between runs with the same start.
+
+Stop time of the lane
+   The old stop, 4 ns after the last bit, ended before the last demux group was taken, which happens about
+   5.4 ns after its bit at tt. A 10 ns tail leaves 2.1 ns to spare at tt, 2.5 at ss and 2.8 at ff.
+
+Bits for the gearbox
+   Replayed through rx_gearbox, a 304-bit run at tt aligned on sent word 3, and its last word came out
+   wrong because the run ended before the word's last demux group was written. The lane sends 352 bits and
+   judges sent words 4 to 20 (272 bits), which leaves one word in hand should a corner align later.
+
 Crossed corners
 ---------------
 
