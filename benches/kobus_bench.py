@@ -144,14 +144,13 @@ def lane_bench():
     tables = model_bench.write_tables(char, sub(folder, "model"))
 
     # the RTL sequencer trains each channel on its table
-    codes, trained = {}, {}
+    codes = {}
     for length in (8, 4):
         minimum = minimum_strength(char, length)
         result = logic.train(tables[length], sub(folder, f"train{length}"), case=dict(min_strength=minimum))
         if result["failure"]:
             raise lane.LaneError(f"{length} mm: training ended in {result['failure_name']}")
         codes[length] = (result["strength"], result["vref_code"], result["delay_code"])
-        trained[length] = result
         note(f"{length} mm: trained in {result['cycles']} word clocks, minimum strength {minimum} from the model's "
              f"eye at the bump, passing run {result['run_first']} to {result['run_last']}, "
              f"Vref {result['vref_first']} to {result['vref_last']}")

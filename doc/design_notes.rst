@@ -236,6 +236,26 @@ Bits for the gearbox
    wrong because the run ended before the word's last demux group was written. The lane sends 352 bits and
    judges sent words 4 to 20 (272 bits), which leaves one word in hand should a corner align later.
 
+Model against the lane, attempt 1
+   In the first whole check with trained codes (``signoff run`` on a clean clone, 352 bits a lane) the
+   model's eye at the RX bump over 8 mm came out 16.0 % lower in height and 28.4 % off in width against the
+   transistor lane at tt, 5.8 and 17.3 % at ss, and 4.0 and 4.4 % at ff. At tt the sequencer trains to one
+   segment, whose slow edge makes the width depend on the exact pattern, and the superposed edge responses
+   do not reproduce it. With four segments on an older lane the two agreed within 0.04 % and 2.1 %. The
+   width row stands in ``signoff/pending`` with this figure.
+
+Sampling point at ff
+   In the same run the ff lanes trained to delay codes 131 and 132 and carried 272 bits without error, but
+   the lane's own waveforms put the even clock 0.04 UI (8 mm) and 0.02 UI (4 mm) after the previous data
+   crossing, where the model placed it near the centre. So the model's composition of the sampling phase
+   (launch, flight, strobe_rx, delay table, tree, slicer delay) is off by about 0.2 UI at ff. Not mended
+   yet; listed as ``ff_sampling_point``.
+
+Time limit of the blocks bench
+   With the model, its block runs and training added, ``blocks`` costs about 33 CPU minutes a corner, and at
+   ff under a whole check's load it had not finished after its 40-minute limit, so every blocks row at ff
+   gave no value. The limit is now 90 minutes.
+
 Crossed corners
 ---------------
 

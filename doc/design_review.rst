@@ -198,7 +198,10 @@ those of one reader of the work planned after it (N1 to N5).
      - Serious
      - Codes come from the RTL sequencer trained on the model's error tables, which centres on the
        passing run. The lane prints its own clock-to-crossing setup and hold from its waveforms.
-     - ``lane.lane_setup_*_ui`` and ``lane.lane_hold_*_ui`` beside the model's margins.
+     - ``lane.lane_setup_*_ui`` and ``lane.lane_hold_*_ui`` beside the model's margins. In the first whole
+       check with trained codes they read 0.40 / 0.23 UI at tt and 0.36 / 0.39 UI at ss over 8 mm, but
+       0.04 / 0.85 UI at ff, so the model's sampling phase is off at ff (``ff_sampling_point`` in
+       ``signoff/pending``).
    * - L5
      - ``make lane`` on a fresh machine stopped at ``import skrf``.
      - Moderate
