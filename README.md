@@ -184,7 +184,8 @@ prints the wall time, the core count and the CPU minutes of everything it ran, t
 
 On a clean clone with an empty HOME (8 cores), the run took 3663 s of wall time and 387.7 CPU minutes: 268 pytest
 tests passed, and the `signoff run` spent 91.4, 86.9 and 95.9 CPU minutes on the lane benches at tt, ss and ff,
-33.3 and 32.7 on the blocks benches at tt and ss, and about 13 on the logic bench and its planted fault. That run
+33.3 and 32.7 on the blocks benches at tt and ss; the logic bench took 766 s of wall time and its planted fault
+322 s. That run
 ended in `SIGNOFF FAIL` for two reasons, both mended in the configuration and the pending list afterwards and not
 rerun as a whole: the blocks bench at ff passed its 40-minute limit under the run's load (now 90 minutes), and
 the model's eye width missed the 20 % row at tt (now listed). On 2 cores the same 388 CPU minutes cannot fit
