@@ -251,6 +251,13 @@ Sampling point at ff
    (launch, flight, strobe_rx, delay table, tree, slicer delay) is off by about 0.2 UI at ff. Not mended
    yet; listed as ``ff_sampling_point``.
 
+Composition check at ff
+   Run alone after the whole check, ``blocks`` at ff stopped with an error because the model's crossings at
+   the slicer input did not pair up with those of the transistor launch run, which is the same disagreement
+   the lane shows at ff. The check is a figure beside the rows, so it now notes that it could not pair them
+   and prints no figure, and the bench goes on to the tables, training and margins. That path was not run
+   at ff before this commit.
+
 Time limit of the blocks bench
    With the model, its block runs and training added, ``blocks`` costs about 33 CPU minutes a corner, and at
    ff under a whole check's load it had not finished after its 40-minute limit, so every blocks row at ff

@@ -110,7 +110,12 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
         say(f"model_run_{name}_cpu_s", seconds)
 
     # composition of the sampling phase
-    check = composition_check(char)
+    # A check that cannot pair the crossings says so and prints no figure; the margins still follow.
+    try:
+        check = composition_check(char)
+    except characterise.CharacterisationError as error:
+        note(f"composition check against the launch run not made: {error}")
+        check = None
     if check:
         say("model_core_crossing_error_ps", check["largest_ps"])
         say("model_strobe_rx_in_place_error_ps", check["strobe_rx_ps"])
