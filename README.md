@@ -81,7 +81,10 @@ in `signoff/pending`.
 ### Blocks and the model (transistors, schematic, and the model)
 
 Run: the `blocks` bench of the same `signoff run` at tt and ss. Its ff run did not finish within the bench's
-40-minute limit under that run's load; the limit is now 90 minutes.
+40-minute limit under that run's load; the limit is now 90 minutes. Run alone afterwards (`signoff sim ... blocks
+--corner ff`), it met the delay and Vref rows (1033 ps of range, steps of 3.5 to 5.0 ps, Vref 29.14 to 70.86 %)
+but stopped in the model's composition check, which is now a note; the ff margins have not been printed by a
+finished run yet.
 
 | Figure | tt | ss | Specification |
 |---|---|---|---|
