@@ -26,9 +26,6 @@ DELAY_CODES = (0, 1, 2, 3, 15, 16, 17, 31, 32, 47, 48, 239, 240, 254, 255)
 DELAY_MARGIN = 2.5e-9
 VREF_SEGMENT = 300e-9
 
-LEAF_CELLS = ["tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer", "rx_demux4",
-              "strobe_rx", "strobe_delay", "rx_clktree", "vref_dac"]
-
 FIGURES = {
     "delay": ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps", "delay_insertion_ps"),
     "vref": ("vref_low_pct", "vref_high_pct", "vref_max_step_mv", "vref_min_step_mv", "vref_settle_ns",
@@ -59,7 +56,7 @@ def run(name, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     header = sim.header_path(folder, corner)
     cells = folder / "cells.spice"
-    cells.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in LEAF_CELLS))
+    sim.write_leaf_netlist(cells)
     netlists = [cells, ROOT / "circuits/tx_ser8.spice"]
     failed = []
 

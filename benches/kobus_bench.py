@@ -13,9 +13,6 @@ sys.path.insert(0, str(ROOT))
 from kobus import channel, lane, sim  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 
-LEAF_CELLS = ["tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer", "rx_demux4",
-              "strobe_rx", "strobe_delay", "rx_clktree", "vref_dac"]
-
 
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -38,7 +35,7 @@ def leaf_netlist(folder):
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     path = folder / "cells.spice"
-    path.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in LEAF_CELLS))
+    sim.write_leaf_netlist(path)
     return path
 
 

@@ -10,6 +10,10 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# leaf cells, as listed in signoff/kobus.toml; the parents are included by the decks
+LEAF_CELLS = ("tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer", "rx_demux4",
+              "strobe_rx", "strobe_delay", "rx_clktree", "vref_dac")
+
 # corner table, as in the locked limits
 CORNERS = {
     "tt": dict(process="tt", vdd=1.20, temp=25, res="typ", cap="typ", hbt="typ"),
@@ -86,3 +90,10 @@ def run(deck, folder, timeout=3600):
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
     return text
+
+
+def write_leaf_netlist(path):
+    """The leaf cells' schematics gathered into one file, for runs outside signoff."""
+    path = Path(path)
+    path.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in LEAF_CELLS))
+    return path

@@ -25,9 +25,6 @@ LENGTHS = (4, 8)
 STRENGTHS = (1, 2, 3, 4)
 NEIGHBOUR_OHMS = lane.NEIGHBOUR_OHMS
 NEIGHBOUR_EDGE_PS = lane.NEIGHBOUR_EDGE_PS
-LEAF_CELLS = ["tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer", "rx_demux4",
-              "strobe_rx", "strobe_delay", "rx_clktree", "vref_dac"]
-
 LAUNCH_BITS = 32
 LAUNCH_STRENGTH = 4
 LAUNCH_LENGTH = 8
@@ -672,7 +669,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     header = sim.header_path(folder, corner)
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in LEAF_CELLS))
+    sim.write_leaf_netlist(netlist)
     kept = folder / "blocks.pickle"
     if args.reuse and kept.is_file():
         char = pickle.loads(kept.read_bytes())
