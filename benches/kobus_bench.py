@@ -212,6 +212,7 @@ def main(argv):
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
         return 1
     finally:
+        note(f"{len(sim.RESTORED)} ngspice run(s) restored from build/runs rather than simulated")
         note(f"bench CPU {argv[1]} {os.environ.get('SIGNOFF_CORNER', 'tt')}: {cpu_minutes():.1f} min")
     return 0
 

@@ -1,5 +1,6 @@
 """Strobe delay line: delay of every code, on transistors, and its figures."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -149,7 +150,7 @@ def line_load(netlists, node):
     ]
 
 
-def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0.6e-9):
+def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0.6e-9, previous=2.5e-9):
     values = corner_values(corner)
     vdd = values["vdd"]
     half = vdd / 2
@@ -177,7 +178,7 @@ def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0
         # one spare entry, so a single code still makes a vector
         f"compose codes values {' '.join(str(code) for code in codes + codes[-1:])}",
         "let index = 0",
-        "let previous = 2.5e-9",
+        f"let previous = {previous:g}",
         "option noinit",
         "option klu",
         f"while index < {len(codes)}",
@@ -204,14 +205,24 @@ def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0
     return "\n".join(lines) + "\n"
 
 
-def characterise(folder, header, netlists, corner, codes=SUBSET):
-    """Delay figures of strobe_delay driven by strobe_rx, the given codes in one ngspice run."""
+def characterise(folder, header, netlists, corner, codes=SUBSET, parts=4):
+    """Delay figures of strobe_delay driven by strobe_rx, the codes split over parts ngspice runs at once."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "strobe_delay_codes.spice"
-    deck.write_text(deck_text(header, netlists, corner, codes=codes))
-    log = sim.run(deck, folder)
-    table = parse_rows(log, codes)
+    codes = list(codes)
+    chunks = [chunk for chunk in (codes[k * len(codes) // parts:(k + 1) * len(codes) // parts]
+                                  for k in range(parts)) if chunk]
+
+    # The first code of a part has no previous code to size its run, so it is given a bound
+    # of 25 ps a code on top of the 2.5 ns that code 0 starts from.
+    decks = []
+    for k, chunk in enumerate(chunks):
+        deck = folder / f"strobe_delay_codes_{k}.spice"
+        deck.write_text(deck_text(header, netlists, corner, codes=chunk, previous=2.5e-9 + 25e-12 * chunk[0]))
+        decks.append(deck)
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        logs = list(pool.map(lambda deck: sim.run(deck, folder), decks))
+    table = parse_rows("\n".join(logs), codes)
     result = figures(table)
     result["table"] = table
     return result

@@ -4,11 +4,17 @@ import os
 import subprocess
 from pathlib import Path
 
+from kobus import runcache
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# finished runs, shared by the benches of a corner and carried into copies of the build
+RUNS = ROOT / "build/runs"
+RESTORED = []
 
 # leaf cells, as listed in signoff/kobus.toml; the parents are included by the decks
 LEAF_CELLS = ("tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer", "rx_demux4",
@@ -75,20 +81,35 @@ def _spiceinit(folder):
 
 
 def run(deck, folder, timeout=3600):
-    """Run one deck in batch mode, one thread. Returns the log text; raises on any error."""
+    """Run one deck in batch mode, one thread, or restore the same run from build/runs.
+
+    Returns the log text; raises on any error.
+    """
     folder = Path(folder).resolve()
     deck = Path(deck).resolve()
-    env = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    init = _spiceinit(folder)
+    env = dict(os.environ, SPICE_USERINIT_DIR=init, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=env, timeout=timeout)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "Timestep too small" in line or "Unable to open" in line or "no such command" in line]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
+
+    def simulate():
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  env=env, timeout=timeout)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+               or "Timestep too small" in line or "Unable to open" in line or "no such command" in line]
+        if done.returncode != 0 or bad:
+            raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
+        return text
+
+    if os.environ.get("KOBUS_RUN_CACHE", "1") == "0":
+        return simulate()
+    extra = runcache.simulator_version() + "\n" + (Path(init) / ".spiceinit").read_text()
+    key, outputs = runcache.deck_key(deck, folder, PDK_ROOT, extra, root=ROOT)
+    text, restored = runcache.cached_run(RUNS, key, outputs, folder, log, simulate)
+    if restored:
+        RESTORED.append(deck.name)
     return text
 
 

@@ -1,6 +1,7 @@
 """Vref DAC characterisation: per-code levels, steps, settling and kickback ripple."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -196,12 +197,23 @@ def characterise(folder, header, netlists, corner, transient=True, segment=SEGME
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
+    # the DC sweep and the transient run side by side
     deck = folder / "vref_dc.spice"
     deck.write_text(dc_deck(header, netlists, vdd))
     level_file = folder / LEVELS_FILE
     if level_file.exists():
         level_file.unlink()
-    sim.run(deck, folder)
+    output = folder / "vref_waves.txt"
+    if transient:
+        if output.exists():
+            output.unlink()
+        tran_deck = folder / "vref_tran.spice"
+        tran_deck.write_text(transient_deck(header, netlists, vdd, output.name, segment))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(sim.run, deck, folder)] + ([pool.submit(sim.run, tran_deck, folder)] if transient else [])
+        for run in runs:
+            run.result()
+
     if not level_file.exists():
         raise sim.SimulationError(f"no level file {level_file}")
     levels, currents = parse_dc(level_file.read_text())
@@ -211,13 +223,6 @@ def characterise(folder, header, netlists, corner, transient=True, segment=SEGME
                    vref_monotonic=int(is_monotonic(levels)),
                    vref_supply_ua=1e6 * float(np.max(currents)),
                    vref_table=[(code, float(level)) for code, level in enumerate(levels)])
-
     if transient:
-        output = folder / "vref_waves.txt"
-        if output.exists():
-            output.unlink()
-        deck = folder / "vref_tran.spice"
-        deck.write_text(transient_deck(header, netlists, vdd, output.name, segment))
-        sim.run(deck, folder)
         figures.update(reduce_transient(read_columns(output), vdd, levels[0], levels[-1]))
     return figures

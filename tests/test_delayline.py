@@ -145,3 +145,25 @@ def test_rows_of_a_subset():
     assert rows["code"] == [0, 5, 6]
     with pytest.raises(ValueError):
         delayline.parse_rows(log, codes=[0, 5, 6, 7])
+
+
+def test_codes_split_over_runs(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder):
+        text = open(deck).read()
+        decks.append(text)
+        codes = [int(word) for word in text.split("compose codes values ")[1].splitlines()[0].split()[:-1]]
+        return "\n".join(f"ROW {code} {(500 + 9 * code) * 1e-12} {(503 + 9 * code) * 1e-12}" for code in codes)
+
+    monkeypatch.setattr(delayline.sim, "run", fake_run)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    result = delayline.characterise(tmp_path, header, [header], sim.CORNERS["tt"], codes=delayline.SUBSET, parts=4)
+    assert len(decks) == 4
+    assert result["table"]["code"] == list(delayline.SUBSET)
+    assert result["table"]["rise_ps"][-1] == pytest.approx(500 + 9 * 255)
+    assert result["delay_max_step_ps"] == pytest.approx(9.0)
+    firsts = sorted(int(text.split("compose codes values ")[1].split()[0]) for text in decks)
+    for first in firsts:
+        assert any(f"let previous = {2.5e-9 + 25e-12 * first:g}" in text for text in decks)
