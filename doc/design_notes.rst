@@ -263,6 +263,67 @@ Time limit of the blocks bench
    ff under a whole check's load it had not finished after its 40-minute limit, so every blocks row at ff
    gave no value. The limit is now 90 minutes.
 
+Model against the lane, attempt 2
+   We compared the model's bump with the transistor lane's edge by edge on the same bits, recomputed from the
+   waveforms of the whole check in "Model against the lane, attempt 1" (schematic, 352 bits, trained codes),
+   with the model rebuilt from that run's own block runs. At tt and ss neither the launch, the neighbours nor
+   the eye measurement was at fault. At tt every edge that followed a single bit crossed Vref about 40 ps earlier in
+   the lane than in the model, while edges after two or more bits agreed within about 10 ps, so the lane's
+   crossings spread over 150 ps and the model's over 60 ps. tx_driver alone behind a kit buffer (48 bits over
+   8 mm at tt, a schematic run made for this note) did the same at strength 1 and not at strength 4. One segment is current-limited for most of an edge, and
+   after a short run it does not add to the line's state the way its step response does. The model therefore
+   has a further block run, ``history``, in which tx_driver at every length and strength sends pulses of 1, 2
+   and 3 bits between settled levels through the step deck's kit buffer. Each edge after such a run gets the
+   difference between that run and the superposed step responses. The run costs 218 CPU s at tt, 265 s at ss
+   and 249 s at ff. The peak-distortion eye of the margins does not use these corrections yet.
+
+   ====== ========== ================ ================ ================
+   Corner Strength   Height error     Width error      Width error
+          (8 mm)     attempt 2 (%)    attempt 1 (%)    attempt 2 (%)
+   ====== ========== ================ ================ ================
+   tt     1          12.9             28.4             9.0
+   ss     2          3.8              17.3             9.9
+   ff     1          4.1              4.4              3.3
+   ====== ========== ================ ================ ================
+
+   The height errors of attempt 1 were 16.0, 5.8 and 4.0 %.
+
+Sampling point at ff, mended
+   The model's data launch was half a UI late at ff. The launch run paired each transition of its pattern with
+   the nearest crossing of tx_ser8's output, measured from the pad's nominal bit start. At ff tx_ser8 switches
+   283 ps before that start (214 ps at tt, 112 ps at ss), which is past half a UI, so the transitions
+   followed by another one bit later were paired with the next bit's crossing, and the median of the two
+   groups put the launch at 422 ps where it is 172 ps. The model then centred the even clock on the data
+   crossing, which is where the lane sampled. The launch is now taken from the ck1 edge that launches each bit,
+   with the crossings' phase within a UI found first and the whole UIs from the pattern. Against the lane's
+   own waveforms over 8 mm at ff, the model's crossings at the bump and at rx_in were 249 and 242 ps off
+   before and are 1 and 8 ps off now, and the composition check against the launch run pairs its crossings
+   again (median 2.3 ps). Figures are recomputed from the waveforms of the whole check in "Sampling point at
+   ff" (schematic).
+
+   The slicer clocks still land later in the lane than the model composes them, at every corner. The table
+   gives the even clock edge after the preceding data crossing at rx_in, both at the lane's trained codes.
+
+   ====== ====== ============ ============ ============ ================
+   Corner Length Lane (UI)    Model,       Model,       Even clock,
+                              before (UI)  now (UI)     model less lane
+   ====== ====== ============ ============ ============ ================
+   tt     8 mm   0.515        0.380        0.380        -64 ps
+   tt     4 mm   0.507        0.404        0.404        -60 ps
+   ss     8 mm   0.435        0.375        0.375        -34 ps
+   ss     4 mm   0.440        0.376        0.376        -34 ps
+   ff     8 mm   0.077        0.435        0.936        -79 ps
+   ff     4 mm   0.042        0.443        0.945        -59 ps
+   ====== ====== ============ ============ ============ ================
+
+   The model takes the strobe's flight and strobe_rx's delay in place from the launch run at strength 4, but
+   the lane's strobe drivers run at its trained strength (1 at tt and ff, 2 at ss over 8 mm). A launch run at
+   strength 1 (tt, 8 mm, a schematic run made for this note) gives strobe_rx in place 225 ps against 133 ps, because its input edges
+   are slow, and a flight 39 ps shorter than the strength-4 calibration gives. With those figures the
+   model's even clock over 8 mm at tt is 11 ps early against the lane instead of 64 ps, about the 12 ps that
+   the trapezoidal method leaves in the lane. This is not mended yet. The launch run has to measure the
+   strobe at every strength that training can choose.
+
 Crossed corners
 ---------------
 

@@ -150,7 +150,9 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
         if trained is None:
             best = margins.best_codes(found_table, 4)
             if best is None:
-                raise characterise.CharacterisationError(f"no passing code at all over {length} mm")
+                best = margins.fewest_errors(found_table, 4)
+                note(f"{length} mm: no code passes at strength 4; margins below are at the codes with the "
+                     f"fewest errors, Vref {best[0]} and delay {best[1]}")
             codes[length] = (4, *best)
         strength, vref_code, delay_code = codes[length]
         for name, value in zip(("strength", "vref_code", "delay_code"), codes[length]):

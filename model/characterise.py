@@ -152,10 +152,49 @@ def launch(folder, header, netlists, corner, bits=None):
     return reduce_launch(waves, bits, vdd) | {"cpu_s": cpu_seconds(log), "bits": int(bits.size)}
 
 
+LAUNCH_MATCH = 0.9
+LAUNCH_SHIFTS = 8
+
+
+def launch_delay(t, values, level, bits):
+    """Median time (s) from the bench ck1 edge that launches a bit to the crossing that begins it.
+
+    The crossings' common phase within a UI is found first, then the whole number of UIs
+    at which they land on the pattern's transitions. Pairing each transition with its
+    nearest crossing instead picks the next bit's crossing once the delay nears half a UI
+    either side of the pad's nominal start, as tx_ser8's does at ff.
+    """
+    bits = as_bits(bits)
+    changes = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    if changes.size < 4:
+        raise CharacterisationError("the launch pattern has too few transitions")
+    origin = float(bit_starts(0))
+    times = driver.crossings(t, values, level)
+    times = times[times > origin]
+    if times.size < 4:
+        raise CharacterisationError("the serialiser output barely toggles in the launch run")
+
+    # phase within a UI, as a circular mean
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (times - origin) / UI)))
+    phase = (angle / (2 * np.pi)) % 1.0 * UI
+    slots = np.round((times - origin - phase) / UI).astype(int)
+
+    # whole UIs from the launching edge to the crossing
+    wanted = set(changes.tolist())
+    inside = slots[(slots >= changes[0]) & (slots <= changes[-1] + LAUNCH_SHIFTS)]
+    scores = [len(wanted & set((inside - shift).tolist())) for shift in range(LAUNCH_SHIFTS)]
+    shift = int(np.argmax(scores))
+    if scores[shift] < LAUNCH_MATCH * changes.size or sorted(scores)[-2] == scores[shift]:
+        raise CharacterisationError(f"the serialiser's crossings do not follow the launch pattern ({scores[shift]} "
+                                    f"of {changes.size} transitions matched)")
+    matched = np.isin(slots - shift, changes)
+    return float(np.median(times[matched] - bit_starts(slots[matched] - shift)))
+
+
 def reduce_launch(waves, bits, vdd):
     t = waves["time"]
     level = vdd / 2
-    data = driver.launch_offset(t, waves["v(ser_q)"], level, bits) + txbench.OUTPUT_DELAY
+    data = launch_delay(t, waves["v(ser_q)"], level, bits)
     reference = float(bit_starts(0)) + data
     figures = {"data_ps": 1e12 * data}
     for name, vector, rising in (("strobe_rise_ps", "v(stb_qp)", True), ("strobe_fall_ps", "v(stb_qp)", False),
@@ -297,6 +336,107 @@ def reduce_supply(waves, vdd, step_at, settle, path):
         figures[f"ps_per_mv_{name}"] = 1e12 * float(np.mean(after[name]) - np.mean(before[name])) / SUPPLY_STEP_MV
     figures["ps_per_mv"] = max(figures["ps_per_mv_even"], figures["ps_per_mv_odd"])
     return figures
+
+
+# edges after short runs
+
+# A weak driver is current-limited for much of an edge, so an edge that follows a short run
+# does not add to the line's state the way its step response does: after one bit at
+# strength 1 it reaches the slicer 20 to 50 ps early at tt. Each edge after a run of 1 to
+# HISTORY_RUNS[-1] bits gets the difference that a transistor run shows against the step
+# responses superposed.
+HISTORY_RUNS = (1, 2, 3)
+HISTORY_SETTLE = 2.5e-9
+HISTORY_FIRST = 1.0e-9
+HISTORY_WINDOW = (-0.2e-9, 2.3e-9)
+HISTORY_EDGE = 40e-12
+HISTORY_END_FRACTION = 0.03
+
+
+def history_edges():
+    """Edges of the history run's input: (time of the 50 % point, level after, run before or None)."""
+    edges, t = [], HISTORY_FIRST
+    for run in HISTORY_RUNS:
+        edges += [(t, 1, None), (t + run * UI, 0, run)]
+        t += run * UI + HISTORY_SETTLE
+        edges.append((t, 1, None))
+        t += HISTORY_SETTLE
+        edges += [(t, 0, None), (t + run * UI, 1, run)]
+        t += run * UI + HISTORY_SETTLE
+        edges.append((t, 0, None))
+        t += HISTORY_SETTLE
+    return edges, t
+
+
+def history_deck(header, netlists, vdd, data_file, lengths=LENGTHS, strengths=STRENGTHS):
+    """tx_driver at each length and strength, its input through the step deck's kit buffer, sending
+    pulses of 1 to 3 bits between settled levels."""
+    edges, stop = history_edges()
+    points = [(0.0, 0.0)]
+    for time, level, _ in edges:
+        points += [(time - HISTORY_EDGE / 2, (1 - level) * vdd), (time + HISTORY_EDGE / 2, level * vdd)]
+    pwl = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    channels = sorted({driver.channel_path(length) for length in lengths})
+    lines = ["* tx_driver after short runs", driver._includes(header, netlists, channels)]
+    lines += [f"Vvdd vdd 0 {vdd:.4g}", f"Vref vref 0 {vdd / 2:.4g}", f"Vdin din_src 0 PWL({pwl})",
+              "Xdinbuf din din_src vdd 0 sg13g2_buf_4"]
+    quiet = np.zeros(8, dtype=np.uint8)
+    tags = [f"_{length}_{strength}" for length in lengths for strength in strengths]
+    for length in lengths:
+        for strength in strengths:
+            lines += driver._lane(f"_{length}_{strength}", length, "din", strength, "vdd", (quiet, quiet), vdd,
+                                  txbench.FIRST_LAUNCH, neighbour_ohms=NEIGHBOUR_OHMS)
+    vectors = ["v(din)"] + [f"v({node}{tag})" for tag in tags for node in ("bump", "core")]
+    lines += _tail(vectors, data_file, stop, driver.MAX_STEP)
+    return "\n".join(lines) + "\n", vectors
+
+
+def history_run(folder, header, netlists, corner):
+    """The history run; returns its waveforms and CPU seconds, reduced later against the step responses."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data_file = folder / "history.txt"
+    text, vectors = history_deck(header, netlists, corner["vdd"], data_file)
+    deck = folder / "history.cir"
+    deck.write_text(text)
+    log = sim.run(deck, folder)
+    return {"waves": read_wrdata(data_file, vectors), "vdd": corner["vdd"], "cpu_s": cpu_seconds(log)}
+
+
+def reduce_history(char, run):
+    """Each node's difference from the superposed step responses after each short run, on its own grid."""
+    waves, vdd = run["waves"], run["vdd"]
+    t = waves["time"]
+    placed, _ = history_edges()
+    found = driver.crossings(t, waves["v(din)"], vdd / 2)
+    if found.size != len(placed):
+        raise CharacterisationError(f"the history run's input crosses {found.size} times, not {len(placed)}")
+    times = np.array([time for time, _, _ in placed])
+    if np.max(np.abs(found - times)) > 0.3e-9:
+        raise CharacterisationError("the history run's input edges are not where they were placed")
+    signs = np.array([1 if level else -1 for _, level, _ in placed])
+    grid = np.arange(HISTORY_WINDOW[0], HISTORY_WINDOW[1] + 0.5e-12, 1e-12)
+    result = {"grid_ps": [HISTORY_WINDOW[0] * 1e12, 1.0, int(grid.size)], "edges": {}}
+    for length in LENGTHS:
+        for strength in STRENGTHS:
+            for node in ("bump", "core"):
+                pair = edge_pair(char, length, strength, node, history=False)
+                model = edges.superpose_edges(pair, found, signs, np.zeros(signs.size), t, pair.low)
+                residual = waves[f"v({node}_{length}_{strength})"] - model
+                swing = pair.high - pair.low
+                for index, (_, level, run_length) in enumerate(placed):
+                    if run_length is None:
+                        continue
+                    difference = np.interp(found[index] + grid, t, residual)
+                    difference -= difference[0]
+                    if abs(difference[-1]) > HISTORY_END_FRACTION * swing:
+                        raise CharacterisationError(f"the difference after a run of {run_length} at {length} mm, "
+                                                    f"{strength} segments has not settled in its window")
+                    taper = np.clip((grid[-1] - grid) / 0.2e-9, 0, 1)
+                    result["edges"].setdefault(str(length), {}).setdefault(str(strength), {}).setdefault(
+                        "rise" if level else "fall", {}).setdefault(str(run_length), {})[node] = \
+                        [round(float(value), 5) for value in difference * taper]
+    return result
 
 
 # slicer aperture
@@ -496,10 +636,19 @@ def check(char):
     return char
 
 
-def edge_pair(char, length, strength, node="core"):
+def edge_pair(char, length, strength, node="core", history=True):
+    """Step responses of one node, with the corrections after short runs when the characterisation holds them."""
     try:
         pair = char["edges"][str(length)][str(strength)]
-        return edges.EdgePair(grid_times(char["edge_grid_ps"]), pair["rise"][node], pair["fall"][node])
+        time = grid_times(char["edge_grid_ps"])
+        after_runs = {}
+        if history and char.get("history"):
+            window = grid_times(char["history"]["grid_ps"])
+            for edge, runs in char["history"]["edges"][str(length)][str(strength)].items():
+                for run, nodes in runs.items():
+                    after_runs[(1 if edge == "rise" else -1, int(run))] = np.interp(time, window, nodes[node],
+                                                                                   left=0.0, right=0.0)
+        return edges.EdgePair(time, pair["rise"][node], pair["fall"][node], after_runs)
     except (KeyError, TypeError) as error:
         raise CharacterisationError(f"no edge responses for {length} mm, {strength} segments, {node}: {error!r}") from None
 
@@ -602,6 +751,7 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
         "vref": lambda: vref.characterise(sub("vref"), header, netlists, corner),
         "strobe_rx": lambda: strobe.characterise_rx(sub("strobe_rx"), header, netlists, corner),
         "tree": lambda: rxclock.characterise(sub("rxclock"), header, netlists, corner),
+        "history": lambda: history_run(sub("history"), header, netlists, corner),
     }
     cpu = {}
 
@@ -623,6 +773,8 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
     char = assemble(corner_name, corner, measured["steps"], measured["crosstalk"], measured["launch"],
                     measured["strobe_rx"], measured["tree"], measured["delay_table"], measured["vref"],
                     measured["aperture"])
+    char["history"] = reduce_history(char, measured["history"])
+    check(char)
     char["cpu_s"] = cpu
     char["launch_check"] = {"core_t": measured["launch"].get("core_t"), "core_v": measured["launch"].get("core_v"),
                             "bits": measured["launch"].get("bits")}
@@ -652,6 +804,10 @@ def coarse(char):
     old = grid_times(char["crosstalk_grid_ps"])
     grid = _grid_of(old, CASE_CROSSTALK_STEP_PS)
     small["crosstalk_grid_ps"], small["crosstalk"] = grid, _resample_tree(char["crosstalk"], old, grid)
+    if char.get("history"):
+        old = grid_times(char["history"]["grid_ps"])
+        grid = _grid_of(old, CASE_EDGE_STEP_PS)
+        small["history"] = {"grid_ps": grid, "edges": _resample_tree(char["history"]["edges"], old, grid)}
     return small
 
 

@@ -1,6 +1,6 @@
 """Double-edge superposition of transistor step responses, and the peak-distortion eye."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -28,16 +28,25 @@ def _wave(values, time, name):
 
 @dataclass
 class EdgePair:
-    """Rising and falling step responses of one node, on a grid (s) from the input step's 50 % point."""
+    """Rising and falling step responses of one node, on a grid (s) from the input step's 50 % point.
+
+    after_runs maps (+1 or -1, run) to what an edge of that direction adds to its step
+    response when it follows a run of only that many bits, on the same grid, zero at both ends.
+    """
 
     time: np.ndarray
     rise: np.ndarray
     fall: np.ndarray
+    after_runs: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.time = _grid(self.time)
         self.rise = _wave(self.rise, self.time, "rising response")
         self.fall = _wave(self.fall, self.time, "falling response")
+        for (sign, run), wave in list(self.after_runs.items()):
+            if sign not in (1, -1) or int(run) != run or run < 1:
+                raise ValueError(f"no edge direction {sign} or run {run} for a correction")
+            self.after_runs[(sign, run)] = _wave(wave, self.time, f"correction after a run of {run}")
         swing = self.rise[-1] - self.rise[0]
         if swing < MIN_SWING or self.fall[0] - self.fall[-1] < MIN_SWING:
             raise ValueError("rising response does not rise or falling response does not fall (edges swapped?)")
@@ -113,17 +122,35 @@ def _add_steps(times, starts, signs, response_time, rise, fall, out):
     out += np.cumsum(tails)[:-1]
 
 
+def _add_windows(times, starts, response_time, wave, out):
+    """Add wave at each start into out at times, nothing outside its window."""
+    for start in starts:
+        low = np.searchsorted(times, start + response_time[0])
+        high = np.searchsorted(times, start + response_time[-1], side="right")
+        if high > low:
+            out[low:high] += np.interp(times[low:high] - start, response_time, wave)
+
+
+def superpose_edges(edges, starts, signs, runs, times, start_level):
+    """Victim waveform at times for edges at starts (s) with signs, each after a run of runs bits."""
+    times = np.asarray(times, dtype=float)
+    starts, signs, runs = (np.asarray(values) for values in (starts, signs, runs))
+    out = np.full(times.size, float(start_level))
+    _add_steps(times, starts, signs, edges.time, edges.rise - edges.rise[0], edges.fall - edges.fall[0], out)
+    for (sign, run), wave in edges.after_runs.items():
+        _add_windows(times, starts[(signs == sign) & (runs == run)], edges.time, wave, out)
+    return out
+
+
 def superpose(edges, bits, first_edge, times, ui=UI):
     """Victim waveform at times for bits whose bit k starts at first_edge + k ui.
 
     Bits before the first are taken as bits[0] held for ever.
     """
-    times = np.asarray(times, dtype=float)
     index, signs = transitions(bits)
-    out = np.full(times.size, edges.level(int(bits[0])))
-    _add_steps(times, first_edge + index * ui, signs, edges.time, edges.rise - edges.rise[0],
-               edges.fall - edges.fall[0], out)
-    return out
+    # the first edge follows the held start, a run longer than any correction
+    runs = np.diff(np.concatenate(([-np.iinfo(int).max // 2], index)))
+    return superpose_edges(edges, first_edge + index * ui, signs, runs, times, edges.level(int(bits[0])))
 
 
 def crosstalk(neighbour, bits, first_edge, times, victim, ui=UI):

@@ -104,6 +104,14 @@ def best_codes(found_table, strength):
     return vref_code, start + length // 2
 
 
+def fewest_errors(found_table, strength):
+    """Vref and delay code with the fewest errors, the middle one of a tie; for a table where nothing passes."""
+    counts = np.asarray(found_table)[strength - 1]
+    vref_codes, delay_codes = np.nonzero(counts == counts.min())
+    middle = vref_codes.size // 2
+    return int(vref_codes[middle]), int(delay_codes[middle])
+
+
 def log10_ber(char, length, strength, vref_code, delay_code, found=None):
     """Estimated log10 BER at trained codes over the lane's PRBS7 with both neighbours.
 

@@ -46,6 +46,23 @@ def test_launch_offsets_keep_their_sign(strobe_ps):
         pytest.approx(0, abs=1e-12)
 
 
+@pytest.mark.parametrize("data_ps", [150.0, 187.0, 255.0, 360.0, 480.0, 690.0])
+def test_data_launch_is_found_at_any_delay(data_ps):
+    # the serialiser goes on toggling after the pattern, as it does in the launch run
+    bits = prbs7(32)
+    sent = np.concatenate([bits, [1 - bits[-1], bits[-1]]])
+    figures = characterise.reduce_launch(launch_waves(sent, data_ps, data_ps + 10.0), bits, VDD)
+    assert figures["data_ps"] == pytest.approx(data_ps, abs=1.0)
+    assert figures["strobe_rise_ps"] == pytest.approx(data_ps + 10.0, abs=1.0)
+
+
+def test_data_launch_of_another_pattern_fails():
+    bits = prbs7(32)
+    waves = launch_waves(np.roll(bits, 5) ^ 1, 187.0, 197.0)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.launch_delay(waves["time"], waves["v(ser_q)"], VDD / 2, bits)
+
+
 def test_launch_with_a_dead_strobe_fails():
     bits = prbs7(32)
     waves = launch_waves(bits, 255.0, 272.0)
@@ -158,3 +175,62 @@ def test_aggressor_source_steps_at_its_times():
     assert lines[1].split()[-1] == "60"
     with pytest.raises(ValueError):
         driver.aggressor_source("a", VDD, (1e-9, 1.1e-9), 60.0, 120.0)
+
+
+def history_waves(char, shapes, drop_edge=False):
+    """A history run whose nodes are the step responses superposed plus known corrections."""
+    from model import edges
+
+    found, stop = characterise.history_edges()
+    t = np.arange(0, stop, 1e-12)
+    times = [time for time, _, _ in found]
+    if drop_edge:
+        times = times[:-1]
+    waves = {"time": t, "v(din)": square(t, times, edge=40e-12)}
+    starts = np.array([time for time, _, _ in found])
+    signs = np.array([1 if level else -1 for _, level, _ in found])
+    runs = np.array([run or 0 for _, _, run in found])
+    for length in characterise.LENGTHS:
+        for strength in characterise.STRENGTHS:
+            for node in ("bump", "core"):
+                plain = characterise.edge_pair(char, length, strength, node, history=False)
+                corrections = {key: shape(plain.time) for key, shape in shapes.items()}
+                pair = edges.EdgePair(plain.time, plain.rise, plain.fall, corrections)
+                waves[f"v({node}_{length}_{strength})"] = edges.superpose_edges(pair, starts, signs, runs, t, pair.low)
+    return {"waves": waves, "vdd": VDD}
+
+
+def bell(height):
+    return lambda grid: height * np.exp(-0.5 * ((grid - 300e-12) / 60e-12) ** 2)
+
+
+SHAPES = {(1, 1): bell(0.03), (-1, 1): bell(-0.06), (1, 2): bell(0.01), (-1, 3): bell(-0.005)}
+
+
+def test_history_recovers_known_corrections():
+    from model_synthetic import characterisation
+
+    char = characterisation()
+    char["history"] = characterise.reduce_history(char, history_waves(char, SHAPES))
+    for length in characterise.LENGTHS:
+        pair = characterise.edge_pair(char, length, 1, "bump")
+        for key in [(sign, run) for sign in (1, -1) for run in characterise.HISTORY_RUNS]:
+            expected = SHAPES[key](pair.time) if key in SHAPES else np.zeros(pair.time.size)
+            assert np.max(np.abs(pair.after_runs[key] - expected)) < 2e-3
+
+
+def test_history_with_a_lost_edge_fails():
+    from model_synthetic import characterisation
+
+    char = characterisation()
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.reduce_history(char, history_waves(char, SHAPES, drop_edge=True))
+
+
+def test_history_that_does_not_settle_fails():
+    from model_synthetic import characterisation
+
+    char = characterisation()
+    step = {(-1, 1): lambda grid: np.where(grid > 300e-12, -0.1, 0.0)}
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.reduce_history(char, history_waves(char, step))

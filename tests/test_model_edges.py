@@ -120,3 +120,44 @@ def test_periodic_waveform_repeats():
 def test_longest_open_run():
     assert edges.longest_open([0, 1, 1, 0, 1, 1, 1, 0]) == (4, 3)
     assert edges.longest_open([0, 0]) == (0, 0)
+
+
+def pulse(grid, centre=300e-12, width=60e-12, height=0.1):
+    """A correction that starts and ends at zero inside the grid."""
+    return height * np.exp(-0.5 * ((grid - centre) / width) ** 2)
+
+
+def corrected_pair(sign, run, height=0.1):
+    plain = rc_pair()
+    return edges.EdgePair(plain.time, plain.rise, plain.fall, {(sign, run): pulse(plain.time, height=height)})
+
+
+@pytest.mark.parametrize("sign, bits, at", [(-1, [0, 0, 1, 0, 0, 0], 3), (1, [1, 1, 0, 1, 1, 1], 3)])
+def test_a_correction_lands_on_the_edge_after_its_run(sign, bits, at):
+    bits = np.array(bits)
+    times = np.arange(0, bits.size * UI, 1e-12)
+    plain = edges.superpose(rc_pair(), bits, 0.0, times)
+    corrected = edges.superpose(corrected_pair(sign, 1), bits, 0.0, times)
+    expected = pulse(times - at * UI)
+    assert np.max(np.abs(corrected - plain - expected)) < 1e-9
+
+
+@pytest.mark.parametrize("sign, run", [(1, 1), (-1, 2)])
+def test_a_correction_leaves_other_edges_alone(sign, run):
+    bits = np.array([0, 0, 1, 0, 0, 0])
+    times = np.arange(0, bits.size * UI, 1e-12)
+    plain = edges.superpose(rc_pair(), bits, 0.0, times)
+    corrected = edges.superpose(corrected_pair(sign, run), bits, 0.0, times)
+    assert np.max(np.abs(corrected - plain)) < 1e-12
+
+
+def test_a_garbled_correction_fails():
+    plain = rc_pair()
+    with pytest.raises(ValueError):
+        edges.EdgePair(plain.time, plain.rise, plain.fall, {(-1, 1): pulse(plain.time)[:-5]})
+    with pytest.raises(ValueError):
+        edges.EdgePair(plain.time, plain.rise, plain.fall, {(0, 1): pulse(plain.time)})
+    wave = pulse(plain.time)
+    wave[10] = np.nan
+    with pytest.raises(ValueError):
+        edges.EdgePair(plain.time, plain.rise, plain.fall, {(1, 1): wave})

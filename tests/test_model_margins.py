@@ -95,6 +95,17 @@ def test_best_codes_take_the_widest_run_in_either_order():
     assert margins.best_codes(found, 1) is None
 
 
+def test_fewest_errors_where_nothing_passes():
+    found = np.full((4, 64, 256), 200)
+    found[3, 40, 90] = 3
+    found[3, 12, 200] = 5
+    assert margins.fewest_errors(found, 4) == (40, 90)
+    found[3, 12, 200] = 2
+    assert margins.fewest_errors(found, 4) == (12, 200)
+    found[3, 50, 10] = 2
+    assert margins.fewest_errors(found, 4) == (50, 10)
+
+
 def test_agreement_errors_in_both_orders():
     assert agreement.error_pct(0.9, 1.0) == pytest.approx(10.0)
     assert agreement.error_pct(1.1, 1.0) == pytest.approx(10.0)
