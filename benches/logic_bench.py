@@ -18,18 +18,19 @@ RAMP_PS_PER_US = 2.0
 RECENTRE = dict(recentre=1, interval=32)
 
 
-def table_source(length_mm, workdir):
+def table_source(length_mm, workdir, neighbours="prbs"):
     """The error table the bench trains on: the model's, from the committed typical-corner characterisation."""
-    return model_table(length_mm, workdir)
+    return model_table(length_mm, workdir, neighbours)
 
 
-def model_table(length_mm, workdir):
-    """The model's table at the typical corner, from the committed characterisation."""
+def model_table(length_mm, workdir, neighbours="prbs"):
+    """The model's table at the typical corner, with the neighbours at their own PRBS phases, together or opposed."""
     from model import table
 
-    path = Path(workdir) / f"model_table_{length_mm}mm.memh"
+    suffix = "" if neighbours == "prbs" else f"_{neighbours}"
+    path = Path(workdir) / f"model_table_{length_mm}mm{suffix}.memh"
     if not path.is_file():
-        errors, info = table.tables_from_case(ROOT / "tests/cases/model_tt.json", length_mm)
+        errors, info = table.tables_from_case(ROOT / "tests/cases/model_tt.json", length_mm, neighbours)
         table.write_memh(path, errors, info)
     return path
 
@@ -135,11 +136,11 @@ def run_cases(workdir):
     # the DAC settles in about 120 ns and the search must still find the table's Vref range
     add("vref_settling_8mm", 8, dict(vref_settle_ns=120.0), judge_vref)
 
-    # neighbours switching together and in opposition, as narrower passing runs
-    add("neighbours_together_8mm", 8, dict(table="erode:2"),
-        lambda r: judge_trained(r, "table=runs narrowed by 2 codes each side"))
-    add("neighbours_opposed_8mm", 8, dict(table="erode:4"),
-        lambda r: judge_trained(r, "table=runs narrowed by 4 codes each side"))
+    # neighbours switching with the victim and against it, from the model's tables for those patterns
+    add("neighbours_together_8mm", 8, dict(neighbours="together"),
+        lambda r: judge_trained(r, "table=model, neighbours with the victim's bits"))
+    add("neighbours_opposed_8mm", 8, dict(neighbours="opposition"),
+        lambda r: judge_trained(r, "table=model, neighbours with the victim's inverse"))
 
     # minimum-strength register above the weakest passing strength
     add("min_strength_above_4mm", 4, dict(min_strength=3), lambda r: (
@@ -161,7 +162,9 @@ def run_cases(workdir):
     for name, length, settings, judge in cases:
         started = time.time()
         try:
-            result = logic.train(table_source(length, workdir), workdir, case=settings)
+            settings = dict(settings)
+            neighbours = settings.pop("neighbours", "prbs")
+            result = logic.train(table_source(length, workdir, neighbours), workdir, case=settings)
         except logic.TrainingHang as error:
             failures += 1
             case_line(name, False, f"sequencer hung: {error}")

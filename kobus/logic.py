@@ -235,16 +235,6 @@ def transform(table, delays, name):
     table = np.array(table)
     if name == "fail_everywhere":
         return np.maximum(table, 8)
-    kind, _, amount = name.partition(":")
-    if kind == "erode":
-        # each passing run narrowed by amount codes at both edges
-        codes = int(amount)
-        failing = table > 0
-        grown = failing.copy()
-        for shift in range(1, codes + 1):
-            grown[..., shift:] |= failing[..., :-shift]
-            grown[..., :-shift] |= failing[..., shift:]
-        return np.where(grown & ~failing, 4, table)
     raise LogicError(f"unknown table variant {name!r}")
 
 
