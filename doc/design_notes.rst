@@ -275,7 +275,8 @@ Model against the lane, attempt 2
    has a further block run, ``history``, in which tx_driver at every length and strength sends pulses of 1, 2
    and 3 bits between settled levels through the step deck's kit buffer. Each edge after such a run gets the
    difference between that run and the superposed step responses. The run costs 218 CPU s at tt, 265 s at ss
-   and 249 s at ff. The peak-distortion eye of the margins does not use these corrections yet.
+   and 249 s at ff. The peak-distortion eye of the margins uses them too (see "Pulse history in the worst-case
+   eye").
 
    ====== ========== ================ ================ ================
    Corner Strength   Height error     Width error      Width error
@@ -321,8 +322,8 @@ Sampling point at ff, mended
    strength 1 (tt, 8 mm, a schematic run made for this note) gives strobe_rx in place 225 ps against 133 ps, because its input edges
    are slow, and a flight 39 ps shorter than the strength-4 calibration gives. With those figures the
    model's even clock over 8 mm at tt is 11 ps early against the lane instead of 64 ps, about the 12 ps that
-   the trapezoidal method leaves in the lane. This is not mended yet. The launch run has to measure the
-   strobe at every strength that training can choose.
+   the trapezoidal method leaves in the lane. The strobe runs in "Strobe at the trained strength" now measure
+   the strobe at every strength that training can choose.
 
 Crossed corners
 ---------------
@@ -407,3 +408,78 @@ Matching edges in the supply-step deck
    measured it modulo 1 ns. Each edge is now matched to the clock edge after the expected path less half a
    period.
 
+
+Strobe at the trained strength
+   At the lane's trained codes the model put the even slicer clock 34 to 79 ps earlier than the transistor
+   lane did. The model took the strobe's flight and strobe_rx's delay in place from the launch run, whose
+   strobe drivers run at strength 4, while the lane drives its strobe pair with the data's strength code,
+   and training chooses 1 or 2. The weaker drivers give slower edges at strobe_rx's pads, so both the flight
+   and strobe_rx's delay grow. The model now has a strobe run for each length and strength: tx_strobe on the
+   bench ck1, two tx_driver at that strength, the pads, the strobe pair of the channel with its neighbour held
+   low, pad_esd_rx, strobe_rx and the input inverter of strobe_delay. Edges launched from 3 to 7 ns are
+   measured and the run stops at 8.2 ns. The even clock takes the rising flight and strobe_rx's rising delay
+   at the lane's length and strength, and the odd clock the falling ones. tx_strobe's own launch still comes
+   from the launch run, since the driver's input stage does not depend on the strength. The eight runs cost
+   131 CPU s at tt, 133 s at ss and 103 s at ff. At tt over 8 mm they give:
+
+   ======== ============ ===============
+   Strength Flight (ps)  strobe_rx in
+                         place (ps)
+   ======== ============ ===============
+   1        385          225
+   2        314          182
+   3        280          155
+   4        270          133
+   ======== ============ ===============
+
+   At strength 4 over 8 mm the strobe run and the launch run agree within 0.5 ps at every corner. The table
+   gives the even clock edge against the lane's, at the lane's trained codes, recomputed from the waveforms of
+   the whole check in "Model against the lane, attempt 1" (schematic), with the model rebuilt from that run's
+   own block runs and only the strobe runs made afresh (schematic, same corner models). The lane column is
+   the even clock edge after the preceding data crossing at rx_in.
+
+   ====== ====== ======== ========= ============ ============ ============
+   Corner Length Strength Lane (UI) Even clock,  Even clock,  Odd clock,
+                                    model less   model less   model less
+                                    lane, before lane, now    lane, now
+                                    (ps)         (ps)         (ps)
+   ====== ====== ======== ========= ============ ============ ============
+   tt     8 mm   1        0.515     -64          -11          -16
+   tt     4 mm   1        0.507     -60          -10          -13
+   ss     8 mm   2        0.435     -34          -2           -15
+   ss     4 mm   1        0.440     -34          -2           -14
+   ff     8 mm   1        0.077     -79          -19          -21
+   ff     4 mm   1        0.042     -59          -15          -19
+   ====== ====== ======== ========= ============ ============ ============
+
+   The model is still 10 to 19 ps early at tt and ff. The trapezoidal method leaves the lane's clocks about
+   12 ps late (see "Gear damping in the lane"), and the lane's clocks move by 30 to 39 ps between the two
+   starts of strobe_rx (see "Strobe start-up"), so the rest was not pursued. A characterisation written
+   before the strobe runs existed, such as the committed tt case, has no strobe part and still composes the
+   strobe from the launch run at strength 4.
+
+Pulse history in the worst-case eye
+   The margins' peak-distortion eye was built from the plain step responses, so at strength 1 it left out
+   the early crossings after short runs that the ``history`` run measures (see "Model against the lane,
+   attempt 2"), and its hold margin was optimistic. The peak-distortion search now carries the length of
+   the present run (1, 2, 3 or longer) beside the bit, and every edge adds the correction for its direction
+   and the run it ends. The worst case is then exact over the histories that the correction covers, and an
+   edge after four or more bits keeps its step response, as it does in the superposed waveforms. Against a
+   search over every bit pattern the two agree to 1e-9 V. The corrections move edges early, so the latest
+   opening edge and with it the setup margin do not change, while the hold margin falls by up to 0.12 UI.
+   The table gives the margins at the codes the model trains to (``kobus.logic`` training on the model's
+   tables) with the strobe runs above in place, recomputed offline from the same whole check's block runs
+   (schematic). These codes differ from the lane run's, which were trained on the earlier model.
+
+   ====== ====== ============= ======= ========== ========== ============ ============
+   Corner Length Codes         Setup   Hold,      Hold,      Eye width at Eye width at
+                 (strength,    (UI)    before     now (UI)   the slicer,  the slicer,
+                 Vref, delay)          (UI)                  before (UI)  now (UI)
+   ====== ====== ============= ======= ========== ========== ============ ============
+   tt     8 mm   1, 29, 37     0.197   0.324      0.206      0.866        0.746
+   tt     4 mm   1, 31, 45     0.311   0.319      0.307      0.932        0.920
+   ss     8 mm   2, 31, 68     0.186   0.266      0.212      0.942        0.888
+   ss     4 mm   1, 30, 67     0.176   0.286      0.192      0.960        0.866
+   ff     8 mm   1, 31, 52     0.339   0.383      0.343      0.968        0.934
+   ff     4 mm   1, 31, 59     0.384   0.390      0.388      0.990        0.988
+   ====== ====== ============= ======= ========== ========== ============ ============

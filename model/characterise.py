@@ -251,6 +251,102 @@ def calibrate_launch(char):
     return char
 
 
+# the strobe at every strength
+
+# The lane drives its strobe pair with the data's strength code, and a weak driver's slow
+# edges lengthen strobe_rx's delay (225 ps at strength 1 against 133 ps at 4, tt, 8 mm), so
+# the strobe's flight and strobe_rx are measured at every length and strength.
+STROBE_WINDOW = (3.0e-9, 7.0e-9)
+STROBE_TAIL = 1.2e-9
+STROBE_PERIOD = 1.0e-9
+STROBE_KEYS = ("flight_rise_ps", "flight_fall_ps", "rx_rise_ps", "rx_fall_ps")
+
+
+def strobe_deck(header, netlists, vdd, length, strength, data_file):
+    """tx_strobe on the bench ck1 into two tx_driver at one strength, pads, the strobe pair of one
+    channel with its neighbour held low, the receive pads, strobe_rx and strobe_delay's input."""
+    stop = STROBE_WINDOW[1] + STROBE_TAIL
+    lines = [f"* strobe launch at strength {strength} into {length} mm", *_includes(header, netlists, [
+        ROOT / "circuits/tx_strobe.spice", driver.channel_path(length)])]
+    lines += [f"Vvdd vdd 0 {vdd:.4g}"]
+    lines.append(txbench.clock_sources(vdd, stop, {name: name for name in txbench.CLOCKS}))
+    enables = driver._enables(strength)
+    lines += [
+        "Xstbtx ck1 ck1b stb_qp stb_qn vdd 0 tx_strobe",
+        f"Xstbdp stb_qp {enables} stbp_out vdd 0 tx_driver",
+        f"Xstbdn stb_qn {enables} stbn_out vdd 0 tx_driver",
+        "Xesdsp stbp_tx stbp_out vdd 0 pad_esd_tx",
+        "Xesdsn stbn_tx stbn_out vdd 0 pad_esd_tx",
+        f"Rnbs nbs_tx 0 {NEIGHBOUR_OHMS:g}",
+        f"Xchs nbs_tx stbp_tx stbn_tx nbs_rx stbp_rx stbn_rx channel_{length}mm",
+        "Xesdrs nbs_rx nbs_in vdd 0 pad_esd_rx",
+        "Xesdrp stbp_rx stbp_in vdd 0 pad_esd_rx",
+        "Xesdrn stbn_rx stbn_in vdd 0 pad_esd_rx",
+        "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx",
+    ]
+    lines += strobe.receiver_load(netlists, "stb_se", "l")
+    vectors = [f"v({name})" for name in ("stb_qp", "stbp_in", "stbn_in", "stb_se")]
+    lines += _tail(vectors, data_file, stop, driver.MAX_STEP)
+    return "\n".join(lines) + "\n", vectors
+
+
+def strobe_run(folder, header, netlists, corner, length, strength):
+    """The strobe's flight and strobe_rx's delay in place at one length and strength (ps), and the run's CPU."""
+    vdd = corner["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data_file = folder / "strobe.txt"
+    text, vectors = strobe_deck(header, netlists, vdd, length, strength, data_file)
+    deck = folder / "strobe.cir"
+    deck.write_text(text)
+    log = sim.run(deck, folder)
+    return reduce_strobe(read_wrdata(data_file, vectors), vdd) | {"cpu_s": cpu_seconds(log)}
+
+
+def _following(starts, ends, name):
+    """Median delay (ps) from each start to the one end within a period after it; raises on a lost or
+    extra crossing, or when the delays spread by a tenth of a period."""
+    delays = []
+    for time in starts:
+        later = ends[(ends > time) & (ends <= time + STROBE_PERIOD)]
+        if later.size != 1:
+            raise CharacterisationError(f"{later.size} crossings of the {name} within a period of the edge at "
+                                        f"{time * 1e9:.2f} ns in the strobe run")
+        delays.append(later[0] - time)
+    delays = np.array(delays)
+    if starts.size < 3 or np.ptp(delays) > 0.1 * STROBE_PERIOD:
+        raise CharacterisationError(f"the {name} does not follow the strobe edge for edge in the strobe run")
+    return 1e12 * float(np.median(delays))
+
+
+def reduce_strobe(waves, vdd):
+    t = waves["time"]
+    level = vdd / 2
+    differential = waves["v(stbp_in)"] - waves["v(stbn_in)"]
+    figures = {}
+    for edge, rising in (("rise", True), ("fall", False)):
+        launches = driver.crossings(t, waves["v(stb_qp)"], level, rising)
+        launches = launches[(launches > STROBE_WINDOW[0]) & (launches < STROBE_WINDOW[1])]
+        arrivals = driver.crossings(t, differential, 0.0, rising)
+        outputs = driver.crossings(t, waves["v(stb_se)"], level, rising)
+        figures[f"flight_{edge}_ps"] = _following(launches, arrivals, f"{edge} at strobe_rx's pads")
+        reached = np.array([arrivals[arrivals > time][0] for time in launches])
+        figures[f"rx_{edge}_ps"] = _following(reached, outputs, f"{edge} at strobe_rx's output")
+    return figures
+
+
+def strobe_figures(char, length, strength):
+    """Flights from tx_strobe's output and strobe_rx's delays in place, rise and fall (ps)."""
+    try:
+        found = char["strobe"][str(length)][str(strength)]
+        values = {key: float(found[key]) for key in STROBE_KEYS}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"no strobe run for {length} mm, {strength} segments: {error!r}") from None
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise CharacterisationError(f"strobe run for {length} mm, {strength} segments holds {values}")
+    return values
+
+
 # strobe path against supply
 
 def supply_deck(header, netlists, vdd, code, step_mv, step_at, data_file, stop):
@@ -626,6 +722,10 @@ def check(char):
     for key in ("data_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_rx_in_situ_ps"):
         if not np.isfinite(char["launch"].get(key, np.nan)):
             raise CharacterisationError(f"launch lacks {key}")
+    if "strobe" in char:
+        for length in LENGTHS:
+            for strength in STRENGTHS:
+                strobe_figures(char, length, strength)
     delay_codes(char)
     levels = vref_levels(char)
     if np.any(np.diff(levels) <= 0):
@@ -726,8 +826,8 @@ def path_estimate_ps(char, code):
 def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print):
     """Every block run the model needs, at most `jobs` ngspice runs at once; measured results are reused.
 
-    measured may hold "steps", "delay_table", "vref", "strobe_rx" and "tree" from runs the
-    caller has already made. Returns the characterisation (without the supply term) and
+    measured may hold "steps", "delay_table", "vref", "strobe_rx", "tree" and the other
+    task names below from runs the caller has already made. Returns the characterisation (without the supply term) and
     the CPU seconds of each run made here.
     """
     from concurrent.futures import ThreadPoolExecutor
@@ -753,6 +853,11 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
         "tree": lambda: rxclock.characterise(sub("rxclock"), header, netlists, corner),
         "history": lambda: history_run(sub("history"), header, netlists, corner),
     }
+    for length in LENGTHS:
+        for strength in STRENGTHS:
+            tasks[f"strobe_{length}mm_{strength}"] = (
+                lambda length=length, strength=strength: strobe_run(sub(f"strobe/{length}mm_{strength}"), header,
+                                                                   netlists, corner, length, strength))
     cpu = {}
 
     def timed(name):
@@ -774,7 +879,13 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
                     measured["strobe_rx"], measured["tree"], measured["delay_table"], measured["vref"],
                     measured["aperture"])
     char["history"] = reduce_history(char, measured["history"])
+    char["strobe"] = {str(length): {str(strength): {key: measured[f"strobe_{length}mm_{strength}"][key]
+                                                    for key in STROBE_KEYS} for strength in STRENGTHS}
+                      for length in LENGTHS}
     check(char)
+    strobe_runs = [name for name in cpu if name.startswith("strobe_") and name != "strobe_rx"]
+    if strobe_runs:
+        cpu["strobe"] = sum(cpu.pop(name) for name in strobe_runs)
     char["cpu_s"] = cpu
     char["launch_check"] = {"core_t": measured["launch"].get("core_t"), "core_v": measured["launch"].get("core_v"),
                             "bits": measured["launch"].get("bits")}

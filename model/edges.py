@@ -197,32 +197,50 @@ def periodic_waveform(edges, bits, first_edge, times, neighbours=(), ui=UI, peri
 
 # peak-distortion analysis
 
-def _chain(steps_rise, steps_fall, start_levels, fixed, worst):
+def _chain(steps_rise, steps_fall, start_levels, fixed, worst, corrections=(), longest=0):
     """Best (worst-case) sum over a bit chain, by dynamic programming.
 
     steps_rise[j] and steps_fall[j] hold the contribution of a rise or fall at boundary j
     (arrays over sample phases). start_levels gives the settled level before boundary 0
     for each bit value. fixed maps a boundary index to the bit it must begin. worst is
-    np.minimum or np.maximum.
+    np.minimum or np.maximum. corrections[j], when given, maps (sign, run) to what an edge
+    at boundary j adds after a run of run bits, for runs up to longest; the state then
+    carries the length of the present run, with longest + 1 standing for any longer run
+    (and for the settled start).
     """
-    cost = [np.broadcast_to(np.asarray(start_levels[0], float), steps_rise[0].shape).copy(),
-            np.broadcast_to(np.asarray(start_levels[1], float), steps_rise[0].shape).copy()]
+    blocked = np.inf if worst is np.minimum else -np.inf
+    shape = np.shape(steps_rise[0])
+    cap = longest + 1
+    cost = np.full((2, cap) + shape, blocked)
+    for bit in (0, 1):
+        cost[bit, cap - 1] = start_levels[bit]
     for j in range(len(steps_rise)):
-        low, high = cost
-        cost = [worst(low, high + steps_fall[j]), worst(high, low + steps_rise[j])]
+        new = np.full_like(cost, blocked)
+        for bit in (0, 1):
+            # the bit goes on, its run one longer
+            new[bit, 1:] = cost[bit, :-1]
+            new[bit, cap - 1] = worst(new[bit, cap - 1], cost[bit, cap - 1])
+
+            # the bit changes, after a run of run bits
+            sign = 1 if bit == 0 else -1
+            step = steps_rise[j] if sign > 0 else steps_fall[j]
+            for run in range(1, cap + 1):
+                added = step + (corrections[j].get((sign, run), 0.0) if run <= longest else 0.0)
+                new[1 - bit, 0] = worst(new[1 - bit, 0], cost[bit, run - 1] + added)
+        cost = new
         if j in fixed:
-            blocked = np.inf if worst is np.minimum else -np.inf
-            cost[1 - fixed[j]] = np.full_like(cost[0], blocked)
-    return worst(cost[0], cost[1])
+            cost[1 - fixed[j]] = blocked
+    return worst.reduce(cost.reshape((2 * cap,) + shape), axis=0)
 
 
 def pda_levels(edges, phases, neighbours=(), ui=UI, before=None, after=2):
     """Worst-case 1 and 0 at each sampling phase (s after the sampled bit's edge at the driver input).
 
     The sampled bit starts at boundary 0 and earlier bits reach back over the whole
-    response window. neighbours are (Crosstalk, offset) pairs whose bits change at
-    offset + k ui; each takes its own worst pattern, with the response that belongs to
-    the victim's sampled level.
+    response window. Each edge that follows a short run carries its correction from
+    edges.after_runs, so the worst pattern is sought over the run lengths as well.
+    neighbours are (Crosstalk, offset) pairs whose bits change at offset + k ui; each
+    takes its own worst pattern, with the response that belongs to the victim's sampled level.
     """
     phases = np.asarray(phases, dtype=float)
     if before is None:
@@ -230,9 +248,12 @@ def pda_levels(edges, phases, neighbours=(), ui=UI, before=None, after=2):
     boundaries = np.arange(-before, after + 1)
     sampled = int(np.flatnonzero(boundaries == 0)[0])
     rises, falls = zip(*(edges.steps(phases - k * ui) for k in boundaries))
+    longest = max((run for _, run in edges.after_runs), default=0)
+    corrections = [{key: np.interp(phases - k * ui, edges.time, wave, left=0.0, right=0.0)
+                    for key, wave in edges.after_runs.items()} for k in boundaries]
     levels = (edges.low, edges.high)
-    worst_one = _chain(rises, falls, levels, {sampled: 1}, np.minimum)
-    worst_zero = _chain(rises, falls, levels, {sampled: 0}, np.maximum)
+    worst_one = _chain(rises, falls, levels, {sampled: 1}, np.minimum, corrections, longest)
+    worst_zero = _chain(rises, falls, levels, {sampled: 0}, np.maximum, corrections, longest)
 
     for response, offset in neighbours:
         span = int(np.ceil((response.time[-1] - response.time[0]) / ui)) + 2

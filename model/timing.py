@@ -41,21 +41,39 @@ def eye_centre_ps(char, length, strength):
     return char["launch"]["data_ps"] + data_flight_ps(char, length, strength) + UI_PS / 2
 
 
+def strobe_paths_ps(char, length, strength):
+    """Bench ck1 edge to the rising and the falling edge at strobe_rx's output (ps, not folded).
+
+    tx_strobe's launch comes from the launch run, whose driver input does not depend on
+    the strength. The flight and strobe_rx in place come from the strobe run at this length
+    and strength. A characterisation made before the strobe runs existed composes the
+    flight from the step responses and takes strobe_rx from the launch run at strength 4.
+    """
+    launch = char["launch"]
+    if "strobe" not in char:
+        flight = strobe_flight_ps(char, length, strength) + launch["strobe_rx_in_situ_ps"]
+        return launch["strobe_rise_ps"] + flight, launch["strobe_fall_ps"] + flight
+    figures = characterise.strobe_figures(char, length, strength)
+    if not np.isfinite(launch.get("strobe_input_slope_ps", np.nan)):
+        raise characterise.CharacterisationError("launch lacks strobe_input_slope_ps")
+    start = -launch["strobe_input_slope_ps"]
+    return (start + launch["strobe_rise_ps"] + figures["flight_rise_ps"] + figures["rx_rise_ps"],
+            start + launch["strobe_fall_ps"] + figures["flight_fall_ps"] + figures["rx_fall_ps"])
+
+
 def clock_phases_ps(char, length, strength, insertion_shift_ps=0.0):
     """Even and odd slicer clock edges at every code (ps from the bench ck1 edge of a bit, not folded).
 
-    Even: the strobe's rising launch, its flight, strobe_rx, the line's rising delay, the
+    Even: the strobe's rising edge at strobe_rx's output, the line's rising delay, the
     tree's insertion and the slicer's own sampling instant after its clock edge (the
-    middle of its aperture). Odd: the falling launch, the line's falling delay and the
-    tree's even-to-odd error on top. strobe_rx is taken as the launch run measured it
-    behind the receive pads, whose edges it sees in the lane.
+    middle of its aperture). Odd: the falling edge, the line's falling delay and the
+    tree's even-to-odd error on top.
     """
     rise, fall = characterise.delay_codes(char)
-    flight = strobe_flight_ps(char, length, strength)
-    common = (flight + char["launch"]["strobe_rx_in_situ_ps"] + char["tree"]["insertion_ps"]
-              + char["aperture"]["sampling_ps"] + insertion_shift_ps)
-    even = char["launch"]["strobe_rise_ps"] + common + rise
-    odd = char["launch"]["strobe_fall_ps"] + common + fall + char["tree"]["duty_ps"]
+    even_path, odd_path = strobe_paths_ps(char, length, strength)
+    common = char["tree"]["insertion_ps"] + char["aperture"]["sampling_ps"] + insertion_shift_ps
+    even = even_path + common + rise
+    odd = odd_path + common + fall + char["tree"]["duty_ps"]
     return even, odd
 
 

@@ -53,3 +53,19 @@ def characterisation(crosstalk_mv=0.0, tau_scale=1.0, rise_fall_ps=0.0, vdd=VDD)
         "supply": {"code": 50, "ps_per_mv": 1.0, "path_even_ps": 1900.0},
         "cpu_s": {},
     }
+
+
+def with_early_edges(char, rise_ps, fall_ps, run=1):
+    """The characterisation with every edge after a run of `run` bits crossing rise_ps or fall_ps early."""
+    start, step, count = char["edge_grid_ps"]
+    grid = start + step * np.arange(count)
+    found = {}
+    for length, by_strength in char["edges"].items():
+        for strength, pair in by_strength.items():
+            corrections = {}
+            for edge, shift in (("rise", rise_ps), ("fall", fall_ps)):
+                wave = np.asarray(pair[edge]["core"])
+                moved = np.interp(grid + shift, grid, wave) - wave
+                corrections[edge] = {str(run): {"bump": list(moved), "core": list(moved)}}
+            found.setdefault(length, {})[strength] = corrections
+    return {**char, "history": {"grid_ps": list(char["edge_grid_ps"]), "edges": found}}

@@ -234,3 +234,48 @@ def test_history_that_does_not_settle_fails():
     step = {(-1, 1): lambda grid: np.where(grid > 300e-12, -0.1, 0.0)}
     with pytest.raises(characterise.CharacterisationError):
         characterise.reduce_history(char, history_waves(char, step))
+
+
+def strobe_waves(flight_ps, rx_ps):
+    """tx_strobe's output, the pair at strobe_rx and its output, each edge late by its (rise, fall) delays."""
+    t = np.arange(0, characterise.STROBE_WINDOW[1] + characterise.STROBE_TAIL, 1e-12)
+    launches = 1.25e-9 + 0.5e-9 * np.arange(14)
+    rising = np.arange(launches.size) % 2 == 0
+    arrivals = launches + 1e-12 * np.where(rising, flight_ps[0], flight_ps[1])
+    outputs = arrivals + 1e-12 * np.where(rising, rx_ps[0], rx_ps[1])
+    stbp = square(t, arrivals)
+    return {"time": t, "v(stb_qp)": square(t, launches), "v(stbp_in)": stbp, "v(stbn_in)": VDD - stbp,
+            "v(stb_se)": square(t, outputs)}
+
+
+@pytest.mark.parametrize("flight_ps, rx_ps", [((385.0, 330.0), (225.0, 160.0)), ((330.0, 385.0), (160.0, 225.0))])
+def test_strobe_run_gives_each_edge_its_own_delays(flight_ps, rx_ps):
+    figures = characterise.reduce_strobe(strobe_waves(flight_ps, rx_ps), VDD)
+    assert figures["flight_rise_ps"] == pytest.approx(flight_ps[0], abs=0.5)
+    assert figures["flight_fall_ps"] == pytest.approx(flight_ps[1], abs=0.5)
+    assert figures["rx_rise_ps"] == pytest.approx(rx_ps[0], abs=0.5)
+    assert figures["rx_fall_ps"] == pytest.approx(rx_ps[1], abs=0.5)
+
+
+def test_strobe_run_with_a_dead_receiver_or_a_glitch_fails():
+    waves = strobe_waves((385.0, 385.0), (225.0, 225.0))
+    dead = dict(waves, **{"v(stb_se)": np.zeros_like(waves["time"])})
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.reduce_strobe(dead, VDD)
+    glitch = waves["v(stbp_in)"].copy()
+    t = waves["time"]
+    glitch[(t > 4.1e-9) & (t < 4.12e-9)] = 0.0
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.reduce_strobe(dict(waves, **{"v(stbp_in)": glitch}), VDD)
+
+
+def test_strobe_deck_drives_the_pair_at_its_strength(tmp_path):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    text, _ = characterise.strobe_deck(header, [cells], VDD, 4, 2, tmp_path / "strobe.txt")
+    drivers = [line for line in text.splitlines() if line.endswith("tx_driver")]
+    assert [line.split()[2:6] for line in drivers] == [["vdd", "vdd", "0", "0"]] * 2
+    assert "channel_4mm" in text and "channel_8mm" not in text
+    assert "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx" in text

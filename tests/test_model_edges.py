@@ -161,3 +161,40 @@ def test_a_garbled_correction_fails():
     wave[10] = np.nan
     with pytest.raises(ValueError):
         edges.EdgePair(plain.time, plain.rise, plain.fall, {(1, 1): wave})
+
+
+def fast_pair(after_runs=None):
+    plain = rc_pair(tau=20e-12)
+    return edges.EdgePair(plain.time, plain.rise, plain.fall, after_runs or {})
+
+
+@pytest.mark.parametrize("single, double", [(0.05, 0.12), (0.12, 0.05)])
+def test_pda_takes_the_worst_run_before_the_sampled_edge(single, double):
+    # edges settle within a UI, so only the corrections move the levels at 300 ps
+    grid = fast_pair().time
+    pair = fast_pair({(1, 1): -pulse(grid, height=single), (1, 2): -pulse(grid, height=double),
+                      (-1, 1): pulse(grid, height=0.03)})
+    one, zero = edges.pda_levels(pair, np.array([300e-12]))
+    plain_one, plain_zero = edges.pda_levels(fast_pair(), np.array([300e-12]))
+    assert plain_one[0] == pytest.approx(VDD, abs=1e-6) and plain_zero[0] == pytest.approx(0, abs=1e-6)
+    assert one[0] == pytest.approx(VDD - max(single, double), abs=1e-6)
+    assert zero[0] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_pda_with_corrections_is_the_worst_of_every_pattern():
+    grid = rc_pair().time
+    pair = edges.EdgePair(grid, rc_pair().rise, rc_pair().fall, {
+        (1, 1): -pulse(grid, 200e-12, height=0.08), (-1, 1): pulse(grid, 250e-12, height=0.05),
+        (1, 2): pulse(grid, 350e-12, height=0.04), (-1, 3): -pulse(grid, 150e-12, height=0.06)})
+    phases = np.arange(-200e-12, 800e-12, 50e-12)
+    before, after = 5, 1
+    one, zero = edges.pda_levels(pair, phases, before=before, after=after)
+
+    # the held bit, then bits starting at boundaries -before to after; boundary 0 starts bit before + 1
+    patterns = np.array(np.meshgrid(*[[0, 1]] * (before + after + 2), indexing="ij")).reshape(before + after + 2, -1).T
+    levels = np.array([edges.superpose(pair, bits, -(before + 1) * UI, phases) for bits in patterns])
+    sampled = patterns[:, before + 1]
+    assert one == pytest.approx(levels[sampled == 1].min(axis=0), abs=1e-9)
+    assert zero == pytest.approx(levels[sampled == 0].max(axis=0), abs=1e-9)
+    plain_one, _ = edges.pda_levels(rc_pair(), phases, before=before, after=after)
+    assert np.min(one - plain_one) < -0.05

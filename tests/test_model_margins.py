@@ -3,7 +3,7 @@ import pytest
 
 from kobus.prbs import prbs7
 from model import agreement, budget, characterise, margins
-from model_synthetic import characterisation
+from model_synthetic import characterisation, with_early_edges
 
 
 @pytest.fixture(scope="module")
@@ -122,3 +122,32 @@ def test_agreement_of_the_model_with_itself(char):
     assert result["height_error_pct"] == pytest.approx(0, abs=0.5)
     assert result["width_error_pct"] == pytest.approx(0, abs=2.5)
     assert result["model_width_ui"] > 0.8
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(30.0, 60.0), (60.0, 30.0)])
+def test_early_edges_after_a_lone_bit_cost_hold(char, rise_ps, fall_ps):
+    # the edge that ends a lone bit closes the eye early; the edge that opens it is after a longer run
+    early = with_early_edges(char, rise_ps, fall_ps)
+    plain = margins.margins(char, 8, 4, 31, 35)
+    found = margins.margins(early, 8, 4, 31, 35)
+    assert found["setup_ui"] == pytest.approx(plain["setup_ui"], abs=0.003)
+    assert found["hold_ui"] == pytest.approx(plain["hold_ui"] - max(rise_ps, fall_ps) / 500, abs=0.003)
+    widths = {node: width for node, (_, width) in margins.pda_eyes(early, 8, 4, 0.6).items()}
+    plain_widths = {node: width for node, (_, width) in margins.pda_eyes(char, 8, 4, 0.6).items()}
+    assert widths["core"] == pytest.approx(plain_widths["core"] - max(rise_ps, fall_ps) / 500, abs=0.003)
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(-20.0, -50.0), (-50.0, -20.0)])
+def test_late_edges_after_a_lone_bit_cost_setup(char, rise_ps, fall_ps):
+    # the sampled bit's own edge comes late after a lone opposite bit; a later close costs nothing
+    found = margins.margins(with_early_edges(char, rise_ps, fall_ps), 8, 4, 31, 35)
+    plain = margins.margins(char, 8, 4, 31, 35)
+    assert found["setup_ui"] == pytest.approx(plain["setup_ui"] + min(rise_ps, fall_ps) / 500, abs=0.003)
+    assert found["hold_ui"] == pytest.approx(plain["hold_ui"], abs=0.003)
+
+
+def test_early_edges_after_two_bits_cost_hold(char):
+    found = margins.margins(with_early_edges(char, 40.0, 40.0, run=2), 8, 4, 31, 35)
+    plain = margins.margins(char, 8, 4, 31, 35)
+    assert found["hold_ui"] == pytest.approx(plain["hold_ui"] - 40 / 500, abs=0.003)
+    assert found["setup_ui"] == pytest.approx(plain["setup_ui"], abs=0.003)

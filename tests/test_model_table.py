@@ -193,3 +193,45 @@ def test_tables_from_the_committed_typical_corner():
     assert len(runs) >= 2
     spacing = runs[1][0] - runs[0][0]
     assert spacing == pytest.approx(info["codes_per_ui"], rel=0.1)
+
+
+def with_strobe_runs(char, flight_ps, rx_ps):
+    """The characterisation with strobe runs whose figures are flight_ps and rx_ps (rise, fall) by strength."""
+    strobe = {}
+    for length in ("4", "8"):
+        for strength in ("1", "2", "3", "4"):
+            flight, rx = flight_ps[strength], rx_ps[strength]
+            strobe.setdefault(length, {})[strength] = {"flight_rise_ps": flight[0], "flight_fall_ps": flight[1],
+                                                       "rx_rise_ps": rx[0], "rx_fall_ps": rx[1]}
+    return characterise.check({**char, "strobe": strobe,
+                               "launch": {**char["launch"], "strobe_input_slope_ps": -30.0}})
+
+
+def test_clock_phases_take_the_strobe_at_their_own_strength(char):
+    flights = {"1": (385.0, 380.0), "2": (314.0, 312.0), "3": (280.0, 279.0), "4": (270.0, 268.0)}
+    receivers = {"1": (225.0, 236.0), "2": (182.0, 187.0), "3": (155.0, 159.0), "4": (133.0, 136.0)}
+    measured = with_strobe_runs(char, flights, receivers)
+    for strength in (1, 4):
+        even, odd = timing.clock_phases_ps(measured, 8, strength)
+        flight, rx = flights[str(strength)], receivers[str(strength)]
+        # launch 250 ps less the input slope of -30 ps, then flight, strobe_rx, line at code 0, tree
+        assert even[0] == pytest.approx(250 + 30 + flight[0] + rx[0] + 1000 + 300, abs=1e-6)
+        assert odd[0] == pytest.approx(250 + 30 + flight[1] + rx[1] + 1000 + 300, abs=1e-6)
+    slow, _ = timing.clock_phases_ps(measured, 8, 1)
+    fast, _ = timing.clock_phases_ps(measured, 8, 4)
+    assert slow[0] - fast[0] == pytest.approx(385 + 225 - 270 - 133, abs=1e-6)
+
+
+def test_a_missing_or_garbled_strobe_run_fails(char):
+    flights = {strength: (300.0, 300.0) for strength in "1234"}
+    measured = with_strobe_runs(char, flights, flights)
+    missing = {**measured, "strobe": {**measured["strobe"], "4": {**measured["strobe"]["4"]}}}
+    del missing["strobe"]["4"]["3"]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(missing)
+    garbled = {**measured, "strobe": {**measured["strobe"], "8": {**measured["strobe"]["8"]}}}
+    garbled["strobe"]["8"]["1"] = {**garbled["strobe"]["8"]["1"], "rx_rise_ps": float("nan")}
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(garbled)
+    with pytest.raises(characterise.CharacterisationError):
+        timing.clock_phases_ps(garbled, 8, 1)
