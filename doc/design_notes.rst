@@ -483,3 +483,44 @@ Pulse history in the worst-case eye
    ff     8 mm   1, 31, 52     0.339   0.383      0.343      0.968        0.934
    ff     4 mm   1, 31, 59     0.384   0.390      0.388      0.990        0.988
    ====== ====== ============= ======= ========== ========== ============ ============
+
+Vref levels out of order stopped the model
+   Planted on a copy, two swapped taps of the DAC's first level (codes 12 and 13) gave a step of -7.9 mV,
+   which the blocks bench printed, but the model then refused the characterisation because its levels did
+   not rise with the code, and the bench exited with an error, so every blocks row at that corner lost its
+   value. A DAC with steps out of order is what the Vref rows judge, and the model has no need of a rising
+   table, since each code's threshold is looked up by code. The model now only requires levels between the
+   rails, and the Vref quantisation term takes the size of the step whichever its sign.
+
+Bench runs
+----------
+
+Block runs shared by the benches
+   The blocks and lane benches of one corner each ran the same block decks (delay line, DAC, clock tree,
+   driver edges, crosstalk, launch, aperture, pulse history, strobe), about 30 CPU minutes a corner twice.
+   Finished runs are now kept in ``build/runs`` under a digest of what ngspice reads: the deck with its run
+   folder and the project root blanked, the lines of every file it includes without comments, only those
+   subcircuits the deck can reach, and the kit's files by name, size and time. A bench that needs a run
+   another bench is making waits on that run's lock and then copies its outputs. A planted circuit fault
+   changes the digest of exactly the decks that reach the changed cell, so a fault's copy of the project,
+   which signoff makes with its build folder, reruns only those. Setting ``KOBUS_RUN_CACHE=0`` runs every
+   deck afresh, for cost measurements.
+
+   The first digests differed between benches for two reasons that carry no meaning for the simulator:
+   signoff's ``.spiceinit`` names the project root in its source path, and its cell file begins with a
+   comment naming the bench. Both are now left out of the digest.
+
+Long decks split
+   The delay line's 48 codes ran one after another in one deck, about 950 s under a whole check's load and
+   on the path of every later step. They now run in four decks side by side (3.5 minutes of wall time at tt
+   on a quiet machine). Each part sizes its first code's run from a bound of 2.5 ns plus 25 ps a code, as it
+   has no previous code to go by, and every code's transient still starts from its own operating point, so
+   the figures are the same. The DAC's DC sweep and its settling transient also run side by side.
+
+A pad fault that moved nothing
+   The first candidate for the planted fault on a margin row was the RX pad's series rppd drawn at the
+   kit's default width (0.5 um for 2 um, four times the resistance) or ten times too long. Run through
+   ``blocks`` at tt on copies (schematic), they moved the 8 mm setup margin from 0.206 to 0.206 and 0.203 UI,
+   because the slicer inputs behind the resistor hold only tens of fF. They would not be caught, and the
+   design needs no change for them. The planted fault moves the odd clock instead, which training cannot
+   buy back.

@@ -172,7 +172,9 @@ those of one reader of the work planned after it (N1 to N5).
      - Serious
      - The lane deck is a plain testbench (``benches/lane.sp``) with KLU, whole slicers on the victim only
        and the neighbour pads loaded by their slicers' input devices, no pre-runs, and the bench's own jobs
-       sized from the cores. See the design notes under Lane for each lever's measured effect.
+       sized from the cores. The blocks and lane benches of a corner share their block runs through
+       ``build/runs``, and the delay line's codes run in four decks side by side. See the design notes under
+       Lane and Bench runs for each lever's measured effect.
      - ``.ci/run`` prints the wall time, the core count and the CPU minutes of the whole check and of each
        bench. The lane bench's target of 40 CPU minutes a corner is not met (``lane_cpu`` in
        ``signoff/pending``).
@@ -220,8 +222,11 @@ those of one reader of the work planned after it (N1 to N5).
      - Serious
      - The model fault aims at a term training cannot restore, and ``blocks`` prints margins even when
        training fails.
-     - ``blocks`` prints the margins at the model's best codes when training ends in a failure code. The
-       two circuit faults are not written yet (``faults`` in ``signoff/pending``).
+     - ``blocks`` prints the margins at the model's best codes when training ends in a failure code, and at
+       the codes with the fewest errors when no code passes at all. The planted faults ``odd_spine_driver``
+       (the odd clock late, which moves the margin rows) and ``dac_tap_swap`` (two DAC taps swapped, which
+       fails ``vref_monotonic`` and which first showed that the model stopped on such a DAC) were each
+       proved on a copy of the project with ``signoff sim`` before they were committed.
    * - N3
      - Latency measured in ns cannot hold both latency rows.
      - Moderate

@@ -51,6 +51,11 @@ def split_subckts(lines):
     return top, blocks
 
 
+def significant(lines):
+    """Lines that ngspice reads as more than a comment or a blank."""
+    return [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
 def words_of(lines):
     return {word.lower() for line in lines if not line.lstrip().startswith("*")
             for word in BRACES.sub(" ", line).split()}
@@ -114,7 +119,8 @@ def deck_key(deck, folder, kit_root, extra="", root=None):
         name = frontier.pop()
         used.add(name)
         frontier |= (words_of(blocks[name][1:]) & set(blocks)) - used
-    text = "\n".join(top + [line for name in sorted(used) for line in blocks[name]] + sorted(stamps) + [extra])
+    text = "\n".join(significant(top) + [line for name in sorted(used) for line in significant(blocks[name])]
+                     + sorted(stamps) + [extra])
     text = text.replace(str(folder), "@run@")
     if root is not None:
         text = text.replace(str(Path(root).resolve()), "@root@")

@@ -47,7 +47,7 @@ def terms(char, delay_code=None, vref_code=None):
     else:
         step = float(steps[min(max(delay_code - 1, 0), 254):min(delay_code + 1, 255)].max())
     levels = characterise.vref_levels(char)
-    vref_steps = 1000 * np.diff(levels)
+    vref_steps = 1000 * np.abs(np.diff(levels))
     if vref_code is None:
         vref_step = float(vref_steps.max())
     else:

@@ -151,3 +151,23 @@ def test_early_edges_after_two_bits_cost_hold(char):
     plain = margins.margins(char, 8, 4, 31, 35)
     assert found["hold_ui"] == pytest.approx(plain["hold_ui"] - 40 / 500, abs=0.003)
     assert found["setup_ui"] == pytest.approx(plain["setup_ui"], abs=0.003)
+
+
+def test_dac_out_of_order_still_gives_margins():
+    char = characterisation()
+    levels = np.array(char["vref"]["levels_v"])
+    lsb = levels[1] - levels[0]
+    levels[13] = levels[12] - 3 * lsb
+    char["vref"]["levels_v"] = list(levels)
+    characterise.check(char)
+    terms = {term.name: term.value for term in budget.terms(char, 100, 12)}
+    assert terms["Vref quantisation"] == pytest.approx(2000 * 3 * lsb, rel=1e-6)
+    found = margins.margins(char, 8, 4, 12, 100)
+    assert np.isfinite(found["setup_ui"]) and np.isfinite(found["hold_ui"])
+
+
+def test_vref_outside_the_rails_fails():
+    char = characterisation()
+    char["vref"]["levels_v"] = [0.0] + list(char["vref"]["levels_v"])[1:]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(char)

@@ -54,6 +54,13 @@ def test_key_ignores_project_root(tmp_path, library):
     assert keys[0] == keys[1]
 
 
+def test_key_ignores_comment_lines(tmp_path, library):
+    deck = write_deck(tmp_path / "a", library)
+    before, _ = runcache.deck_key(deck, tmp_path / "a", tmp_path / "kit")
+    library.write_text("* the cells of another bench\n\n" + LIBRARY)
+    assert runcache.deck_key(deck, tmp_path / "a", tmp_path / "kit")[0] == before
+
+
 def test_key_follows_used_cells_only(tmp_path, library):
     deck = write_deck(tmp_path / "a", library)
     before, _ = runcache.deck_key(deck, tmp_path / "a", tmp_path / "kit")
