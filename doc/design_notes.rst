@@ -489,8 +489,8 @@ Vref levels out of order stopped the model
    which the blocks bench printed, but the model then refused the characterisation because its levels did
    not rise with the code, and the bench exited with an error, so every blocks row at that corner lost its
    value. A DAC with steps out of order is what the Vref rows judge, and the model has no need of a rising
-   table, since each code's threshold is looked up by code. The model now only requires levels between the
-   rails, and the Vref quantisation term takes the size of the step whichever its sign.
+   table, since each code's threshold is looked up by code. The model now only requires 64 finite levels,
+   and the Vref quantisation term takes the size of the step whichever its sign.
 
 Bench runs
 ----------

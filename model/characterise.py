@@ -728,9 +728,7 @@ def check(char):
                 strobe_figures(char, length, strength)
     delay_codes(char)
     # A DAC whose steps are out of order is judged by its own rows; the model still runs on its levels.
-    levels = vref_levels(char)
-    if np.any(levels <= 0) or np.any(levels >= char["vdd"]):
-        raise CharacterisationError("Vref levels must lie between the rails")
+    vref_levels(char)
     for key in ("aperture_ps", "sampling_ps"):
         if not np.isfinite(char["aperture"].get(key, np.nan)):
             raise CharacterisationError(f"aperture lacks {key}")

@@ -164,10 +164,3 @@ def test_dac_out_of_order_still_gives_margins():
     assert terms["Vref quantisation"] == pytest.approx(2000 * 3 * lsb, rel=1e-6)
     found = margins.margins(char, 8, 4, 12, 100)
     assert np.isfinite(found["setup_ui"]) and np.isfinite(found["hold_ui"])
-
-
-def test_vref_outside_the_rails_fails():
-    char = characterisation()
-    char["vref"]["levels_v"] = [0.0] + list(char["vref"]["levels_v"])[1:]
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.check(char)

@@ -159,7 +159,7 @@ def test_characterisation_with_a_part_missing_fails():
     with pytest.raises(characterise.CharacterisationError):
         characterise.check(broken)
     broken = characterisation()
-    broken["vref"]["levels_v"] = broken["vref"]["levels_v"][::-1]
+    broken["vref"]["levels_v"] = broken["vref"]["levels_v"][:63] + [float("nan")]
     with pytest.raises(characterise.CharacterisationError):
         characterise.check(broken)
     broken = characterisation()
