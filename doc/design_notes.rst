@@ -522,5 +522,15 @@ A pad fault that moved nothing
    kit's default width (0.5 um for 2 um, four times the resistance) or ten times too long. Run through
    ``blocks`` at tt on copies (schematic), they moved the 8 mm setup margin from 0.206 to 0.206 and 0.203 UI,
    because the slicer inputs behind the resistor hold only tens of fF. They would not be caught, and the
-   design needs no change for them. The planted fault moves the odd clock instead, which training cannot
-   buy back.
+   design needs no change for them.
+
+   The second candidate gave the odd spine driver of rx_clktree the sizes of the stage before it (16/27 um
+   for 36/60 um). The odd clock came 43 ps late at tt and 58 ps at ss (6 ps before), and at tt the 8 mm
+   margins fell from 0.197/0.206 to 0.176/0.177 UI. At ss training answered with a stronger driver
+   (3 segments over 8 mm and 2 over 4 mm, against 2 and 1), whose wider eye took up most of the skew, and the
+   margins stayed at 0.184/0.190 and 0.201/0.205 UI. The skew between the phases is partly bought back by
+   strength, so it cannot stand for a term that training cannot restore.
+
+   The planted fault is the PMOS of strobe_rx's output inverter drawn at 0.4 um for 4 um. strobe_rx's own
+   deck then gives 75, 106 and 52 ps of duty error at tt, ss and ff (2 ps before). The budget charges that
+   error to both sides at every strength and code, and it also moves the odd clock.

@@ -223,8 +223,8 @@ those of one reader of the work planned after it (N1 to N5).
      - The model fault aims at a term training cannot restore, and ``blocks`` prints margins even when
        training fails.
      - ``blocks`` prints the margins at the model's best codes when training ends in a failure code, and at
-       the codes with the fewest errors when no code passes at all. The planted faults ``odd_spine_driver``
-       (the odd clock late, which moves the margin rows) and ``dac_tap_swap`` (two DAC taps swapped, which
+       the codes with the fewest errors when no code passes at all. The planted faults ``strobe_rx_pullup``
+       (a duty error in the strobe that no code or strength removes, which moves the margin rows) and ``dac_tap_swap`` (two DAC taps swapped, which
        fails ``vref_monotonic`` and which first showed that the model stopped on such a DAC) were each
        proved on a copy of the project with ``signoff sim`` before they were committed.
    * - N3

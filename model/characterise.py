@@ -78,6 +78,23 @@ def _tail(vectors, data_file, stop, max_step):
 
 # launch of the data and the strobe
 
+def strobe_path(enables, length):
+    """tx_strobe into two tx_driver, the strobe pair of the channel beside its neighbour, pads and strobe_rx."""
+    return [
+        "Xstbtx ck1 ck1b stb_qp stb_qn vdd 0 tx_strobe",
+        f"Xstbdp stb_qp {enables} stbp_out vdd 0 tx_driver",
+        f"Xstbdn stb_qn {enables} stbn_out vdd 0 tx_driver",
+        "Xesdsp stbp_tx stbp_out vdd 0 pad_esd_tx",
+        "Xesdsn stbn_tx stbn_out vdd 0 pad_esd_tx",
+        f"Rnbs nbs_tx 0 {NEIGHBOUR_OHMS:g}",
+        f"Xchs nbs_tx stbp_tx stbn_tx nbs_rx stbp_rx stbn_rx channel_{length}mm",
+        "Xesdrs nbs_rx nbs_in vdd 0 pad_esd_rx",
+        "Xesdrp stbp_rx stbp_in vdd 0 pad_esd_rx",
+        "Xesdrn stbn_rx stbn_in vdd 0 pad_esd_rx",
+        "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx",
+    ]
+
+
 def bit_starts(k):
     """Bench ck1 edge (s) that launches serial bit k, the lane's time base for every offset below."""
     return txbench.serial_bit_time(np.asarray(k)) - UI / 2 - txbench.OUTPUT_DELAY
@@ -115,17 +132,7 @@ def launch_deck(header, netlists, vdd, bits, data_file):
         "Xsle core vref 0 sleq sleqb vdd 0 rx_slicer",
         "Xslo core vref 0 sloq sloqb vdd 0 rx_slicer",
         f"Vref vref 0 {vdd / 2:.4g}",
-        "Xstbtx ck1 ck1b stb_qp stb_qn vdd 0 tx_strobe",
-        f"Xstbdp stb_qp {enables} stbp_out vdd 0 tx_driver",
-        f"Xstbdn stb_qn {enables} stbn_out vdd 0 tx_driver",
-        "Xesdsp stbp_tx stbp_out vdd 0 pad_esd_tx",
-        "Xesdsn stbn_tx stbn_out vdd 0 pad_esd_tx",
-        f"Rnbs nbs_tx 0 {NEIGHBOUR_OHMS:g}",
-        f"Xchs nbs_tx stbp_tx stbn_tx nbs_rx stbp_rx stbn_rx channel_{LAUNCH_LENGTH}mm",
-        "Xesdrs nbs_rx nbs_in vdd 0 pad_esd_rx",
-        "Xesdrp stbp_rx stbp_in vdd 0 pad_esd_rx",
-        "Xesdrn stbn_rx stbn_in vdd 0 pad_esd_rx",
-        "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx",
+        *strobe_path(enables, LAUNCH_LENGTH),
     ]
     lines += strobe.receiver_load(netlists, "stb_se", "l")
     vectors = [f"v({name})" for name in ("ser_q", "stb_qp", "stb_qn", "pad", "core", "stbp_in", "stbn_in", "stb_se")]
@@ -272,17 +279,7 @@ def strobe_deck(header, netlists, vdd, length, strength, data_file):
     lines.append(txbench.clock_sources(vdd, stop, {name: name for name in txbench.CLOCKS}))
     enables = driver._enables(strength)
     lines += [
-        "Xstbtx ck1 ck1b stb_qp stb_qn vdd 0 tx_strobe",
-        f"Xstbdp stb_qp {enables} stbp_out vdd 0 tx_driver",
-        f"Xstbdn stb_qn {enables} stbn_out vdd 0 tx_driver",
-        "Xesdsp stbp_tx stbp_out vdd 0 pad_esd_tx",
-        "Xesdsn stbn_tx stbn_out vdd 0 pad_esd_tx",
-        f"Rnbs nbs_tx 0 {NEIGHBOUR_OHMS:g}",
-        f"Xchs nbs_tx stbp_tx stbn_tx nbs_rx stbp_rx stbn_rx channel_{length}mm",
-        "Xesdrs nbs_rx nbs_in vdd 0 pad_esd_rx",
-        "Xesdrp stbp_rx stbp_in vdd 0 pad_esd_rx",
-        "Xesdrn stbn_rx stbn_in vdd 0 pad_esd_rx",
-        "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx",
+        *strobe_path(enables, length),
     ]
     lines += strobe.receiver_load(netlists, "stb_se", "l")
     vectors = [f"v({name})" for name in ("stb_qp", "stbp_in", "stbn_in", "stb_se")]
