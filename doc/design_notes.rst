@@ -531,6 +531,14 @@ A pad fault that moved nothing
    margins stayed at 0.184/0.190 and 0.201/0.205 UI. The skew between the phases is partly bought back by
    strength, so it cannot stand for a term that training cannot restore.
 
-   The planted fault is the PMOS of strobe_rx's output inverter drawn at 0.4 um for 4 um. strobe_rx's own
-   deck then gives 75, 106 and 52 ps of duty error at tt, ss and ff (2 ps before). The budget charges that
-   error to both sides at every strength and code, and it also moves the odd clock.
+   The third candidate drew the PMOS of strobe_rx's output inverter at 0.4 um for 4 um. strobe_rx's own deck
+   then gave 75, 106 and 52 ps of duty error at tt, ss and ff (2 ps before), a term the budget charges to
+   both sides at every strength and code. At tt (``blocks`` on a copy, 68 ps in that run) training again
+   took a stronger driver (3 segments over 8 mm, 2 over 4 mm), and the margins stayed at 0.190/0.193 and
+   0.177/0.193 UI. At ss the delay line's deck lost the second falling edge of its first code behind the
+   slow receiver, and the bench stopped with an error, which is no catch.
+
+   Every natural slip tried either leaves the margins above 0.15 UI, moving them too little or being bought
+   back by training's drive strength, or breaks a block run. A planted fault on a model row is therefore not written, and
+   ``faults`` in ``signoff/pending`` says so. The delay deck's stop rule, which a slow strobe receiver
+   defeats at ss, is noted here and not changed.

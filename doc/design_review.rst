@@ -223,10 +223,12 @@ those of one reader of the work planned after it (N1 to N5).
      - The model fault aims at a term training cannot restore, and ``blocks`` prints margins even when
        training fails.
      - ``blocks`` prints the margins at the model's best codes when training ends in a failure code, and at
-       the codes with the fewest errors when no code passes at all. The planted faults ``strobe_rx_pullup``
-       (a duty error in the strobe that no code or strength removes, which moves the margin rows) and ``dac_tap_swap`` (two DAC taps swapped, which
-       fails ``vref_monotonic`` and which first showed that the model stopped on such a DAC) were each
-       proved on a copy of the project with ``signoff sim`` before they were committed.
+       the codes with the fewest errors when no code passes at all. The planted fault ``dac_tap_swap`` (two DAC
+       taps swapped, which fails ``vref_monotonic`` and which first showed that the model stopped on such
+       a DAC) was proved on a copy of the project with ``signoff sim`` before it was committed. No planted
+       fault on a margin row is written: of the three slips tried, one moved the margins too little and two
+       were bought back by training's choice of strength or broke a block run (design notes, Bench runs),
+       so ``faults`` stays in ``signoff/pending``.
    * - N3
      - Latency measured in ns cannot hold both latency rows.
      - Moderate
