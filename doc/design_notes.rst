@@ -213,6 +213,17 @@ Cost of the lane, second pass
    run now takes 1503 CPU s over 8 mm and 1565 s over 4 mm (0 errors in 290 bits each with the old
    comparison), so the lane bench still costs about 75 to 85 CPU minutes a corner against the 40 aimed for.
 
+Cost of the lane, third pass
+   In the whole check with shared block runs (``.ci/run`` on a clean clone, 8 cores) the check took 3541 s
+   and 315.5 CPU minutes against 3663 s and 387.7 before. Each corner's block runs were made once, mostly by
+   the lane bench, so the lane benches cost 82.1, 75.8 and 87.1 CPU minutes at tt, ss and ff and the blocks
+   benches 10.7, 11.0 and 10.2. The transistor lanes themselves took 1490 to 1728 CPU s each for 191 ns of
+   352 bits (7.8 to 9.0 CPU s a simulated ns), about 50 to 57 CPU minutes a corner, so the 40 CPU minutes
+   aimed for a lane bench cannot be reached by sharing or scheduling. Sending 336 bits, which would still judge
+   256 but leave no word in hand should a corner align later, would save about 4 % and was not run. The rest needs fewer devices
+   evaluated at each step, and the delay line (538) and the DAC (435) are the largest, both on the data path.
+   ``lane_cpu`` stays in ``signoff/pending`` with these figures.
+
 Gear damping in the lane
    At reltol 1e-3, trtol 15 and 20 ps steps, the gear method made the slicer clocks 38 ps late and the bump
    6 ps late against a reference at reltol 1e-4 and 5 ps steps, so the lane's hold read 0.185 UI where the
@@ -286,6 +297,10 @@ Model against the lane, attempt 2
    ss     2          3.8              17.3             9.9
    ff     1          4.1              4.4              3.3
    ====== ========== ================ ================ ================
+
+   In the next whole check (``.ci/run`` on a clean clone, with the strobe runs below in place and the lanes at
+   the codes trained on the mended model) the transistor lanes gave height and width errors of 14.4 and
+   10.1 % at tt, 4.2 and 9.9 % at ss and 5.8 and 5.6 % at ff, and the width row left ``signoff/pending``.
 
    The height errors of attempt 1 were 16.0, 5.8 and 4.0 %.
 
@@ -542,3 +557,11 @@ A pad fault that moved nothing
    back by training's drive strength, or breaks a block run. A planted fault on a model row is therefore not written, and
    ``faults`` in ``signoff/pending`` says so. The delay deck's stop rule, which a slow strobe receiver
    defeats at ss, is noted here and not changed.
+
+Sampling point against the lane's own eye
+   In the whole check after the strobe and pulse-history runs (``signoff run`` on a clean clone, schematic,
+   352 bits a lane) every lane carried its bits without error, and at ff the trained codes now sample near
+   the middle of the lane's own opening (0.40 UI after the previous crossing and 0.49 UI before the next over
+   8 mm). At tt and ss the clocks sit 0.08 to 0.12 UI before the middle (0.23/0.44 UI at tt and 0.26/0.50 UI
+   at ss over 8 mm), although the composed clock edge agrees with the lane's within 19 ps. The offset lies
+   between the model's eye centre at the slicer input and the lane's, and has not been traced yet.

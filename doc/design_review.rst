@@ -176,8 +176,8 @@ those of one reader of the work planned after it (N1 to N5).
        ``build/runs``, and the delay line's codes run in four decks side by side. See the design notes under
        Lane and Bench runs for each lever's measured effect.
      - ``.ci/run`` prints the wall time, the core count and the CPU minutes of the whole check and of each
-       bench. The lane bench's target of 40 CPU minutes a corner is not met (``lane_cpu`` in
-       ``signoff/pending``).
+       bench. The lane bench's target of 40 CPU minutes a corner is not met (76 to 87 in the last whole
+       check, ``lane_cpu`` in ``signoff/pending``).
    * - L2
      - The strobe path from the RX pad to the slicer clock holds about 1.9 ns at tt that the data does not
        share, about three times the budget's 750 ps.
@@ -201,9 +201,10 @@ those of one reader of the work planned after it (N1 to N5).
      - Codes come from the RTL sequencer trained on the model's error tables, which centres on the
        passing run. The lane prints its own clock-to-crossing setup and hold from its waveforms.
      - ``lane.lane_setup_*_ui`` and ``lane.lane_hold_*_ui`` beside the model's margins. In the first whole
-       check with trained codes they read 0.40 / 0.23 UI at tt and 0.36 / 0.39 UI at ss over 8 mm, but
-       0.04 / 0.85 UI at ff, so the model's sampling phase is off at ff (``ff_sampling_point`` in
-       ``signoff/pending``).
+       check with trained codes they read 0.04 / 0.85 UI at ff, which traced to the model's data launch and
+       strobe terms (design notes, Model). After those were mended they read 0.23 / 0.44 UI at tt,
+       0.26 / 0.50 UI at ss and 0.40 / 0.49 UI at ff over 8 mm, with no bit wrong; the 0.08 to 0.12 UI by
+       which tt and ss sit early of the lane's own centre is not traced yet.
    * - L5
      - ``make lane`` on a fresh machine stopped at ``import skrf``.
      - Moderate
@@ -215,7 +216,8 @@ those of one reader of the work planned after it (N1 to N5).
      - On 2 cores the planned levers still leave about 80 CPU minutes a corner.
      - Serious
      - A CPU budget of about 200 minutes for the whole check, printed by CI.
-     - Not met. The whole check's CPU minutes are in the README.
+     - Not met. The last whole check took 315.5 CPU minutes (387.7 before the block runs were shared), which
+       2 cores cannot finish in 120 minutes; the figures are in the README and in ``lane_cpu``.
    * - N2
      - A fault meant to move a model row can be bought back by training, and one that fails every strength
        crashes the bench.

@@ -29,7 +29,10 @@ logic: kobus_slice = prbs7 per pin, dbi_ac per byte, tx_gearbox, rx_gearbox with
 ## How the slice is trained
 
 The model (``model/``) superposes the driver's rising and falling edge responses through the channel at each
-strength, with the neighbours' crosstalk responses, all from transistor block runs at the corner. From them it
+strength, with the neighbours' crosstalk responses and a correction for edges that end a run of one, two or three
+bits (a single segment is current-limited, so its short pulses cross early), all from transistor block runs at the
+corner. The strobe's flight and strobe_rx's delay come from a strobe run at each strength, since the strobe pair is
+driven at the data's trained strength. From them it
 takes the worst-case eye by peak-distortion analysis and, for every strength, Vref code and delay code, the errors
 that one pin's PRBS7 checker would count in a training window of 16 words (the error table). The sequencer
 ``train_seq`` runs in Icarus against that table: a coarse delay sweep, a Vref search, fine centring on the
@@ -49,8 +52,9 @@ it. The lane and blocks figures below come from one `signoff run` of the whole c
 
 ### Lane (transistors, schematic, trained codes)
 
-Every lane bench runs its own block characterisation, builds the model's error tables, trains both channels with
-the RTL sequencer in Icarus, and runs the 8 mm and 4 mm lanes at the codes it found: 352 PRBS7 bits sent per
+Every lane bench characterises its corner (the block runs are shared with the blocks bench of the same corner
+through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Icarus, and
+runs the 8 mm and 4 mm lanes at the codes it found: 352 PRBS7 bits sent per
 lane, with both neighbours and the strobe pair's neighbour sending PRBS7 at their own phases. Bits are compared at
 the trained word alignment and the fixed read latency, through `rx_gearbox` (sent words 4 to 20, 272 bits).
 
@@ -58,51 +62,49 @@ the trained word alignment and the fixed read latency, through `rx_gearbox` (sen
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, 8 mm | 0 / 272 | 0 / 272 | 0 / 272 | error-free, at least 254 bits |
 | PRBS7 errors / bits compared, 4 mm | 0 / 272 | 0 / 272 | 0 / 272 | error-free, at least 254 bits |
-| Trained codes 8 mm (segments, Vref, delay) | 1, 31, 52 | 2, 31, 74 | 1, 31, 131 | |
-| Trained codes 4 mm | 1, 31, 54 | 1, 31, 74 | 1, 31, 132 | |
-| Eye at the RX bump, 8 mm | 814 mV, 0.67 UI | 921 mV, 0.81 UI | 1140 mV, 0.91 UI | 500 mV and 0.55 UI at ss |
-| Eye at the RX bump, 4 mm | 1141 mV, 0.90 UI | 808 mV, 0.77 UI | 1252 mV, 0.91 UI | |
+| Trained codes 8 mm (segments, Vref, delay) | 1, 29, 37 | 2, 31, 68 | 1, 31, 52 | |
+| Trained codes 4 mm | 1, 31, 45 | 1, 30, 67 | 1, 31, 59 | |
+| Eye at the RX bump, 8 mm | 803 mV, 0.69 UI | 917 mV, 0.81 UI | 1122 mV, 0.89 UI | 500 mV and 0.55 UI at ss |
+| Eye at the RX bump, 4 mm | 1136 mV, 0.90 UI | 801 mV, 0.79 UI | 1244 mV, 0.91 UI | |
 | Latency, both channels | 4 word clocks | 4 | 4 | at most 4, equal at every corner |
-| FIFO write-to-read slack, 8 / 4 mm | 4.48 / 4.58 ns | 4.32 / 4.31 ns | 4.91 / 5.01 ns | positive |
-| Lane's own setup / hold, 8 mm | 0.40 / 0.23 UI | 0.36 / 0.39 UI | 0.04 / 0.85 UI | (transistor figure beside the model's margins) |
-| Lane's own setup / hold, 4 mm | 0.45 / 0.41 UI | 0.36 / 0.34 UI | 0.02 / 0.93 UI | |
-| Energy per bit, 8 mm | 1.36 pJ | 1.31 pJ | 1.63 pJ | at most 8 pJ at tt (stretch 5 pJ) |
-| Model against lane, eye height / width, 8 mm | 16.0 / 28.4 % | 5.8 / 17.3 % | 4.0 / 4.4 % | within 20 % |
+| FIFO write-to-read slack, 8 / 4 mm | 4.57 / 4.63 ns | 4.37 / 4.37 ns | 5.23 / 4.30 ns | positive |
+| Lane's own setup / hold, 8 mm | 0.23 / 0.44 UI | 0.26 / 0.50 UI | 0.40 / 0.49 UI | (transistor figure beside the model's margins) |
+| Lane's own setup / hold, 4 mm | 0.35 / 0.51 UI | 0.24 / 0.47 UI | 0.44 / 0.51 UI | |
+| Energy per bit, 8 mm | 1.36 pJ | 1.31 pJ | 1.62 pJ | at most 8 pJ at tt (stretch 5 pJ) |
+| Model against lane, eye height / width, 8 mm | 14.4 / 10.1 % | 4.2 / 9.9 % | 5.8 / 5.6 % | within 20 % |
 
 No rate is claimed from these runs: 272 bits prove only that the lane carries data at the corner. The 8 mm energy
 at tt splits into 0.16 pJ for the serialiser, 0.58 pJ for the driver and its wire (one segment), 0.26 pJ for the
-two slicers, 0.02 pJ for the two demuxes and 0.35 pJ for one eighteenth of the strobe path.
+two slicers, 0.02 pJ for the two demuxes and 0.34 pJ for one eighteenth of the strobe path.
 
-Two figures are not met. The model's eye width is 28.4 % off the lane's at tt, where one segment leaves a slow
-edge. At ff the trained codes sample 0.04 UI (8 mm) and 0.02 UI (4 mm) after the previous data crossing by the
-lane's own waveforms, although no bit was wrong, so the model's composed sampling phase is off at ff. Both stand
-in `signoff/pending`.
+The lane's own setup and hold are read from its waveforms (slicer clock against the crossings of rx_in through
+Vref, every bit, no jitter or aperture). At ff the trained codes now sample near the middle of the eye; in the
+run before the model's launch and strobe terms were mended they sampled 0.04 UI after a data crossing. At tt and
+ss the clocks sit 0.08 to 0.12 UI before the centre of the lane's own opening, still 0.23 UI or more from a
+crossing, although the model's composed clock edge agrees with the lane's within 19 ps; the remaining offset
+lies between the model's eye centre and the lane's and is not explained yet (design notes, "Sampling point against the lane's own eye").
 
 ### Blocks and the model (transistors, schematic, and the model)
 
-Run: the `blocks` bench of the same `signoff run` at tt and ss. Its ff run did not finish within the bench's
-40-minute limit under that run's load; the limit is now 90 minutes. Run alone afterwards (`signoff sim ... blocks
---corner ff`), it met the delay and Vref rows (1033 ps of range, steps of 3.5 to 5.0 ps, Vref 29.14 to 70.86 %)
-but stopped in the model's composition check, which is now a note; the ff margins have not been printed by a
-finished run yet.
+Run: the `blocks` bench of the same `signoff run` at tt, ss and ff.
 
-| Figure | tt | ss | Specification |
-|---|---|---|---|
-| Channel loss at 1 GHz, 4 mm / 8 mm (channel model) | 1.33 / 2.65 dB | | 1.2 to 1.6 / 2.5 to 3.1 dB at tt |
-| Strobe delay range | 1501 ps | 2170 ps | at least 600 ps |
-| Largest / smallest delay step | 6.7 / 5.2 ps | 12.4 / 7.1 ps | at most 20 ps, monotonic |
-| Lowest / highest Vref | 29.14 / 70.86 % | 29.14 / 70.86 % | at most 30 / at least 70 % |
-| Largest Vref step | 7.95 mV | 7.55 mV | at most 10 mV, monotonic |
-| Vref settling after a full-scale step | 95 ns | 119 ns | at most 160 ns (own row) |
-| strobe_rx duty error / delay | 1.8 / 151 ps | 1.7 / 196 ps | aim 10 ps |
-| Strobe path against supply, at the trained code | 3.27 ps/mV | 5.27 ps/mV | |
-| Trained setup / hold, 8 mm (model) | 0.251 / 0.260 UI | 0.224 / 0.249 UI | at least 0.15 UI |
-| Trained setup / hold, 4 mm (model) | 0.317 / 0.323 UI | 0.226 / 0.244 UI | at least 0.15 UI |
-| BER estimate, 8 mm, log10 (model) | -755 | -735 | at most -15 (stretch) |
-| Training time (model and logic) | 32.4 us | 57.5 us | |
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Channel loss at 1 GHz, 4 mm / 8 mm (channel model) | 1.33 / 2.65 dB | 1.61 / 3.23 dB | 1.07 / 2.14 dB | 1.2 to 1.6 / 2.5 to 3.1 dB at tt |
+| Strobe delay range | 1501 ps | 2170 ps | 1033 ps | at least 600 ps |
+| Largest / smallest delay step | 6.7 / 5.2 ps | 12.4 / 7.1 ps | 5.0 / 3.5 ps | at most 20 ps, monotonic |
+| Lowest / highest Vref | 29.14 / 70.86 % | 29.14 / 70.86 % | 29.14 / 70.86 % | at most 30 / at least 70 % |
+| Largest Vref step | 7.95 mV | 7.55 mV | 8.35 mV | at most 10 mV, monotonic |
+| Vref settling after a full-scale step | 95 ns | 119 ns | 79 ns | at most 160 ns (own row) |
+| strobe_rx duty error / delay | 1.8 / 151 ps | 1.7 / 196 ps | 1.9 / 118 ps | aim 10 ps |
+| Strobe path against supply, at the predicted code | 3.27 ps/mV | 5.27 ps/mV | 2.23 ps/mV | |
+| Trained setup / hold, 8 mm (model) | 0.197 / 0.206 UI | 0.186 / 0.212 UI | 0.347 / 0.352 UI | at least 0.15 UI |
+| Trained setup / hold, 4 mm (model) | 0.311 / 0.307 UI | 0.176 / 0.192 UI | 0.392 / 0.396 UI | at least 0.15 UI |
+| BER estimate, 8 mm, log10 (model) | -487 | -507 | -2100 | at most -15 (stretch) |
+| Training time (model and logic) | 31.4 us | 38.4 us | 32.7 us | |
 
-The margins are those of the worse slicer at the codes the RTL sequencer trained to, with every budget term
-charged: slicer aperture (15.6 ps at tt from the aperture deck), the strobe path against 25 mV of stated supply
+The margins are those of the worse slicer at the codes the RTL sequencer trained to, read from a peak-distortion
+eye that carries the pulse-history corrections, with every budget term charged: slicer aperture (15.6 ps at tt from the aperture deck), the strobe path against 25 mV of stated supply
 noise (82 ps at tt, 132 ps at ss), strobe_rx duty error, skew across the slice, one delay step each side, and on
 the voltage side an assumed slicer offset sigma of 7 mV (no mismatch run yet), one Vref step each side, kickback
 ripple, 25 mV of supply noise and 14 mV of thermal noise. The BER estimate assumes Gaussian noise of 4.1 mV sigma
@@ -121,9 +123,10 @@ Run: the `logic` bench of the same `signoff run`. `kobus_slice` passes Verilator
 unknown after reset in Icarus, and all 36 cases of the self-checking bench pass on the model's typical-corner
 tables (training at 4 and 8 mm, the insertion delay stepped through one UI, four divider phases, stuck pins, no
 strobe, a zero seed, a calibration that cannot succeed, supply drift as a ramp and as a step, the DAC's settling,
-neighbours together and opposed, the minimum-strength register, passing runs near either end of the delay range,
-and DBI). Training takes 3859 word clocks on those tables. The planted fault `recentre_sign` (re-centring that
-steps the wrong way) fails the logic bench, proved on a copy of the project.
+neighbours switching with the victim and against it from the model's own tables for those patterns, the
+minimum-strength register, passing runs near either end of the delay range, and DBI). Training takes 3951 word
+clocks over 8 mm and 3775 over 4 mm on those tables. The planted fault `recentre_sign` (re-centring that steps the
+wrong way) fails the logic bench.
 
 ### Crossed corners
 
@@ -160,6 +163,10 @@ From a fresh clone:
 | `make delay-sweep` | all 256 delay codes at one corner (outside CI) |
 | `make channel` | regenerates the channel ladders from `channel/generate.py` |
 
+Finished ngspice runs are kept in `build/runs` under a digest of everything the deck reads, so the blocks and
+lane benches of a corner make each block run once, and a planted fault's copy reruns only the decks that reach
+the changed cell. `KOBUS_RUN_CACHE=0` runs every deck afresh.
+
 `tests/cases/model_tt.json` is the typical-corner characterisation that the logic bench trains on, since that bench
 runs no corner; it is written by `python3 -m model.characterise --case tests/cases/model_tt.json` and must be
 remade when a circuit changes. `doc/plots/margin_scan.png` is written by `python3 -m model.bench --case
@@ -185,12 +192,13 @@ when run by hand (`python3 benches/logic_bench.py`).
 `.ci/run` installs what the checks use, checks for ngspice, signoff, Icarus and Verilator, runs `make test`, and
 prints the wall time, the core count and the CPU minutes of everything it ran, then each bench's own CPU.
 
-On a clean clone with an empty HOME (8 cores), the run took 3663 s of wall time and 387.7 CPU minutes: 268 pytest
-tests passed, and the `signoff run` spent 91.4, 86.9 and 95.9 CPU minutes on the lane benches at tt, ss and ff,
-33.3 and 32.7 on the blocks benches at tt and ss; the logic bench took 766 s of wall time and its planted fault
-322 s. That run
-ended in `SIGNOFF FAIL` for two reasons, both mended in the configuration and the pending list afterwards and not
-rerun as a whole: the blocks bench at ff passed its 40-minute limit under the run's load (now 90 minutes), and
-the model's eye width missed the 20 % row at tt (now listed). On 2 cores the same 388 CPU minutes cannot fit
-CI's 120 minutes; the lane benches are the bulk (`lane_cpu` in `signoff/pending`).
-
+On a clean clone with an empty HOME (8 cores), the run took 3541 s of wall time and 315.5 CPU minutes and ended in
+`SIGNOFF OPEN`: 313 pytest tests passed, every row not listed in `signoff/pending` was met at every corner, and
+both planted faults were caught (`recentre_sign` by the logic bench, `dac_tap_swap` by `vref_monotonic` at every
+corner; 536 s for the two). The `signoff run` spent 82.1, 75.8 and 87.1 CPU minutes on the lane benches at tt,
+ss and ff and 10.7, 11.0 and 10.2 on the blocks benches, which took 25 of their block runs from the lane benches
+through `build/runs`; each transistor lane ran 1490 to 1728 CPU s for 191 ns, and the logic bench took 712 s of
+wall time. The run before the shared block runs took 3663 s and 387.7 CPU minutes. By our estimate the whole
+check still needs about 50 minutes on 8 cores at the least (the lane runs alone take 25 to 30 minutes after about
+15 minutes of block runs, and the faults follow), against the 45 aimed for, and its 316 CPU minutes cannot fit CI's 120 minutes on 2 cores
+(`lane_cpu` in `signoff/pending`).
