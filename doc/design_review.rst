@@ -279,3 +279,33 @@ ff at 1.14 V and 110 C with fast passives, ss with fast passives and ff with slo
      - Not mended. The lane's eye is about 1 V high, so the slicer sees far more than 20 mV except within a
        few ps of a crossing, but the aperture term at that crossing is larger than at ss.
      - Listed as ``crossed_slicer_cold`` in ``signoff/pending``.
+
+Strobe delay line before drawing
+--------------------------------
+
+The line as it stands is a fixed chain of 34 loaded stages with no tap, so its code-0 delay (1.14 ns at ff,
+1.47 ns at tt and 1.96 ns at ss, plus about 0.45 ns in strobe_rx and rx_clktree) is delay that the data does
+not share. Whether it is drawn as it is or with buffer taps was decided from three figures of the last whole
+check (``.ci/run`` on a clean clone, schematic and model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Measured
+     - Needed to stay tapless
+   * - Trained margins at ss with the strobe path charged against 25 mV of supply noise (model)
+     - 0.186 / 0.212 UI over 8 mm, 0.176 / 0.192 UI over 4 mm
+     - at least 0.20 UI (0.15 UI and a 0.05 UI guard)
+   * - Re-centring against a supply ramp of 350 ps of strobe movement at 2 ps/us (logic bench)
+     - followed without an error (``drift_ramp_4mm``)
+     - followed
+   * - CPU of the whole check against its budget of about 200 CPU minutes
+     - 315.5 CPU minutes
+     - within the budget
+
+Two of the three fail, so the drawn line gets buffer taps that cut the untracked delay, with monotonic steps of
+at most 20 ps (10 ps at ss) across every tap change at every corner. The tapped line has not been designed yet,
+and it will have its own review of concrete cases (range at ff, steps at ss, a tap change with the strobe
+running) before it is drawn.
