@@ -528,9 +528,9 @@ Block runs shared by the benches
 Long decks split
    The delay line's 48 codes ran one after another in one deck, about 950 s under a whole check's load and
    on the path of every later step. They now run in four decks side by side (3.5 minutes of wall time at tt
-   on a quiet machine). Each part sizes its first code's run from a bound of 2.5 ns plus 25 ps a code, as it
-   has no previous code to go by, and every code's transient still starts from its own operating point, so
-   the figures are the same. The DAC's DC sweep and its settling transient also run side by side.
+   in a ``signoff sim`` run of ``blocks`` alone, schematic). Each part sizes its first code's run from a
+   bound of 2.5 ns plus 25 ps a code, as it has no previous code to go by, and every code's transient still
+   starts from its own operating point, so the figures are the same. The DAC's DC sweep and its settling transient also run side by side.
 
 A pad fault that moved nothing
    The first candidate for the planted fault on a margin row was the RX pad's series rppd drawn at the
@@ -540,14 +540,16 @@ A pad fault that moved nothing
    design needs no change for them.
 
    The second candidate gave the odd spine driver of rx_clktree the sizes of the stage before it (16/27 um
-   for 36/60 um). The odd clock came 43 ps late at tt and 58 ps at ss (6 ps before), and at tt the 8 mm
+   for 36/60 um). Run through ``blocks`` at tt and ss on copies (schematic), the odd clock came 43 ps late
+   at tt and 58 ps at ss (6 ps before), and at tt the 8 mm
    margins fell from 0.197/0.206 to 0.176/0.177 UI. At ss training answered with a stronger driver
    (3 segments over 8 mm and 2 over 4 mm, against 2 and 1), whose wider eye took up most of the skew, and the
    margins stayed at 0.184/0.190 and 0.201/0.205 UI. The skew between the phases is partly bought back by
    strength, so it cannot stand for a term that training cannot restore.
 
    The third candidate drew the PMOS of strobe_rx's output inverter at 0.4 um for 4 um. strobe_rx's own deck
-   then gave 75, 106 and 52 ps of duty error at tt, ss and ff (2 ps before), a term the budget charges to
+   (``kobus.strobe`` run by hand, schematic) then gave 75, 106 and 52 ps of duty error at tt, ss and ff
+   (2 ps before), a term the budget charges to
    both sides at every strength and code. At tt (``blocks`` on a copy, 68 ps in that run) training again
    took a stronger driver (3 segments over 8 mm, 2 over 4 mm), and the margins stayed at 0.190/0.193 and
    0.177/0.193 UI. At ss the delay line's deck lost the second falling edge of its first code behind the

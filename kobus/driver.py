@@ -5,9 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from kobus import sim, txbench
-from kobus.bits import digitise
-from kobus.energy import energy_per_bit
-from kobus.prbs import prbs7, prbs7_shifted
 from kobus.waves import as_waveform, read_wrdata
 
 STEP_RISE = 1.0e-9
@@ -333,71 +330,3 @@ def flight_delay(t, near, far, level):
     if not delays:
         raise ValueError("no matching crossings at the near and far ends")
     return float(np.median(delays))
-
-
-def launch_offset(t, v, level, bits, t_first=txbench.FIRST_LAUNCH):
-    """Median of (crossing at the pad - nominal start of the bit it begins), seconds."""
-    bits = np.asarray(bits)
-    starts = txbench.serial_bit_time(np.nonzero(bits[1:] != bits[:-1])[0] + 1, t_first) - txbench.UI / 2
-    if starts.size == 0:
-        raise ValueError("pattern has no transition")
-    times = crossings(t, v, level)
-    offsets = [times[np.argmin(np.abs(times - start))] - start for start in starts]
-    return float(np.median(offsets))
-
-
-def serialiser_check(folder, header, netlists, corner, length=8, channels=None, bits=None):
-    """A known pattern through the data sources, tx_ser8, tx_driver (four segments), pads and channel.
-
-    The far end (pad_esd_rx core) is sampled at serial_bit_time(k) plus the measured launch
-    offset of this corner and the flight delay from the driver pad, and compared bit by bit
-    with no shift, so a bit that leaves one UI early or late counts as errors. Neighbours
-    send their own PRBS7 phases in step. Returns errors, bits, flight delay, launch offset
-    against the nominal bit times, and the energy per bit of tx_ser8 (with its local clock
-    buffers) and of tx_driver (with the wire it charges).
-    """
-    name, values = (corner, sim.CORNERS[corner]) if isinstance(corner, str) else corner
-    vdd = values["vdd"]
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    bits = prbs7(64) if bits is None else np.asarray(bits, dtype=np.uint8)
-    t_first = txbench.FIRST_LAUNCH
-    t_stop = float(txbench.serial_bit_time(len(bits) - 1, t_first)) + 2e-9
-
-    lines = [f"* serialiser check over {length} mm, corner {name}",
-             _includes(header, netlists, [channel_path(length, channels)])]
-    lines += _common(vdd)
-    lines += [f"Vser vser 0 {vdd:.4g}", f"Vdrv vdrv 0 {vdd:.4g}"]
-    lines.append(txbench.clock_sources(vdd, t_stop, {clock: clock for clock in txbench.CLOCKS}))
-    lines.append(txbench.data_sources(bits, vdd, [f"d{j}" for j in range(8)], t_first))
-    lines.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck4 ck4b ck2 ck2b ck1 ck1b q vser 0 tx_ser8")
-    neighbours = (prbs7_shifted(len(bits), 40), prbs7_shifted(len(bits), 90))
-    lines += _lane("", length, "q", 4, "vdrv", neighbours, vdd, t_first)
-
-    vectors = ["v(q)", "v(pad)", "v(bump)", "v(core)", "i(vser)", "i(vdrv)"]
-    data_file = folder / f"serialiser_{name}.txt"
-    lines += [".control", f"tran 1p {t_stop:.4e} 0 {MAX_STEP:.1e}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end"]
-    deck = folder / f"serialiser_{name}.cir"
-    deck.write_text("\n".join(lines) + "\n")
-    sim.run(deck, folder)
-
-    data = read_wrdata(data_file, vectors)
-    t = data["time"]
-    delay = flight_delay(t, data["v(pad)"], data["v(core)"], vdd / 2)
-    offset = launch_offset(t, data["v(pad)"], vdd / 2, bits, t_first)
-    if abs(offset) > txbench.UI / 2:
-        raise ValueError(f"bits leave the pad {offset * 1e12:.0f} ps off their nominal times, more than half a UI")
-    centres = txbench.serial_bit_time(np.arange(len(bits)), t_first)
-    # sampled on the corner's own bit centres; the nominal times hold at the typical corner only
-    received = digitise(t, data["v(core)"], centres + offset + delay, vdd / 2)
-    errors = int(np.count_nonzero(received != bits))
-
-    # whole bytes in steady state, from bit 8 on
-    count = 8 * ((len(bits) - 16) // 8)
-    start = float(centres[8]) - txbench.UI / 2
-    stop = start + count * txbench.UI
-    return dict(corner=name, errors=errors, bits=len(bits), received=received, flight_delay=delay,
-                launch_offset=offset,
-                energy_serialiser=energy_per_bit(t, data["i(vser)"], vdd, start, stop, count),
-                energy_driver=energy_per_bit(t, data["i(vdrv)"], vdd, start, stop, count))

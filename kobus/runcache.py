@@ -72,10 +72,12 @@ def _kit_stamp(path, kit_root):
 
 
 def deck_key(deck, folder, kit_root, extra="", root=None):
-    """Digest of a deck as ngspice will read it: its own lines with the run folder blanked, the
-    lines of every file it includes, and only those subcircuits it can reach; kit files by name,
-    size and time. The project's root is blanked too, since signoff's .spiceinit names it. Returns (key, outputs) with outputs the run-folder files that wrdata, write or an
-    echo or print redirect name.
+    """Digest of a deck as ngspice will read it, and the run-folder files it writes.
+
+    The digest takes the deck's own lines with the run folder and the project root blanked
+    (signoff's .spiceinit names the root), the lines of every file it includes without
+    comments, only those subcircuits it can reach, and kit files by name, size and time.
+    The outputs are the files that wrdata, write or an echo or print redirect name.
     """
     folder = Path(folder).resolve()
     kit_root = Path(kit_root).resolve()

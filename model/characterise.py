@@ -277,10 +277,7 @@ def strobe_deck(header, netlists, vdd, length, strength, data_file):
         ROOT / "circuits/tx_strobe.spice", driver.channel_path(length)])]
     lines += [f"Vvdd vdd 0 {vdd:.4g}"]
     lines.append(txbench.clock_sources(vdd, stop, {name: name for name in txbench.CLOCKS}))
-    enables = driver._enables(strength)
-    lines += [
-        *strobe_path(enables, length),
-    ]
+    lines += strobe_path(driver._enables(strength), length)
     lines += strobe.receiver_load(netlists, "stb_se", "l")
     vectors = [f"v({name})" for name in ("stb_qp", "stbp_in", "stbn_in", "stb_se")]
     lines += _tail(vectors, data_file, stop, driver.MAX_STEP)

@@ -114,23 +114,6 @@ def test_flight_delay_of_a_shifted_copy():
         driver.flight_delay(t, near, np.full_like(t, 0.1), 0.6)
 
 
-def bit_wave(bits, offset):
-    starts = txbench.serial_bit_time(np.arange(len(bits))) - txbench.UI / 2 + offset
-    t = np.arange(starts[0] - 1e-9, starts[-1] + 1e-9, 1e-12)
-    index = np.clip(np.searchsorted(starts, t, side="right") - 1, 0, len(bits) - 1)
-    return t, VDD * np.asarray(bits)[index]
-
-
-def test_launch_offset_has_sign():
-    bits = [0, 1, 1, 0, 1, 0, 0, 1]
-    t, v = bit_wave(bits, 40e-12)
-    assert driver.launch_offset(t, v, VDD / 2, bits) == pytest.approx(40e-12, abs=2e-12)
-    t, v = bit_wave(bits, -40e-12)
-    assert driver.launch_offset(t, v, VDD / 2, bits) == pytest.approx(-40e-12, abs=2e-12)
-    with pytest.raises(ValueError):
-        driver.launch_offset(t, v, VDD / 2, [1] * 8)
-
-
 def test_printed_value_or_raise():
     log = "Doing analysis\ni(vzup1) = -5.0e-03\n"
     assert driver._printed(log, "i(vzup1)") == -5.0e-03
