@@ -222,7 +222,7 @@ Cost of the lane, third pass
    aimed for a lane bench cannot be reached by sharing or scheduling. Sending 336 bits, which would still judge
    256 but leave no word in hand should a corner align later, would save about 4 % and was not run. The rest needs fewer devices
    evaluated at each step, and the delay line (538) and the DAC (435) are the largest, both on the data path.
-   A second whole check on the same code gave the same figures in 3816 s and 339.9 CPU minutes (lane benches
+   A second whole check, after unused serialiser code was removed, gave the same figures in 3816 s and 339.9 CPU minutes (lane benches
    86.7, 82.7 and 93.1, lanes 1549 to 1825 CPU s each) under a different load on the machine. ``lane_cpu``
    stays in ``signoff/pending`` with these figures.
 

@@ -198,8 +198,8 @@ corner, and both planted faults were caught (`recentre_sign` by the logic bench,
 `vref_monotonic` at every corner; 606 s for the two). The `signoff run` spent 86.7, 82.7 and 93.1 CPU minutes on
 the lane benches at tt, ss and ff and 11.8, 11.9 and 10.9 on the blocks benches, which took 25 of their block runs
 from the lane benches through `build/runs`; each transistor lane ran 1549 to 1825 CPU s for 191 ns, and the logic
-bench took 865 s of wall time. Every figure in the tables above is the same in this run and in the one before it
-on the same code (3541 s, 315.5 CPU minutes; the difference is the machine's load), and the run before the shared
+bench took 865 s of wall time. Every figure in the tables above is the same in this run and in the one before it,
+made before unused serialiser code was removed (3541 s, 315.5 CPU minutes; the difference is the machine's load), and the run before the shared
 block runs took 3663 s and 387.7 CPU minutes. By our estimate the whole check still needs about 50 minutes on
 8 cores at the least (the lane runs alone take 25 to 30 minutes after about 15 minutes of block runs, and the
 faults follow), against the 45 aimed for, and its 316 to 340 CPU minutes cannot fit CI's 120 minutes on 2 cores
