@@ -5,7 +5,7 @@ CONFIG := signoff/kobus.toml
 CORNER ?= tt
 STAMP := build/.python-packages
 
-.PHONY: all channel lane blocks logic lint delay-sweep crossed-corners test pytest signoff install clean
+.PHONY: all channel lane blocks logic lint layout layout-plot extract delay-sweep crossed-corners test pytest signoff install clean
 
 all: channel
 
@@ -29,12 +29,21 @@ blocks lane: install channel
 logic: install
 	signoff sim $(CONFIG) logic --corner tt
 
+# the drawn strobe delay line, build/gds/strobe_delay.gds, and its picture in doc/plots
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/strobe_delay.py
+
+layout:
+	$(KLAYOUT)
+
+layout-plot:
+	$(KLAYOUT) -rd png=1
+
 # the RTL lint
 lint:
 	verilator --lint-only -Wall --top-module kobus_slice rtl/*.sv
 
 # the check CI runs
-test: install channel pytest signoff
+test: install channel layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -42,10 +51,15 @@ pytest:
 signoff:
 	@echo "Pending (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@status=0; signoff run signoff/strobe_delay.toml || status=1; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
-# every code of the delay line at one corner, too long for CI
-delay-sweep: install
+# the drawn line's netlist with its wiring, build/extracted/strobe_delay.spice
+extract: layout
+	signoff extract signoff/strobe_delay.toml strobe_delay
+
+# every code of the extracted delay line at one corner, too long for CI
+delay-sweep: install extract
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/kobus_bench.py delay-sweep
 
 # each block's short characterisation at the crossings of supply, temperature and passives

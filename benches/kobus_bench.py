@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""kobus benches: `blocks` characterises every block at the corner, `lane` runs the whole transistor lane."""
+"""kobus benches: `blocks` characterises every block at the corner, `lane` runs the whole transistor lane,
+`delay` measures the drawn strobe delay line alone."""
 
 import os
 import resource
@@ -183,15 +184,31 @@ def lane_bench():
 
 
 def delay_sweep():
-    """All 256 codes of the delay line, too long for CI (about 50 CPU minutes a corner)."""
+    """All 256 codes of the extracted delay line (make extract first), too long for CI."""
     from kobus import delayline
 
-    corner_name, corner, folder, header, netlists = setup("delay-sweep")
+    corner_name, corner = sim.corner_from_env()
+    folder = run_folder("delay-sweep", corner_name)
+    header = sim.header_path(folder, corner)
+    netlists = [sim.write_leaf_netlist(folder / "cells.spice", extracted=("strobe_delay",))]
     figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner, codes=range(256))
     for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
                  "delay_insertion_ps"):
         say(name, figures[name])
-    note(f"all 256 codes at {corner_name}, schematic")
+    note(f"all 256 codes at {corner_name}, strobe_delay extracted from its layout, strobe_rx and rx_clktree schematic")
+
+
+def delay():
+    """The strobe delay line alone, driven by a kit inverter: its ends and three tap changes."""
+    from kobus import delayline
+
+    corner_name, corner, folder, header, netlists = setup("delay")
+    figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner,
+                                     codes=delayline.ENDS_AND_TAP_CHANGES, parts=2)
+    for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
+                 "delay_insertion_ps"):
+        say(name, figures[name])
+    note(f"codes {', '.join(map(str, delayline.ENDS_AND_TAP_CHANGES))} at {corner_name}")
 
 
 def cpu_minutes():
@@ -202,9 +219,9 @@ def cpu_minutes():
 
 
 def main(argv):
-    modes = {"blocks": blocks, "lane": lane_bench, "delay-sweep": delay_sweep}
+    modes = {"blocks": blocks, "lane": lane_bench, "delay": delay, "delay-sweep": delay_sweep}
     if len(argv) != 2 or argv[1] not in modes:
-        print("usage: kobus_bench.py blocks|lane|delay-sweep", file=sys.stderr)
+        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep", file=sys.stderr)
         return 2
     try:
         modes[argv[1]]()

@@ -92,17 +92,45 @@ Xgbo2 gbo2 o2 bench 0 sg13g2_buf_1
 Xgbo3 gbo3 o3 bench 0 sg13g2_buf_1
 
 
-* strobe RX, delay line with its code, clock tree with the divider reset
-Xdc0 dc0 code_bit level={vdd * bit(delay_code, 0)}
-Xdc1 dc1 code_bit level={vdd * bit(delay_code, 1)}
-Xdc2 dc2 code_bit level={vdd * bit(delay_code, 2)}
-Xdc3 dc3 code_bit level={vdd * bit(delay_code, 3)}
-Xdc4 dc4 code_bit level={vdd * bit(delay_code, 4)}
-Xdc5 dc5 code_bit level={vdd * bit(delay_code, 5)}
-Xdc6 dc6 code_bit level={vdd * bit(delay_code, 6)}
-Xdc7 dc7 code_bit level={vdd * bit(delay_code, 7)}
+* strobe RX, delay line with the control lines of its code, clock tree with the divider reset
+Xesel0 esel0 code_bit level={vdd * esel0}
+Xesel1 esel1 code_bit level={vdd * esel1}
+Xesel2 esel2 code_bit level={vdd * esel2}
+Xesel3 esel3 code_bit level={vdd * esel3}
+Xesel4 esel4 code_bit level={vdd * esel4}
+Xesel5 esel5 code_bit level={vdd * esel5}
+Xesel6 esel6 code_bit level={vdd * esel6}
+Xesel7 esel7 code_bit level={vdd * esel7}
+Xesel8 esel8 code_bit level={vdd * esel8}
+Xosel0 osel0 code_bit level={vdd * osel0}
+Xosel1 osel1 code_bit level={vdd * osel1}
+Xosel2 osel2 code_bit level={vdd * osel2}
+Xosel3 osel3 code_bit level={vdd * osel3}
+Xosel4 osel4 code_bit level={vdd * osel4}
+Xosel5 osel5 code_bit level={vdd * osel5}
+Xosel6 osel6 code_bit level={vdd * osel6}
+Xosel7 osel7 code_bit level={vdd * osel7}
+Xwsel0 wsel0 code_bit level={vdd * wsel0}
+Xwsel1 wsel1 code_bit level={vdd * wsel1}
+Xwsel2 wsel2 code_bit level={vdd * wsel2}
+Xwsel3 wsel3 code_bit level={vdd * wsel3}
+Xwsel4 wsel4 code_bit level={vdd * wsel4}
+Xwsel5 wsel5 code_bit level={vdd * wsel5}
+Xwsel6 wsel6 code_bit level={vdd * wsel6}
+Xwsel7 wsel7 code_bit level={vdd * wsel7}
+Xwsel8 wsel8 code_bit level={vdd * wsel8}
+Xwsel9 wsel9 code_bit level={vdd * wsel9}
+Xwsel10 wsel10 code_bit level={vdd * wsel10}
+Xwsel11 wsel11 code_bit level={vdd * wsel11}
+Xwsel12 wsel12 code_bit level={vdd * wsel12}
+Xwsel13 wsel13 code_bit level={vdd * wsel13}
+Xwsel14 wsel14 code_bit level={vdd * wsel14}
+Xwsel15 wsel15 code_bit level={vdd * wsel15}
 Xstbrx stbp_in stbn_in stb_se stb 0 strobe_rx
-Xdelay stb_se dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 stb_dly stb 0 strobe_delay
+Xdelay stb_se
++ esel0 esel1 esel2 esel3 esel4 esel5 esel6 esel7 esel8 osel0 osel1 osel2 osel3 osel4 osel5 osel6 osel7
++ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ stb_dly stb 0 strobe_delay
 Xtree stb_dly rst ck_even ck_odd ck2e ck2eb ck4e ck4eb ck2o ck2ob ck4o ck4ob stb 0 rx_clktree
 Xrstbuf rst rst_src bench 0 sg13g2_buf_1
 

@@ -8,15 +8,53 @@ import numpy as np
 from kobus import sim
 
 CODES = 256
+TAPS = 17
+EVEN_TAPS = 9
+ODD_TAPS = 8
+LEGS = 16
 PERIOD = 1e-9
+STEP_RAMP = 50e-12
 EDGE = 100e-12
 SOURCE_OHMS = 74.0
 ROUNDING_FARADS = 0.8e-12
 FIRST_EDGE = 0.1e-9
 
+# bounds on the delay that size each run: code 0 and the largest step at any corner, with room
+FIRST_BOUND = 1.2e-9
+BOUND_PER_CODE = 15e-12
 
-# Every fine step with the first coarse group off and on, every coarse wrap, and the last step.
+
+# every fine step of the first two tap intervals, every tap change, and the last step
 SUBSET = (*range(18), *(code for group in range(2, 16) for code in (16 * group - 1, 16 * group)), 254, 255)
+
+
+# control lines of the line, in port order
+CONTROL_PINS = ([f"esel{i}" for i in range(EVEN_TAPS)] + [f"osel{i}" for i in range(ODD_TAPS)]
+                + [f"wsel{j}" for j in range(LEGS)])
+
+
+def legs_on_odd(code):
+    """Legs driven from the odd tap: code 32m + f puts f legs on it, 32m + 16 + f puts 16 - f."""
+    position = code % 32
+    return position if position <= 16 else 32 - position
+
+
+def controls(code):
+    """Level of every control line for a code, 0 or 1, in CONTROL_PINS order.
+
+    Code 16k + f sits f/16 of the way from tap k to tap k + 1. The even mux holds the even
+    one of the pair and the odd mux the odd one, so each mux moves only when no leg uses it.
+    """
+    if not 0 <= code < CODES or int(code) != code:
+        raise ValueError(f"delay code {code!r} is not 0 to {CODES - 1}")
+    coarse = int(code) // 16
+    even = [int(i == (coarse + 1) // 2) for i in range(EVEN_TAPS)]
+    odd = [int(i == coarse // 2) for i in range(ODD_TAPS)]
+    legs = [int(j < legs_on_odd(int(code))) for j in range(LEGS)]
+    return even + odd + legs
+
+# both ends and the tap changes of the first two intervals and of the middle
+ENDS_AND_TAP_CHANGES = (0, 1, 15, 16, 31, 32, 127, 128, 254, 255)
 
 
 def check_table(table):
@@ -137,6 +175,17 @@ def differential_strobe(vdd, imbalance, prefix="s"):
     return lines
 
 
+def line_driver(netlists, node, vdd):
+    """strobe_rx on a rounded differential strobe when its netlist is given, else a kit inverter on a clock."""
+    if any(Path(path).stem == "strobe_rx" for path in netlists):
+        return [*differential_strobe(vdd, 0.0), f"Xrx s_inp s_inn {node} vdd 0 strobe_rx"]
+    return [
+        f".include {sim.STDCELLS}",
+        *clock_source("s", "s_inb", vdd, 0.0),
+        f"Xrx {node} s_inb vdd 0 sg13g2_inv_2",
+    ]
+
+
 def line_load(netlists, node):
     """rx_clktree when its netlist is given, else its input inverter as drawn there."""
     if any(Path(path).stem == "rx_clktree" for path in netlists):
@@ -150,7 +199,12 @@ def line_load(netlists, node):
     ]
 
 
-def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0.6e-9, previous=2.5e-9):
+def first_bound(code):
+    """A delay no code can reach at any corner, to size the run of a part's first code."""
+    return FIRST_BOUND + BOUND_PER_CODE * code
+
+
+def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0.6e-9, previous=None):
     values = corner_values(corner)
     vdd = values["vdd"]
     half = vdd / 2
@@ -158,44 +212,42 @@ def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0
     lines = ["* strobe delay line, every code", f".include {header}"]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     lines += [f"Vdd vdd 0 {vdd}"]
-    lines += differential_strobe(vdd, 0.0)
-    lines += ["Xrx s_inp s_inn din vdd 0 strobe_rx"]
-    code_pins = " ".join(f"code{bit}" for bit in range(8))
-    lines += [f"Xline din {code_pins} dout vdd 0 strobe_delay"]
-    lines += [f"Vcode{bit} code{bit} 0 dc 0" for bit in range(8)]
+    lines += line_driver(netlists, "din", vdd)
+    lines += [f"Xline din {' '.join(CONTROL_PINS)} dout vdd 0 strobe_delay"]
+    lines += [f"V{pin} {pin} 0 dc 0" for pin in CONTROL_PINS]
     lines += line_load(netlists, "dout")
 
-    # The off units of a node that sits high at the operating point have their plates at
-    # ground, and its first falling edge drives them below ground. At heavy codes the
-    # loaded nodes also remember the previous edge. So the first cycle only prepares the
-    # line, and the second rising and falling edges are measured. Each run stops once the
-    # second falling edge has left the line, by the previous code's delay plus a margin,
-    # so short codes cost short runs.
+    # The operating point leaves the cap nodes of the line in a state that no running strobe
+    # reaches, so the first cycle only prepares the line, and the second rising and falling
+    # edges are measured. Each run stops once the second falling edge has left the line: the
+    # previous code's delay, a bound on the steps between the two codes and a margin.
     falling_in = FIRST_EDGE + PERIOD + PERIOD / 2
     lines += [
         ".control",
         "save din dout",
         # one spare entry, so a single code still makes a vector
         f"compose codes values {' '.join(str(code) for code in codes + codes[-1:])}",
+        *(f"compose {pin}_levels values "
+          + " ".join(f"{vdd * controls(code)[index]:g}" for code in codes + codes[-1:])
+          for index, pin in enumerate(CONTROL_PINS)),
         "let index = 0",
-        f"let previous = {previous:g}",
+        f"let previous = {first_bound(codes[0]) if previous is None else previous:g}",
+        f"let previous_code = {codes[0]}",
         "option noinit",
         "option klu",
         f"while index < {len(codes)}",
         "  let code = codes[index]",
     ]
-    for bit in range(8):
-        lines += [
-            f"  let level = {vdd}*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))",
-            f"  alter vcode{bit} dc = $&level",
-        ]
+    for pin in CONTROL_PINS:
+        lines += [f"  let level = {pin}_levels[index]", f"  alter v{pin} dc = $&level"]
     lines += [
-        f"  let stop = {falling_in + margin:g} + previous",
+        f"  let stop = {falling_in + margin:g} + previous + {BOUND_PER_CODE:g}*(code - previous_code)",
         f"  tran {step} $&stop",
         f"  meas tran rise trig v(din) val={half} rise=2 targ v(dout) val={half} rise=2",
         f"  meas tran fall trig v(din) val={half} fall=2 targ v(dout) val={half} fall=2",
         "  echo ROW $&code $&rise $&fall",
         "  let previous = (rise + fall)/2 + abs(rise - fall)/2",
+        "  let previous_code = code",
         "  destroy all",
         "  let index = index + 1",
         "end",
@@ -213,12 +265,10 @@ def characterise(folder, header, netlists, corner, codes=SUBSET, parts=4):
     chunks = [chunk for chunk in (codes[k * len(codes) // parts:(k + 1) * len(codes) // parts]
                                   for k in range(parts)) if chunk]
 
-    # The first code of a part has no previous code to size its run, so it is given a bound
-    # of 25 ps a code on top of the 2.5 ns that code 0 starts from.
     decks = []
     for k, chunk in enumerate(chunks):
         deck = folder / f"strobe_delay_codes_{k}.spice"
-        deck.write_text(deck_text(header, netlists, corner, codes=chunk, previous=2.5e-9 + 25e-12 * chunk[0]))
+        deck.write_text(deck_text(header, netlists, corner, codes=chunk))
         decks.append(deck)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         logs = list(pool.map(lambda deck: sim.run(deck, folder), decks))
@@ -226,6 +276,122 @@ def characterise(folder, header, netlists, corner, codes=SUBSET, parts=4):
     result = figures(table)
     result["table"] = table
     return result
+
+
+def step_sources(vdd, schedule):
+    """Control lines following schedule, pairs (time, code) from time 0; each change ramps over STEP_RAMP."""
+    lines = []
+    for index, pin in enumerate(CONTROL_PINS):
+        level = vdd * controls(schedule[0][1])[index]
+        points = [(0.0, level)]
+        for time, code in schedule[1:]:
+            new = vdd * controls(code)[index]
+            if new != level:
+                points += [(time, level), (time + STEP_RAMP, new)]
+                level = new
+        if len(points) == 1:
+            lines.append(f"V{pin} {pin} 0 dc {level:g}")
+        else:
+            lines.append(f"V{pin} {pin} 0 pwl({' '.join(f'{time:g} {value:g}' for time, value in points)})")
+    return lines
+
+
+def code_step_schedule(first, second, phases, settle=3e-9, start=3e-9 + FIRST_EDGE):
+    """first to second and back at each phase (a fraction of the strobe period), settle apart."""
+    schedule = [(0.0, first)]
+    time = start
+    for phase in phases:
+        for code in (second, first):
+            schedule.append((time + phase * PERIOD, code))
+            time += settle
+    return schedule
+
+
+def code_step_deck(header, netlists, corner, steps, step="2p", settle=3e-9):
+    """Strobe running through the line while the code follows steps, pairs (time, code).
+
+    Prints every crossing of out at mid-rail after the first change, and how often out
+    crosses 20 % and 80 % of the supply, so a partial swing shows up. The window opens a
+    quarter period after an edge of out and spans whole half periods, so no edge straddles
+    either end of it.
+    """
+    values = corner_values(corner)
+    vdd = values["vdd"]
+    steps = sorted((float(time), int(code)) for time, code in steps)
+    if steps[0][0] != 0 or len(steps) < 2:
+        raise ValueError("steps need the first code at time 0 and at least one change")
+    start = steps[1][0]
+    stop = steps[-1][0] + settle
+    lines = ["* strobe delay line, code steps under a running strobe", f".include {header}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    lines += [f"Vdd vdd 0 {vdd}"]
+    lines += line_driver(netlists, "din", vdd)
+    lines += [f"Xline din {' '.join(CONTROL_PINS)} dout vdd 0 strobe_delay"]
+    lines += step_sources(vdd, steps)
+    lines += line_load(netlists, "dout")
+    lines += [
+        ".control",
+        "save din dout",
+        "option klu",
+        f"tran {step} {stop:g}",
+        "let last = length(time) - 1",
+        f"meas tran first when v(dout)={vdd / 2:g} cross=1 td={start:g}",
+        f"let begin = first + {PERIOD / 4:g}",
+        f"let finish = begin + {PERIOD / 2:g} * floor(({stop - PERIOD / 2:g} - begin) / {PERIOD / 2:g})",
+        "let late = (time[1,last] gt begin) * (time[1,last] lt finish)",
+    ]
+    for name, level in (("low", 0.2 * vdd), ("mid", 0.5 * vdd), ("high", 0.8 * vdd)):
+        lines += [
+            f"let above = v(dout) gt {level:g}",
+            "let up = (above[1,last] gt above[0,last - 1]) * late",
+            "let down = (above[1,last] lt above[0,last - 1]) * late",
+            f"let {name}_rises = floor(mean(up) * length(up) + 0.5)",
+            f"let {name}_falls = floor(mean(down) * length(down) + 0.5)",
+            f"echo COUNT {name} $&{name}_rises $&{name}_falls",
+        ]
+    for edge in ("rise", "fall"):
+        lines += [
+            "let k = 1",
+            f"while k <= mid_{edge}s",
+            f"  meas tran at when v(dout)={vdd / 2:g} {edge}=$&k td=$&begin",
+            f"  echo EDGE {edge} $&at",
+            "  let k = k + 1",
+            "end",
+        ]
+    lines += ["echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def code_step_figures(log):
+    """Narrowest high and low pulse at out (ps) and the partial swings, from a code_step_deck log."""
+    counts, edges, done = {}, [], False
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "COUNT" and len(fields) == 4:
+                counts[fields[1]] = (int(float(fields[2])), int(float(fields[3])))
+            elif fields[0] == "EDGE" and len(fields) == 3 and fields[1] in ("rise", "fall"):
+                edges.append((float(fields[2]), fields[1]))
+            elif fields[0] == "DONE":
+                done = True
+        except ValueError:
+            raise ValueError(f"unparsable line in the code step log: {line!r}") from None
+    if not done or sorted(counts) != ["high", "low", "mid"]:
+        raise ValueError("code step log is incomplete")
+    if len(edges) != sum(counts["mid"]):
+        raise ValueError("code step log holds a different number of edges than it counted")
+    edges.sort()
+    kinds = [kind for _, kind in edges]
+    if len(edges) < 3 or any(a == b for a, b in zip(kinds, kinds[1:])):
+        raise ValueError("out does not alternate between rising and falling edges")
+    widths = {"rise": [], "fall": []}
+    for (time, kind), (after, _) in zip(edges, edges[1:]):
+        widths[kind].append((after - time) * 1e12)
+    partial = sum(abs(sum(counts[name]) - sum(counts["mid"])) for name in ("low", "high"))
+    return {"narrowest_high_ps": min(widths["rise"]), "narrowest_low_ps": min(widths["fall"]),
+            "partial_swings": partial}
 
 
 def plot_delay(table, path):

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "benches/logic"
 RTL_FILES = ("prbs7.sv", "dbi_ac.sv", "tx_gearbox.sv", "rx_gearbox.sv", "rx_align.sv", "train_seq.sv", "regs.sv",
-             "kobus_slice.sv")
+             "delay_select.sv", "kobus_slice.sv")
 
 UI_PS = 500.0
 WORD_PS = 8000.0
@@ -527,3 +527,39 @@ def dbi_test(workdir, seed=1):
     if set(values) != expected or values["words"] <= 0:
         raise LogicError(f"DBI test printed no result:\n{text[-1000:]}")
     return values
+
+
+def delay_select_table(workdir):
+    """delay_select in Icarus: {code: control levels in the line's port order} stepping up one code at a
+    time, the levels after reset, and the clocks and largest step of a jump from 255 to 0."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    program = workdir / "tb_delay_select.vvp"
+    sources = [BENCHES / "tb_delay_select.sv", RTL / "delay_select.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)], capture_output=True,
+                            text=True)
+    if result.returncode != 0:
+        raise LogicError(f"iverilog failed for tb_delay_select.sv:\n{result.stderr}")
+    text = run_vvp(program, [], workdir)
+
+    def levels(fields):
+        even, odd, legs = fields
+        if len(even) != 9 or len(odd) != 8 or len(legs) != 16 or set(even + odd + legs) - {"0", "1"}:
+            raise LogicError(f"delay_select printed a garbled line: {fields!r}")
+        return [int(bit) for bit in reversed(even)] + [int(bit) for bit in reversed(odd)] + \
+            [int(bit) for bit in reversed(legs)]
+
+    table, reset, jump = {}, None, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["reset"] and len(fields) == 5 and fields[1] == "0":
+            reset = levels(fields[2:])
+        elif fields[:1] == ["code"] and len(fields) == 7:
+            if fields[2] != fields[1] or fields[3] != "1":
+                raise LogicError(f"delay_select did not arrive at code {fields[1]}: {line!r}")
+            table[int(fields[1])] = levels(fields[4:])
+        elif fields[:1] == ["jump"] and len(fields) == 4:
+            jump = dict(clocks=int(fields[1]), largest_step=int(fields[2]), applied=int(fields[3]))
+    if reset is None or jump is None or sorted(table) != list(range(256)):
+        raise LogicError(f"delay_select printed {len(table)} codes:\n{text[-1000:]}")
+    return table, reset, jump

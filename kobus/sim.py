@@ -113,8 +113,17 @@ def run(deck, folder, timeout=3600):
     return text
 
 
-def write_leaf_netlist(path):
-    """The leaf cells' schematics gathered into one file, for runs outside signoff."""
+def write_leaf_netlist(path, extracted=()):
+    """The leaf cells' netlists gathered into one file, for runs outside signoff.
+
+    Cells named in extracted come from build/extracted (signoff extract), the others from their schematics.
+    """
     path = Path(path)
-    path.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in LEAF_CELLS))
+    texts = []
+    for cell in LEAF_CELLS:
+        source = ROOT / (f"build/extracted/{cell}.spice" if cell in extracted else f"circuits/{cell}.spice")
+        if not source.is_file():
+            raise SimulationError(f"missing netlist {source}")
+        texts.append(source.read_text())
+    path.write_text("\n".join(texts))
     return path

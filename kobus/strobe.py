@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from kobus import sim, waves
-from kobus.delayline import corner_values, differential_strobe
+from kobus.delayline import controls, corner_values, differential_strobe
 
 IMBALANCE = 0.10
 SETTLE = 2.0e-9
@@ -64,7 +64,7 @@ def worst_case(cases):
 def receiver_load(netlists, node, prefix):
     """strobe_delay at code 0 when its netlist is given, else its input inverter."""
     if any(Path(path).stem == "strobe_delay" for path in netlists):
-        codes = " ".join(["0"] * 8)
+        codes = " ".join("vdd" if level else "0" for level in controls(0))
         return [f"X{prefix}line {node} {codes} {prefix}_line_out vdd 0 strobe_delay",
                 f"C{prefix}lineload {prefix}_line_out 0 10f"]
     return [

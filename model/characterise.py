@@ -352,10 +352,11 @@ def supply_deck(header, netlists, vdd, code, step_mv, step_at, data_file, stop):
     lines += delayline.differential_strobe(vdd, 0.0)
     if not 0 <= code < 256:
         raise CharacterisationError(f"delay code {code} is not 0 to 255")
-    lines += [f"Rdc{bit} dc{bit} {'stb' if code >> bit & 1 else '0'} {CODE_OHMS:g}" for bit in range(8)]
+    lines += [f"R{pin} {pin} {'stb' if level else '0'} {CODE_OHMS:g}"
+              for pin, level in zip(delayline.CONTROL_PINS, delayline.controls(code))]
     lines += [
         "Xstbrx s_inp s_inn stb_se stb 0 strobe_rx",
-        "Xdelay stb_se dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 stb_dly stb 0 strobe_delay",
+        f"Xdelay stb_se {' '.join(delayline.CONTROL_PINS)} stb_dly stb 0 strobe_delay",
         "Xtree stb_dly rst ck_even ck_odd ck2e ck2eb ck4e ck4eb ck2o ck2ob ck4o ck4ob stb 0 rx_clktree",
         f"Vrstsrc rst_src 0 PWL(0 {vdd:.4g} 0.45e-9 {vdd:.4g} 0.5e-9 0)",
         "Xrstbuf rst rst_src vdd 0 sg13g2_buf_1",

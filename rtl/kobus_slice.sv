@@ -28,6 +28,9 @@ module kobus_slice #(
     output logic [3:0]   drive_enable,
     output logic [5:0]   vref_code,
     output logic [7:0]   delay_code,
+    output logic [8:0]   delay_even,
+    output logic [7:0]   delay_odd,
+    output logic [15:0]  delay_legs,
     output logic         divider_reset,
 
     // from the analog side, in the strobe domain; bit q_j of pin p's group at 18 j + p
@@ -62,6 +65,8 @@ module kobus_slice #(
     logic        busy, traffic, slip;
     logic [3:0]  failure, unusable, narrow;
     logic [7:0]  centre, run_first, run_last, retrains;
+    logic [7:0]  delay_target;
+    logic        delay_arrived;
     logic [8:0]  codes_per_ui;
     logic [31:0] cycles;
     logic        window_low_transitions, window_dead_low, window_dead_high;
@@ -191,10 +196,16 @@ module kobus_slice #(
         .window_errors, .window_low_transitions, .window_dead_low, .window_dead_high,
         .window_clear, .window_count, .window_done, .source_tx, .locked, .load_generators,
         .align_start, .align_busy, .align_found, .align_position, .free_position, .read_position,
-        .strength, .vref_code, .delay_code, .divider_reset,
+        .strength, .vref_code, .delay_code(delay_target), .delay_arrived, .divider_reset,
         .busy, .trained, .traffic, .failed, .failure, .slip, .centre, .run_first, .run_last,
         .vref_first, .vref_last, .codes_per_ui, .unusable, .narrow, .cycles, .retrains, .recentres,
         .traffic_errors
+    );
+
+    // strobe delay line controls, the code applied one step a byte clock
+    delay_select delay_lines (
+        .clk(byte_clk), .rst, .code(delay_target), .applied(delay_code), .arrived(delay_arrived),
+        .even_select(delay_even), .odd_select(delay_odd), .leg_select(delay_legs)
     );
 
     // segments on from the first, thermometer
@@ -204,7 +215,8 @@ module kobus_slice #(
         .clk(word_clk), .rst, .address(reg_address), .write_data(reg_write_data), .write(reg_write),
         .read_data(reg_read_data), .start, .recentre_enable, .traffic_prbs, .dbi_enable, .seed,
         .min_strength, .recentre_interval, .busy, .trained, .failed, .slip, .failure, .unusable,
-        .narrow, .strength, .vref_code, .delay_code, .centre, .run_first, .run_last, .vref_first, .vref_last,
+        .narrow, .strength, .vref_code, .delay_code(delay_target), .centre, .run_first, .run_last,
+        .vref_first, .vref_last,
         .codes_per_ui, .cycles, .window_errors, .transitions(pin_transitions[0]), .traffic_errors,
         .retrains, .recentres, .read_position
     );

@@ -46,6 +46,7 @@ module train_seq #(
     output logic [2:0]  strength,
     output logic [5:0]  vref_code,
     output logic [7:0]  delay_code,
+    input  logic        delay_arrived,
     output logic        divider_reset,
 
     // status
@@ -570,7 +571,7 @@ module train_seq #(
                     end
 
                 // last code write, divider reset, alignment
-                FINAL_SETTLE: begin
+                FINAL_SETTLE: if (delay_arrived) begin
                     wait_count <= wait_count + 7'd1;
                     if (int'(wait_count) == VREF_GUARD - 1) begin
                         wait_count <= '0;
@@ -687,7 +688,8 @@ module train_seq #(
 
                 // one measurement window after a guard
                 // a new Vref code or strength is given the DAC's settling time before counting
-                MEASURE_GUARD: begin
+                // and the guard starts once the delay line has stepped to its new code
+                MEASURE_GUARD: if (delay_arrived) begin
                     settle_check <= 1'b0;
                     if (settle_check && !locked) read_position <= free_position;
                     settled_vref <= vref_code;

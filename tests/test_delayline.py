@@ -94,15 +94,63 @@ def test_broken_log_raises(log):
         delayline.parse_rows(log, codes=3)
 
 
-def test_deck_sets_every_code_bit():
+def test_deck_sets_every_control_line():
     deck = delayline.deck_text("header.spice", ["strobe_rx.spice", "strobe_delay.spice"], sim.CORNERS["ss"], codes=[5, 200])
     assert "compose codes values 5 200 200" in deck
     assert "while index < 2" in deck
-    for bit in range(8):
-        assert f"alter vcode{bit} dc = $&level" in deck
-        assert f"1.14*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))" in deck
+    assert f"Xline din {' '.join(delayline.CONTROL_PINS)} dout vdd 0 strobe_delay" in deck
+    for pin in delayline.CONTROL_PINS:
+        assert f"alter v{pin} dc = $&level" in deck
+    # code 5: tap 0 and tap 1 selected, five legs odd; code 200: taps 12 and 13, eight legs odd
+    assert "compose esel0_levels values 1.14 0 0" in deck
+    assert "compose esel6_levels values 0 1.14 1.14" in deck
+    assert "compose osel6_levels values 0 1.14 1.14" in deck
+    assert "compose wsel4_levels values 1.14 1.14 1.14" in deck
+    assert "compose wsel7_levels values 0 1.14 1.14" in deck
+    assert "compose wsel8_levels values 0 0 0" in deck
     assert "Xtree" not in deck
     assert "XMloadn tree_x0 dout" in deck
+
+
+def lines_of(code):
+    levels = dict(zip(delayline.CONTROL_PINS, delayline.controls(code)))
+    even = [i for i in range(9) if levels[f"esel{i}"]]
+    odd = [i for i in range(8) if levels[f"osel{i}"]]
+    legs = [levels[f"wsel{j}"] for j in range(16)]
+    return even, odd, legs
+
+
+@pytest.mark.parametrize("code, even, odd, legs", [
+    (0, 0, 0, 0), (15, 0, 0, 15), (16, 1, 0, 16), (31, 1, 0, 1), (255, 8, 7, 1),
+])
+def test_controls_of_known_codes(code, even, odd, legs):
+    assert lines_of(code) == ([even], [odd], [1] * legs + [0] * (16 - legs))
+
+
+@pytest.mark.parametrize("code", [-1, 256, 3.5, "7", None])
+def test_controls_refuse_a_bad_code(code):
+    with pytest.raises((ValueError, TypeError)):
+        delayline.controls(code)
+
+
+def test_controls_change_little_between_adjacent_codes():
+    for code in range(255):
+        before, after = lines_of(code), lines_of(code + 1)
+        assert sum(a != b for a, b in zip(before[2], after[2])) <= 1
+        # a mux moves only where no leg uses it on one side of the step
+        if before[0] != after[0]:
+            assert 16 in (sum(before[2]), sum(after[2]))
+        if before[1] != after[1]:
+            assert 0 in (sum(before[2]), sum(after[2]))
+
+
+def test_controls_always_one_tap_a_mux():
+    assert len(delayline.CONTROL_PINS) == 33
+    for code in range(256):
+        even, odd, _ = lines_of(code)
+        assert len(even) == 1 and len(odd) == 1
+        # the even mux holds the even tap of the pair, the odd mux the odd one
+        assert abs(2 * even[0] - (2 * odd[0] + 1)) == 1
 
 
 def test_real_tree_is_the_load_when_given():
@@ -166,4 +214,68 @@ def test_codes_split_over_runs(tmp_path, monkeypatch):
     assert result["delay_max_step_ps"] == pytest.approx(9.0)
     firsts = sorted(int(text.split("compose codes values ")[1].split()[0]) for text in decks)
     for first in firsts:
-        assert any(f"let previous = {2.5e-9 + 25e-12 * first:g}" in text for text in decks)
+        assert any(f"let previous = {delayline.first_bound(first):g}" in text for text in decks)
+
+
+def step_log(edges, counts=None, done=True):
+    lines = ["noise"]
+    mid = (sum(kind == "rise" for _, kind in edges), sum(kind == "fall" for _, kind in edges))
+    for name in ("low", "mid", "high"):
+        rises, falls = (counts or {}).get(name, mid)
+        lines.append(f"COUNT {name} {rises} {falls}")
+    lines += [f"EDGE {kind} {time:.6e}" for time, kind in edges if kind == "rise"]
+    lines += [f"EDGE {kind} {time:.6e}" for time, kind in edges if kind == "fall"]
+    if done:
+        lines.append("DONE")
+    return "\n".join(lines) + "\n"
+
+
+def pulse_train(narrow_high=None, narrow_low=None):
+    edges, time = [], 1e-9
+    for k in range(8):
+        high = narrow_high if (narrow_high and k == 3) else 500e-12
+        low = narrow_low if (narrow_low and k == 5) else 500e-12
+        edges += [(time, "rise"), (time + high, "fall")]
+        time += high + low
+    return edges
+
+
+def test_code_step_figures_find_the_narrowest_pulses():
+    figures = delayline.code_step_figures(step_log(pulse_train(narrow_high=430e-12, narrow_low=470e-12)))
+    assert figures["narrowest_high_ps"] == pytest.approx(430.0)
+    assert figures["narrowest_low_ps"] == pytest.approx(470.0)
+    assert figures["partial_swings"] == 0
+
+
+def test_code_step_figures_count_partial_swings():
+    edges = pulse_train()
+    counts = {"low": (9, 9), "high": (8, 8)}
+    assert delayline.code_step_figures(step_log(edges, counts))["partial_swings"] == 2
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    step_log(pulse_train(), done=False),
+    step_log(pulse_train()).replace("COUNT high", "COUNT top"),
+    step_log(pulse_train()).replace("EDGE rise 1", "EDGE rise late 1", 1),
+    step_log(pulse_train()).replace("EDGE fall", "EDGE fall x", 1),
+    "\n".join(line for line in step_log(pulse_train()).splitlines() if "e-09" not in line or "fall" not in line),
+    step_log([(1e-9, "rise"), (1.2e-9, "rise"), (1.5e-9, "fall")]),
+])
+def test_code_step_figures_refuse_a_broken_log(log):
+    with pytest.raises(ValueError):
+        delayline.code_step_figures(log)
+
+
+def test_code_step_deck_ramps_the_changed_lines():
+    schedule = delayline.code_step_schedule(15, 16, (0.0, 0.25))
+    assert [code for _, code in schedule] == [15, 16, 15, 16, 15]
+    deck = delayline.code_step_deck("header.spice", ["strobe_rx.spice", "strobe_delay.spice"], "ff", schedule)
+    start = schedule[1][0]
+    assert f"Vwsel15 wsel15 0 pwl(0 0 {start:g} 0 {start + 50e-12:g} 1.26" in deck
+    assert f"Vesel1 esel1 0 pwl(0 0 {start:g} 0 {start + 50e-12:g} 1.26" in deck
+    assert "Vwsel14 wsel14 0 dc 1.26" in deck
+    assert "Vosel1 osel1 0 dc 0" in deck
+    assert f"tran 2p {schedule[-1][0] + 3e-9:g}" in deck
+    with pytest.raises(ValueError):
+        delayline.code_step_deck("header.spice", [], "ff", schedule[1:])

@@ -265,7 +265,8 @@ def test_deck_uses_only_what_the_generated_files_define():
     used = set()
     for expression in re.findall(r"\{([^}]*)\}", deck):
         used |= set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression))
-    assert used - local == params
+    # the delay code reaches the deck as the levels of its control lines
+    assert used - local == params - {"delay_code"}
     saved = set(re.findall(r"[vi]\((\w+)\)", deck.split("wrdata", 1)[1].split("rusage")[0]))
     assert saved == set(lane.PROBES) | set(lane.COUNTED) | {lane.STROBE}
 

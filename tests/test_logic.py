@@ -85,7 +85,7 @@ def test_replay_refuses_garbled_input(workdir, change):
 
 def test_reset_leaves_no_unknown_output(workdir):
     result = logic.reset_test(workdir)
-    assert result["unknown_outputs"] == 0 and result["checked_outputs"] == 438
+    assert result["unknown_outputs"] == 0 and result["checked_outputs"] == 471
 
 
 def test_dbi_limits_transitions_and_decodes(workdir):
@@ -127,3 +127,12 @@ def test_rtl_lint_is_clean():
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "%Warning" not in result.stderr and "%Error" not in result.stderr
+
+
+def test_delay_select_matches_the_line_controls(workdir):
+    from kobus import delayline
+    table, reset, jump = logic.delay_select_table(workdir)
+    assert reset == delayline.controls(0)
+    for code in range(256):
+        assert table[code] == delayline.controls(code), code
+    assert jump == dict(clocks=255, largest_step=1, applied=0)

@@ -11,12 +11,16 @@ module tb_reset;
     logic [3:0]   drive_enable;
     logic [5:0]   vref_code;
     logic [7:0]   delay_code;
+    logic [8:0]   delay_even;
+    logic [7:0]   delay_odd;
+    logic [15:0]  delay_legs;
     logic         divider_reset;
 
     kobus_slice dut (
         .word_clk, .byte_clk, .rst, .reg_address(5'd0), .reg_write_data(16'd0), .reg_write(1'b0),
         .reg_read_data, .trained, .failed, .window_done, .tx_data(256'd0), .rx_data, .tx_bytes,
-        .drive_enable, .vref_code, .delay_code, .divider_reset, .even_clk(1'b0), .odd_clk(1'b0),
+        .drive_enable, .vref_code, .delay_code, .delay_even, .delay_odd, .delay_legs, .divider_reset,
+        .even_clk(1'b0), .odd_clk(1'b0),
         .even_groups(72'd0), .odd_groups(72'd0), .strobe_active(1'b0)
     );
 
@@ -61,9 +65,12 @@ module tb_reset;
         check("drive_enable", 256'(drive_enable), 4);
         check("vref_code", 256'(vref_code), 6);
         check("delay_code", 256'(delay_code), 8);
+        check("delay_even", 256'(delay_even), 9);
+        check("delay_odd", 256'(delay_odd), 8);
+        check("delay_legs", 256'(delay_legs), 16);
         check("divider_reset", 256'(divider_reset), 1);
         $display("unknown_outputs = %0d", total);
-        $display("checked_outputs = %0d", 16 + 1 + 1 + 1 + 256 + 144 + 4 + 6 + 8 + 1);
+        $display("checked_outputs = %0d", 16 + 1 + 1 + 1 + 256 + 144 + 4 + 6 + 8 + 9 + 8 + 16 + 1);
         $finish;
     end
 
