@@ -211,6 +211,40 @@ def delay():
     note(f"codes {', '.join(map(str, delayline.ENDS_AND_TAP_CHANGES))} at {corner_name}")
 
 
+def code_step():
+    """The extracted delay line stepped across tap changes while the strobe runs (make extract first)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from kobus import delayline
+
+    corner_name, corner = sim.corner_from_env()
+    folder = run_folder("code-step", corner_name)
+    header = sim.header_path(folder, corner)
+    netlists = [sim.write_leaf_netlist(folder / "cells.spice", extracted=("strobe_delay",))]
+
+    def one(pair):
+        run = sub(folder, f"step_{pair[0]}_{pair[1]}")
+        deck = run / "code_step.spice"
+        schedule = delayline.code_step_schedule(*pair, phases=CODE_STEP_PHASES)
+        deck.write_text(delayline.code_step_deck(header, netlists, corner, schedule))
+        return delayline.code_step_figures(sim.run(deck, run))
+
+    with ThreadPoolExecutor(max_workers=len(CODE_STEP_PAIRS)) as pool:
+        results = list(pool.map(one, CODE_STEP_PAIRS))
+    for pair, result in zip(CODE_STEP_PAIRS, results):
+        note(f"{pair[0]} <-> {pair[1]}: " + ", ".join(f"{name} {value:.1f}" for name, value in result.items()))
+    for name in ("narrowest_high_ps", "narrowest_low_ps"):
+        say(f"code_step_{name}", min(result[name] for result in results))
+    for name in ("widest_high_ps", "widest_low_ps", "partial_swings"):
+        say(f"code_step_{name}", max(result[name] for result in results))
+    note(f"{corner_name}, strobe_delay extracted from its layout, pulses at its output into rx_clktree")
+
+
+# code steps across the tap changes of both muxes and the middle, at four phases of the strobe
+CODE_STEP_PAIRS = ((15, 16), (31, 32), (127, 128))
+CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
+
+
 def cpu_minutes():
     """CPU of this bench and every simulation it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -219,9 +253,10 @@ def cpu_minutes():
 
 
 def main(argv):
-    modes = {"blocks": blocks, "lane": lane_bench, "delay": delay, "delay-sweep": delay_sweep}
+    modes = {"blocks": blocks, "lane": lane_bench, "delay": delay, "delay-sweep": delay_sweep,
+             "code-step": code_step}
     if len(argv) != 2 or argv[1] not in modes:
-        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep", file=sys.stderr)
+        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep|code-step", file=sys.stderr)
         return 2
     try:
         modes[argv[1]]()

@@ -146,6 +146,72 @@ Duty error of strobe_rx when cold
    Two inverter legs joined by weak cross-coupled pairs replace it. The strobe_rx deck gives 1.7 to 2.7 ps
    of duty error at tt, ss, ff and all four crossings, and 151 ps of delay at tt against 164 ps.
 
+The entries above belong to the untapped line of 34 loaded stages. The design review replaced it with a line
+of 17 buffer taps and a 16-leg interpolator, and the entries below belong to that line.
+
+Rise and fall apart with one buffer stage after the mux
+   With a single inverter after each mux node, the mux node and the mixing node x both rose on the same strobe
+   edge and their errors added, 41 ps at ss. A two-stage mux buffer makes x move against the mux node, so each
+   strobe edge meets one slow pull-up and one slow pull-down.
+
+Mux node too slow at ss
+   With equal stacks of 0.6/1.2 or 1.2/2.4 um the nine tristates' own drains were most of the mux node's load
+   and its edge took 300 to 430 ps at ss, too close to the 500 ps half period. Wide input devices with narrow
+   enable devices (2/4 and 0.8/1.6 um) brought it to about 230 ps on the schematic.
+
+Rise and fall drifting along the chain
+   A disabled tristate's gate loads its node differently on rising and falling edges. On the taps alone that
+   moved rise against fall by 0.2 to 0.5 ps a tap (up to 8 ps over 16 taps). An identical disabled tristate on
+   every middle node cancels it.
+
+First tap interval long at ss
+   The 1/2 um input inverter drove tap 0 more slowly than a stage drives the other taps, and the first interval
+   was 144 ps against 114 ps at ss, with steps near 9 ps. Two drivers after the input inverter fix it, for 22 ps
+   more insertion delay at ff and 43 ps at ss.
+
+Even and odd legs apart
+   With one enable gate of each leg on its select line and the other on a weak local complement, x kicked the
+   complement and the odd and even taps differed by 6.5 ps in rise and fall at ss. Both enable gates now come
+   from local inverters.
+
+Cap on x
+   An x cap of 8 to 10 um a side made the edge at x about 300 ps at ss, and it did not settle within the half
+   period. 6 um gives about 220 ps at ss and 100 ps at ff (1.5 tap spacings), which leaves the steps at ff
+   least even: 1.7 to 2.1 ps into a tap against up to 5.6 ps inside an interval (schematic, all 256 codes).
+
+Mux nodes coupled in the layout
+   The first drawn line ran even_mux and odd_mux side by side on Metal2 along the whole block, 22.9 fF of
+   coupling. The two nodes switch one tap spacing apart, so the leading one drove against the other: on the
+   extracted line at tt code 15 sat 58 % of the way between its taps instead of 94 %, and the steps at the tap
+   changes were 34 ps at tt and 50 to 61 ps at ss (``signoff run signoff/strobe_delay.toml``, codes 0, 1, 15,
+   16, 31, 32, 127, 128, 254, 255). A supply wire now runs between the two mux nodes and another between the
+   buffered outputs even and odd, which moved to Metal5. The couplings are 0.41 fF and 0.49 fF, x sees 1.2 fF
+   from each, and the steps at the tap changes came back to 4.7 to 7 ps.
+
+Mux node pull-up at ss with the drawn wiring
+   With about 45 fF of wiring on each mux node the tristates' pull-up could not finish in the half period at
+   ss: the node swung from 0.08 to 0.94 V and rising and falling delays were 112 ps apart at code 0 (extracted,
+   strobe_delay's own bench). Larger stacks of 3/6 and 2/4 um left 80 ps, because the pull-up stayed the weak
+   side. 3/10 and 2/6 um overshot to -77 ps. 3/8 and 2/5 um, with the legs' PMOS at 0.55 um, give rise minus
+   fall of 2 to 4 ps at tt, 11 to 17 ps at ss and -8 to -9 ps at ff (extracted, same codes). The 10 ps aim is
+   missed at ss; a P/N trim cannot move ss without moving ff the other way.
+
+Minimum MIM
+   A cap_cmim of 1.14 x 1.14 um is the kit's minimum side but fails its minimum area (MIM.f, 1.30 um2). The
+   stage caps are 1.14 x 1.15 um.
+
+Code jumps with the strobe running
+   A jump of many codes moves both muxes at once while legs depend on them. From code 87 to 167 at ff the line
+   swallowed two of 68 strobe pulses, and a coarse step of 8 codes at ss narrowed pulses to 275 ps at the
+   slicer clock. The sequencer's re-centring probes jump tens of codes while locked. The logic now steps the
+   applied code one code a byte clock towards the requested one, and the sequencer's guard starts only once
+   it has arrived; a single step never moves a mux that more than one leg uses.
+
+Re-centring slower with the stepped code
+   Stepping one code a word clock slowed re-centring, and the logic bench's ``run_near_end_8mm`` (350 ps of
+   drift at 2 ps/us with 0.72 times the table's steps) ended with 0.132 UI of setup margin. Stepping one code a
+   byte clock gives 0.234 / 0.242 UI there (Icarus on the typical-corner tables).
+
 Clock tree
 ----------
 

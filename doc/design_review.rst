@@ -81,15 +81,18 @@ part stands in ``signoff/pending``.
    * - R9
      - Switching a delay tap while the strobe runs made a runt pulse in 15 to 30 % of changes.
      - Minor
-     - ``strobe_delay`` switches only load capacitors and never a tap in the signal path, so no runt can
-       arise. Counters are blanked after each write.
-     - A transistor deck stepping the code with the strobe running: not yet run.
+     - The tapped line moves a mux only where no leg, or one leg of 16, uses it, and the logic steps the
+       applied code one code at a time (R-T5, R-T6 below). Counters are blanked after each write.
+     - ``make code-step``: the extracted line stepped across tap changes with the strobe running, at ss and
+       ff (outside CI).
    * - R10
      - cap_cmim is 1.1x at wcs and 0.9x at bcs while MOS-loaded taps are not, so a wrap step went negative
        at ss or over 20 ps at ff.
      - Minor
-     - Coarse steps are built from the same cap-loaded cell as the fine steps.
-     - ``delay_monotonic`` and ``delay_step`` at every corner (``blocks``); under mismatch not yet run.
+     - The tapped line interpolates between adjacent taps instead of adding loads, so a tap change is one leg
+       moving to the later tap and no wrap step depends on a ratio of capacitors (R-T4 below).
+     - ``delay_monotonic`` and ``delay_step`` at every corner (``blocks``, extracted); under mismatch not yet
+       run.
    * - R11
      - 600 ps at ff was too short to hold one UI plus a passing window.
      - Minor
@@ -309,3 +312,93 @@ Two of the three fail, so the drawn line gets buffer taps that cut the untracked
 at most 20 ps (10 ps at ss) across every tap change at every corner. The tapped line has not been designed yet,
 and it will have its own review of concrete cases (range at ff, steps at ss, a tap change with the strobe
 running) before it is drawn.
+
+The tapped strobe delay line
+----------------------------
+
+The line now has 17 buffer taps, T0 to T16, two cap-loaded stages apart (about 69 ps at ff and 114 ps at ss on
+the schematic). An even mux picks T0, T2, ..., T16 and an odd mux T1, ..., T15, and 16 identical legs
+interpolate between the two: code 16k + f puts f of the legs on tap k + 1 and the rest on tap k. Each mux
+holds the tap of its parity, so a mux changes only where no leg, or one leg, uses it, and one code step moves
+one leg from the earlier tap to the later one, which can only delay the edge. The 33 control lines come from
+the logic (``delay_select``), which steps the applied code by one code a byte clock. There is no switched load
+on the signal path any more; the fixed cap_cmim on each stage and on the mixing node set the tap spacing and
+the interpolating edge.
+
+One reviewer with no part in the design worked the cases below through the schematic (decks under the
+reviewer's own folder; wiring was added as estimated capacitors where a row says so). One more finding, L-T1,
+came from the first run of the extracted line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-T1
+     - Range at ff and delay at code 0. Unwired the range at ff was 1105 ps and the code-0 delay 334 ps
+       (681 ps at ss), against 1.14 and 1.96 ns for the untapped line; the estimated wiring adds range.
+     - Note
+     - None needed.
+     - ``delay_range_drawn`` (``signoff/strobe_delay.toml``) and ``delay_range`` (``blocks``) on the
+       extracted line at every corner.
+   * - R-T2
+     - With about 40 fF of wiring on each mux node, the mux node swung only 0.10 to 0.95 V at ss and rising
+       and falling delays were 79 ps apart at code 0; at ff 0.5 ps.
+     - Serious
+     - Mux tristate stacks of 3/8 um (input) and 2/5 um (enable), leg PMOS 0.55 um. On the extracted line
+       rise minus fall is 2 to 4 ps at tt, 11 to 17 ps at ss and -8 to -9 ps at ff: the 10 ps aim is missed
+       at ss.
+     - ``delay_rise_fall_ps`` printed by ``blocks`` on the extracted line, and charged in the model's budget.
+   * - R-T3
+     - Steps at ss: the first step of every interval is about twice the last (8.4 against 3.3 ps unwired),
+       because a leg still on the later tap holds x; 0.9 ps left to the 10 ps aim with wiring.
+     - Minor
+     - None; the specification's 20 ps holds with room.
+     - ``delay_step`` and ``delay_monotonic`` (``blocks``, 48 codes, extracted); ``make delay-sweep`` for all
+       256 codes.
+   * - R-T4
+     - Monotonic under mismatch. One step moves one leg to the later tap, whatever its strength, and at every
+       tap change all legs sit on one mux, so a leg 20 % strong (step about 10.8 ps with wiring) or an even path
+       15 ps slow (a sawtooth of 7.5 ps every 32 codes) stays monotonic. Worked by hand only.
+     - Note
+     - None.
+     - ``delay_mc`` (not yet written, in ``signoff/pending``).
+   * - R-T5
+     - Single steps across a tap change with the strobe running (15/16, 31/32, 127/128), the mux lines 100 ps
+       before the leg line: narrowest pulse 466 ps at ck_even at ss, 488 ps at ff, no lost edge.
+     - Note
+     - None.
+     - ``make code-step`` on the extracted line at ss and ff (outside CI).
+   * - R-T6
+     - Jumps of many codes with the strobe running: 87 to 167 at ff swallowed two of 68 strobe pulses, and the
+       sequencer's re-centring probes jump tens of codes while locked, with the dividers running.
+     - Serious
+     - ``delay_select`` steps the applied code one code a byte clock towards the requested code, and the
+       sequencer's measuring guard starts only once it has arrived.
+     - ``tests/test_logic.py`` (``delay_select`` against the line's controls for every code, 255 clocks and
+       steps of one for a jump from 255 to 0); the logic bench's drift cases.
+   * - R-T7
+     - Supply sensitivity at tt, code 0: 0.76 / 0.60 ps/mV against 1.94 / 2.02 for the untapped line; the
+       line draws about twice the current (2.4 mA at 1 GHz).
+     - Note
+     - None.
+     - The model's supply-step deck at the trained code (``blocks``).
+   * - R-T8
+     - What the layout must keep symmetric: the two mux nodes, each tap's place on its mux, the buses to the
+       legs, each leg's connection to x, the loads of T0, T16 and the middle nodes.
+     - Note
+     - Drawn so: one tristate under every node, legs identical eight a side, shields between the mux nodes and
+       between the buses.
+     - LVS and extraction (``signoff/strobe_delay.toml``); L-T1.
+   * - L-T1
+     - The first drawn line ran the two mux nodes side by side over the block (22.9 fF of coupling). On the
+       extracted line code 15 sat 58 % of the way between its taps, and the steps at the tap changes were
+       34 ps at tt and 50 to 61 ps at ss.
+     - Serious
+     - Supply wires between the mux nodes and between the buffered buses; couplings now 0.41 and 0.49 fF.
+     - ``signoff run signoff/strobe_delay.toml`` (its ``delay`` bench measures the tap changes 15/16, 31/32
+       and 127/128) and ``blocks`` on the extracted line.

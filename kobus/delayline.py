@@ -363,7 +363,10 @@ def code_step_deck(header, netlists, corner, steps, step="2p", settle=3e-9):
 
 
 def code_step_figures(log):
-    """Narrowest high and low pulse at out (ps) and the partial swings, from a code_step_deck log."""
+    """Narrowest and widest high and low pulse at out (ps), and the partial swings, from a code_step_deck log.
+
+    A swallowed strobe pulse shows as a widest pulse of about three half periods.
+    """
     counts, edges, done = {}, [], False
     for line in log.splitlines():
         fields = line.split()
@@ -391,6 +394,7 @@ def code_step_figures(log):
         widths[kind].append((after - time) * 1e12)
     partial = sum(abs(sum(counts[name]) - sum(counts["mid"])) for name in ("low", "high"))
     return {"narrowest_high_ps": min(widths["rise"]), "narrowest_low_ps": min(widths["fall"]),
+            "widest_high_ps": max(widths["rise"]), "widest_low_ps": max(widths["fall"]),
             "partial_swings": partial}
 
 

@@ -247,6 +247,15 @@ def test_code_step_figures_find_the_narrowest_pulses():
     assert figures["partial_swings"] == 0
 
 
+def test_code_step_figures_find_a_swallowed_pulse():
+    edges = pulse_train()
+    edges = edges[:5] + edges[7:]
+    figures = delayline.code_step_figures(step_log(edges))
+    assert figures["widest_high_ps"] == pytest.approx(1500.0)
+    assert figures["widest_low_ps"] == pytest.approx(500.0)
+    assert figures["narrowest_high_ps"] == pytest.approx(500.0)
+
+
 def test_code_step_figures_count_partial_swings():
     edges = pulse_train()
     counts = {"low": (9, 9), "high": (8, 8)}

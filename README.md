@@ -8,10 +8,12 @@ centre. Every block of the data path is a hand-written transistor netlist simula
 The logic (``rtl/``, SystemVerilog) trains the slice: the same RTL sequencer, run in Icarus around the model's error
 tables, chooses the drive strength, the Vref code and the delay code that the transistor lane then runs with.
 
-What sets the slice apart is its strobe delay line. It never switches a tap in the signal path: each code adds
-one identical cap_cmim unit to a fixed chain of equal cap-loaded stages (binary on the first two nodes, whole groups
-of units from a thermometer decode on the rest), so every step has the same sign and scale at every corner, and a code
-change cannot cut a pulse short.
+What sets the slice apart is its strobe delay line, the one block drawn. Seventeen buffer taps two cap-loaded stages
+apart feed an even and an odd mux, and 16 identical legs interpolate between the two, so one code step moves one leg
+to the later tap: every step has the same sign at every corner and under mismatch, and a mux only changes while no leg,
+or one leg, uses it. The logic steps the applied code one code at a time, so a code change cannot cut or swallow a
+strobe pulse. Its layout is drawn by a short klayout.db script (``layout/strobe_delay.py``), passes the kit's DRC and
+LVS, and its extracted netlist is what every bench simulates.
 
 ## Block diagram
 
@@ -21,9 +23,10 @@ word 16b/125M -> tx_gearbox (RTL) -> byte 8b/250M -> tx_ser8 (7 x tx_mux2) -> tx
     -> rx_slicer even | rx_slicer odd (ref: vref_dac) -> rx_demux4 even | rx_demux4 odd -> rx_gearbox (RTL) -> word
 
 strobe: ck1 -> tx_strobe (replica of the last mux stage) -> tx_driver x 2 -> channel pair -> pad_esd_rx x 2
-    -> strobe_rx -> strobe_delay (8-bit code) -> rx_clktree (36 slicer clocks, /2 and /4 per phase, divider reset)
+    -> strobe_rx -> strobe_delay (17 taps, 16-leg interpolator) -> rx_clktree (36 slicer clocks, /2 and /4 per phase, divider reset)
 
-logic: kobus_slice = prbs7 per pin, dbi_ac per byte, tx_gearbox, rx_gearbox with rx_align, train_seq, regs
+logic: kobus_slice = prbs7 per pin, dbi_ac per byte, tx_gearbox, rx_gearbox with rx_align, train_seq, regs,
+       delay_select (the delay line's 33 control lines)
 ```
 
 ## How the slice is trained
