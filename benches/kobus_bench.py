@@ -32,11 +32,11 @@ def run_folder(mode, corner_name):
 
 
 def leaf_netlist(folder):
-    """$SIGNOFF_NETLIST under signoff, else the leaf cells' schematics gathered here."""
+    """$SIGNOFF_NETLIST under signoff, else the leaf cells gathered here, strobe_delay extracted (make extract)."""
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     path = folder / "cells.spice"
-    sim.write_leaf_netlist(path)
+    sim.write_leaf_netlist(path, extracted=("strobe_delay",))
     return path
 
 
@@ -195,7 +195,9 @@ def delay_sweep():
     for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
                  "delay_insertion_ps"):
         say(name, figures[name])
-    note(f"all 256 codes at {corner_name}, strobe_delay extracted from its layout, strobe_rx and rx_clktree schematic")
+    driver = "strobe_rx" if delayline.defines(netlists, "strobe_rx") else "a kit inverter"
+    note(f"all 256 codes at {corner_name}, strobe_delay extracted from its layout, driven by {driver} and loaded by "
+         f"rx_clktree's input inverter")
 
 
 def delay():
@@ -237,7 +239,7 @@ def code_step():
         say(f"code_step_{name}", min(result[name] for result in results))
     for name in ("widest_high_ps", "widest_low_ps", "partial_swings"):
         say(f"code_step_{name}", max(result[name] for result in results))
-    note(f"{corner_name}, strobe_delay extracted from its layout, pulses at its output into rx_clktree")
+    note(f"{corner_name}, strobe_delay extracted from its layout and driven by a kit inverter, pulses at its output")
 
 
 # code steps across the tap changes of both muxes and the middle, at four phases of the strobe

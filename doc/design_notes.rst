@@ -212,6 +212,14 @@ Re-centring slower with the stepped code
    drift at 2 ps/us with 0.72 times the table's steps) ended with 0.132 UI of setup margin. Stepping one code a
    byte clock gives 0.234 / 0.242 UI there (Icarus on the typical-corner tables).
 
+Code steps with the strobe running
+   ``make code-step`` stepped the extracted line between 15 and 16, 31 and 32, and 127 and 128 and back, at four
+   phases of the strobe (0, 125, 250 and 375 ps), with the control lines ramping over 50 ps, and measured every
+   pulse at the line's output. A kit inverter (sg13g2_inv_2) drove the line and rx_clktree's input inverter
+   loaded it. At ss the narrowest high pulse was 456 ps (127 to 128) and the
+   widest low pulse 532 ps; at ff 482 to 516 ps. No pulse was cut or swallowed and no edge stopped short of a
+   rail (24 CPU minutes a corner, outside CI).
+
 Clock tree
 ----------
 

@@ -175,10 +175,23 @@ def differential_strobe(vdd, imbalance, prefix="s"):
     return lines
 
 
-def line_driver(netlists, node, vdd):
-    """strobe_rx on a rounded differential strobe when its netlist is given, else a kit inverter on a clock."""
-    if any(Path(path).stem == "strobe_rx" for path in netlists):
+def defines(netlists, cell):
+    """Whether one of the netlists is the cell's own file or a file that holds its subcircuit."""
+    return any(Path(path).stem == cell or (Path(path).is_file() and f".subckt {cell} " in Path(path).read_text().lower())
+               for path in netlists)
+
+
+def line_driver(netlists, node, vdd, driver=None):
+    """strobe_rx on a rounded differential strobe, or a kit inverter on a clock (driver "inverter").
+
+    By default strobe_rx drives whenever one of the netlists defines it.
+    """
+    if driver is None:
+        driver = "strobe_rx" if defines(netlists, "strobe_rx") else "inverter"
+    if driver == "strobe_rx":
         return [*differential_strobe(vdd, 0.0), f"Xrx s_inp s_inn {node} vdd 0 strobe_rx"]
+    if driver != "inverter":
+        raise ValueError(f"unknown line driver {driver!r}")
     return [
         f".include {sim.STDCELLS}",
         *clock_source("s", "s_inb", vdd, 0.0),
@@ -307,7 +320,7 @@ def code_step_schedule(first, second, phases, settle=3e-9, start=3e-9 + FIRST_ED
     return schedule
 
 
-def code_step_deck(header, netlists, corner, steps, step="2p", settle=3e-9):
+def code_step_deck(header, netlists, corner, steps, step="2p", settle=3e-9, driver="inverter"):
     """Strobe running through the line while the code follows steps, pairs (time, code).
 
     Prints every crossing of out at mid-rail after the first change, and how often out
@@ -325,7 +338,7 @@ def code_step_deck(header, netlists, corner, steps, step="2p", settle=3e-9):
     lines = ["* strobe delay line, code steps under a running strobe", f".include {header}"]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     lines += [f"Vdd vdd 0 {vdd}"]
-    lines += line_driver(netlists, "din", vdd)
+    lines += line_driver(netlists, "din", vdd, driver)
     lines += [f"Xline din {' '.join(CONTROL_PINS)} dout vdd 0 strobe_delay"]
     lines += step_sources(vdd, steps)
     lines += line_load(netlists, "dout")

@@ -288,3 +288,15 @@ def test_code_step_deck_ramps_the_changed_lines():
     assert f"tran 2p {schedule[-1][0] + 3e-9:g}" in deck
     with pytest.raises(ValueError):
         delayline.code_step_deck("header.spice", [], "ff", schedule[1:])
+
+
+def test_line_driver_is_strobe_rx_wherever_a_netlist_defines_it(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt strobe_rx inp inn out vdd vss\n.ends\n.subckt strobe_delay in out vdd vss\n.ends\n")
+    alone = tmp_path / "line.spice"
+    alone.write_text(".subckt strobe_delay in out vdd vss\n.ends\n")
+    assert any("strobe_rx" in line for line in delayline.line_driver([cells], "din", 1.2))
+    assert any("sg13g2_inv_2" in line for line in delayline.line_driver([alone], "din", 1.2))
+    assert any("sg13g2_inv_2" in line for line in delayline.line_driver([cells], "din", 1.2, "inverter"))
+    with pytest.raises(ValueError):
+        delayline.line_driver([cells], "din", 1.2, "buffer")

@@ -49,11 +49,30 @@ replayed through ``rx_gearbox`` and the RTL aligner in Icarus; bits are compared
 
 ## Results
 
-Figures come from schematic simulations (no block is drawn yet) and the model, and each names the run that made
-it. The lane and blocks figures below come from one `signoff run` of the whole check on a clean clone
+Every bench simulates strobe_delay from its extracted layout (capacitance only) and the other blocks from their
+schematics; model figures say so. Each figure names the run that made it. The lane and blocks figures below come from one `signoff run` of the whole check on a clean clone
 (`.ci/run`, 8 cores, see CI below), so every corner ran under the same load.
 
-### Lane (transistors, schematic, trained codes)
+### Strobe delay line (extracted layout)
+
+Run: `signoff run signoff/strobe_delay.toml` (kind analog): the kit's KLayout DRC deck finds nothing, Magic and
+netgen match the layout to `circuits/strobe_delay.spice` (545 devices, 37 ports), and its `delay` bench runs the
+extracted line alone, driven by a kit inverter, at codes 0, 1, 15, 16, 31, 32, 127, 128, 254 and 255. The
+planted layout fault `cmim_plate_open` fails LVS.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Range, code 0 to 255 | 1376 ps | 1820 ps | 1073 ps | at least 600 ps |
+| Delay at code 0 | 584 ps | 838 ps | 413 ps | (untapped line: 1.47 / 1.96 / 1.14 ns) |
+| Largest / smallest step at these codes | 5.4 / 3.1 ps | 7.9 / 4.1 ps | 4.4 / 2.2 ps | at most 20 ps, monotonic |
+| Rise minus fall, largest | 3.5 ps | 17.6 ps | 9.1 ps | aim 10 ps |
+| Area / wiring | 4294 um2 / 583 fF | | | |
+
+`make code-step` (outside CI) stepped the extracted line across the tap changes 15/16, 31/32 and 127/128 at four
+phases of the strobe: the narrowest pulse at its output was 456 ps at ss and 482 ps at ff against 500 ps, and no
+pulse was cut or swallowed. The layout is in `doc/plots/strobe_delay_layout.png`.
+
+### Lane (transistors, trained codes)
 
 Every lane bench characterises its corner (the block runs are shared with the blocks bench of the same corner
 through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Icarus, and
@@ -87,7 +106,7 @@ ss the clocks sit 0.08 to 0.12 UI before the centre of the lane's own opening, s
 crossing, although the model's composed clock edge agrees with the lane's within 19 ps; the remaining offset
 lies between the model's eye centre and the lane's and is not explained yet (design notes, "Sampling point against the lane's own eye").
 
-### Blocks and the model (transistors, schematic, and the model)
+### Blocks and the model (transistors and the model)
 
 Run: the `blocks` bench of the same `signoff run` at tt, ss and ff.
 
@@ -115,7 +134,8 @@ and Gaussian jitter of 11.7 ps sigma at tt on top of those fixed terms, so it sa
 cannot close the eye.
 
 Plots: `doc/plots/channel_loss.png` (channel model), `doc/plots/delay_line.png` (delay line at tt, 48 codes,
-schematic), `doc/plots/driver_steps.png` (driver step responses, schematic), `doc/plots/margin_scan.png` (errors
+extracted, written by `python3 benches/kobus_bench.py blocks` run outside signoff after `make extract`),
+`doc/plots/strobe_delay_layout.png` (the drawn line, `make layout-plot`), `doc/plots/driver_steps.png` (driver step responses, schematic), `doc/plots/margin_scan.png` (errors
 against delay code and the passing region of Vref against delay code over 8 mm at tt, model, from
 `tests/cases/model_tt.json`) and `doc/plots/training_trace.png` (codes and window errors against word clocks
 while the RTL trains on the same table).
@@ -161,9 +181,12 @@ From a fresh clone:
 | `make blocks` | every block's characterisation, the model, training and the margins at the typical corner |
 | `make logic` | the logic bench: 36 cases of `kobus_slice` around the model's typical-corner tables, the reset test and DBI |
 | `make lint` | Verilator's lint of the RTL with -Wall |
-| `make test` | pytest, then `signoff run signoff/kobus.toml` whole, after printing the pending list (CI runs this) |
+| `make layout` | draws the strobe delay line, `build/gds/strobe_delay.gds` (`make layout-plot` also writes `doc/plots/strobe_delay_layout.png`) |
+| `make extract` | the drawn line's netlist with its wiring, `build/extracted/strobe_delay.spice`, through `signoff extract` |
+| `make test` | the layout, pytest, then `signoff run` of `signoff/strobe_delay.toml` and `signoff/kobus.toml`, after printing the pending list (CI runs this) |
 | `make crossed-corners` | each block's short characterisation at four crossings of supply, temperature and passives (outside CI) |
-| `make delay-sweep` | all 256 delay codes at one corner (outside CI) |
+| `make delay-sweep` | all 256 codes of the extracted delay line at one corner (outside CI) |
+| `make code-step` | the extracted delay line stepped across tap changes while the strobe runs, at one corner (outside CI) |
 | `make channel` | regenerates the channel ladders from `channel/generate.py` |
 
 Finished ngspice runs are kept in `build/runs` under a digest of everything the deck reads, so the blocks and
