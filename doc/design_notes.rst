@@ -220,6 +220,12 @@ Code steps with the strobe running
    widest low pulse 532 ps; at ff 482 to 516 ps. No pulse was cut or swallowed and no edge stopped short of a
    rail (24 CPU minutes a corner, outside CI).
 
+All codes of the extracted line
+   ``make delay-sweep`` ran all 256 codes of the extracted line, driven by a kit inverter (sg13g2_inv_2) and
+   loaded by rx_clktree's input inverter. At ss the range was 1820 ps with steps of 4.06 to 7.92 ps and rise
+   minus fall of at most 17.6 ps (92 CPU minutes); at ff 1073 ps, steps of 2.22 to 5.10 ps and at most 9.2 ps
+   (85 CPU minutes). Every step is positive. The sweep at tt has not been run on this netlist.
+
 Clock tree
 ----------
 

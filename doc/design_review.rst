@@ -325,9 +325,9 @@ the logic (``delay_select``), which steps the applied code by one code a byte cl
 on the signal path any more; the fixed cap_cmim on each stage and on the mixing node set the tap spacing and
 the interpolating edge.
 
-One reviewer with no part in the design worked the cases below through the schematic (decks under the
-reviewer's own folder; wiring was added as estimated capacitors where a row says so). One more finding, L-T1,
-came from the first run of the extracted line.
+The cases below were worked through the schematic apart from the design work, by hand first and then with
+short decks kept outside the repository (wiring added as estimated capacitors where a row says so). One more
+finding, L-T1, came from the first run of the extracted line.
 
 .. list-table::
    :header-rows: 1
