@@ -29,9 +29,8 @@ def model_table(length_mm, workdir, neighbours="prbs"):
 
     suffix = "" if neighbours == "prbs" else f"_{neighbours}"
     path = Path(workdir) / f"model_table_{length_mm}mm{suffix}.memh"
-    if not path.is_file():
-        errors, info = table.tables_from_case(ROOT / "tests/cases/model_tt.json", length_mm, neighbours)
-        table.write_memh(path, errors, info)
+    errors, info = table.tables_from_case(ROOT / "tests/cases/model_tt.json", length_mm, neighbours)
+    table.write_memh(path, errors, info)
     return path
 
 
@@ -133,8 +132,9 @@ def run_cases(workdir):
                                   run_us=ramp_us + 30.0), judge_ramp)
     add("drift_step_4mm", 4, dict(RECENTRE, step_ps=SUPPLY_SHIFT_PS, step_us=10.0, run_us=80.0), judge_step)
 
-    # the DAC settles in about 120 ns and the search must still find the table's Vref range
-    add("vref_settling_8mm", 8, dict(vref_settle_ns=120.0), judge_vref)
+    # the DAC settles in about 120 ns and the search must still find the Vref range it finds with an instant DAC
+    add("vref_instant_8mm", 8, dict(vref_settle_ns=0.0), judge_trained)
+    add("vref_settling_8mm", 8, dict(vref_settle_ns=120.0), lambda r: judge_vref(r, results.get("vref_instant_8mm")))
 
     # neighbours switching with the victim and against it, from the model's tables for those patterns
     add("neighbours_together_8mm", 8, dict(neighbours="together"),
@@ -158,6 +158,7 @@ def run_cases(workdir):
     failures = 0
     tool_errors = 0
     cycles = {}
+    results = {}
     traces.clear()
     for name, length, settings, judge in cases:
         started = time.time()
@@ -174,6 +175,7 @@ def run_cases(workdir):
             failures += 1
             case_line(name, False, f"tool error: {error}")
             continue
+        results[name] = result
         passed, text = judge(result)
         failures += 0 if passed else 1
         case_line(name, passed, f"{text} wall={time.time() - started:.0f}s")
@@ -205,15 +207,14 @@ def judge_step(result):
                     f"traffic_errors={result['traffic_errors']} " + codes_text(result))
 
 
-def judge_vref(result):
+def judge_vref(result, instant):
+    """Trained, and the Vref range found as with an instant DAC on the same table."""
     passed, text = judge_trained(result)
-    table = result["table"][result["strength"] - 1, :, :]
-    code = logic.lookup(result["table"], result["delays"], result["insertion_shift_ps"], result["strength"], 32,
-                        result["centre"])[1]
-    passing = [v for v in range(64) if table[v, code] == 0]
-    expected = (min(passing), max(passing)) if passing else (-1, -1)
+    if instant is None:
+        return False, "no instant-DAC training to compare with " + text
     found = (result["vref_first"], result["vref_last"])
-    return passed and found == expected, f"vref_range_found={found} table={expected} settle=120ns " + text
+    expected = (instant["vref_first"], instant["vref_last"])
+    return passed and found == expected, f"vref_range_found={found} instant_dac={expected} settle=120ns " + text
 
 
 def main():

@@ -475,6 +475,15 @@ A hung sequencer counted as a tool error
    the fault gave no value rather than a failure. A sequencer that is still busy at the end of its bounded
    run is now a failed case.
 
+Vref search judged at the wrong delay code
+   On the case remade on the extracted delay line, ``vref_settling_8mm`` found Vref 0 to 61 and was judged a
+   miss against the table's passing range at the final centre code (0 to 60). The sequencer's last Vref search
+   runs before the fine centring, at a delay code whose column passes at 61, and a training with no DAC settling
+   finds 0 to 61 as well. The case is now judged against a training of the same table with an instant DAC
+   (``vref_instant_8mm``), which is what the settling must not change; by hand on the remade case both find 0
+   to 61. The bench also rewrote its memh tables only when they were missing, so a run by hand after the case
+   changed trained on the old tables; it now writes them every run.
+
 Model
 -----
 
