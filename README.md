@@ -113,24 +113,25 @@ Run: the `blocks` bench of the same `signoff run` at tt, ss and ff.
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | Channel loss at 1 GHz, 4 mm / 8 mm (channel model) | 1.33 / 2.65 dB | 1.61 / 3.23 dB | 1.07 / 2.14 dB | 1.2 to 1.6 / 2.5 to 3.1 dB at tt |
-| Strobe delay range | 1501 ps | 2170 ps | 1033 ps | at least 600 ps |
-| Largest / smallest delay step | 6.7 / 5.2 ps | 12.4 / 7.1 ps | 5.0 / 3.5 ps | at most 20 ps, monotonic |
+| Strobe delay range (extracted) | 1376 ps | 1820 ps | 1073 ps | at least 600 ps |
+| Largest / smallest delay step (extracted, 48 codes) | 6.0 / 3.0 ps | 7.9 / 4.1 ps | 4.8 / 2.3 ps | at most 20 ps, monotonic |
+| Delay rise minus fall, largest (extracted) | 6.2 ps | 11.7 ps | 11.0 ps | aim 10 ps |
 | Lowest / highest Vref | 29.14 / 70.86 % | 29.14 / 70.86 % | 29.14 / 70.86 % | at most 30 / at least 70 % |
 | Largest Vref step | 7.95 mV | 7.55 mV | 8.35 mV | at most 10 mV, monotonic |
 | Vref settling after a full-scale step | 95 ns | 119 ns | 79 ns | at most 160 ns (own row) |
 | strobe_rx duty error / delay | 1.8 / 151 ps | 1.7 / 196 ps | 1.9 / 118 ps | aim 10 ps |
-| Strobe path against supply, at the predicted code | 3.27 ps/mV | 5.27 ps/mV | 2.23 ps/mV | |
-| Trained setup / hold, 8 mm (model) | 0.197 / 0.206 UI | 0.186 / 0.212 UI | 0.347 / 0.352 UI | at least 0.15 UI |
-| Trained setup / hold, 4 mm (model) | 0.311 / 0.307 UI | 0.176 / 0.192 UI | 0.392 / 0.396 UI | at least 0.15 UI |
-| BER estimate, 8 mm, log10 (model) | -487 | -507 | -2100 | at most -15 (stretch) |
-| Training time (model and logic) | 31.4 us | 38.4 us | 32.7 us | |
+| Strobe path against supply, at the predicted code | 2.09 ps/mV | 3.15 ps/mV | 1.79 ps/mV | |
+| Trained setup / hold, 8 mm (model) | 0.217 / 0.232 UI | 0.261 / 0.267 UI | 0.355 / 0.353 UI | at least 0.15 UI |
+| Trained setup / hold, 4 mm (model) | 0.336 / 0.341 UI | 0.247 / 0.239 UI | 0.390 / 0.406 UI | at least 0.15 UI |
+| BER estimate, 8 mm, log10 (model) | -646 | -1135 | -2236 | at most -15 (stretch) |
+| Training time (model and logic) | 36.8 us | 67.5 us | 37.9 us | |
 
 The margins are those of the worse slicer at the codes the RTL sequencer trained to, read from a peak-distortion
 eye that carries the pulse-history corrections, with every budget term charged: slicer aperture (15.6 ps at tt from the aperture deck), the strobe path against 25 mV of stated supply
-noise (82 ps at tt, 132 ps at ss), strobe_rx duty error, skew across the slice, one delay step each side, and on
+noise (52 ps at tt, 79 ps at ss), strobe_rx duty error, skew across the slice, one delay step each side, and on
 the voltage side an assumed slicer offset sigma of 7 mV (no mismatch run yet), one Vref step each side, kickback
 ripple, 25 mV of supply noise and 14 mV of thermal noise. The BER estimate assumes Gaussian noise of 4.1 mV sigma
-and Gaussian jitter of 11.7 ps sigma at tt on top of those fixed terms, so it says only that the budget's noise
+and Gaussian jitter of 7.5 ps sigma at tt on top of those fixed terms, so it says only that the budget's noise
 cannot close the eye.
 
 Plots: `doc/plots/channel_loss.png` (channel model), `doc/plots/delay_line.png` (delay line at tt, 48 codes,
