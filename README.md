@@ -144,12 +144,13 @@ while the RTL trains on the same table).
 ### Logic
 
 Run: the `logic` bench of the same `signoff run`. `kobus_slice` passes Verilator's lint with -Wall, no output is
-unknown after reset in Icarus, and all 36 cases of the self-checking bench pass on the model's typical-corner
+unknown after reset in Icarus, and all 37 cases of the self-checking bench pass on the model's typical-corner
 tables (training at 4 and 8 mm, the insertion delay stepped through one UI, four divider phases, stuck pins, no
 strobe, a zero seed, a calibration that cannot succeed, supply drift as a ramp and as a step, the DAC's settling,
 neighbours switching with the victim and against it from the model's own tables for those patterns, the
-minimum-strength register, passing runs near either end of the delay range, and DBI). Training takes 3951 word
-clocks over 8 mm and 3775 over 4 mm on those tables. The planted fault `recentre_sign` (re-centring that steps the
+minimum-strength register, passing runs near either end of the delay range, and DBI). Training takes 4462 word
+clocks over 8 mm and 4595 over 4 mm on those tables (run by hand, `python3 benches/logic_bench.py`, which also
+wrote `doc/plots/training_trace.png`). The planted fault `recentre_sign` (re-centring that steps the
 wrong way) fails the logic bench.
 
 ### Crossed corners
@@ -180,7 +181,7 @@ From a fresh clone:
 |---|---|
 | `make lane` | block runs, the model, training in Icarus and the whole transistor lane at the typical corner, through `signoff sim` (`CORNER=ss` or `ff` for another) |
 | `make blocks` | every block's characterisation, the model, training and the margins at the typical corner |
-| `make logic` | the logic bench: 36 cases of `kobus_slice` around the model's typical-corner tables, the reset test and DBI |
+| `make logic` | the logic bench: 37 cases of `kobus_slice` around the model's typical-corner tables, the reset test and DBI |
 | `make lint` | Verilator's lint of the RTL with -Wall |
 | `make layout` | draws the strobe delay line, `build/gds/strobe_delay.gds` (`make layout-plot` also writes `doc/plots/strobe_delay_layout.png`) |
 | `make extract` | the drawn line's netlist with its wiring, `build/extracted/strobe_delay.spice`, through `signoff extract` |
