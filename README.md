@@ -50,8 +50,9 @@ replayed through ``rx_gearbox`` and the RTL aligner in Icarus; bits are compared
 ## Results
 
 Every bench simulates strobe_delay from its extracted layout (capacitance only) and the other blocks from their
-schematics; model figures say so. Each figure names the run that made it. The lane and blocks figures below come from one `signoff run` of the whole check on a clean clone
-(`.ci/run`, 8 cores, see CI below), so every corner ran under the same load.
+schematics; model figures say so. Each figure names the run that made it. The blocks figures below come from the
+`signoff run` of the last whole check on a clean clone (`.ci/run`, 8 cores, see CI below), so every corner ran
+under the same load.
 
 ### Strobe delay line (extracted layout)
 
@@ -73,6 +74,9 @@ phases of the strobe: the narrowest pulse at its output was 456 ps at ss and 482
 pulse was cut or swallowed. The layout is in `doc/plots/strobe_delay_layout.png`.
 
 ### Lane (transistors, trained codes)
+
+The table below is from the whole check before the line was drawn (untapped line, schematic). The lanes of the
+last whole check, on the extracted tapped line, had not finished when these figures were written (see CI below).
 
 Every lane bench characterises its corner (the block runs are shared with the blocks bench of the same corner
 through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Icarus, and
@@ -143,7 +147,7 @@ while the RTL trains on the same table).
 
 ### Logic
 
-Run: the `logic` bench of the same `signoff run`. `kobus_slice` passes Verilator's lint with -Wall, no output is
+Run: `python3 benches/logic_bench.py` by hand on the committed case (the whole check runs the same bench). `kobus_slice` passes Verilator's lint with -Wall, no output is
 unknown after reset in Icarus, and all 37 cases of the self-checking bench pass on the model's typical-corner
 tables (training at 4 and 8 mm, the insertion delay stepped through one UI, four divider phases, stuck pins, no
 strobe, a zero seed, a calibration that cannot succeed, supply drift as a ramp and as a step, the DAC's settling,
