@@ -221,10 +221,18 @@ when run by hand (`python3 benches/logic_bench.py`).
 
 ## CI
 
-`.ci/run` installs what the checks use, checks for ngspice, signoff, Icarus and Verilator, runs `make test`, and
-prints the wall time, the core count and the CPU minutes of everything it ran, then each bench's own CPU.
+`.ci/run` installs what the checks use, checks for ngspice, signoff, Icarus, Verilator and KLayout, runs
+`make test`, and prints the wall time, the core count and the CPU minutes of everything it ran, then each bench's
+own CPU.
 
-On a clean clone with an empty HOME (8 cores), the last run took 3816 s of wall time and 339.9 CPU minutes and
+The whole check of the drawn line (clean clone, empty HOME, 8 cores, started on the commit that judges the Vref
+search against an instant DAC) passed `signoff/strobe_delay.toml` in about 8 minutes (DRC, LVS, extraction, the
+`delay` bench at three corners and the layout fault) and finished the blocks benches (17.6 to 18.7 CPU minutes
+each) and the logic bench; its six transistor lanes were still running when this was written, so its verdict,
+wall time and CPU total are not recorded here. The run before it stopped at its lanes after its logic bench
+missed one case (design notes, "Vref search judged at the wrong delay code").
+
+On a clean clone with an empty HOME (8 cores), the last complete run, of the untapped line, took 3816 s of wall time and 339.9 CPU minutes and
 ended in `SIGNOFF OPEN`: 312 pytest tests passed, every row not listed in `signoff/pending` was met at every
 corner, and both planted faults were caught (`recentre_sign` by the logic bench, `dac_tap_swap` by
 `vref_monotonic` at every corner; 606 s for the two). The `signoff run` spent 86.7, 82.7 and 93.1 CPU minutes on
