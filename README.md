@@ -75,8 +75,12 @@ pulse was cut or swallowed. The layout is in `doc/plots/strobe_delay_layout.png`
 
 ### Lane (transistors, trained codes)
 
-The table below is from the whole check before the line was drawn (untapped line, schematic). The lanes of the
-last whole check, on the extracted tapped line, had not finished when these figures were written (see CI below).
+The table below is from the whole check before the line was drawn (untapped line, schematic). Of the lanes of the
+last whole check, on the extracted tapped line, those at ss had finished when these figures were written: 0 errors
+in 272 bits over 8 mm and over 4 mm, trained codes 2, 31, 29 and 1, 31, 28, eye at the RX bump over 8 mm 921 mV
+and 0.81 UI, latency 4 word clocks with shift 0 on both channels, the lane's own setup / hold 0.30 / 0.49 UI over
+8 mm, 1.34 pJ/bit over 8 mm, model against lane 3.7 / 9.9 % on eye height / width; each transistor lane took 2101
+to 2201 CPU s for 191 ns and the lane bench 107 CPU minutes. The tt and ff lanes were still running.
 
 Every lane bench characterises its corner (the block runs are shared with the blocks bench of the same corner
 through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Icarus, and
