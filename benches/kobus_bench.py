@@ -187,10 +187,7 @@ def delay_sweep():
     """All 256 codes of the extracted delay line (make extract first), too long for CI."""
     from kobus import delayline
 
-    corner_name, corner = sim.corner_from_env()
-    folder = run_folder("delay-sweep", corner_name)
-    header = sim.header_path(folder, corner)
-    netlists = [sim.write_leaf_netlist(folder / "cells.spice", extracted=("strobe_delay",))]
+    corner_name, corner, folder, header, netlists = setup("delay-sweep")
     figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner, codes=range(256))
     for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
                  "delay_insertion_ps"):
@@ -219,10 +216,7 @@ def code_step():
 
     from kobus import delayline
 
-    corner_name, corner = sim.corner_from_env()
-    folder = run_folder("code-step", corner_name)
-    header = sim.header_path(folder, corner)
-    netlists = [sim.write_leaf_netlist(folder / "cells.spice", extracted=("strobe_delay",))]
+    corner_name, corner, folder, header, netlists = setup("code-step")
 
     def one(pair):
         run = sub(folder, f"step_{pair[0]}_{pair[1]}")

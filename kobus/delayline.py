@@ -8,7 +8,6 @@ import numpy as np
 from kobus import sim
 
 CODES = 256
-TAPS = 17
 EVEN_TAPS = 9
 ODD_TAPS = 8
 LEGS = 16
@@ -52,6 +51,7 @@ def controls(code):
     odd = [int(i == coarse // 2) for i in range(ODD_TAPS)]
     legs = [int(j < legs_on_odd(int(code))) for j in range(LEGS)]
     return even + odd + legs
+
 
 # both ends and the tap changes of the first two intervals and of the middle
 ENDS_AND_TAP_CHANGES = (0, 1, 15, 16, 31, 32, 127, 128, 254, 255)
@@ -217,18 +217,24 @@ def first_bound(code):
     return FIRST_BOUND + BOUND_PER_CODE * code
 
 
-def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0.6e-9, previous=None):
+def line_deck(title, header, netlists, vdd, driver=None):
+    """Title, includes, supply, the line from din to dout with its driver and its load."""
+    lines = [f"* {title}", f".include {header}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    lines += [f"Vdd vdd 0 {vdd}"]
+    lines += line_driver(netlists, "din", vdd, driver)
+    lines += [f"Xline din {' '.join(CONTROL_PINS)} dout vdd 0 strobe_delay"]
+    lines += line_load(netlists, "dout")
+    return lines
+
+
+def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0.6e-9):
     values = corner_values(corner)
     vdd = values["vdd"]
     half = vdd / 2
     codes = list(codes)
-    lines = ["* strobe delay line, every code", f".include {header}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlists]
-    lines += [f"Vdd vdd 0 {vdd}"]
-    lines += line_driver(netlists, "din", vdd)
-    lines += [f"Xline din {' '.join(CONTROL_PINS)} dout vdd 0 strobe_delay"]
+    lines = line_deck("strobe delay line, every code", header, netlists, vdd)
     lines += [f"V{pin} {pin} 0 dc 0" for pin in CONTROL_PINS]
-    lines += line_load(netlists, "dout")
 
     # The operating point leaves the cap nodes of the line in a state that no running strobe
     # reaches, so the first cycle only prepares the line, and the second rising and falling
@@ -244,7 +250,7 @@ def deck_text(header, netlists, corner, codes=range(CODES), step="10p", margin=0
           + " ".join(f"{vdd * controls(code)[index]:g}" for code in codes + codes[-1:])
           for index, pin in enumerate(CONTROL_PINS)),
         "let index = 0",
-        f"let previous = {first_bound(codes[0]) if previous is None else previous:g}",
+        f"let previous = {first_bound(codes[0]):g}",
         f"let previous_code = {codes[0]}",
         "option noinit",
         "option klu",
@@ -335,13 +341,8 @@ def code_step_deck(header, netlists, corner, steps, step="2p", settle=3e-9, driv
         raise ValueError("steps need the first code at time 0 and at least one change")
     start = steps[1][0]
     stop = steps[-1][0] + settle
-    lines = ["* strobe delay line, code steps under a running strobe", f".include {header}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlists]
-    lines += [f"Vdd vdd 0 {vdd}"]
-    lines += line_driver(netlists, "din", vdd, driver)
-    lines += [f"Xline din {' '.join(CONTROL_PINS)} dout vdd 0 strobe_delay"]
+    lines = line_deck("strobe delay line, code steps under a running strobe", header, netlists, vdd, driver)
     lines += step_sources(vdd, steps)
-    lines += line_load(netlists, "dout")
     lines += [
         ".control",
         "save din dout",
