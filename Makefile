@@ -22,8 +22,8 @@ channel: channel/channel_4mm.spice channel/channel_8mm.spice channel/channel_16m
 channel/channel_%mm.spice: channel/generate.py
 	$(PYTHON) channel/generate.py
 
-# one bench at one corner while designing
-blocks lane: install channel
+# one bench at one corner while designing; the configuration simulates the drawn line's layout
+blocks lane: install channel layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: install
