@@ -402,3 +402,92 @@ finding, L-T1, came from the first run of the extracted line.
      - Supply wires between the mux nodes and between the buffered buses; couplings now 0.41 and 0.49 fF.
      - ``signoff run signoff/strobe_delay.toml`` (its ``delay`` bench measures the tap changes 15/16, 31/32
        and 127/128) and ``blocks`` on the extracted line.
+
+Second review of the landed slice
+---------------------------------
+
+The slice as landed with the drawn delay line was read again: the leaf netlists, the lane deck and its run
+folders, the README, the pending list, the configuration and ``.ci/run``, a clean-clone whole check, and two
+passes over the RTL and the model, each case worked in Icarus or Python on the project's own code. A reader of
+the repair work that followed added P1 to P4. Rows Q5 to Q13, P1 and P4 belong to work not done yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With PRBS traffic off, the locked checkers judged the controller's words, so every traffic window
+       failed and the slice retrained for ever (1,741 errors in one window, the watchdog's count cleared at
+       each slip, the 8-bit retrain count wrapping).
+     - Serious
+     - Traffic windows are judged only while PRBS is sent. In mission mode a slip is found by the granted
+       probe. The retrain count saturates at 255.
+     - Logic bench cases ``mission_random_8mm`` and ``mission_worst_8mm`` (DBI off) and ``dbi_random_8mm``
+       and ``dbi_worst_8mm`` (DBI on): 1,276 words each after training, every one back exactly 4 word clocks
+       later, no retraining.
+   * - Q2
+     - With re-centring on and the reset interval of 64, the probes took about three quarters of the words
+       after training, and nothing told the controller which.
+     - Serious
+     - Re-centring starts only on a grant: ``update_request`` and ``update_grant`` (after dfi_phyupd_req and
+       dfi_phyupd_ack), STATUS bits for a waiting and a granted request, the interval counted in carried
+       words (reset 1,024), ``rx_valid`` for the words that come back. ``doc/training.rst`` gives the pause
+       (249 words at 8 mm, typical tables).
+     - ``mission_recentre_granted_8mm`` (pauses only while granted, no code moved and no window measured
+       without a grant, no word lost) and ``mission_recentre_refused_8mm`` (no probe at all).
+   * - P2
+     - Once traffic is judged only on PRBS, a refused grant would hide drift: 2 ps/us uses the 0.217 UI
+       margin in about 54 us with ``trained`` still high.
+     - Serious
+     - The slice counts the words carried since the codes were last checked, and past DRIFT_BUDGET (reset
+       2,048 words) sets STATUS bit 4. A probe that finds a slip retrains without another grant.
+     - ``mission_ramp_refused_8mm`` (the bit rises at 16.4 us, the table's run is used up at 67.4 us),
+       ``mission_recentre_refused_8mm`` (the bit at DRIFT_BUDGET + 1 words) and ``mission_step_granted_4mm``
+       (slip, retraining, the words between the step and the probe printed).
+   * - Q3
+     - After the Vref recheck widened the run by more than 4 codes (89 to 136 found, 82 to 136 true), the
+       edge seek started at 85, which passed at once and was stored as the edge.
+     - Moderate
+     - Each edge walk goes outward until a code fails, then back to the first code that passes.
+     - ``recheck_widens_8mm`` (a table whose run at the rechecked Vref is 7 codes wider below) and every
+       training case, whose stored edges are judged against the table's own passing run within a code.
+   * - Q4
+     - The DBI testbench looped the encoder into the decoder of one instance, so decoding could not fail,
+       and no case ran mission data.
+     - Moderate
+     - The DBI cases send a controller's words through the slice's pins and decode them at ``rx_data``; the
+       encoder's own test reads the pins back with the testbench's inversion. The encoder now starts from the
+       last bit-time on the wire, so the first word after training or a pause keeps 4 transitions too.
+     - ``dbi_random_8mm``, ``dbi_worst_8mm`` (at most 4 transitions a bit-time with the DBI pin, every word
+       decoded) and ``dbi_encoder``.
+   * - P3
+     - A failing new case would put ``logic_bench`` in pending, and the planted fault ``recentre_sign``
+       caught by that row would catch nothing.
+     - Moderate
+     - The bench prints its failures by group (training, drift, mission, failure codes, DBI), each an own
+       row, and ``recentre_sign`` is aimed at ``logic_drift``.
+     - The rows ``logic_training``, ``logic_drift``, ``logic_mission``, ``logic_failure_codes`` and
+       ``logic_dbi``; the fault run in the whole check.
+   * - Q14
+     - ``make lane`` on a fresh clone stopped at every lane row with "there is no file
+       build/gds/strobe_delay.gds", since nothing drew the layout that the configuration simulates.
+     - Moderate
+     - The bench targets draw the line first (``blocks lane: install channel layout``).
+     - ``make lane`` and ``make blocks`` from fresh clones (design notes, Logic).
+   * - Q5 to Q10
+     - The lane's margins read at the clock pin, the BER estimate, the aperture's overdrive, thermal noise
+       and offset terms, the slicer at small overdrive.
+     - Serious
+     - Not made yet.
+     - ``crossed_slicer_cold`` in ``signoff/pending``; the others have no row yet.
+   * - Q11, Q12, Q13, P1, P4
+     - Block runs shared through ``build/runs``, README figures from runs that had not finished, the strobe
+       start-up note, the CPU budgets, the committed case going stale.
+     - Serious to note
+     - Not made yet.
+     - ``lane_cpu`` in ``signoff/pending``.

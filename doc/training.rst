@@ -15,6 +15,45 @@ each strength, weakest first, the sequencer checks that the strobe toggles, swee
 passing run at that Vref and rechecks Vref once. A run that touches either end of the scan is rejected. A
 strength with no passing point is marked unusable, and training fails only if no strength qualifies.
 
+Once training ends, ``trained`` rises and the slice carries the controller's words (``tx_data`` to ``rx_data``,
+with DBI when it is enabled), unless CONTROL keeps PRBS traffic on. A word presented on ``tx_data`` is taken at
+the next word clock edge, and ``rx_data`` holds it from exactly 4 word clock edges later, with ``rx_valid``
+high. Words are taken while ``trained`` is high and the slice is not paused for re-centring. The logic bench
+sends at least 1,000 random and worst-case words in each mission case and checks every one of them.
+
+Controller interface
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 50
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``trained``
+     - out
+     - training has ended and the codes are in use; low during training and every retraining
+   * - ``failed``
+     - out
+     - training ended in a failure code (STATUS bits 15 to 12)
+   * - ``update_request``
+     - out
+     - the slice asks for a pause to re-centre the strobe delay
+   * - ``update_grant``
+     - in
+     - the controller grants the pause; it holds the grant until ``update_request`` falls and presents no
+       words while both are high
+   * - ``tx_data``, ``rx_data``
+     - in, out
+     - 16 bits a pin and word clock, pin p at bits 16p to 16p + 15, bit-time 0 first
+   * - ``rx_valid``
+     - out
+     - ``rx_data`` holds a word taken 4 word clocks earlier
+
+The handshake follows the PHY-initiated update of the DDR PHY Interface (dfi_phyupd_req and dfi_phyupd_ack),
+so a controller that already schedules those pauses can schedule these.
+
 Rules
 -----
 
@@ -40,10 +79,28 @@ Strength
    worst corner; training picks the weakest strength at or above it whose width meets the margin rule.
 
 Re-centring
-   Training stores the offsets from the chosen code to both edges of its passing run. At each re-centring
-   interval, with traffic paused, the sequencer probes near both edges at those offsets and moves the code one
-   step towards the centre of what passes. Probing one code either side cannot see drift until the margin is
-   almost gone.
+   Training stores the offsets from the chosen code to both edges of its passing run. Once RECENTRE_INTERVAL
+   words have been carried since the last re-centring, and re-centring is enabled, the slice raises
+   ``update_request``. Nothing moves until the controller grants it. In the granted pause the slice sends PRBS,
+   probes three codes around each stored edge, moves the code one step towards the centre of what passes,
+   checks the new code and then drops the request. A pause lasted 249 words (about 2 us) in the logic bench's
+   mission case at 8 mm on the typical-corner tables. Probing one code either side would not see drift until
+   the margin is almost gone, so the probes sit at the edges.
+
+Codes no longer checked
+   With mission data on, nothing checks the codes between pauses, so drift can only be found by a probe. The
+   slice counts the words carried since the codes were last checked (a passing PRBS traffic window or a
+   re-centring), and once that count passes DRIFT_BUDGET it sets the unchecked bit of STATUS. The reset value of
+   2,048 words (16.4 us) keeps the bit ahead of drift. At 2 ps/us, the logic bench's supply ramp, the trained
+   8 mm run of the typical-corner tables is used up after about 67 us, and the bit rises after 16.4 us.
+
+Slip
+   A probe whose new code fails, or a PRBS traffic window with errors or too few transitions, is a slip. The
+   slice then retrains at once, without asking for another pause: ``trained`` falls and STATUS slip is set
+   until the controller starts training again. A retraining lasts as long as training, about 4,500 word clocks
+   (36 us) over 8 mm at the typical corner. Words carried between the drift and the probe that finds it can be
+   wrong, and the bench prints how many. With a 350 ps step 10 us after training and a pause granted every 512
+   words, 56 words came back wrong in the logic bench.
 
 Registers
 ---------
@@ -55,15 +112,16 @@ Registers
    * - Address
      - Register
    * - 0
-     - CONTROL: start, re-centring enable, PRBS traffic, DBI enable
+     - CONTROL: bit 0 start, bit 1 re-centring enable, bit 2 PRBS traffic (reset 1), bit 3 DBI enable
    * - 1
      - SEED (reset 0x7F)
    * - 2
      - MIN_STRENGTH, the minimum-strength register
    * - 3
-     - RECENTRE_INTERVAL in words
+     - RECENTRE_INTERVAL, words carried between re-centring requests (reset 1,024)
    * - 4
-     - STATUS, with the failure code in bits 15 to 12
+     - STATUS: bit 0 busy, 1 trained, 2 failed, 3 slip, 4 codes unchecked, 5 update requested, 6 paused,
+       bits 15 to 12 the failure code
    * - 5 to 7
      - trained strength, Vref code and delay code
    * - 8, 9
@@ -80,6 +138,14 @@ Registers
      - retrainings and re-centrings
    * - 20, 21
      - FIFO read position and centre code
+   * - 22
+     - DRIFT_BUDGET, words carried unchecked before STATUS bit 4 is set (reset 2,048)
+   * - 23
+     - TIMEOUT, the training watchdog in units of 64 word clocks (reset 4,096, so 262,144 word clocks)
+   * - 24
+     - words carried since the codes were last checked
+   * - 25
+     - strengths found unusable (bits 3 to 0) and too narrow (bits 7 to 4)
 
 Failure codes
 -------------
@@ -111,5 +177,5 @@ Failure codes
      - no FIFO read position gives the fixed latency of 4 word clocks
    * - 8
      - time_out
-     - the watchdog of 262,143 words expires
+     - training lasts TIMEOUT times 64 word clocks
 

@@ -27,10 +27,14 @@ FAILURES = {0: "none", 1: "no_strobe", 2: "stuck_low", 3: "stuck_high", 4: "zero
 
 REGISTERS = ("control", "seed", "min_strength", "interval", "status", "strength", "vref_code", "delay_code",
              "run_first", "run_last", "vref_first", "vref_last", "codes_per_ui", "cycles_low", "cycles_high",
-             "window_errors", "transitions", "traffic_errors", "retrains", "recentres", "read_position", "centre")
+             "window_errors", "transitions", "traffic_errors", "retrains", "recentres", "read_position", "centre",
+             "drift_budget", "timeout", "unchecked_words", "strength_flags")
 BENCH_KEYS = ("time_ns", "timed_out", "trained_cycles", "first_trained_ns", "reset_release_ns", "ended_words",
-              "latency_words",
-              "latency_changes", "strobe_ps_end")
+              "latency_words", "latency_changes", "strobe_ps_end")
+CONTROLLER_KEYS = ("words_carried", "word_errors", "bit_errors", "valid_mismatches", "paused_words", "pauses",
+                   "longest_pause", "moves_without_grant", "windows_without_grant", "words_after_step",
+                   "errors_after_step", "errors_after_retrain", "max_transitions", "over_limit", "unchecked_at_ns",
+                   "trained_at_ns")
 
 
 class LogicError(RuntimeError):
@@ -231,10 +235,36 @@ def shift_for_centre(table, delays, strength, target):
 
 
 def transform(table, delays, name):
-    """Table variants the model does not give itself."""
+    """Table variants the model does not give itself.
+
+    fail_everywhere: no code passes. vref_floor_N: every Vref code below N fails. narrow_runs: every
+    passing run keeps only its middle 0.3 UI, under the 0.2 UI a side that training asks for.
+    pass_S_V_A_B: codes A to B pass at strength S and Vref code V.
+    """
     table = np.array(table)
     if name == "fail_everywhere":
         return np.maximum(table, 8)
+    if name.startswith("vref_floor_"):
+        floor = int(name.rsplit("_", 1)[1])
+        table[:, :floor, :] = np.maximum(table[:, :floor, :], 8)
+        return table
+    if name.startswith("pass_"):
+        strength, vref, first, last = (int(part) for part in name.split("_")[1:])
+        table[strength - 1, vref, first:last + 1] = 0
+        return table
+    if name == "narrow_runs":
+        delays = np.asarray(delays, float)
+        passing = table == 0
+        narrowed = np.maximum(table, 8)
+        for strength in range(STRENGTHS):
+            for vref in range(VREF_CODES):
+                row = passing[strength, vref]
+                edges = np.flatnonzero(np.diff(np.concatenate(([0], row.astype(int), [0]))))
+                for first, end in zip(edges[::2], edges[1::2]):
+                    middle = (delays[first] + delays[end - 1]) / 2
+                    keep = np.abs(delays[first:end] - middle) <= 0.15 * UI_PS
+                    narrowed[strength, vref, first:end][keep] = 0
+        return narrowed
     raise LogicError(f"unknown table variant {name!r}")
 
 
@@ -286,12 +316,13 @@ def train(table_path, workdir, case=None, seed=1):
     arguments += [f"+{key}={value}" for key, value in sorted(settings.items())]
     run_vvp(program, arguments, run_dir)
 
-    values = read_results(run_dir / "result.txt", REGISTERS + BENCH_KEYS)
+    values = read_results(run_dir / "result.txt", REGISTERS + BENCH_KEYS + CONTROLLER_KEYS)
     if values["timed_out"]:
         raise TrainingHang(f"training neither ended nor failed within the bench's time limit ({run_dir})")
     status = int(values["status"])
     failure = status >> 12
     trained = bool(status & 2)
+    flags = int(values["strength_flags"])
     if not trained and not failure:
         raise LogicError(f"training ended without a result or a failure code ({run_dir})")
     trace = run_dir / "trace.csv"
@@ -304,13 +335,17 @@ def train(table_path, workdir, case=None, seed=1):
         vref_first=int(values["vref_first"]), vref_last=int(values["vref_last"]),
         failure=failure, failure_name=FAILURES.get(failure, f"code_{failure}"), cycles=cycles,
         trace_path=str(trace), trained=trained, codes_per_ui=int(values["codes_per_ui"]),
-        unusable=(status >> 4) & 15, narrow=(status >> 8) & 15, slip=bool(status & 8),
+        unusable=flags & 15, narrow=(flags >> 4) & 15, slip=bool(status & 8), unchecked=bool(status & 16),
+        update_request=bool(status & 32),
         traffic_errors=int(values["traffic_errors"]), retrains=int(values["retrains"]),
         recentres=int(values["recentres"]), read_position=int(values["read_position"]),
         centre=int(values["centre"]),
         latency_words=int(values["latency_words"]), latency_changes=int(values["latency_changes"]),
         time_ns=int(values["time_ns"]), sequencer_cycles=int(values["trained_cycles"]), insertion_ps=insertion, insertion_shift_ps=shift,
         strobe_ps_end=values["strobe_ps_end"], run_dir=str(run_dir), table=table, delays=delays,
+        drift_budget=int(values["drift_budget"]), timeout=int(values["timeout"]),
+        interval=int(values["interval"]), unchecked_words=int(values["unchecked_words"]),
+        **{key: int(values[key]) for key in CONTROLLER_KEYS},
     )
 
 

@@ -1,16 +1,18 @@
 // AC bus inversion of one byte lane (8 pins) over the 16 bit-times of a word. The transitions
 // between neighbouring raw bit-times are counted for all 16 in parallel, so the inversion
 // state only needs a one-bit recurrence: it flips wherever more than 4 raw bits toggle, which
-// keeps every bit-time at 4 transitions or fewer on the 8 pins and the DBI pin together.
-// Pin p, bit-time t sits at bit 16 * p + t of each vector.
+// keeps every bit-time at 4 transitions or fewer on the 8 pins and the DBI pin together. The
+// recurrence starts from the last bit-time on the wire, whatever was sent, so the first mission
+// word after training or a pause keeps the limit too. Pin p, bit-time t sits at bit 16 p + t.
 module dbi_ac (
     input  logic         clk,
     input  logic         rst,
     input  logic         enable,
-    input  logic         advance,
     input  logic [127:0] data,
     output logic [127:0] encoded,
     output logic [15:0]  dbi,
+    input  logic [7:0]   wire_last,
+    input  logic         wire_last_dbi,
     input  logic [127:0] received,
     input  logic [15:0]  received_dbi,
     output logic [127:0] decoded
@@ -44,13 +46,14 @@ module dbi_ac (
     assign encoded = data ^ {8{inverted}};
     assign decoded = received ^ {8{received_dbi & {16{enable}}}};
 
+    // the wire's last bit-time as raw data and inversion
     always_ff @(posedge clk)
         if (rst) begin
             last_raw <= '0;
             last_inverted <= 1'b0;
-        end else if (advance) begin
-            last_raw <= raw[15];
-            last_inverted <= inverted[15];
+        end else begin
+            last_raw <= wire_last ^ {8{wire_last_dbi}};
+            last_inverted <= wire_last_dbi;
         end
 
 endmodule

@@ -1,8 +1,9 @@
 // One kobus channel: 16 data pins and 2 DBI pins (pins 16 and 17, one per byte lane) with one
 // strobe. Every pin has its own PRBS7 generator and checker, transmit and receive gearboxes; the
 // sequencer trains the drive strength, Vref and strobe delay through the checkers and aligns
-// the receive words on pin 0 for a latency of exactly 4 word clocks. Mission data goes through
-// AC bus inversion per byte unless the controller keeps the PRBS running as traffic.
+// the receive words on pin 0 for a latency of exactly 4 word clocks. After training, mission data
+// goes through AC bus inversion per byte unless the controller keeps the PRBS running as traffic,
+// and re-centring pauses it only while the controller grants the slice's request.
 module kobus_slice #(
     parameter int MIN_TRANSITIONS = 64
 ) (
@@ -19,9 +20,15 @@ module kobus_slice #(
     output logic         failed,
     output logic         window_done,
 
-    // mission data, pin p at bits 16 p to 16 p + 15, bit-time 0 first
+    // pause for re-centring: the controller sends no words while both are high
+    output logic         update_request,
+    input  logic         update_grant,
+
+    // mission data, pin p at bits 16 p to 16 p + 15, bit-time 0 first; rx_valid marks a word
+    // taken from tx_data exactly 4 word clocks earlier
     input  logic [255:0] tx_data,
     output logic [255:0] rx_data,
+    output logic         rx_valid,
 
     // to the analog side; bit j of pin p's byte (sent j-th) at 18 j + p
     output logic [143:0] tx_bytes,
@@ -58,11 +65,13 @@ module kobus_slice #(
     logic        start, recentre_enable, traffic_prbs, dbi_enable;
     logic [6:0]  seed;
     logic [2:0]  min_strength, strength;
-    logic [15:0] recentre_interval, window_errors, traffic_errors, recentres;
+    logic [15:0] recentre_interval, drift_budget, timeout, window_errors, traffic_errors, recentres;
+    logic [15:0] unchecked_words;
+    logic        unchecked;
     logic        window_clear, window_count, source_tx, locked, load_generators;
     logic        align_start, align_busy, align_found;
     logic [5:0]  align_position, read_position, vref_first, vref_last;
-    logic        busy, traffic, slip;
+    logic        busy, mission, slip;
     logic [3:0]  failure, unusable, narrow;
     logic [7:0]  centre, run_first, run_last, retrains;
     logic [7:0]  delay_target;
@@ -90,19 +99,28 @@ module kobus_slice #(
     logic [31:0]  encoded_dbi;
     logic [255:0] received;
     logic [31:0]  received_dbi;
-    logic         mission;
-
-    assign mission = traffic && !traffic_prbs;
+    logic [15:0]  wire_last;
+    logic [1:0]   wire_last_dbi;
 
     for (genvar lane = 0; lane < 2; lane++) begin : byte_lane
         dbi_ac inversion (
-            .clk(word_clk), .rst, .enable(dbi_enable), .advance(mission),
+            .clk(word_clk), .rst, .enable(dbi_enable),
             .data(tx_data[128 * lane +: 128]), .encoded(encoded[128 * lane +: 128]),
             .dbi(encoded_dbi[16 * lane +: 16]),
+            .wire_last(wire_last[8 * lane +: 8]), .wire_last_dbi(wire_last_dbi[lane]),
             .received(received[128 * lane +: 128]), .received_dbi(received_dbi[16 * lane +: 16]),
             .decoded(rx_data[128 * lane +: 128])
         );
     end
+
+    // mission words taken, delayed to the receive word that holds them
+    logic [4:0] taken;
+
+    always_ff @(posedge word_clk)
+        if (rst) taken <= '0;
+        else taken <= {taken[3:0], mission};
+
+    assign rx_valid = taken[4];
 
     for (genvar p = 0; p < PINS; p++) begin : pin
         prbs7 #(.OFFSET((21 * p) % 127), .NEXT_WORD(p == 0)) pattern (
@@ -116,9 +134,11 @@ module kobus_slice #(
 
         if (p < 16) begin : data_pin
             assign tx_word[p] = mission ? encoded[16 * p +: 16] : gen_word[p];
+            assign wire_last[p] = tx_word[p][15];
             assign received[16 * p +: 16] = rx_word[p];
         end else begin : dbi_pin
             assign tx_word[p] = mission ? encoded_dbi[16 * (p - 16) +: 16] : gen_word[p];
+            assign wire_last_dbi[p - 16] = tx_word[p][15];
             assign received_dbi[16 * (p - 16) +: 16] = rx_word[p];
         end
 
@@ -191,13 +211,13 @@ module kobus_slice #(
     end
 
     train_seq sequencer (
-        .clk(word_clk), .rst, .start, .min_strength, .recentre_enable, .recentre_interval,
-        .strobe_active(strobe_sync[1]),
+        .clk(word_clk), .rst, .start, .min_strength, .recentre_enable, .recentre_interval, .traffic_prbs,
+        .drift_budget, .timeout, .strobe_active(strobe_sync[1]), .update_request, .update_grant,
         .window_errors, .window_low_transitions, .window_dead_low, .window_dead_high,
         .window_clear, .window_count, .window_done, .source_tx, .locked, .load_generators,
         .align_start, .align_busy, .align_found, .align_position, .free_position, .read_position,
         .strength, .vref_code, .delay_code(delay_target), .delay_arrived, .divider_reset,
-        .busy, .trained, .traffic, .failed, .failure, .slip, .centre, .run_first, .run_last,
+        .busy, .trained, .mission, .unchecked, .unchecked_words, .failed, .failure, .slip, .centre, .run_first, .run_last,
         .vref_first, .vref_last, .codes_per_ui, .unusable, .narrow, .cycles, .retrains, .recentres,
         .traffic_errors
     );
@@ -214,7 +234,8 @@ module kobus_slice #(
     regs registers (
         .clk(word_clk), .rst, .address(reg_address), .write_data(reg_write_data), .write(reg_write),
         .read_data(reg_read_data), .start, .recentre_enable, .traffic_prbs, .dbi_enable, .seed,
-        .min_strength, .recentre_interval, .busy, .trained, .failed, .slip, .failure, .unusable,
+        .min_strength, .recentre_interval, .drift_budget, .timeout, .busy, .trained, .failed, .slip,
+        .unchecked, .update_request, .update_grant, .unchecked_words, .failure, .unusable,
         .narrow, .strength, .vref_code, .delay_code(delay_target), .centre, .run_first, .run_last,
         .vref_first, .vref_last,
         .codes_per_ui, .cycles, .window_errors, .transitions(pin_transitions[0]), .traffic_errors,

@@ -15,11 +15,17 @@ module regs (
     output logic [6:0]  seed,
     output logic [2:0]  min_strength,
     output logic [15:0] recentre_interval,
+    output logic [15:0] drift_budget,
+    output logic [15:0] timeout,
 
     input  logic        busy,
     input  logic        trained,
     input  logic        failed,
     input  logic        slip,
+    input  logic        unchecked,
+    input  logic        update_request,
+    input  logic        update_grant,
+    input  logic [15:0] unchecked_words,
     input  logic [3:0]  failure,
     input  logic [3:0]  unusable,
     input  logic [3:0]  narrow,
@@ -45,6 +51,8 @@ module regs (
     localparam logic [4:0] SEED = 5'd1;
     localparam logic [4:0] MIN_STRENGTH = 5'd2;
     localparam logic [4:0] RECENTRE_INTERVAL = 5'd3;
+    localparam logic [4:0] DRIFT_BUDGET = 5'd22;
+    localparam logic [4:0] TIMEOUT = 5'd23;
 
     always_ff @(posedge clk)
         if (rst) begin
@@ -54,7 +62,9 @@ module regs (
             dbi_enable <= 1'b0;
             seed <= 7'h7f;
             min_strength <= 3'd1;
-            recentre_interval <= 16'd64;
+            recentre_interval <= 16'd1024;
+            drift_budget <= 16'd2048;
+            timeout <= 16'd4096;
         end else begin
             start <= write && address == CONTROL && write_data[0];
             if (write)
@@ -63,6 +73,8 @@ module regs (
                     SEED: seed <= write_data[6:0];
                     MIN_STRENGTH: min_strength <= write_data[2:0];
                     RECENTRE_INTERVAL: recentre_interval <= write_data;
+                    DRIFT_BUDGET: drift_budget <= write_data;
+                    TIMEOUT: timeout <= write_data;
                     default: ;
                 endcase
         end
@@ -73,7 +85,8 @@ module regs (
             5'd1: read_data = {9'd0, seed};
             5'd2: read_data = {13'd0, min_strength};
             5'd3: read_data = recentre_interval;
-            5'd4: read_data = {failure, narrow, unusable, slip, failed, trained, busy};
+            5'd4: read_data = {failure, 5'd0, update_request && update_grant, update_request, unchecked, slip,
+                               failed, trained, busy};
             5'd5: read_data = {13'd0, strength};
             5'd6: read_data = {10'd0, vref_code};
             5'd7: read_data = {8'd0, delay_code};
@@ -91,6 +104,10 @@ module regs (
             5'd19: read_data = recentres;
             5'd20: read_data = {10'd0, read_position};
             5'd21: read_data = {8'd0, centre};
+            5'd22: read_data = drift_budget;
+            5'd23: read_data = timeout;
+            5'd24: read_data = unchecked_words;
+            5'd25: read_data = {8'd0, narrow, unusable};
             default: read_data = '0;
         endcase
 

@@ -1,16 +1,17 @@
 // Training and re-centring sequencer. For each drive strength from the minimum-strength register
 // up, it checks the strobe, sweeps the delay in steps of 8 at mid Vref, searches Vref at the best
 // point, finds the earliest complete passing run at that Vref and rechecks Vref at its centre; the
-// weakest strength whose run keeps 0.2 UI each side is written, the word aligned for a latency of 4
-// word clocks, and the delay then re-centred one code per interval from probes near both edges.
+// weakest strength whose run keeps 0.2 UI each side is written and the word aligned for a latency
+// of 4 word clocks. After training the slice carries mission words, or PRBS windows that are judged
+// for a slip; every RECENTRE_INTERVAL words it requests a pause, and only once the controller grants
+// it does it probe near both edges, move the delay one code and retrain if the probes find a slip.
 module train_seq #(
     parameter int DELAY_GUARD = 8,
     parameter int VREF_GUARD = 20,
     parameter int WINDOW_WORDS = 16,
     parameter int STROBE_WAIT = 64,
     parameter int DIVIDER_HOLD = 4,
-    parameter int RING_FILL = 12,
-    parameter int WATCHDOG = 262143
+    parameter int RING_FILL = 12
 ) (
     input  logic        clk,
     input  logic        rst,
@@ -20,7 +21,14 @@ module train_seq #(
     input  logic [2:0]  min_strength,
     input  logic        recentre_enable,
     input  logic [15:0] recentre_interval,
+    input  logic        traffic_prbs,
+    input  logic [15:0] drift_budget,
+    input  logic [15:0] timeout,
     input  logic        strobe_active,
+
+    // pause for re-centring, requested and granted
+    output logic        update_request,
+    input  logic        update_grant,
 
     // checkers, summed over the pins
     input  logic [15:0] window_errors,
@@ -52,7 +60,9 @@ module train_seq #(
     // status
     output logic        busy,
     output logic        trained,
-    output logic        traffic,
+    output logic        mission,
+    output logic        unchecked,
+    output logic [15:0] unchecked_words,
     output logic        failed,
     output logic [3:0]  failure,
     output logic        slip,
@@ -86,7 +96,8 @@ module train_seq #(
         FINE_TRAIL, FINE_LIKE, EDGE_START, EDGE_LOW, EDGE_HIGH, SEEK_STEP, JUDGE, NEXT_STRENGTH,
         FINAL_SETTLE, FINAL_HOLD, FINAL_FILL, ALIGN_START, ALIGN_WAIT, VERIFY,
         TRAFFIC_CLEAR, TRAFFIC_COUNT, TRAFFIC_LAST, TRAFFIC_SUM, TRAFFIC_JUDGE, PROBE_STEP, PROBE_MOVE, PROBE_VERIFY,
-        MEASURE_GUARD, MEASURE_WINDOW, MEASURE_LAST, MEASURE_SUM, MEASURE_END, FAILED_STATE
+        MEASURE_GUARD, MEASURE_WINDOW, MEASURE_LAST, MEASURE_SUM, MEASURE_END, FAILED_STATE,
+        EDGE_LOW_OUT, EDGE_HIGH_OUT, MISSION, TRAFFIC_GUARD
     } state_t;
 
     state_t state, after_measure, after_vref, after_seek;
@@ -121,6 +132,7 @@ module train_seq #(
     logic [2:0]  probe_index;
     logic [1:0]  low_passes, high_passes;
     logic [15:0] interval_count;
+    logic        carrying, granted;
 
     // best coarse point: middle of the longest run of passing coarse codes, earliest first
     logic [4:0]  length, best_length, best_end;
@@ -151,7 +163,15 @@ module train_seq #(
     assign window_done = state == MEASURE_END;
     assign align_start = state == ALIGN_START;
     assign busy = state != IDLE && state != FAILED_STATE && !trained;
-    assign traffic = state == TRAFFIC_CLEAR || state == TRAFFIC_COUNT || state == TRAFFIC_LAST || state == TRAFFIC_SUM || state == TRAFFIC_JUDGE;
+
+    // Words count towards the interval and the drift budget while the slice carries words, mission
+    // or PRBS; a word presented while the pause is both requested and granted is not taken.
+    assign carrying = trained && (state == MISSION || state == TRAFFIC_GUARD || state == TRAFFIC_CLEAR
+                                  || state == TRAFFIC_COUNT || state == TRAFFIC_LAST || state == TRAFFIC_SUM
+                                  || state == TRAFFIC_JUDGE);
+    assign granted = update_request && update_grant && recentre_enable;
+    assign mission = state == MISSION && !(update_request && update_grant);
+    assign unchecked = trained && unchecked_words > drift_budget;
 
     logic [1:0] strength_index;
     assign strength_index = 2'(strength - 3'd1);
@@ -205,6 +225,23 @@ module train_seq #(
         state <= FAILED_STATE;
     endtask
 
+    // a slip found after training: retrain at once, trained low until it ends
+    task automatic retrain();
+        slip <= 1'b1;
+        trained <= 1'b0;
+        update_request <= 1'b0;
+        if (retrains != 8'hff) retrains <= retrains + 8'd1;
+        cycles <= '0;
+        state <= SEED_LOAD;
+    endtask
+
+    task automatic start_probes();
+        probe_index <= '0;
+        low_passes <= '0;
+        high_passes <= '0;
+        state <= PROBE_STEP;
+    endtask
+
     always_ff @(posedge clk)
         if (rst) begin
             state <= IDLE;
@@ -251,6 +288,8 @@ module train_seq #(
             low_passes <= '0;
             high_passes <= '0;
             interval_count <= '0;
+            unchecked_words <= '0;
+            update_request <= 1'b0;
             source_tx <= 1'b0;
             locked <= 1'b0;
             load_generators <= 1'b0;
@@ -277,10 +316,21 @@ module train_seq #(
         end else begin
             load_generators <= 1'b0;
             if (busy) cycles <= cycles + 32'd1;
-            if (busy && cycles == 32'(WATCHDOG)) fail(FAIL_TIMEOUT);
+
+            // words since the last re-centring and since the codes were last checked
+            if (carrying) begin
+                if (interval_count != 16'hffff) interval_count <= interval_count + 16'd1;
+                if (unchecked_words != 16'hffff) unchecked_words <= unchecked_words + 16'd1;
+                if (recentre_enable && recentre_interval != 16'd0 && interval_count >= recentre_interval)
+                    update_request <= 1'b1;
+                else if (!recentre_enable) update_request <= 1'b0;
+            end
+
+            if (busy && cycles >= {10'd0, timeout, 6'd0}) fail(FAIL_TIMEOUT);
             else if (start && (state == IDLE || state == FAILED_STATE || trained)) begin
                 // training from the top, also after a slip
                 trained <= 1'b0;
+                update_request <= 1'b0;
                 slip <= 1'b0;
                 failed <= 1'b0;
                 failure <= '0;
@@ -509,22 +559,34 @@ module train_seq #(
                     measure(VREF_CHECK);
                 end
 
-                // edges of the run again at the rechecked Vref, from a few codes outside each
+                // Edges of the run again at the rechecked Vref. The run may have widened, so each
+                // walk goes outward from a few codes outside the old edge until a code fails, and
+                // then back to the first code that passes.
                 EDGE_START:
                     if (!vref_ok) begin
                         narrow[strength_index] <= 1'b1;
                         state <= NEXT_STRENGTH;
-                    end else seek(run_first > 8'd4 ? run_first - 8'd4 : 8'd0, 1'b1, 1'b1, 5'd16, EDGE_LOW);
+                    end else seek(run_first > 8'd4 ? run_first - 8'd4 : 8'd0, 1'b0, 1'b0, 5'd31, EDGE_LOW_OUT);
+                EDGE_LOW_OUT:
+                    if (!seek_found) begin
+                        narrow[strength_index] <= 1'b1;
+                        state <= NEXT_STRENGTH;
+                    end else seek(delay_code + 8'd1, 1'b1, 1'b1, 5'd31, EDGE_LOW);
                 EDGE_LOW:
-                    if (!seek_found || delay_code == 8'd0) begin
+                    if (!seek_found) begin
                         narrow[strength_index] <= 1'b1;
                         state <= NEXT_STRENGTH;
                     end else begin
                         run_first <= delay_code;
-                        seek(run_last < 8'd251 ? run_last + 8'd4 : 8'd255, 1'b0, 1'b1, 5'd16, EDGE_HIGH);
+                        seek(run_last < 8'd251 ? run_last + 8'd4 : 8'd255, 1'b1, 1'b0, 5'd31, EDGE_HIGH_OUT);
                     end
+                EDGE_HIGH_OUT:
+                    if (!seek_found) begin
+                        narrow[strength_index] <= 1'b1;
+                        state <= NEXT_STRENGTH;
+                    end else seek(delay_code - 8'd1, 1'b0, 1'b1, 5'd31, EDGE_HIGH);
                 EDGE_HIGH:
-                    if (!seek_found || delay_code == 8'd255) begin
+                    if (!seek_found) begin
                         narrow[strength_index] <= 1'b1;
                         state <= NEXT_STRENGTH;
                     end else begin
@@ -606,36 +668,46 @@ module train_seq #(
                     else begin
                         trained <= 1'b1;
                         interval_count <= '0;
-                        state <= TRAFFIC_CLEAR;
+                        unchecked_words <= '0;
+                        if (traffic_prbs) state <= TRAFFIC_CLEAR;
+                        else state <= MISSION;
                     end
 
-                // traffic, watched for a slip
+                // Mission words, which no checker can judge: only a granted probe finds a slip.
+                MISSION:
+                    if (granted) start_probes();
+                    else if (traffic_prbs) begin
+                        wait_count <= '0;
+                        state <= TRAFFIC_GUARD;
+                    end
+
+                // PRBS traffic, each window judged for a slip; the first words after mission
+                // data are still mission words at the checkers
+                TRAFFIC_GUARD: begin
+                    wait_count <= wait_count + 7'd1;
+                    if (int'(wait_count) == DELAY_GUARD - 1) state <= TRAFFIC_CLEAR;
+                end
                 TRAFFIC_CLEAR: begin
                     window_left <= 5'(WINDOW_WORDS - 1);
                     state <= TRAFFIC_COUNT;
                 end
                 TRAFFIC_COUNT: begin
                     window_left <= window_left - 5'd1;
-                    if (interval_count != 16'hffff) interval_count <= interval_count + 16'd1;
                     if (window_left == 5'd0) state <= TRAFFIC_LAST;
                 end
                 TRAFFIC_JUDGE:
                     if (window_errors != 16'd0 || window_low_transitions) begin
                         traffic_errors <= (traffic_errors > 16'hffff - window_errors) ? 16'hffff
                                                                                    : traffic_errors + window_errors;
-                        slip <= 1'b1;
-                        trained <= 1'b0;
-                        retrains <= retrains + 8'd1;
-                        cycles <= '0;
-                        state <= SEED_LOAD;
-                    end else if (recentre_enable && recentre_interval != 16'd0 && interval_count >= recentre_interval) begin
-                        probe_index <= '0;
-                        low_passes <= '0;
-                        high_passes <= '0;
-                        state <= PROBE_STEP;
-                    end else state <= TRAFFIC_CLEAR;
+                        retrain();
+                    end else begin
+                        unchecked_words <= '0;
+                        if (granted) start_probes();
+                        else if (!traffic_prbs) state <= MISSION;
+                        else state <= TRAFFIC_CLEAR;
+                    end
 
-                // re-centring: three probes around each stored edge, traffic paused
+                // re-centring, granted: three probes around each stored edge with PRBS sent
                 PROBE_STEP:
                     if (probe_in_range) begin
                         delay_code <= probe_code_wide[7:0];
@@ -675,15 +747,13 @@ module train_seq #(
                     end
                 end
                 PROBE_VERIFY:
-                    if (!measured_pass) begin
-                        slip <= 1'b1;
-                        trained <= 1'b0;
-                        retrains <= retrains + 8'd1;
-                        cycles <= '0;
-                        state <= SEED_LOAD;
-                    end else begin
+                    if (!measured_pass) retrain();
+                    else begin
+                        update_request <= 1'b0;
                         interval_count <= '0;
-                        state <= TRAFFIC_CLEAR;
+                        unchecked_words <= '0;
+                        if (traffic_prbs) state <= TRAFFIC_CLEAR;
+                        else state <= MISSION;
                     end
 
                 // one measurement window after a guard

@@ -1,5 +1,7 @@
-// dbi_ac on random and worst-case bytes: decoding must give back the data, and no bit-time may
-// toggle more than 4 of the 8 pins and the DBI pin, across word boundaries too.
+// dbi_ac's encoder on random and worst-case bytes: the pins, read back by the testbench's own
+// inversion, must give the data, and no bit-time may toggle more than 4 of the 8 pins and the
+// DBI pin, across word boundaries too. The decoder is tested through the slice's pins by the
+// mission cases of the logic bench.
 `timescale 1ps / 1ps
 
 module tb_dbi;
@@ -8,10 +10,16 @@ module tb_dbi;
     logic [127:0] data = '0, encoded, decoded;
     logic [15:0]  dbi;
 
+    logic [7:0]   wire_last;
+
     dbi_ac coder (
-        .clk, .rst, .enable(1'b1), .advance(1'b1), .data, .encoded, .dbi, .received(encoded),
-        .received_dbi(dbi), .decoded
+        .clk, .rst, .enable(1'b1), .data, .encoded, .dbi, .wire_last, .wire_last_dbi(dbi[15]),
+        .received(encoded), .received_dbi(dbi), .decoded
     );
+
+    for (genvar p = 0; p < 8; p++) begin : last_bit
+        assign wire_last[p] = encoded[16 * p + 15];
+    end
 
     always #4000 clk = ~clk;
 
@@ -29,7 +37,13 @@ module tb_dbi;
         @(negedge clk);
         data = value;
         #1;
-        if (decoded !== data) mismatches++;
+        for (int t = 0; t < 16; t++)
+            for (int p = 0; p < 8; p++)
+                if ((encoded[16 * p + t] ^ dbi[t]) !== data[16 * p + t]) begin
+                    mismatches++;
+                    t = 16;
+                    break;
+                end
         for (int t = 0; t < 16; t++) begin
             logic [8:0] now = sent_at(t);
             int n = $countones(now ^ last_sent);

@@ -2,7 +2,9 @@
 // many bits each slicer gets wrong at the strength, Vref and strobe delay that the sequencer has
 // written, and the strobe timing decides which serial bit each slicer takes and when the demux
 // groups reach the gearbox. The DAC's settling, supply drift of the strobe path, divider phase,
-// stuck pins and a missing strobe are set by plusargs.
+// stuck pins and a missing strobe are set by plusargs. After training a controller sends PRBS
+// traffic or its own words, answers the slice's re-centring requests and checks every word that
+// comes back against what it sent.
 `timescale 1ps / 1ps
 
 module tb_train;
@@ -21,6 +23,7 @@ module tb_train;
     real insertion_ps, table_insertion_ps, vref_settle_ns, drift_ps, drift_rate, drift_start_us, step_ps, step_us;
     real run_us, max_us;
     int divider_phase, stuck_low, stuck_high, no_strobe, seed, min_strength, recentre, interval, lane_seed;
+    int mission_mode, dbi_mode, pattern, grant_mode, grant_delay, budget, timeout, data_late_words;
 
     // DUT
     logic         word_clk = 1'b0, byte_clk = 1'b0, rst = 1'b1;
@@ -29,8 +32,10 @@ module tb_train;
     logic         reg_write = 1'b0;
     logic [15:0]  reg_read_data;
     logic         trained, failed, window_done;
+    logic         update_request, update_grant = 1'b0;
     logic [255:0] tx_data = '0;
     logic [255:0] rx_data;
+    logic         rx_valid;
     logic [143:0] tx_bytes;
     logic [3:0]   drive_enable;
     logic [5:0]   vref_code;
@@ -159,7 +164,7 @@ module tb_train;
                 if (edge_time < $realtime) edge_time = $realtime;
                 #(edge_time - $realtime);
                 strobe = insertion_ps + drift_now($realtime) + delay_ps[delay_code];
-                index = longint'($floor((edge_time - CHANNEL - SERIAL_LAG) / UI));
+                index = longint'($floor((edge_time - CHANNEL - SERIAL_LAG) / UI)) - 16 * data_late_words;
                 errors = errors_now(strobe);
                 sample(index, errors);
                 even_recent = {sampled, even_recent[71:18]};
@@ -185,10 +190,11 @@ module tb_train;
         end
     end
 
-    string names [22] = '{"control", "seed", "min_strength", "interval", "status", "strength", "vref_code",
+    string names [26] = '{"control", "seed", "min_strength", "interval", "status", "strength", "vref_code",
                           "delay_code", "run_first", "run_last", "vref_first", "vref_last", "codes_per_ui",
                           "cycles_low", "cycles_high", "window_errors", "transitions", "traffic_errors",
-                          "retrains", "recentres", "read_position", "centre"};
+                          "retrains", "recentres", "read_position", "centre", "drift_budget", "timeout",
+                          "unchecked_words", "strength_flags"};
 
     // controller bus
     task automatic write_register(input int address, input int value);
@@ -205,7 +211,157 @@ module tb_train;
         reg_address = 5'(address);
         #1;
         value = int'(reg_read_data);
+        reg_address = 5'd4;
     endtask
+
+    // The controller. Words are presented at the negative edge and taken at the next positive
+    // edge; a word counts as carried when the slice is trained, mission mode is on and the pause
+    // is not both requested and granted, and it must come back exactly 4 word clocks after the
+    // edge that took it. The controller keeps no other knowledge of the slice's state.
+    localparam int KEPT = 64;
+    logic [255:0] presented [0:KEPT - 1];
+    bit           carried [0:KEPT - 1];
+    bit           after_slip [0:KEPT - 1];
+    logic [63:0]  random_state = 64'h9e3779b97f4a7c15;
+    longint       posedges = 0;
+    bit           mission_started = 1'b0, carried_on_wire = 1'b0;
+    int           words_carried = 0, word_errors = 0, bit_errors = 0, valid_mismatches = 0;
+    int           paused_words = 0, pauses = 0, longest_pause = 0, pause_length = 0, grant_wait = 0;
+    int           moves_without_grant = 0, windows_without_grant = 0;
+    int           words_after_step = 0, errors_after_step = 0, errors_after_retrain = 0;
+    int           max_transitions = 0, over_limit = 0, worst_index = 0;
+    real          unchecked_at_ns = -1.0, slip_seen_ns = -1.0;
+    logic [7:0]   delay_seen = '0;
+    logic [8:0]   previous_bits [2];
+
+    function automatic logic [63:0] next_random();
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 7;
+        random_state ^= random_state << 17;
+        return random_state;
+    endfunction
+
+    // worst cases for bus inversion: all pins toggling, five, four, neighbours opposed, a whole
+    // word flipping at its boundary
+    function automatic logic [255:0] worst_word(input int k);
+        logic [255:0] v;
+        for (int p = 0; p < 16; p++)
+            for (int t = 0; t < 16; t++)
+                case (k % 6)
+                    0: v[16 * p + t] = t[0];
+                    1: v[16 * p + t] = (p % 8) < 5 ? t[0] : 1'b0;
+                    2: v[16 * p + t] = (p % 8) < 4 ? t[0] : 1'b1;
+                    3: v[16 * p + t] = t[0] ^ p[0];
+                    4: v[16 * p + t] = 1'b0;
+                    default: v[16 * p + t] = 1'b1;
+                endcase
+        return v;
+    endfunction
+
+    function automatic logic [255:0] next_word();
+        logic [255:0] v;
+        if (pattern == 1) begin
+            v = worst_word(worst_index);
+            worst_index++;
+        end else
+            for (int i = 0; i < 4; i++) v[64 * i +: 64] = next_random();
+        return v;
+    endfunction
+
+    // STATUS, which the bus shows between register accesses, read where it has settled
+    always @(posedge word_clk) begin
+        carried_on_wire = carried[int'(posedges % KEPT)];
+        posedges++;
+        if (reg_address == 5'd4 && !rst) begin
+            if (reg_read_data[4] && trained && unchecked_at_ns < 0.0 && trained_at_ps >= 0.0)
+                unchecked_at_ns = ($realtime - trained_at_ps) / 1000.0;
+            if (reg_read_data[3] && slip_seen_ns < 0.0) slip_seen_ns = $realtime / 1000.0;
+        end
+    end
+
+    always @(negedge word_clk) begin
+        int slot, back, n;
+        bit now_carried;
+        logic [255:0] difference;
+        if (!rst) begin
+            // answer the request
+            if (update_request && grant_mode == 1) begin
+                if (grant_wait >= grant_delay) update_grant = 1'b1;
+                grant_wait++;
+            end else if (!update_request) begin
+                update_grant = 1'b0;
+                grant_wait = 0;
+            end
+
+            // nothing may move the codes or measure without a grant once trained
+            if (trained && !(update_request && update_grant)) begin
+                if (delay_code != delay_seen) moves_without_grant++;
+                if (window_done) windows_without_grant++;
+            end
+            delay_seen = delay_code;
+
+            if (update_request && update_grant) begin
+                paused_words++;
+                pause_length++;
+                if (pause_length == 1) pauses++;
+                if (pause_length > longest_pause) longest_pause = pause_length;
+            end else pause_length = 0;
+
+
+            // the word that comes back now was taken 4 word clocks before the last edge
+            back = int'((posedges + KEPT - 5) % KEPT);
+            if (posedges >= 5 && (mission_started || rx_valid !== 1'b0)) begin
+                if (rx_valid !== carried[back]) valid_mismatches++;
+                if (carried[back]) begin
+                    difference = rx_data ^ presented[back];
+                    n = $countones(difference);
+                    bit_errors += n;
+                    if (n > 0) begin
+                        word_errors++;
+                        if (after_slip[back]) errors_after_retrain++;
+                        else if (step_us > 0.0) errors_after_step++;
+                    end
+                end
+            end
+
+            // the next word
+            slot = int'(posedges % KEPT);
+            now_carried = trained && mission_mode == 1 && !(update_request && update_grant);
+            carried[slot] = now_carried;
+            after_slip[slot] = slip_seen_ns >= 0.0;
+            if (now_carried) begin
+                mission_started = 1'b1;
+                presented[slot] = next_word();
+                tx_data = presented[slot];
+                words_carried++;
+                if (step_us > 0.0 && trained_at_ps >= 0.0 && $realtime - trained_at_ps > step_us * 1e6
+                    && slip_seen_ns < 0.0) words_after_step++;
+            end
+        end
+    end
+
+    // transitions into every bit-time of a carried word, each byte lane with its DBI pin
+    always @(negedge byte_clk) begin
+        if (!carried_on_wire)
+            for (int lane = 0; lane < 2; lane++) begin
+                for (int p = 0; p < 8; p++) previous_bits[lane][p] = tx_bytes[18 * 7 + 8 * lane + p];
+                previous_bits[lane][8] = tx_bytes[18 * 7 + 16 + lane];
+            end
+        else for (int j = 0; j < 8; j++)
+            for (int lane = 0; lane < 2; lane++) begin
+                logic [8:0] now, toggled;
+                int n;
+                for (int p = 0; p < 8; p++) now[p] = tx_bytes[18 * j + 8 * lane + p];
+                now[8] = tx_bytes[18 * j + 16 + lane];
+                // Icarus miscounts $countones of an expression on an array element, so the
+                // difference is taken into a variable first
+                toggled = now ^ previous_bits[lane];
+                n = $countones(toggled);
+                if (n > max_transitions) max_transitions = n;
+                if (n > 4) over_limit++;
+                previous_bits[lane] = now;
+            end
+    end
 
     // latency seen from outside: pin 0's received word against the words that entered
     logic [15:0] sent [0:15];
@@ -272,6 +428,14 @@ module tb_train;
         if (!$value$plusargs("min_strength=%d", min_strength)) min_strength = 1;
         if (!$value$plusargs("recentre=%d", recentre)) recentre = 0;
         if (!$value$plusargs("interval=%d", interval)) interval = 64;
+        if (!$value$plusargs("mission=%d", mission_mode)) mission_mode = 0;
+        if (!$value$plusargs("dbi=%d", dbi_mode)) dbi_mode = 1;
+        if (!$value$plusargs("pattern=%d", pattern)) pattern = 0;
+        if (!$value$plusargs("grant=%d", grant_mode)) grant_mode = 1;
+        if (!$value$plusargs("grant_delay=%d", grant_delay)) grant_delay = 4;
+        if (!$value$plusargs("budget=%d", budget)) budget = -1;
+        if (!$value$plusargs("timeout=%d", timeout)) timeout = -1;
+        if (!$value$plusargs("data_late_words=%d", data_late_words)) data_late_words = 0;
 
         $readmemh(table_path, error_table);
         f = $fopen(delay_path, "r");
@@ -305,7 +469,13 @@ module tb_train;
         write_register(1, seed);
         write_register(2, min_strength);
         write_register(3, interval);
-        write_register(0, 1 | (recentre << 1) | (1 << 2));
+        if (budget >= 0) write_register(22, budget);
+        if (timeout >= 0) write_register(23, timeout);
+        write_register(0, 1 | (recentre << 1) | ((mission_mode == 1 ? 0 : 1) << 2) | (dbi_mode << 3));
+        reg_address = 5'd4;
+        for (int i = 0; i < KEPT; i++) carried[i] = 1'b0;
+        previous_bits[0] = '0;
+        previous_bits[1] = '0;
 
         // training, then the run after it for drift cases, bounded by simulated time
         fork
@@ -332,6 +502,22 @@ module tb_train;
         $fdisplay(f, "latency_words %0d", latency);
         $fdisplay(f, "latency_changes %0d", latency_changes);
         $fdisplay(f, "strobe_ps_end %0.1f", insertion_ps + drift_now($realtime));
+        $fdisplay(f, "words_carried %0d", words_carried);
+        $fdisplay(f, "word_errors %0d", word_errors);
+        $fdisplay(f, "bit_errors %0d", bit_errors);
+        $fdisplay(f, "valid_mismatches %0d", valid_mismatches);
+        $fdisplay(f, "paused_words %0d", paused_words);
+        $fdisplay(f, "pauses %0d", pauses);
+        $fdisplay(f, "longest_pause %0d", longest_pause);
+        $fdisplay(f, "moves_without_grant %0d", moves_without_grant);
+        $fdisplay(f, "windows_without_grant %0d", windows_without_grant);
+        $fdisplay(f, "words_after_step %0d", words_after_step);
+        $fdisplay(f, "errors_after_step %0d", errors_after_step);
+        $fdisplay(f, "errors_after_retrain %0d", errors_after_retrain);
+        $fdisplay(f, "max_transitions %0d", max_transitions);
+        $fdisplay(f, "over_limit %0d", over_limit);
+        $fdisplay(f, "unchecked_at_ns %0d", int'(unchecked_at_ns));
+        $fdisplay(f, "trained_at_ns %0d", int'(trained_at_ps / 1000.0));
         $fdisplay(f, "end");
         $fclose(f);
         if (trace_file != 0) $fclose(trace_file);
