@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""kobus logic bench: kobus_slice trained in Icarus around an error table, with its disturbances."""
+"""kobus logic bench: kobus_slice trained in Verilator around an error table, with its disturbances."""
 
 import os
 import sys
@@ -248,9 +248,9 @@ def main():
         say(f"training_cycles_{length}mm", value)
     if "SIGNOFF_DIR" not in os.environ and 8 in traces:
         plot_trace(traces[8], ROOT / "doc/plots/training_trace.png",
-                   "Training over 8 mm on the model's typical-corner table (RTL in Icarus)")
+                   "Training over 8 mm on the model's typical-corner table (RTL in Verilator)")
     print(f"# logic bench wall time {time.time() - started:.0f} s, Python CPU {time.process_time() - cpu:.1f} s "
-          f"(Icarus runs in child processes)", flush=True)
+          f"(the simulators run in child processes)", flush=True)
     if tool_errors:
         print(f"error: {tool_errors} case(s) could not run", file=sys.stderr, flush=True)
         return 1

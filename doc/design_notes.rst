@@ -484,6 +484,16 @@ Vref search judged at the wrong delay code
    to 61. The bench also rewrote its memh tables only when they were missing, so a run by hand after the case
    changed trained on the old tables; it now writes them every run.
 
+Training in Verilator
+   An 8 mm training took 5 to 9 s of CPU in Icarus and a drift case about 55 s; in Verilator they take 0.1 to
+   0.2 s and under 1 s, after a build of about 23 s once per workdir. Verilator runs a delayed nonblocking
+   assignment in an initial block as a blocking one, which stalled the testbench's strobe loop at every
+   divider edge, so the divider outputs are now scheduled from an always block woken by an event. The trace's
+   cycle column also came out one word apart in the two simulators: the run block read ``word_index`` at the
+   same picosecond as the latency monitor steps it, and now reads it a picosecond later, which keeps the
+   Icarus value. All 36 trainings of the logic bench now give the same result file and trace in both. The
+   reset test and the other small testbenches stay in Icarus.
+
 Model
 -----
 

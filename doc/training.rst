@@ -2,7 +2,7 @@ Training sequence
 =================
 
 ``train_seq`` in ``rtl/`` trains the slice with ``prbs7``, ``regs`` and the gearboxes. This page holds the rules
-it follows. The ``logic`` bench runs it in Icarus around the model's error tables, and the ``blocks`` and
+it follows. The ``logic`` bench runs it in Verilator around the model's error tables, and the ``blocks`` and
 ``lane`` benches train on their own corner's tables with the same RTL, so every code the transistor lane
 uses comes from this sequencer.
 

@@ -1,8 +1,10 @@
-"""The training logic in Icarus: builds of the RTL, training on an error table, replay of the lane."""
+"""The training logic in Verilator and Icarus: builds of the RTL, training on an error table, replay of the lane."""
 
+import functools
 import hashlib
 import json
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -21,6 +23,13 @@ STRENGTHS, VREF_CODES, DELAY_CODES = 4, 64, 256
 TABLE_SIZE = STRENGTHS * VREF_CODES * DELAY_CODES
 NOMINAL_INSERTION_PS = 1500.0
 TIME_LIMIT_S = 600
+
+SIMULATORS = ("icarus", "verilator")
+# Width warnings come from the testbench alone, since the RTL passes the -Wall lint by itself. The model
+# is compiled as one unit at -O1, which takes about a third less CPU than Verilator's split units with
+# precompiled headers at -Os and runs as fast.
+VERILATOR_FLAGS = ("--binary", "--timing", "--threads", "1", "-j", "2", "--sched-zero-delay", "-Wno-WIDTH",
+                   "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0", "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_GLOBAL=-O1")
 
 FAILURES = {0: "none", 1: "no_strobe", 2: "stuck_low", 3: "stuck_high", 4: "zero_seed", 5: "no_passing_point",
             6: "margin", 7: "alignment", 8: "time_out"}
@@ -135,14 +144,19 @@ def passing_run(table, delays, insertion_shift_ps, strength, vref_code, delay_co
 
 # builds
 
-def build(workdir, testbench):
-    """Compile the RTL with one testbench once per workdir (again only if a source changed)."""
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+def design_sources(testbench):
     sources = [BENCHES / testbench] + [RTL / name for name in RTL_FILES]
     for source in sources:
         if not source.is_file():
             raise LogicError(f"missing source {source}")
+    return sources
+
+
+def build(workdir, testbench):
+    """Compile the RTL with one testbench in Icarus once per workdir (again only if a source changed)."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    sources = design_sources(testbench)
     digest = hashlib.sha256(b"".join(source.read_bytes() for source in sources)).hexdigest()
     output = workdir / (Path(testbench).stem + ".vvp")
     stamp = output.with_suffix(".sha256")
@@ -158,16 +172,60 @@ def build(workdir, testbench):
     return output
 
 
-def run_vvp(program, arguments, workdir, limit=TIME_LIMIT_S):
+@functools.cache
+def verilator_version():
+    # once a process: the verilator wrapper alone takes about 0.15 s of CPU to start
     try:
-        result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True,
-                                cwd=workdir, timeout=limit)
+        return subprocess.run(["verilator", "--version"], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise LogicError(f"verilator does not run: {error}") from None
+
+
+def build_verilator(workdir, testbench):
+    """Verilate and compile the RTL with one testbench into workdir once (again only if a source changed)."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    sources = design_sources(testbench)
+    stem = Path(testbench).stem
+    objects = workdir / f"{stem}_verilator"
+    program = objects / f"V{stem}"
+    stamp = workdir / f"{stem}_verilator.sha256"
+    digest = hashlib.sha256("\n".join((verilator_version(), *VERILATOR_FLAGS)).encode()
+                            + b"".join(source.read_bytes() for source in sources)).hexdigest()
+    if program.is_file() and stamp.is_file() and stamp.read_text() == digest:
+        return program
+
+    # OBJCACHE is cleared so that no object lands in a compiler cache outside the workdir
+    stamp.unlink(missing_ok=True)
+    program.unlink(missing_ok=True)
+    command = ["verilator", *VERILATOR_FLAGS, "--top-module", stem, "-Mdir", str(objects), *map(str, sources)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=workdir, timeout=TIME_LIMIT_S,
+                                env=dict(os.environ, OBJCACHE=""))
     except subprocess.TimeoutExpired:
-        raise LogicError(f"vvp {program.name} ran past {limit} s") from None
+        raise LogicError(f"verilator ran past {TIME_LIMIT_S} s for {testbench}") from None
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or "%Error" in text or not program.is_file():
+        raise LogicError(f"verilator failed for {testbench}:\n{text[-4000:]}")
+    stamp.write_text(digest)
+    return program
+
+
+def run_program(name, command, workdir, limit=TIME_LIMIT_S):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=workdir, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{name} ran past {limit} s") from None
+    except OSError as error:
+        raise LogicError(f"{name} did not start: {error}") from None
     text = result.stdout + result.stderr
     if result.returncode != 0 or "error" in text.lower():
-        raise LogicError(f"vvp {program.name} failed:\n{text[-2000:]}")
+        raise LogicError(f"{name} failed:\n{text[-2000:]}")
     return text
+
+
+def run_vvp(program, arguments, workdir, limit=TIME_LIMIT_S):
+    return run_program(f"vvp {program.name}", ["vvp", "-n", str(program), *arguments], workdir, limit)
 
 
 def read_results(path, keys):
@@ -250,8 +308,10 @@ def case_settings(case):
     raise LogicError(f"case must be a name or a dict, not {type(case).__name__}")
 
 
-def train(table_path, workdir, case=None, seed=1):
-    """Run the sequencer in kobus_slice around the table in Icarus and return what it trained."""
+def train(table_path, workdir, case=None, seed=1, simulator="verilator"):
+    """Run the sequencer in kobus_slice around the table and return what it trained."""
+    if simulator not in SIMULATORS:
+        raise LogicError(f"simulator must be one of {SIMULATORS}, not {simulator!r}")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     settings = case_settings(case)
@@ -269,9 +329,9 @@ def train(table_path, workdir, case=None, seed=1):
         shift += shift_for_centre(table, delays, int(settings.pop("centre_strength", 4)), int(centre_target))
     insertion = table_insertion_ps(table, delays)
 
-    program = build(workdir, "tb_train.sv")
-    name = hashlib.sha1(json.dumps([str(table_path), variant, factor, shift, sorted(settings.items()), seed],
-                                   default=str).encode()).hexdigest()[:10]
+    program = build_verilator(workdir, "tb_train.sv") if simulator == "verilator" else build(workdir, "tb_train.sv")
+    name = hashlib.sha1(json.dumps([str(table_path), variant, factor, shift, sorted(settings.items()), seed,
+                                    simulator], default=str).encode()).hexdigest()[:10]
     run_dir = workdir / f"train_{name}"
     run_dir.mkdir(exist_ok=True)
     write_table(run_dir / "table.memh", table)
@@ -284,7 +344,10 @@ def train(table_path, workdir, case=None, seed=1):
                  f"+insertion_ps={insertion + shift:.3f}", f"+table_insertion_ps={insertion:.3f}",
                  f"+lane_seed={int(seed)}"]
     arguments += [f"+{key}={value}" for key, value in sorted(settings.items())]
-    run_vvp(program, arguments, run_dir)
+    if simulator == "verilator":
+        run_program(program.name, [str(program), *arguments, "+verilator+quiet"], run_dir)
+    else:
+        run_vvp(program, arguments, run_dir)
 
     values = read_results(run_dir / "result.txt", REGISTERS + BENCH_KEYS)
     if values["timed_out"]:

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -13,8 +15,13 @@ def workdir(tmp_path_factory):
     return tmp_path_factory.mktemp("logic")
 
 
-def test_training_finds_the_known_centre(workdir):
-    result = logic.train(CASES / "logic_table_4mm.memh", workdir)
+@pytest.fixture(scope="module")
+def icarus_training(workdir):
+    return logic.train(CASES / "logic_table_4mm.memh", workdir, simulator="icarus")
+
+
+def test_training_finds_the_known_centre(icarus_training):
+    result = icarus_training
     assert result["failure"] == 0 and result["failure_name"] == "none"
     assert (result["strength"], result["vref_code"]) == (1, 32)
     assert abs(result["delay_code"] - 53) <= 1
@@ -26,6 +33,12 @@ def test_training_finds_the_known_centre(workdir):
     assert 1000 < result["cycles"] < 20000
     trace = open(result["trace_path"]).read().splitlines()
     assert trace[0] == "cycle,strength,vref_code,delay_code,errors" and len(trace) > 50
+
+
+def test_verilator_trains_as_icarus(workdir, icarus_training):
+    result = logic.train(CASES / "logic_table_4mm.memh", workdir, simulator="verilator")
+    for name in ("result.txt", "trace.csv"):
+        assert (Path(result["run_dir"]) / name).read_text() == (Path(icarus_training["run_dir"]) / name).read_text()
 
 
 def test_generators_keep_the_contract(workdir):

@@ -146,6 +146,20 @@ module tb_train;
     longint m = 0;
     int count = 0;
 
+    // A delayed nonblocking assignment in an initial block runs as a blocking one in Verilator and
+    // would stall the strobe loop, so the divider outputs are scheduled from an always block.
+    event        divider_edge;
+    logic [71:0] even_next, odd_next;
+
+    always @(divider_edge) begin
+        even_clk <= #(DIVIDER_DELAY) 1'b1;
+        even_clk <= #(DIVIDER_DELAY + WORD / 4) 1'b0;
+        even_groups <= #(DIVIDER_DELAY + GROUP_DELAY) even_next;
+        odd_clk <= #(DIVIDER_DELAY + UI) 1'b1;
+        odd_clk <= #(DIVIDER_DELAY + UI + WORD / 4) 1'b0;
+        odd_groups <= #(DIVIDER_DELAY + UI + GROUP_DELAY) odd_next;
+    end
+
     initial begin : strobe_path
         wait (!rst);
         if (no_strobe == 0) begin
@@ -169,15 +183,9 @@ module tb_train;
                 else begin
                     count++;
                     if (count > divider_phase && (count - 1 - divider_phase) % 4 == 0) begin
-                        logic [71:0] even_next, odd_next;
                         even_next = even_recent;
                         odd_next = odd_recent;
-                        even_clk <= #(DIVIDER_DELAY) 1'b1;
-                        even_clk <= #(DIVIDER_DELAY + WORD / 4) 1'b0;
-                        even_groups <= #(DIVIDER_DELAY + GROUP_DELAY) even_next;
-                        odd_clk <= #(DIVIDER_DELAY + UI) 1'b1;
-                        odd_clk <= #(DIVIDER_DELAY + UI + WORD / 4) 1'b0;
-                        odd_groups <= #(DIVIDER_DELAY + UI + GROUP_DELAY) odd_next;
+                        -> divider_edge;
                     end
                 end
                 m++;
@@ -294,14 +302,17 @@ module tb_train;
         if (stuck_low >= 0) stuck_low_mask[stuck_low] = 1'b1;
         if (stuck_high >= 0) stuck_high_mask[stuck_high] = 1'b1;
         for (int i = 0; i < HISTORY; i++) byte_history[i] = '0;
-        trace_file = trace_path == "" ? 0 : $fopen(trace_path, "w");
+        // a $fopen inside a conditional operator gives C++ that Verilator cannot compile
+        trace_file = 0;
+        if (trace_path != "") trace_file = $fopen(trace_path, "w");
         if (trace_file != 0) $fdisplay(trace_file, "cycle,strength,vref_code,delay_code,errors");
 
         // reset, configuration, start
         repeat (4) @(posedge word_clk);
         #1 rst = 1'b0;
         reset_release_ps = $realtime;
-        reset_release_words = word_index;
+        // word_index steps at this same instant, so we read it a picosecond later
+        #1 reset_release_words = word_index;
         write_register(1, seed);
         write_register(2, min_strength);
         write_register(3, interval);

@@ -5,7 +5,7 @@ slice carries 16 data pins, 2 DBI pins and a forwarded differential strobe at 2 
 silicon-interposer trace. The driver is unterminated full-swing CMOS, the receiver is half rate with two StrongARM
 slicers per pin, and the strobe is delayed at the receiver by a trained code so that each slicer samples near its eye
 centre. Every block of the data path is a hand-written transistor netlist simulated in ngspice with the kit's models.
-The logic (``rtl/``, SystemVerilog) trains the slice: the same RTL sequencer, run in Icarus around the model's error
+The logic (``rtl/``, SystemVerilog) trains the slice: the same RTL sequencer, run in Verilator around the model's error
 tables, chooses the drive strength, the Vref code and the delay code that the transistor lane then runs with.
 
 What sets the slice apart is its strobe delay line, the one block drawn. Seventeen buffer taps two cap-loaded stages
@@ -38,7 +38,7 @@ corner. The strobe's flight and strobe_rx's delay come from a strobe run at each
 driven at the data's trained strength. From them it
 takes the worst-case eye by peak-distortion analysis and, for every strength, Vref code and delay code, the errors
 that one pin's PRBS7 checker would count in a training window of 16 words (the error table). The sequencer
-``train_seq`` runs in Icarus against that table: a coarse delay sweep, a Vref search, fine centring on the
+``train_seq`` runs in Verilator against that table: a coarse delay sweep, a Vref search, fine centring on the
 earliest complete passing run, for each strength from the weakest that the minimum-strength register allows
 (``doc/training.rst``). The ``lane`` bench sets that register from its model's worst-case eye at the RX bump, so
 the strength it trains to meets the eye rows (500 mV, 0.55 UI).
@@ -83,7 +83,7 @@ and 0.81 UI, latency 4 word clocks with shift 0 on both channels, the lane's own
 to 2201 CPU s for 191 ns and the lane bench 107 CPU minutes. The tt and ff lanes were still running.
 
 Every lane bench characterises its corner (the block runs are shared with the blocks bench of the same corner
-through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Icarus, and
+through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Verilator, and
 runs the 8 mm and 4 mm lanes at the codes it found: 352 PRBS7 bits sent per
 lane, with both neighbours and the strobe pair's neighbour sending PRBS7 at their own phases. Bits are compared at
 the trained word alignment and the fixed read latency, through `rx_gearbox` (sent words 4 to 20, 272 bits).
@@ -178,7 +178,7 @@ prints.
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification
 against the locked limits in `signoff/kobus.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; while
 rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. It also needs ngspice 45 with OSDI, the IHP SG13G2
-kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13 and Verilator 5 (lint), and Python 3 with numpy, scipy,
+kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, Verilator 5 (lint and training), and Python 3 with numpy, scipy,
 scikit-rf, matplotlib and pytest (`requirements.txt`, installed by `make install`, which every bench target runs).
 
 ## Use
@@ -187,7 +187,7 @@ From a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make lane` | block runs, the model, training in Icarus and the whole transistor lane at the typical corner, through `signoff sim` (`CORNER=ss` or `ff` for another) |
+| `make lane` | block runs, the model, training in Verilator and the whole transistor lane at the typical corner, through `signoff sim` (`CORNER=ss` or `ff` for another) |
 | `make blocks` | every block's characterisation, the model, training and the margins at the typical corner |
 | `make logic` | the logic bench: 37 cases of `kobus_slice` around the model's typical-corner tables, the reset test and DBI |
 | `make lint` | Verilator's lint of the RTL with -Wall |
@@ -217,7 +217,7 @@ when run by hand (`python3 benches/logic_bench.py`).
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `model/` | edge responses, peak-distortion eye, budget, error tables, margins, BER and model agreement |
 | `channel/` | the channel generator and the ladders it wrote |
-| `kobus/` | bench and measurement code: deck writers, PRBS, bit comparison, eye, energy, channel model, Icarus runs |
+| `kobus/` | bench and measurement code: deck writers, PRBS, bit comparison, eye, energy, channel model, Icarus and Verilator runs |
 | `benches/` | the command benches `blocks`, `lane` and `logic`, the lane testbench `lane.sp` and the logic testbenches |
 | `tests/` | pytest tests of every measurement; inputs the project wrote are in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, training rules, plots |
