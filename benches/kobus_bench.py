@@ -105,11 +105,13 @@ def blocks():
         driver.plot_step_responses(result, ROOT / "doc/plots/driver_steps.png")
 
     # the model on these runs and its own, the budget, the error tables and training
+    from functools import partial
+
     from kobus.logic import train
 
     plot = ROOT / "doc/plots/margin_scan.png" if corner_name == "tt" and "SIGNOFF_DIR" not in os.environ else None
-    model_bench.run(sub(folder, "model"), header, netlists, corner_name, corner, say, note, train=train,
-                    measured=measured, plot_path=plot)
+    model_bench.run(sub(folder, "model"), header, netlists, corner_name, corner, say, note,
+                    train=partial(train, build_dir=sub(folder, "logic")), measured=measured, plot_path=plot)
 
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
 
@@ -145,13 +147,14 @@ def lane_bench():
     codes = {}
     for length in (8, 4):
         minimum = minimum_strength(char, length)
-        result = logic.train(tables[length], sub(folder, f"train{length}"), case=dict(min_strength=minimum))
+        result = logic.train(tables[length], sub(folder, f"train{length}"), case=dict(min_strength=minimum),
+                             build_dir=sub(folder, "logic"))
         if result["failure"]:
             raise lane.LaneError(f"{length} mm: training ended in {result['failure_name']}")
         codes[length] = (result["strength"], result["vref_code"], result["delay_code"])
         note(f"{length} mm: trained in {result['cycles']} word clocks, minimum strength {minimum} from the model's "
              f"eye at the bump, passing run {result['run_first']} to {result['run_last']}, "
-             f"Vref {result['vref_first']} to {result['vref_last']}")
+             f"Vref {result['vref_first']} to {result['vref_last']}, {result['cpu_s']:.2f} CPU s in Verilator")
 
     # both transistor lanes at the trained codes
     runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes)

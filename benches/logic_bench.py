@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""kobus logic bench: kobus_slice trained in Icarus around an error table, with its disturbances."""
+"""kobus logic bench: kobus_slice trained in Verilator around an error table, with its disturbances."""
 
 import os
 import resource
@@ -301,18 +301,13 @@ def run_one(case, workdir):
             return dict(passed=False, text="its reference case did not train", cpu=0.0, result=None)
     settings = dict(settings)
     neighbours = settings.pop("neighbours", "prbs")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = logic.train(table_source(length, workdir, neighbours), workdir, case=settings)
-        error = None
+        result = logic.train(table_source(length, workdir, neighbours), workdir, case=settings, run_name=name)
     except logic.TrainingHang as hang:
-        result, error = None, f"sequencer hung: {hang}"
+        return dict(passed=False, text=f"sequencer hung: {hang}", cpu=0.0, result=None)
     except logic.LogicError as failure:
-        result, error = None, f"tool error: {failure}"
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    if result is None:
-        return dict(passed=False, text=error, cpu=cpu, result=None, tool_error=error.startswith("tool"))
+        return dict(passed=False, text=f"tool error: {failure}", cpu=0.0, result=None, tool_error=True)
+    cpu = result["cpu_s"]
     result["drift_ps_sign"] = 1 if settings.get("drift_ps", 0.0) >= 0 else -1
     result["drift_start_us"] = float(settings.get("drift_start_us", 0.0))
     passed, text = judge(result)
@@ -327,7 +322,10 @@ def run_cases(workdir, jobs):
     for length in (4, 8):
         for neighbours in ("prbs", "together", "opposition"):
             table_source(length, workdir, neighbours)
-    logic.build(workdir, "tb_train.sv")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    logic.build_verilator(workdir, "tb_train.sv")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    build_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     finished.clear()
     outcomes = {}
     first = [case for case in cases if not callable(case[3]) and case[1] != "vref_settling_8mm"]
@@ -352,7 +350,7 @@ def run_cases(workdir, jobs):
     traces.clear()
     traces.update({length: results[f"train_{length}mm"]["trace_path"] for length in cycles})
     pause = results.get("mission_recentre_granted_8mm", {}).get("longest_pause")
-    return cases, failures, tool_errors, cycles, pause, sum(outcome["cpu"] for outcome in outcomes.values())
+    return cases, failures, tool_errors, cycles, pause, build_cpu, sum(outcome["cpu"] for outcome in outcomes.values())
 
 
 def judge_ramp(result):
@@ -415,7 +413,7 @@ def main():
         print(f"# unknown output after reset: {name}")
 
     jobs = jobs_for_bench()
-    cases, failures, tool_errors, cycles, pause, cases_cpu = run_cases(workdir, jobs)
+    cases, failures, tool_errors, cycles, pause, build_cpu, cases_cpu = run_cases(workdir, jobs)
     dbi_passed = dbi["mismatches"] == 0 and dbi["over_limit"] == 0
     case_line("dbi_encoder", dbi_passed,
               f"[dbi] words={dbi['words']} mismatches={dbi['mismatches']} max_transitions={dbi['max_transitions']}")
@@ -432,9 +430,10 @@ def main():
         say("recentre_pause_words", pause)
     if "SIGNOFF_DIR" not in os.environ and 8 in traces:
         plot_trace(traces[8], ROOT / "doc/plots/training_trace.png",
-                   "Training over 8 mm on the model's typical-corner table (RTL)")
-    print(f"# logic bench wall time {time.time() - started:.0f} s with {jobs} case(s) at a time, "
-          f"cases CPU {cases_cpu:.1f} s, Python CPU {time.process_time() - cpu:.1f} s", flush=True)
+                   "Training over 8 mm on the model's typical-corner table (RTL in Verilator)")
+    print(f"# logic bench wall time {time.time() - started:.0f} s with {jobs} case(s) at a time: Verilator build "
+          f"{build_cpu:.1f} CPU s, training runs {cases_cpu:.1f} CPU s, Python {time.process_time() - cpu:.1f} CPU s",
+          flush=True)
     if tool_errors:
         print(f"error: {tool_errors} case(s) could not run", file=sys.stderr, flush=True)
         return 1

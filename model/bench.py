@@ -139,6 +139,7 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
             workdir.mkdir(exist_ok=True)
             trained = train(paths[length], workdir)
             cycles[length] = trained["cycles"]
+            note(f"{length} mm: training run {trained['cpu_s']:.2f} CPU s")
             if trained["failure"]:
                 note(f"{length} mm: training ended in failure {trained['failure']} ({trained['failure_name']}); "
                      "margins below are at the best codes the model finds")
