@@ -494,6 +494,50 @@ Training in Verilator
    Icarus value. All 36 trainings of the logic bench now give the same result file and trace in both. The
    reset test and the other small testbenches stay in Icarus.
 
+Mission words judged by the PRBS checkers
+   With PRBS traffic off, training ended after about 4,450 word clocks and the slice then sent the
+   controller's DBI-encoded words, but each pin's locked checker still compared them with its generator.
+   Every traffic window failed, the sequencer retrained, and it never stopped, since each slip cleared the
+   watchdog's count. Traffic windows are now judged only while PRBS is sent. With mission data on, only a
+   probe can find a slip, and the probes run only in a pause that the controller grants, so the slice also
+   counts the words carried since the codes were last checked and raises a STATUS bit past DRIFT_BUDGET.
+
+An edge stored at a passing code
+   After the Vref recheck the run can widen. On the 8 mm typical table of the whole check it grew from 89..136
+   to 82..136, and the low edge's seek started at 85, which passed at once, so 85 was stored and the centre
+   moved by a code. Each edge walk now goes outward until a code fails and then back. The case
+   ``recheck_widens_8mm`` widens the run at the rechecked Vref by 7 codes below, and every training case judges
+   the stored edges against the table's own run.
+
+First mission word after a pause
+   The bus-inversion recurrence started from the last mission word, while the wire had carried PRBS since,
+   so the first bit-time after training or a pause could toggle more than 4 pins with its DBI pin. The
+   encoder now starts from the last bit-time on the wire, whatever was sent.
+
+Icarus miscounts a difference of an array element
+   ``$countones(a ^ b[i])`` with ``b`` an unpacked array gave 10 for two equal 9-bit values, so the first DBI
+   case counted 12 transitions on 9 pins. The difference is now taken into a variable first.
+
+The testbench read STATUS in the step of a register write
+   The controller's monitor read STATUS at the negative edge, in the same step as the last CONTROL write
+   moved the bus back to STATUS, and saw CONTROL's DBI bit as a slip. It now reads STATUS at the positive
+   edge, where the bus has settled. The step case had counted its 56 wrong words as words after retraining.
+
+Two cases in one run folder
+   Cases now run side by side, and two of them (``train_4mm`` and ``insertion_4mm_0of8``) had the same
+   settings and so the same run folder, where one deleted the other's trace. Each case now runs in a folder
+   named after it.
+
+Logic bench CPU
+   In the whole check before this change the logic bench took 865 s of wall time for 37 cases in Icarus. Its
+   50 cases now take 37 s of wall time on 8 cores, four at a time, with 27 CPU s for the Verilator build and
+   11 CPU s for all the training runs (by hand, ``python3 benches/logic_bench.py``).
+
+``make lane`` from a fresh clone
+   The bench targets installed the packages and wrote the channels but did not draw the line, so every lane
+   row of a fresh clone reported that build/gds/strobe_delay.gds was missing. ``blocks`` and ``lane`` now
+   depend on ``layout``.
+
 Model
 -----
 

@@ -98,7 +98,7 @@ def test_replay_refuses_garbled_input(workdir, change):
 
 def test_reset_leaves_no_unknown_output(workdir):
     result = logic.reset_test(workdir)
-    assert result["unknown_outputs"] == 0 and result["checked_outputs"] == 471
+    assert result["unknown_outputs"] == 0 and result["checked_outputs"] == 473
 
 
 def test_dbi_limits_transitions_and_decodes(workdir):

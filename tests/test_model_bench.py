@@ -24,7 +24,7 @@ def stand_in(failure=0, cycles=5000):
         first = next(code for code in range(first, 256) if not row[code])
         last = next(code for code in range(first, 256) if row[code]) - 1
         return dict(strength=4, vref_code=31, delay_code=(first + last) // 2, failure=failure,
-                    failure_name="none" if not failure else "margin", cycles=cycles)
+                    failure_name="none" if not failure else "margin", cycles=cycles, cpu_s=0.1)
     return train
 
 

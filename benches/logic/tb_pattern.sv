@@ -18,7 +18,7 @@ module tb_pattern;
 
     kobus_slice dut (
         .word_clk, .byte_clk, .rst, .reg_address, .reg_write_data, .reg_write, .reg_read_data, .trained, .failed,
-        .window_done, .tx_data(256'd0), .rx_data, .tx_bytes, .drive_enable, .vref_code, .delay_code,
+        .window_done, .update_request(), .update_grant(1'b0), .tx_data(256'd0), .rx_data, .rx_valid(), .tx_bytes, .drive_enable, .vref_code, .delay_code,
         .divider_reset, .even_clk(1'b0), .odd_clk(1'b0), .even_groups(72'd0), .odd_groups(72'd0),
         .strobe_active(1'b0)
     );

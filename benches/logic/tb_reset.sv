@@ -5,7 +5,7 @@ module tb_reset;
 
     logic         word_clk, byte_clk, rst = 1'b1;
     logic [15:0]  reg_read_data;
-    logic         trained, failed, window_done;
+    logic         trained, failed, window_done, update_request, rx_valid;
     logic [255:0] rx_data;
     logic [143:0] tx_bytes;
     logic [3:0]   drive_enable;
@@ -18,7 +18,8 @@ module tb_reset;
 
     kobus_slice dut (
         .word_clk, .byte_clk, .rst, .reg_address(5'd0), .reg_write_data(16'd0), .reg_write(1'b0),
-        .reg_read_data, .trained, .failed, .window_done, .tx_data(256'd0), .rx_data, .tx_bytes,
+        .reg_read_data, .trained, .failed, .window_done, .update_request, .update_grant(1'b0),
+        .tx_data(256'd0), .rx_data, .rx_valid, .tx_bytes,
         .drive_enable, .vref_code, .delay_code, .delay_even, .delay_odd, .delay_legs, .divider_reset,
         .even_clk(1'b0), .odd_clk(1'b0),
         .even_groups(72'd0), .odd_groups(72'd0), .strobe_active(1'b0)
@@ -60,6 +61,8 @@ module tb_reset;
         check("trained", 256'(trained), 1);
         check("failed", 256'(failed), 1);
         check("window_done", 256'(window_done), 1);
+        check("update_request", 256'(update_request), 1);
+        check("rx_valid", 256'(rx_valid), 1);
         check("rx_data", rx_data, 256);
         check("tx_bytes", 256'(tx_bytes), 144);
         check("drive_enable", 256'(drive_enable), 4);
@@ -70,7 +73,7 @@ module tb_reset;
         check("delay_legs", 256'(delay_legs), 16);
         check("divider_reset", 256'(divider_reset), 1);
         $display("unknown_outputs = %0d", total);
-        $display("checked_outputs = %0d", 16 + 1 + 1 + 1 + 256 + 144 + 4 + 6 + 8 + 9 + 8 + 16 + 1);
+        $display("checked_outputs = %0d", 16 + 1 + 1 + 1 + 1 + 1 + 256 + 144 + 4 + 6 + 8 + 9 + 8 + 16 + 1);
         $finish;
     end
 

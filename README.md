@@ -151,15 +151,27 @@ while the RTL trains on the same table).
 
 ### Logic
 
-Run: `python3 benches/logic_bench.py` by hand on the committed case (the whole check runs the same bench). `kobus_slice` passes Verilator's lint with -Wall, no output is
-unknown after reset in Icarus, and all 37 cases of the self-checking bench pass on the model's typical-corner
-tables (training at 4 and 8 mm, the insertion delay stepped through one UI, four divider phases, stuck pins, no
-strobe, a zero seed, a calibration that cannot succeed, supply drift as a ramp and as a step, the DAC's settling,
-neighbours switching with the victim and against it from the model's own tables for those patterns, the
-minimum-strength register, passing runs near either end of the delay range, and DBI). Training takes 4462 word
-clocks over 8 mm and 4595 over 4 mm on those tables (run by hand, `python3 benches/logic_bench.py`, which also
-wrote `doc/plots/training_trace.png`). The planted fault `recentre_sign` (re-centring that steps the
-wrong way) fails the logic bench.
+Run: `python3 benches/logic_bench.py` by hand on the committed typical-corner case (the whole check runs the
+same bench). `kobus_slice` passes Verilator's lint with -Wall, no output is unknown after reset in Icarus, and
+all 50 cases of the self-checking bench pass, in five groups that are rows of their own:
+
+| Group | Cases | What they show |
+|---|---|---|
+| training | 29 | both lengths, the insertion delay stepped through one UI, four divider phases, the DAC's settling, a Vref range that ends above code 0, a run that widens at the rechecked Vref, neighbours with and against the victim, the minimum-strength register; stored edges equal the table's own run within a code |
+| drift | 4 | a 2 ps/us supply ramp that re-centring follows with PRBS traffic, at 4 mm and near both ends of the delay range, and a 350 ps step that ends in a slip and retraining |
+| mission | 6 | 1,276 random and worst-case controller words after training, each back exactly 4 word clocks later; re-centring granted (pauses of 249 words, nothing moved without a grant) and refused (no probe, the unchecked bit after DRIFT_BUDGET words); the ramp with the grant refused (the bit at 16.4 us, the margin used up at 67.4 us); a step with the grant given (53 words sent between the step and the probe, then retraining) |
+| failure codes | 8 | stuck low and high, no strobe, a zero seed, no passing point, runs too narrow (margin), data two words late (alignment), a short watchdog (time-out) |
+| DBI | 3 | the encoder alone, and random and worst-case words through the slice's pins with DBI on, at most 4 transitions a bit-time with the DBI pin |
+
+Training takes 4464 word clocks over 8 mm and 4597 over 4 mm on those tables. The bench trains in Verilator
+(a build of about 27 CPU s, then 0.1 to 1 CPU s a case); in Icarus an 8 mm training took 5 to 9 CPU s and a drift
+case about 55. The planted fault `recentre_sign` (re-centring that steps the wrong way) fails the drift group.
+`doc/plots/training_trace.png` is written by the bench when it runs by hand.
+
+The controller sees `trained`, `update_request`, `update_grant`, `tx_data`, `rx_data` and `rx_valid`: words are
+taken while `trained` is high and a pause is not both requested and granted, and come back 4 word clocks later.
+Re-centring waits for the grant, in the manner of the PHY-initiated update of the DDR PHY Interface. The
+registers and the pause and retraining times are in `doc/training.rst`.
 
 ### Crossed corners
 
@@ -189,7 +201,7 @@ From a fresh clone:
 |---|---|
 | `make lane` | block runs, the model, training in Verilator and the whole transistor lane at the typical corner, through `signoff sim` (`CORNER=ss` or `ff` for another) |
 | `make blocks` | every block's characterisation, the model, training and the margins at the typical corner |
-| `make logic` | the logic bench: 37 cases of `kobus_slice` around the model's typical-corner tables, the reset test and DBI |
+| `make logic` | the logic bench: 50 cases of `kobus_slice` around the model's typical-corner tables in Verilator, and the reset test in Icarus |
 | `make lint` | Verilator's lint of the RTL with -Wall |
 | `make layout` | draws the strobe delay line, `build/gds/strobe_delay.gds` (`make layout-plot` also writes `doc/plots/strobe_delay_layout.png`) |
 | `make extract` | the drawn line's netlist with its wiring, `build/extracted/strobe_delay.spice`, through `signoff extract` |
