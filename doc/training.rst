@@ -18,7 +18,8 @@ strength with no passing point is marked unusable, and training fails only if no
 Once training ends, ``trained`` rises and the slice carries the controller's words (``tx_data`` to ``rx_data``,
 with DBI when it is enabled), unless CONTROL keeps PRBS traffic on. A word presented on ``tx_data`` is taken at
 the next word clock edge, and ``rx_data`` holds it from exactly 4 word clock edges later, with ``rx_valid``
-high. Words are taken while ``trained`` is high and the slice is not paused for re-centring. The logic bench
+high. Words are taken while ``trained`` is high, PRBS traffic is off and the slice is not paused for
+re-centring. The logic bench
 sends at least 1,000 random and worst-case words in each mission case and checks every one of them.
 
 Controller interface

@@ -169,7 +169,8 @@ case about 55. The planted fault `recentre_sign` (re-centring that steps the wro
 `doc/plots/training_trace.png` is written by the bench when it runs by hand.
 
 The controller sees `trained`, `update_request`, `update_grant`, `tx_data`, `rx_data` and `rx_valid`: words are
-taken while `trained` is high and a pause is not both requested and granted, and come back 4 word clocks later.
+taken while `trained` is high, PRBS traffic is off and a pause is not both requested and granted, and come
+back 4 word clocks later.
 Re-centring waits for the grant, in the manner of the PHY-initiated update of the DDR PHY Interface. The
 registers and the pause and retraining times are in `doc/training.rst`.
 
