@@ -536,7 +536,14 @@ Logic bench CPU
 ``make lane`` from a fresh clone
    The bench targets installed the packages and wrote the channels but did not draw the line, so every lane
    row of a fresh clone reported that build/gds/strobe_delay.gds was missing. ``blocks`` and ``lane`` now
-   depend on ``layout``.
+   depend on ``layout``. ``make lane`` in a fresh clone of that change (commit 549c056, empty HOME, training
+   still in Icarus) drew the line and measured every lane row at tt in 50 minutes of wall time and 117 CPU
+   minutes: 0 errors in 272 bits over 8 mm and over 4 mm (extracted line, other blocks schematic), codes
+   1, 30, 113 and 1, 31, 121, eye at the RX bump 809 mV and 0.68 UI, latency 4 word clocks on both channels.
+   ``make blocks`` in a fresh clone of commit bbe6717 (training in Verilator) met every blocks row at tt in
+   28 minutes of wall time and 47.2 CPU minutes, with nothing to share through ``build/runs``; its two
+   trainings took 0.11 and 0.16 CPU s and trained to 0.217 / 0.232 UI over 8 mm and 0.336 / 0.341 UI over
+   4 mm (model).
 
 Model
 -----
