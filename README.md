@@ -50,8 +50,8 @@ replayed through ``rx_gearbox`` and the RTL aligner in Icarus; bits are compared
 ## Results
 
 Every bench simulates strobe_delay from its extracted layout (capacitance only) and the other blocks from their
-schematics; model figures say so. Each figure names the run that made it. The blocks figures below come from the
-`signoff run` of the last whole check on a clean clone (`.ci/run`, 8 cores, see CI below), so every corner ran
+schematics; model figures say so. Unless a table says otherwise, its figures come from one complete whole check:
+`.ci/run` on a clean clone of commit 25d2fab with an empty HOME on 8 cores (see CI below), so every corner ran
 under the same load.
 
 ### Strobe delay line (extracted layout)
@@ -75,48 +75,40 @@ pulse was cut or swallowed. The layout is in `doc/plots/strobe_delay_layout.png`
 
 ### Lane (transistors, trained codes)
 
-The table below is from the whole check before the line was drawn (untapped line, schematic). Of the lanes of the
-last whole check, on the extracted tapped line, those at ss had finished when these figures were written: 0 errors
-in 272 bits over 8 mm and over 4 mm, trained codes 2, 31, 29 and 1, 31, 28, eye at the RX bump over 8 mm 921 mV
-and 0.81 UI, latency 4 word clocks with shift 0 on both channels, the lane's own setup / hold 0.30 / 0.49 UI over
-8 mm, 1.34 pJ/bit over 8 mm, model against lane 3.7 / 9.9 % on eye height / width; each transistor lane took 2101
-to 2201 CPU s for 191 ns and the lane bench 107 CPU minutes. The tt and ff lanes were still running.
-
 Every lane bench characterises its corner (the block runs are shared with the blocks bench of the same corner
-through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Verilator, and
-runs the 8 mm and 4 mm lanes at the codes it found: 352 PRBS7 bits sent per
-lane, with both neighbours and the strobe pair's neighbour sending PRBS7 at their own phases. Bits are compared at
-the trained word alignment and the fixed read latency, through `rx_gearbox` (sent words 4 to 20, 272 bits).
+through `build/runs`), builds the model's error tables, trains both channels with the RTL sequencer in Verilator,
+and runs the 8 mm and 4 mm lanes at the codes it found: 352 PRBS7 bits sent per lane, with both neighbours and the
+strobe pair's neighbour sending PRBS7 at their own phases. Bits are compared at the trained word alignment and the
+fixed read latency, through `rx_gearbox` (sent words 4 to 20, 272 bits).
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, 8 mm | 0 / 272 | 0 / 272 | 0 / 272 | error-free, at least 254 bits |
 | PRBS7 errors / bits compared, 4 mm | 0 / 272 | 0 / 272 | 0 / 272 | error-free, at least 254 bits |
-| Trained codes 8 mm (segments, Vref, delay) | 1, 29, 37 | 2, 31, 68 | 1, 31, 52 | |
-| Trained codes 4 mm | 1, 31, 45 | 1, 30, 67 | 1, 31, 59 | |
-| Eye at the RX bump, 8 mm | 803 mV, 0.69 UI | 917 mV, 0.81 UI | 1122 mV, 0.89 UI | 500 mV and 0.55 UI at ss |
-| Eye at the RX bump, 4 mm | 1136 mV, 0.90 UI | 801 mV, 0.79 UI | 1244 mV, 0.91 UI | |
+| Trained codes 8 mm (segments, Vref, delay) | 1, 30, 113 | 2, 31, 29 | 1, 31, 107 | |
+| Trained codes 4 mm | 1, 31, 121 | 1, 31, 28 | 1, 31, 113 | |
+| Eye at the RX bump, 8 mm | 809 mV, 0.68 UI | 921 mV, 0.81 UI | 1123 mV, 0.89 UI | 500 mV and 0.55 UI at ss |
+| Eye at the RX bump, 4 mm | 1135 mV, 0.90 UI | 803 mV, 0.77 UI | 1247 mV, 0.91 UI | |
 | Latency, both channels | 4 word clocks | 4 | 4 | at most 4, equal at every corner |
-| FIFO write-to-read slack, 8 / 4 mm | 4.57 / 4.63 ns | 4.37 / 4.37 ns | 5.23 / 4.30 ns | positive |
-| Lane's own setup / hold, 8 mm | 0.23 / 0.44 UI | 0.26 / 0.50 UI | 0.40 / 0.49 UI | (transistor figure beside the model's margins) |
-| Lane's own setup / hold, 4 mm | 0.35 / 0.51 UI | 0.24 / 0.47 UI | 0.44 / 0.51 UI | |
-| Energy per bit, 8 mm | 1.36 pJ | 1.31 pJ | 1.62 pJ | at most 8 pJ at tt (stretch 5 pJ) |
-| Model against lane, eye height / width, 8 mm | 14.4 / 10.1 % | 4.2 / 9.9 % | 5.8 / 5.6 % | within 20 % |
+| FIFO write-to-read slack, 8 / 4 mm | 5.06 / 5.12 ns | 4.85 / 4.85 ns | 4.73 / 4.81 ns | positive |
+| Lane's own setup / hold, 8 mm | 0.23 / 0.44 UI | 0.30 / 0.49 UI | 0.40 / 0.48 UI | (transistor figure beside the model's margins) |
+| Lane's own setup / hold, 4 mm | 0.35 / 0.51 UI | 0.29 / 0.45 UI | 0.42 / 0.51 UI | |
+| Energy per bit, 8 mm | 1.40 pJ | 1.34 pJ | 1.66 pJ | at most 8 pJ at tt (stretch 5 pJ) |
+| Model against lane, eye height / width, 8 mm | 13.6 / 8.8 % | 3.7 / 9.9 % | 5.6 / 5.6 % | within 20 % |
+| ngspice CPU, 8 / 4 mm lane (191 ns each) | 1932 / 2045 s | 1865 / 1896 s | 2056 / 2107 s | |
 
 No rate is claimed from these runs: 272 bits prove only that the lane carries data at the corner. The 8 mm energy
 at tt splits into 0.16 pJ for the serialiser, 0.58 pJ for the driver and its wire (one segment), 0.26 pJ for the
-two slicers, 0.02 pJ for the two demuxes and 0.34 pJ for one eighteenth of the strobe path.
+two slicers, 0.02 pJ for the two demuxes and 0.38 pJ for one eighteenth of the strobe path.
 
 The lane's own setup and hold are read from its waveforms (slicer clock against the crossings of rx_in through
-Vref, every bit, no jitter or aperture). At ff the trained codes now sample near the middle of the eye; in the
-run before the model's launch and strobe terms were mended they sampled 0.04 UI after a data crossing. At tt and
-ss the clocks sit 0.08 to 0.12 UI before the centre of the lane's own opening, still 0.23 UI or more from a
-crossing, although the model's composed clock edge agrees with the lane's within 19 ps; the remaining offset
-lies between the model's eye centre and the lane's and is not explained yet (design notes, "Sampling point against the lane's own eye").
+Vref, every bit, no jitter or aperture). They are read at the clock pin, not at the slicer's sampling instant, so
+they are not yet the figures that the model's margins should be compared with (design review, second review of
+the landed slice, Q5).
 
 ### Blocks and the model (transistors and the model)
 
-Run: the `blocks` bench of the same `signoff run` at tt, ss and ff.
+Run: the `blocks` bench of the same whole check at tt, ss and ff.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -139,8 +131,8 @@ eye that carries the pulse-history corrections, with every budget term charged: 
 noise (52 ps at tt, 79 ps at ss), strobe_rx duty error, skew across the slice, one delay step each side, and on
 the voltage side an assumed slicer offset sigma of 7 mV (no mismatch run yet), one Vref step each side, kickback
 ripple, 25 mV of supply noise and 14 mV of thermal noise. The BER estimate assumes Gaussian noise of 4.1 mV sigma
-and Gaussian jitter of 7.5 ps sigma at tt on top of those fixed terms, so it says only that the budget's noise
-cannot close the eye.
+and Gaussian jitter of 7.5 ps sigma at tt on top of those fixed terms. It truncates the jitter at 5 sigma, so
+its figures mean little until that is mended (design review, Q6).
 
 Plots: `doc/plots/channel_loss.png` (channel model), `doc/plots/delay_line.png` (delay line at tt, 48 codes,
 extracted, written by `python3 benches/kobus_bench.py blocks` run outside signoff after `make extract`),
@@ -238,26 +230,17 @@ when run by hand (`python3 benches/logic_bench.py`).
 
 ## CI
 
-`.ci/run` installs what the checks use, checks for ngspice, signoff, Icarus, Verilator and KLayout, runs
+`.ci/run` installs what the checks use, checks for ngspice, signoff, Icarus, Verilator 5 and KLayout, runs
 `make test`, and prints the wall time, the core count and the CPU minutes of everything it ran, then each bench's
 own CPU.
 
-The whole check of the drawn line (clean clone, empty HOME, 8 cores, started on the commit that judges the Vref
-search against an instant DAC) passed `signoff/strobe_delay.toml` in about 8 minutes (DRC, LVS, extraction, the
-`delay` bench at three corners and the layout fault) and finished the blocks benches (17.6 to 18.7 CPU minutes
-each) and the logic bench; its six transistor lanes were still running when this was written, so its verdict,
-wall time and CPU total are not recorded here. The run before it stopped at its lanes after its logic bench
-missed one case (design notes, "Vref search judged at the wrong delay code").
-
-On a clean clone with an empty HOME (8 cores), the last complete run, of the untapped line, took 3816 s of wall time and 339.9 CPU minutes and
-ended in `SIGNOFF OPEN`: 312 pytest tests passed, every row not listed in `signoff/pending` was met at every
-corner, and both planted faults were caught (`recentre_sign` by the logic bench, `dac_tap_swap` by
-`vref_monotonic` at every corner; 606 s for the two). The `signoff run` spent 86.7, 82.7 and 93.1 CPU minutes on
-the lane benches at tt, ss and ff and 11.8, 11.9 and 10.9 on the blocks benches, which took 25 of their block runs
-from the lane benches through `build/runs`; each transistor lane ran 1549 to 1825 CPU s for 191 ns, and the logic
-bench took 865 s of wall time. Every figure in the tables above is the same in this run and in the one before it,
-made before unused serialiser code was removed (3541 s, 315.5 CPU minutes; the difference is the machine's load), and the run before the shared
-block runs took 3663 s and 387.7 CPU minutes. By our estimate the whole check still needs about 50 minutes on
-8 cores at the least (the lane runs alone take 25 to 30 minutes after about 15 minutes of block runs, and the
-faults follow), against the 45 aimed for, and its 316 to 340 CPU minutes cannot fit CI's 120 minutes on 2 cores
-(`lane_cpu` in `signoff/pending`).
+On a clean clone of commit 25d2fab with an empty HOME on 8 cores, `.ci/run` took 4383 s of wall time and 386.7
+CPU minutes and passed: 362 pytest tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS` with its layout
+fault caught, and `signoff/kobus.toml` gave `SIGNOFF OPEN`, with every row met at every corner except those listed
+in `signoff/pending` and both planted faults caught (`recentre_sign` by `logic_drift`, `dac_tap_swap` by
+`vref_monotonic` at every corner, 606 s for the two). The `spec` part took 3546 s. The lane benches took 97.8,
+93.1 and 102.9 CPU minutes at tt, ss and ff and the blocks benches 16.2, 16.7 and 15.8 (25 block runs each taken
+from the lane bench of the same corner through `build/runs`); the logic bench took 140 s of wall time, 36 CPU s
+for its Verilator build and 12 CPU s for its 50 training runs. The whole check's 386.7 CPU minutes cannot fit
+CI's 120 minutes on 2 cores, and a lane bench costs more than twice the 40 CPU minutes aimed for (`lane_cpu` in
+`signoff/pending`).
