@@ -388,7 +388,7 @@ def judge_vref(result, instant):
     return passed and found == expected, f"vref_range_found={found} instant_dac={expected} settle=120ns " + text
 
 
-def jobs_for_bench(environ=None, cores=None):
+def jobs_for_bench(cores=None):
     """Cases side by side: half the cores, at most four, since signoff runs the corners' benches beside it."""
     cores = cores or len(os.sched_getaffinity(0))
     return max(1, min(4, cores // 2))
