@@ -51,7 +51,7 @@ replayed through ``rx_gearbox`` and the RTL aligner in Icarus; bits are compared
 
 Every bench simulates strobe_delay from its extracted layout (capacitance only) and the other blocks from their
 schematics; model figures say so. Unless a table says otherwise, its figures come from one complete whole check:
-`.ci/run` on a clean clone of commit 25d2fab with an empty HOME on 8 cores (see CI below), so every corner ran
+`.ci/run` on a clean clone of commit e169e86 with an empty HOME on 8 cores (see CI below), so every corner ran
 under the same load.
 
 ### Strobe delay line (extracted layout)
@@ -95,7 +95,7 @@ fixed read latency, through `rx_gearbox` (sent words 4 to 20, 272 bits).
 | Lane's own setup / hold, 4 mm | 0.35 / 0.51 UI | 0.29 / 0.45 UI | 0.42 / 0.51 UI | |
 | Energy per bit, 8 mm | 1.40 pJ | 1.34 pJ | 1.66 pJ | at most 8 pJ at tt (stretch 5 pJ) |
 | Model against lane, eye height / width, 8 mm | 13.6 / 8.8 % | 3.7 / 9.9 % | 5.6 / 5.6 % | within 20 % |
-| ngspice CPU, 8 / 4 mm lane (191 ns each) | 1932 / 2045 s | 1865 / 1896 s | 2056 / 2107 s | |
+| ngspice CPU, 8 / 4 mm lane (191 ns each) | 1900 / 2057 s | 1865 / 1920 s | 2156 / 2188 s | |
 
 No rate is claimed from these runs: 272 bits prove only that the lane carries data at the corner. The 8 mm energy
 at tt splits into 0.16 pJ for the serialiser, 0.58 pJ for the driver and its wire (one segment), 0.26 pJ for the
@@ -234,13 +234,15 @@ when run by hand (`python3 benches/logic_bench.py`).
 `make test`, and prints the wall time, the core count and the CPU minutes of everything it ran, then each bench's
 own CPU.
 
-On a clean clone of commit 25d2fab with an empty HOME on 8 cores, `.ci/run` took 4383 s of wall time and 386.7
-CPU minutes and passed: 362 pytest tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS` with its layout
+On a clean clone of commit e169e86 with an empty HOME on 8 cores (`git clone . /tmp/x && cd /tmp/x &&
+HOME=$(mktemp -d) CI=true bash .ci/run`, nothing beside the clone), `.ci/run` took 4323 s of wall time and 380.3
+CPU minutes and exited 0: 362 pytest tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS` with its layout
 fault caught, and `signoff/kobus.toml` gave `SIGNOFF OPEN`, with every row met at every corner except those listed
 in `signoff/pending` and both planted faults caught (`recentre_sign` by `logic_drift`, `dac_tap_swap` by
-`vref_monotonic` at every corner, 606 s for the two). The `spec` part took 3546 s. The lane benches took 97.8,
-93.1 and 102.9 CPU minutes at tt, ss and ff and the blocks benches 16.2, 16.7 and 15.8 (25 block runs each taken
-from the lane bench of the same corner through `build/runs`); the logic bench took 140 s of wall time, 36 CPU s
-for its Verilator build and 12 CPU s for its 50 training runs. The whole check's 386.7 CPU minutes cannot fit
+`vref_monotonic` at every corner, 540 s for the two). The `spec` part took 3587 s. The lane benches took 95.6,
+91.8 and 104.0 CPU minutes at tt, ss and ff and the blocks benches 16.9, 17.2 and 16.3 (25 block runs each taken
+from the lane bench of the same corner through `build/runs`); the logic bench took 131 s of wall time, 35 CPU s
+for its Verilator build and 12 CPU s for its 50 training runs. The whole check's 380.3 CPU minutes cannot fit
 CI's 120 minutes on 2 cores, and a lane bench costs more than twice the 40 CPU minutes aimed for (`lane_cpu` in
-`signoff/pending`).
+`signoff/pending`). The run before it, of commit 25d2fab (the same code but for one unused argument), gave the
+same figures in 4383 s and 386.7 CPU minutes.
