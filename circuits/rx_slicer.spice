@@ -6,8 +6,8 @@ XMckn ckb ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMckp ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ rises fast enough to end the PMOS half with the precharge
 
 * NMOS input pair, carries ref above about 40 % of VDD
-XM1 p in tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ near threshold at mid-rail, so wide for clock-to-q at ss
-XM2 n ref tn vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ matched to XM1
+XM1 p in tn vss sg13_lv_nmos w=6.6u l=0.25u ng=2 as=2.244p ad=1.254p ps=14.56u pd=7.36u $ L=0.25 draws about 3x the current a micron of L=0.13 at mid-rail when cold, width held to 30 fF of input cap
+XM2 n ref tn vss sg13_lv_nmos w=6.6u l=0.25u ng=2 as=2.244p ad=1.254p ps=14.56u pd=7.36u $ matched to XM1
 XMtn tn ck vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ holds tn within about 50 mV of ground
 
 * PMOS input pair, carries ref below about 60 % of VDD
@@ -22,8 +22,8 @@ XMi1 p sn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XMi2 n sp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matched to XMi1
 
 * regenerative latch
-XM5 x y p vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ carries the pair current into x
-XM6 y x n vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matched to XM5
+XM5 x y p vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ starts near threshold, L=0.2 for more current when cold
+XM6 y x n vss sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matched to XM5
 XM7 x y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ restores the losing side
 XM8 y x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XM7
 
@@ -33,8 +33,8 @@ XM8 y x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 * XM5 and XM6, so their reset devices are sized for that at ss.
 XMr1 x ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ recharges x and, through XM5, p within the precharge at ss
 XMr2 y ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matched to XMr1
-XMr3 vdd ckb p vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ small, p only needs to reach vdd less a threshold
-XMr4 vdd ckb n vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ matched to XMr3
+XMr3 vdd ckb p vss sg13_lv_nmos w=0.7u l=0.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ small, p only needs to reach vdd less a threshold, same L as XM5
+XMr4 vdd ckb n vss sg13_lv_nmos w=0.7u l=0.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ matched to XMr3
 
 * Buffers give x and y a load that does not depend on the previous decision.
 XMbx1 xb x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter threshold near mid-rail

@@ -89,6 +89,47 @@ Small inputs near a data edge
    before the edge, it resolved every 5 mV case. The aperture term of the timing budget has to be checked
    against this once the model exists.
 
+Longer NMOS pair for the cold mid-rail
+   SG13G2's lv NMOS has a strong reverse short-channel effect, so near threshold an L of 0.2 to 0.3 um draws
+   three to four times the current a micron of L=0.13 does when cold, while the PMOS loses current with L.
+   We tried this on the slicer deck at ss, 1.14 V, -40 C (``kobus.slicer.characterise``, schematic), where
+   the old slicer got 5 mV at ref 50 % wrong. The figures are the worst 5 mV clock-to-q at ref 50 %.
+
+   ================================================  ==========  ==============
+   Change from the old slicer                        5 mV, 50 %  input cap (fF)
+   ================================================  ==========  ==============
+   pair 8 um at L=0.25                               470 ps      31.9
+   pair 6 um at L=0.3                                507 ps      29.9
+   pair 8/0.25, XM5, XM6, XMr3, XMr4 at L=0.2         440 ps      31.5
+   pair 8/0.25, XM5 and XM6 at L=0.3                 434 ps      32.1
+   pair 7/0.25, XM5, XM6, XMr3, XMr4 at L=0.2         439 ps      30.0
+   pair 6.6/0.25, XM5, XM6, XMr3, XMr4 at L=0.2       453 ps      29.0
+   ================================================  ==========  ==============
+
+   The last row is the slicer in the tree. The gain stops at about 440 ps because the pair is no longer the
+   only slow device. With p and n precharged to VDD less a threshold, XM5 and XM6 start the decision near
+   threshold too, and x and y then fall at about 1 V/ns for the first 300 ps at 5 mV. A wider 4 um latch pair
+   at L=0.3 with 3 um PMOS gave 463 ps, and a smaller 4 um tail 483 ps.
+
+Double-tail attempt
+   A double-tail latch was tried at the same corner: the pair drains precharged to VDD by PMOS on ck, the PMOS
+   half steering them as before, and a latch with a PMOS tail on ckb reset low through NMOS gated by the pair
+   drains. At ref 71 % the drains fell within 40 ps, before ckb had turned the latch tail on, so both sides were
+   released together and the 71 % cases failed. At 50 % the latch settled near mid-rail, where both of its
+   devices are near threshold when cold, and 5 mV took 578 ps. It was dropped for lack of time, not because
+   the topology cannot work. It needs the latch tail on before the first stage discharges.
+
+Aperture at the eye edge
+   On the aperture deck (``model.characterise.aperture`` with 28, 100 and 300 mV, schematic) the old slicer
+   gives 21.9 ps at tt and 12.5 ps at ff but 125 ps at ss, and the slicer in the tree gives 18.8, 15.6 and
+   153 ps. At ss the 28 mV flips sit 85 to 100 ps before the clock edge while 100 and 300 mV flip 43 to 53 ps
+   after it. The slicer remembers the previous input from the precharge. While ck is low tn floats, and p and n
+   share charge with it through the pair, so the side with the larger gate drive ends lower. The NMOS
+   precharge is in subthreshold by then and does not restore the difference. A stronger pair shares more
+   charge, so every longer pair made the ss figure worse (134 to 156 ps). An equaliser between p and n (1 um
+   NMOS on ckb and 1 um PMOS on ck) on the old slicer gave 109 ps, and 2 um devices 128 ps. It is not mended.
+   The fix to try next is to clear tn or to precharge p and n to VDD through PMOS devices.
+
 Lost DAC codes
    Notes that ngspice wrote on stderr merged into printed levels and lost a code. The DC deck writes each level
    to a file of its own instead.
@@ -426,10 +467,12 @@ Crossed corners
 ---------------
 
 Slicer at mid-rail when cold
-   At ss, 1.14 V and -40 C with the reference at 50 % of VDD, 5 mV decisions came out wrong or not at all,
-   20 mV took 495 to 506 ps and 50 mV 376 to 404 ps. At 40 and 60 % the slicer resolved 5 mV in 350 to
-   390 ps. Both input pairs are near threshold at mid-rail when cold. It is not mended and stands in
-   ``signoff/pending``.
+   At ss, 1.14 V and -40 C with the reference at 50 % of VDD, the old slicer got 5 mV wrong or never
+   decided, took 495 to 506 ps for 20 mV and 376 to 404 ps for 50 mV. Both input pairs are near threshold at
+   mid-rail when cold. With the NMOS pair at L=0.25 and the latch NMOS at L=0.2 (see the Receiver notes),
+   ``kobus.slicer.characterise`` at this crossing (schematic) resolves every case: 5 mV takes 357 ps at ref 29 %,
+   453 ps at 50 % and 309 ps at 71 %. The 50 % case is still above the 400 ps asked for, so the item stays in
+   ``signoff/pending``. ``kobus.slicer.cold_decision`` runs the 50 % case alone for the blocks bench.
 
 Vref settling when cold
    At the same crossing the DAC settled in 151 ns rising and 90 ns falling, inside the 160 ns of the

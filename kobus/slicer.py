@@ -20,6 +20,10 @@ CLOCK_SENSE_OHMS = 10.0
 STEP = 2e-12
 DATA_DELAY = 200e-12
 
+# cold crossing check
+COLD_REF_PCT = 50
+COLD_OVERDRIVE_MV = 5
+
 
 def cases():
     return [(ref_pct, overdrive_mv) for ref_pct in REF_PCT for overdrive_mv in OVERDRIVE_MV]
@@ -144,13 +148,14 @@ def clock_pwl(vdd, cycles):
     return " ".join(f"{time:.4e} {level:.4f}" for time, level in points)
 
 
-def deck_text(header, netlists, vdd, output):
+def deck_text(header, netlists, vdd, output, chosen=None, probes=()):
     bits = expected_bits(CYCLES)
+    chosen = cases() if chosen is None else chosen
     lines = ["* rx_slicer characterisation", f".include {Path(header).resolve()}", f".include {sim.STDCELLS}"]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     lines += [f"Vdd vdd 0 {vdd}", f"Vck ckin 0 PWL({clock_pwl(vdd, CYCLES)})"]
     vectors = ["v(ckin)"]
-    for k, (ref_pct, overdrive_mv) in enumerate(cases()):
+    for k, (ref_pct, overdrive_mv) in enumerate(chosen):
         ref = ref_pct / 100 * vdd
         low, high = ref - overdrive_mv / 1000, ref + overdrive_mv / 1000
         lines += [
@@ -170,6 +175,7 @@ def deck_text(header, netlists, vdd, output):
         ]
         vectors += [f"v(ckd{k})", f"v(ck{k})", f"v(q{k})", f"v(qb{k})", f"v(ins{k})", f"v(in{k})",
                     f"v(refs{k})", f"v(ref{k})", f"i(Vsup{k})"]
+        vectors += [f"v(xdut{k}.{node})" for node in probes]
     stop = FIRST_EDGE + CYCLES * PERIOD + 0.2e-9
     lines += [
         "* q and qb each drive one demux input: a kit inverter and 50 um of Metal2 at 0.1 fF/um",
@@ -249,8 +255,18 @@ def reduce(waves, vdd):
     return figures
 
 
-def characterise(folder, header, netlists, corner):
-    """Run the slicer bench at one corner and return its figures."""
+def reduce_cold(waves, vdd):
+    """Whether every judged decision of the one-slicer cold deck is right, and the slowest of them."""
+    for name in ("time", "v(ck0)", "v(q0)"):
+        if name not in waves:
+            raise ValueError(f"no {name} in the cold waveforms")
+    results = clock_to_q(waves["time"], waves["v(ck0)"], waves["v(q0)"], vdd, expected_bits(CYCLES))
+    if not all(correct and delay is not None for delay, correct in results):
+        return {"slicer_cold_resolves": 0}
+    return {"slicer_cold_resolves": 1, "slicer_cold_5mv_ps": 1e12 * worst(delay for delay, _ in results)}
+
+
+def _run_bench(folder, header, netlists, corner, chosen=None):
     values = corner_values(corner)
     netlists = list(netlists)
     if not netlists:
@@ -264,6 +280,18 @@ def characterise(folder, header, netlists, corner):
     if output.exists():
         output.unlink()
     deck = folder / "slicer.spice"
-    deck.write_text(deck_text(header, netlists, values["vdd"], output.name))
+    deck.write_text(deck_text(header, netlists, values["vdd"], output.name, chosen))
     sim.run(deck, folder)
-    return reduce(read_columns(output), values["vdd"])
+    return read_columns(output), values["vdd"]
+
+
+def characterise(folder, header, netlists, corner):
+    """Run the slicer bench at one corner and return its figures."""
+    waves, vdd = _run_bench(folder, header, netlists, corner)
+    return reduce(waves, vdd)
+
+
+def cold_decision(folder, header, netlists, corner):
+    """One slicer at mid-rail with 5 mV either side of ref, on the same sources and loads as characterise."""
+    waves, vdd = _run_bench(folder, header, netlists, corner, [(COLD_REF_PCT, COLD_OVERDRIVE_MV)])
+    return reduce_cold(waves, vdd)

@@ -113,3 +113,43 @@ def test_characterise_without_netlists_fails(tmp_path):
         slicer.characterise(tmp_path, header, [tmp_path / "missing.spice"], "tt")
     with pytest.raises(ValueError):
         slicer.characterise(tmp_path, header, [header], "nokit")
+
+
+def cold_waves(delays, bits):
+    t, ck, q = clock_and_output(delays, bits)
+    return {"time": t, "v(ck0)": ck, "v(q0)": q}
+
+
+def test_cold_decision_known_worst():
+    bits = slicer.expected_bits(slicer.CYCLES)
+    delays = [100e-12, 150e-12, 220e-12, 380e-12, 90e-12, 300e-12, 250e-12]
+    figures = slicer.reduce_cold(cold_waves(delays, bits), VDD)
+    assert figures["slicer_cold_resolves"] == 1
+    assert figures["slicer_cold_5mv_ps"] == pytest.approx(380, abs=2)
+
+
+def test_cold_decision_worst_in_any_order():
+    bits = slicer.expected_bits(slicer.CYCLES)
+    rising = [100e-12, 120e-12, 140e-12, 160e-12, 180e-12, 200e-12, 390e-12]
+    falling = [100e-12, 390e-12, 200e-12, 180e-12, 160e-12, 140e-12, 120e-12]
+    for delays in (rising, falling):
+        assert slicer.reduce_cold(cold_waves(delays, bits), VDD)["slicer_cold_5mv_ps"] == pytest.approx(390, abs=2)
+
+
+def test_cold_decision_wrong_bit_does_not_resolve():
+    bits = slicer.expected_bits(slicer.CYCLES)
+    wrong = list(bits)
+    wrong[3] = 1 - wrong[3]
+    t, ck, q = clock_and_output([100e-12] * len(bits), wrong)
+    figures = slicer.reduce_cold({"time": t, "v(ck0)": ck, "v(q0)": q}, VDD)
+    assert figures == {"slicer_cold_resolves": 0}
+
+
+def test_cold_decision_missing_or_garbled_waveform_fails():
+    bits = slicer.expected_bits(slicer.CYCLES)
+    waves = cold_waves([100e-12] * len(bits), bits)
+    with pytest.raises(ValueError):
+        slicer.reduce_cold({"time": waves["time"], "v(ck0)": waves["v(ck0)"]}, VDD)
+    garbled = dict(waves, **{"v(q0)": np.where(waves["time"] > 3e-9, np.nan, waves["v(q0)"])})
+    with pytest.raises(ValueError):
+        slicer.reduce_cold(garbled, VDD)
