@@ -111,6 +111,13 @@ Longer NMOS pair for the cold mid-rail
    threshold too, and x and y then fall at about 1 V/ns for the first 300 ps at 5 mV. A wider 4 um latch pair
    at L=0.3 with 3 um PMOS gave 463 ps, and a smaller 4 um tail 483 ps.
 
+Overdrive sweep with the longer pair
+   With the slicer in the tree, ``kobus.rxclock.characterise`` gives demux_ok = 1 at ss (setup 516 ps, hold
+   317 ps) and ff (505 ps, 407 ps). ``kobus.rxclock.overdrive_sweep`` at ss still fails the 5 mV channel
+   (4 slicer errors, as the old slicer did with 10, which also failed the full-swing channel), and at ff the
+   run stops with "no slicer output edges", so one channel's slicer never moved. The cause is not yet found.
+   The slicer also puts 12.3 fC of kickback on ``ref`` at ff, above the 12 fC the DAC's decoupling is sized for.
+
 Double-tail attempt
    A double-tail latch was tried at the same corner: the pair drains precharged to VDD by PMOS on ck, the PMOS
    half steering them as before, and a latch with a PMOS tail on ckb reset low through NMOS gated by the pair
