@@ -91,6 +91,17 @@ def blocks():
             if isinstance(value, (int, float)):
                 say(name, value)
 
+    # the slicer at the cold crossing of the slow corner, ss at its low supply and -40 C
+    if corner_name == "ss":
+        cold = sub(folder, "slicer_cold")
+        cold_corner = dict(corner, temp=COLD_TEMP)
+        figures = slicer.cold_decision(cold, sim.header_at_temperature(cold, header, COLD_TEMP), netlists,
+                                       cold_corner)
+        for name, value in figures.items():
+            say(name, value)
+        note(f"slicer at {cold_corner['process']}, {cold_corner['vdd']:g} V and {COLD_TEMP} C, ref at half the supply, "
+             "5 mV either side")
+
     # driver edge responses through 4 mm and 8 mm at each strength
     result = driver.step_responses(sub(folder, "driver"), header, netlists, (corner_name, corner),
                                    neighbour_ohms=lane.NEIGHBOUR_OHMS)
@@ -116,6 +127,7 @@ def blocks():
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
 
 
+COLD_TEMP = -40
 EYE_HEIGHT_MV = 500.0
 EYE_WIDTH_UI = 0.55
 
@@ -156,8 +168,11 @@ def lane_bench():
              f"eye at the bump, passing run {result['run_first']} to {result['run_last']}, "
              f"Vref {result['vref_first']} to {result['vref_last']}, {result['cpu_s']:.2f} CPU s in Verilator")
 
-    # both transistor lanes at the trained codes
-    runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes)
+    # both transistor lanes at the trained codes, margins read at the slicer's sampling instant
+    sampling_s = char["aperture"]["sampling_ps"] * 1e-12
+    note(f"lane margins at the sampling instant, {char['aperture']['sampling_ps']:.1f} ps after the slicer clock's "
+         f"mid-swing (the middle of its aperture from {char['aperture']['overdrives_mv'][0]:g} mV)")
+    runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_s)
 
     # bits and latency through rx_gearbox at the alignment the RTL finds
     # A lane whose words cannot be aligned at the fixed latency prints no bits or latency, so

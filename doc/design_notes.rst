@@ -478,8 +478,10 @@ Slicer at mid-rail when cold
    decided, took 495 to 506 ps for 20 mV and 376 to 404 ps for 50 mV. Both input pairs are near threshold at
    mid-rail when cold. With the NMOS pair at L=0.25 and the latch NMOS at L=0.2 (see the Receiver notes),
    ``kobus.slicer.characterise`` at this crossing (schematic) resolves every case: 5 mV takes 357 ps at ref 29 %,
-   453 ps at 50 % and 309 ps at 71 %. The 50 % case is still above the 400 ps asked for, so the item stays in
-   ``signoff/pending``. ``kobus.slicer.cold_decision`` runs the 50 % case alone for the blocks bench.
+   453 ps at 50 % and 309 ps at 71 %. The blocks bench at ss now runs the 50 % case alone
+   (``kobus.slicer.cold_decision``) for the project's rows ``slicer_cold_resolves`` and ``slicer_cold_decision``.
+   The second allows 450 ps, since q must be set before the clock falls about 500 ps after its edge, and the
+   demux captures 620 ps or more after it. 453 ps misses that, so the row stands in ``signoff/pending``.
 
 Vref settling when cold
    At the same crossing the DAC settled in 151 ns rising and 90 ns falling, inside the 160 ns of the
@@ -599,9 +601,34 @@ Model
 -----
 
 Aperture at small overdrive
-   Over 10 to 300 mV the slicer's decision times spread 131 ps at tt and 144 ps at ss from 25 mV. The margins
-   already close the eye within about 37 mV of Vref (noise band plus offset), so the aperture is taken from
-   40 mV up: 15.6 ps at tt and 46.9 ps at ss.
+   Over 10 to 300 mV the slicer's decision times spread 131 ps at tt and 144 ps at ss from 25 mV. The aperture
+   was first taken from 40 mV up (15.6 ps at tt and 46.9 ps at ss), on the reading that the margins close the
+   eye within about 37 mV of Vref, noise band plus offset. That reading was wrong. The offset moves the
+   threshold that the slicer has, so the overdrive it sees at the eye's edge is the noise band alone: half of
+   the Vref ripple, the 25 mV of supply noise and the thermal noise, about 28 mV a side with thermal noise at
+   7 sigma a side. The aperture run now takes its smallest overdrive from that band at each corner, with the
+   corner's measured ripple, and the budget refuses an aperture taken at any other overdrive.
+
+Thermal noise a side
+   The thermal term was 14 mV of whole height, so 7 mV a side, which is 3.5 sigma of the stated 2 mV. It is now
+   28 mV, 7 sigma a side. On the committed typical case (codes 1, 30, 113 over 8 mm, aperture still from
+   40 mV) this and the offset below took the model's setup and hold from 0.217 / 0.232 to 0.201 / 0.220 UI.
+
+Offset of the worst slicer on the ladder
+   The offset term took 3 sigma of one slicer against its pin's mean, as if each pin had its own Vref. One
+   ladder serves all 36 slicers and training sums the checkers of all 18 pins, so the trained Vref sits in the
+   middle of the passing range of every slicer, and the worst slicer is half the range of 36 offsets away. The
+   99.865 % point of that range is 6.67 sigma (``model.budget.range_quantile``, checked against 400,000 sampled
+   sets, 6.68), so the shift is 3.33 sigma, 23.3 mV with the stated 7 mV, against 14.8 mV before. If training
+   centred on one pin instead, the worst of the other slicers would sit about 5.0 sigma away (same sampling).
+
+BER estimate with the jitter's tails
+   The estimate weighted Gaussian jitter on 41 points within 5 sigma, renormalised, so jitter alone could not
+   close the eye and the printed figures (-646 at tt, -1135 at ss, -2236 at ff over 8 mm) counted only voltage
+   noise. Each bit's error probability is now the sum over the whole UI about the eye's centre, on the table's
+   1 ps grid, of the jitter's mass in each cell times the noise's tail at that margin, and the jitter's mass
+   beyond the UI counts as errors. A square eye 50 ps either side with 7.5 ps of jitter gives 2 Q(6.7) within
+   0.05 decades (``tests/test_model_margins.py``). On the committed typical case the 8 mm estimate is -78.
 
 A second failing band every UI
    Counting each sample against its own bit gave a false failing band every UI. The RTL checker is

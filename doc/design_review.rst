@@ -409,7 +409,7 @@ Second review of the landed slice
 The slice as landed with the drawn delay line was read again: the leaf netlists, the lane deck and its run
 folders, the README, the pending list, the configuration and ``.ci/run``, a clean-clone whole check, and two
 passes over the RTL and the model, each case worked in Icarus or Python on the project's own code. A reader of
-the repair work that followed added P1 to P4. Rows Q5 to Q13, P1 and P4 belong to work not done yet.
+the repair work that followed added P1 to P4. Rows Q11 to Q13, P1 and P4 belong to work not done yet.
 
 .. list-table::
    :header-rows: 1
@@ -479,12 +479,56 @@ the repair work that followed added P1 to P4. Rows Q5 to Q13, P1 and P4 belong t
      - Moderate
      - The bench targets draw the line first (``blocks lane: install channel layout``).
      - ``make lane`` and ``make blocks`` from fresh clones (design notes, Logic).
-   * - Q5 to Q10
-     - The lane's margins read at the clock pin, the BER estimate, the aperture's overdrive, thermal noise
-       and offset terms, the slicer at small overdrive.
+   * - Q5
+     - ``kobus.lane.sampling_margins`` read the slicer clocks at mid-swing, while the slicer samples about
+       43 ps later at tt, so the lane's own setup and hold read 0.23 / 0.44 UI over 8 mm where the sampling
+       instant gives about 0.32 / 0.35 UI.
      - Serious
-     - Not made yet.
-     - ``crossed_slicer_cold`` in ``signoff/pending``; the others have no row yet.
+     - The lane's setup and hold are read at the clock edge plus the corner's sampling delay from the aperture
+       run (the middle of the aperture at the budget's overdrive), printed for both channels and both phases.
+     - The project's own rows ``lane_setup_8mm``, ``lane_hold_8mm``, ``lane_setup_4mm`` and ``lane_hold_4mm``
+       (at least 0.15 UI at every corner, transistors, no jitter); ``test_sampling_margins_at_the_sampling_instant``.
+   * - Q6
+     - ``model.margins.log10_ber`` renormalised Gaussian jitter on +-5 sigma, so jitter alone could not close
+       the eye: -646 at tt over 8 mm where jitter alone gives at least -11 for a crossing 50 ps away.
+     - Serious
+     - Each bit's error probability sums the jitter's mass in every 1 ps cell of the UI about the eye's centre
+       times the noise's tail there, and the jitter's mass beyond the UI counts as errors.
+     - ``model.margins.log_error_rate`` against closed forms: a square eye (2 Q(d / sigma)), a shifted
+       instant, a flat margin (Q(m / sigma)), an eye open past the grid, bits in either order, garbled input.
+   * - Q7
+     - The aperture was taken from 40 mV of overdrive, but the margins leave the slicer about 28 mV at the
+       eye's edge (the noise band; the offset moves the slicer's own threshold). The old slicer's spread from
+       28 mV was 125 ps at ss against 46.9 ps from 40 mV.
+     - Serious
+     - The aperture run takes its smallest overdrive from the budget's band with the corner's measured Vref
+       ripple (``model.budget.aperture_overdrives_mv``), and the budget refuses an aperture from another
+       overdrive. The search runs from -250 to 350 ps so that a slow slicer gives a figure, not a stop.
+     - The margin rows at every corner; ``test_aperture_from_the_eye_edge_overdrive``,
+       ``test_budget_refuses_an_aperture_from_another_overdrive``, ``test_aperture_overdrives_follow_the_dac_run``.
+   * - Q8
+     - The thermal term was 14 mV of whole height, 3.5 sigma a side of the stated 2 mV.
+     - Moderate
+     - 28 mV, 7 sigma a side.
+     - The margin rows; ``test_budget_sums_to_its_terms``.
+   * - Q9
+     - The offset term assumed a Vref for each pin (3 sigma over root 2, 14.8 mV a side), where one ladder
+       serves 36 slicers.
+     - Moderate
+     - Training sums the checkers of all 18 pins, so the trained Vref sits mid-way between the extreme slicers:
+       half the 99.865 % point of the range of 36 offsets, 3.33 sigma, 23.3 mV a side with the stated sigma
+       of 7 mV. The mismatch deck slicer_mc is to check that sigma in an own row, not feed it.
+     - The margin rows; ``test_range_of_two_samples_in_closed_form``,
+       ``test_worst_of_the_ladder_sits_half_the_range_away``; ``mismatch`` in ``signoff/pending``.
+   * - Q10
+     - At ss, 1.14 V and -40 C with ref at half the supply the slicer did not resolve 5 mV, and 20 mV took
+       about 500 ps.
+     - Serious
+     - The NMOS input pair moved to L = 0.25 um and the latch NMOS and the p/n precharge to L = 0.2 um, where
+       SG13G2's NMOS draws two to four times the current a micron of width near threshold (design notes,
+       Receiver). The slicer now resolves every cold 5 mV decision; see the row for its time.
+     - The project's own rows ``slicer_cold_resolves`` and ``slicer_cold_decision`` (``blocks`` at ss runs
+       one slicer deck at -40 C).
    * - Q11, Q12, Q13, P1, P4
      - Block runs shared through ``build/runs``, README figures from runs that had not finished, the strobe
        start-up note, the CPU budgets, the committed case going stale.

@@ -206,12 +206,14 @@ def demux_events(waves, vdd, release=RESET_RELEASE):
     return sorted(events, key=lambda event: event[0])
 
 
-def sampling_margins(waves, bits, vref, vdd):
-    """Worst setup and hold (UI) of the slicer clocks against rx_in's crossings of Vref.
+def sampling_margins(waves, bits, vref, vdd, sampling_s=0.0):
+    """Worst setup and hold (UI) of the slicers' sampling instants against rx_in's crossings of Vref.
 
-    Every rising edge of ck_even and ck_odd between the first and last data crossing counts:
-    setup runs from the last crossing before it, hold to the first crossing after it. There
-    is no jitter or aperture in this, only the waveforms.
+    Each sampling instant is a rising edge of ck_even or ck_odd plus sampling_s, the
+    slicer's own delay from its clock pin to the middle of its aperture. Every instant
+    between the first and last data crossing counts: setup runs from the last crossing
+    before it, hold to the first crossing after it. There is no jitter or aperture width
+    in this, only the waveforms.
     """
     try:
         t, rx_in, even, odd = as_waveform(waves["time"], waves["rx_in"], waves["ck_even"], waves["ck_odd"])
@@ -230,7 +232,7 @@ def sampling_margins(waves, bits, vref, vdd):
 
     worst = {}
     for phase, clock in (("even", even), ("odd", odd)):
-        edges = rxclock.edge_times(t, clock, vdd / 2, True)
+        edges = rxclock.edge_times(t, clock, vdd / 2, True) + sampling_s
         edges = edges[(edges > crossings[0]) & (edges < crossings[-1])]
         if edges.size == 0:
             raise LaneError(f"no {phase} clock edge among the data crossings")
@@ -369,8 +371,8 @@ def simulate(folder, length_mm, bits, codes, vdd, header, netlists, stop=None):
     return read(output), cpu_seconds(log)
 
 
-def figures(length, waves, sent, codes, vdd, say):
-    """Print one lane's codes, bits, eye at the RX bump, its own sampling margins and energy."""
+def figures(length, waves, sent, codes, vdd, say, sampling_s):
+    """Print one lane's codes, bits, eye at the RX bump, its own margins at the sampling instant and energy."""
     for name, value in zip(("strength", "vref_code", "delay_code"), codes):
         say(f"{name}_{length}mm", value)
 
@@ -381,9 +383,12 @@ def figures(length, waves, sent, codes, vdd, say):
     say(f"eye_height_{length}mm_mv", eye["height_v"] * 1e3)
     say(f"eye_width_{length}mm_ui", eye["width_ui"])
 
-    margins = sampling_margins(part, sent, part["vref"], vdd)
+    margins = sampling_margins(part, sent, part["vref"], vdd, sampling_s)
     say(f"lane_setup_{length}mm_ui", margins["setup_ui"])
     say(f"lane_hold_{length}mm_ui", margins["hold_ui"])
+    for phase in ("even", "odd"):
+        say(f"lane_setup_{length}mm_{phase}_ui", margins[f"setup_{phase}_ui"])
+        say(f"lane_hold_{length}mm_{phase}_ui", margins[f"hold_{phase}_ui"])
 
     stop = SETTLE + 8 * UI * int((waves["time"][-1] - TAIL - SETTLE) / (8 * UI))
     total, parts = energy(waves, vdd, SETTLE, stop)
@@ -392,10 +397,11 @@ def figures(length, waves, sent, codes, vdd, say):
         say(f"energy_{length}mm_{name[1:]}_pj_per_bit", value * 1e12)
 
 
-def run(folder, header, netlists, corner_name, corner, say, note, codes, bits=LANE_BITS):
+def run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_s, bits=LANE_BITS):
     """Run both lanes at their codes, print the figures and return each lane's waveforms.
 
-    codes maps the length in mm to (strength, vref_code, delay_code).
+    codes maps the length in mm to (strength, vref_code, delay_code); sampling_s is the
+    slicer's delay from its clock pin to its sampling instant at this corner.
     """
     vdd = corner["vdd"]
     folder = Path(folder)
@@ -413,7 +419,7 @@ def run(folder, header, netlists, corner_name, corner, say, note, codes, bits=LA
 
     results = {}
     for length, (waves, cpu) in runs.items():
-        figures(length, waves, sent, codes[length], vdd, say)
+        figures(length, waves, sent, codes[length], vdd, say, sampling_s)
         note(f"{length} mm: {bits} bits sent, ngspice {cpu:.0f} CPU s for {waves['time'][-1] * 1e9:.0f} ns")
         results[length] = dict(waves=waves, data=folder / f"lane{length}" / "lane.data", sent=sent,
                                codes=codes[length], cpu_s=cpu)

@@ -105,7 +105,13 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     char = prepare(folder / "runs", header, netlists, corner_name, corner, note, measured)
+    record = folder / "characterisation.json"
+    characterise.write_case(record, {**characterise.coarse(char),
+                                     "generator": f"written by the blocks bench at {corner_name} for reading by hand"})
+    note(f"characterisation written to {record}; no bench reads it")
     say("strobe_ps_per_mv", char["supply"]["ps_per_mv"])
+    say("aperture_overdrive_mv", char["aperture"]["overdrives_mv"][0])
+    say("slicer_sampling_ps", char["aperture"]["sampling_ps"])
     for name, seconds in char["cpu_s"].items():
         say(f"model_run_{name}_cpu_s", seconds)
 
@@ -179,8 +185,8 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     ber, assumed = margins.log10_ber(char, 8, *codes[8], found=found_terms)
     say("log10_ber_8mm", ber)
     note(f"BER estimate: Gaussian noise of {assumed['sigma_v_mv']:.1f} mV sigma, Gaussian jitter of "
-         f"{assumed['sigma_t_ps']:.1f} ps sigma, fixed shifts of {assumed['fixed_t_ps']:.0f} ps and "
-         f"{assumed['fixed_v_mv']:.1f} mV in their worst direction, PRBS7 with both neighbours")
+         f"{assumed['sigma_t_ps']:.1f} ps sigma followed across the UI, fixed shifts of {assumed['fixed_t_ps']:.0f} ps "
+         f"and {assumed['fixed_v_mv']:.1f} mV in their worst direction, PRBS7 with both neighbours")
     if cycles:
         say("training_time_us", max(cycles.values()) * WORD_CLOCK_NS / 1000)
         note("training cycles " + ", ".join(f"{length} mm {count}" for length, count in cycles.items()))

@@ -2,7 +2,10 @@
 
 from dataclasses import dataclass
 
+from functools import lru_cache
+
 import numpy as np
+from scipy import integrate, optimize, stats
 
 from model import characterise
 
@@ -11,7 +14,14 @@ SUPPLY_NOISE_MV = 25.0
 SLICER_OFFSET_SIGMA_MV = 7.0
 THERMAL_SIGMA_MV = 2.0
 THERMAL_SIGMAS = 7.0
-OFFSET_SIGMAS = 3.0
+
+# One ladder serves every slicer, and training sums the checkers of every pin, so the
+# trained Vref sits at the middle of the 36 offsets and the worst slicer half their range
+# away. The share is that of a one-sided 3 sigma.
+SLICERS_ON_LADDER = 36
+OFFSET_SHARE = 0.99865
+APERTURE_ABOVE_MV = (100.0, 300.0)
+APERTURE_EDGE_TOLERANCE_MV = 0.5
 
 
 @dataclass
@@ -28,9 +38,48 @@ class Term:
         return "ps" if self.kind == "timing" else "mV"
 
 
+def range_probability(count, spread):
+    """P(range of count unit normal samples <= spread): count times the integral of phi(x) (Phi(x + spread) - Phi(x))^(count - 1)."""
+    if count < 2 or spread < 0:
+        raise ValueError("a range needs two samples and a spread of at least 0")
+
+    def density(x):
+        return stats.norm.pdf(x) * (stats.norm.cdf(x + spread) - stats.norm.cdf(x)) ** (count - 1)
+
+    return count * integrate.quad(density, -12.0, 12.0, limit=200)[0]
+
+
+@lru_cache(maxsize=None)
+def range_quantile(count, share):
+    """Spread (in sigma) that the range of count unit normal samples stays within with the given share."""
+    if not 0 < share < 1:
+        raise ValueError("share must lie between 0 and 1")
+    return optimize.brentq(lambda spread: range_probability(count, spread) - share, 1e-6, 20.0, xtol=1e-9)
+
+
+def offset_sigmas():
+    """Worst slicer's distance from the middle of the ladder's slicers, in offset sigmas."""
+    return range_quantile(SLICERS_ON_LADDER, OFFSET_SHARE) / 2
+
+
 def offset_each_mv():
-    """3-sigma offset of one slicer from the mean of the pin's two, which the Vref search absorbs."""
-    return OFFSET_SIGMAS * SLICER_OFFSET_SIGMA_MV / np.sqrt(2)
+    """Offset of the worst slicer from the trained Vref, either way."""
+    return offset_sigmas() * SLICER_OFFSET_SIGMA_MV
+
+
+def thermal_mv():
+    """Thermal noise as a whole height, 7 sigma a side."""
+    return 2 * THERMAL_SIGMAS * THERMAL_SIGMA_MV
+
+
+def edge_overdrive_mv(ripple_mv):
+    """Overdrive the margins leave the slicer at the eye's edge: half of every voltage term training sees."""
+    return (ripple_mv + SUPPLY_NOISE_MV + thermal_mv()) / 2
+
+
+def aperture_overdrives_mv(ripple_mv):
+    """Overdrives of the aperture run, from the eye's edge up."""
+    return (round(edge_overdrive_mv(ripple_mv), 1), *APERTURE_ABOVE_MV)
 
 
 def terms(char, delay_code=None, vref_code=None):
@@ -58,13 +107,19 @@ def terms(char, delay_code=None, vref_code=None):
     ripple = char["vref"].get("ripple_mv")
     if ripple is None:
         raise characterise.CharacterisationError("no Vref ripple in the characterisation")
+    edge = edge_overdrive_mv(ripple)
+    taken = char["aperture"].get("overdrives_mv")
+    if not taken or abs(taken[0] - edge) > APERTURE_EDGE_TOLERANCE_MV:
+        raise characterise.CharacterisationError(
+            f"aperture taken from {taken[0] if taken else 'an unknown overdrive'} mV, the budget leaves "
+            f"{edge:.1f} mV at the eye's edge")
     line_skew = float(np.max(np.abs(fall - rise))) if delay_code is None else float(abs(fall[delay_code]
                                                                                       - rise[delay_code]))
     code_text = "all codes" if delay_code is None else f"code {delay_code}"
     return [
         Term("slicer aperture", "timing", char["aperture"]["aperture_ps"],
-             "rx_slicer aperture deck: spread of the decision flip time over 40 to 300 mV and both directions",
-             seen_in_training=True),
+             f"rx_slicer aperture deck: spread of the decision flip time over {taken[0]:g} to {taken[-1]:g} mV, "
+             "both directions, from the overdrive left at the eye's edge", seen_in_training=True),
         Term("strobe path against supply noise", "timing", supply["ps_per_mv"] * SUPPLY_NOISE_MV,
              f"supply-step deck at code {supply['code']}: {supply['ps_per_mv']:.2f} ps/mV times "
              f"{SUPPLY_NOISE_MV:g} mV peak to peak (stated)", seen_in_training=True),
@@ -77,14 +132,14 @@ def terms(char, delay_code=None, vref_code=None):
         Term("skew across the slice", "timing", char["tree"]["skew_ps"],
              "kobus.rxclock nearest to farthest slicer clock (no per-bit deskew)"),
         Term("delay quantisation", "timing", 2 * step, f"one step each side, largest step near {code_text}"),
-        Term("slicer offset, even against odd", "voltage", 2 * offset_each_mv(),
-             f"assumed sigma of {SLICER_OFFSET_SIGMA_MV:g} mV a slicer, {OFFSET_SIGMAS:g} sigma, until the mismatch "
-             "run exists; the eye is judged at Vref moved by half of it"),
+        Term("slicer offset across the ladder", "voltage", 2 * offset_each_mv(),
+             f"stated sigma of {SLICER_OFFSET_SIGMA_MV:g} mV a slicer, half the range of {SLICERS_ON_LADDER} offsets "
+             f"({offset_sigmas():.2f} sigma, {100 * OFFSET_SHARE:g} %); the eye is judged at Vref moved by half of it"),
         Term("Vref quantisation", "voltage", 2 * vref_step, "one Vref step each side, kobus.vref table"),
         Term("Vref kickback ripple", "voltage", ripple, "kobus.vref transient with 36 slicers", seen_in_training=True),
         Term("supply noise", "voltage", SUPPLY_NOISE_MV, "stated peak to peak", seen_in_training=True),
-        Term("thermal noise", "voltage", THERMAL_SIGMAS * THERMAL_SIGMA_MV,
-             f"stated sigma of {THERMAL_SIGMA_MV:g} mV, {THERMAL_SIGMAS:g} sigma", seen_in_training=True),
+        Term("thermal noise", "voltage", thermal_mv(),
+             f"stated sigma of {THERMAL_SIGMA_MV:g} mV, {THERMAL_SIGMAS:g} sigma a side", seen_in_training=True),
     ]
 
 

@@ -36,14 +36,10 @@ SUPPLY_RAMP = 100e-12
 SUPPLY_SETTLE = 300e-12
 SUPPLY_PERIODS = 4
 
-# The margins judge the eye open only beyond the noise band and the slicer offset (about
-# 37 mV together), so the aperture is taken from 40 mV of overdrive up. Smaller inputs
-# would charge their slow resolution twice.
-APERTURE_OVERDRIVES_MV = (40, 100, 300)
 APERTURE_SWING_MV = 300
 APERTURE_EDGE = 80e-12
-APERTURE_SEARCH = (-100e-12, 300e-12)
-APERTURE_ROUNDS = 7
+APERTURE_SEARCH = (-250e-12, 350e-12)
+APERTURE_ROUNDS = 8
 APERTURE_CLOCK = (1.0e-9, 2.0e-9)
 
 CASE_EDGE_STEP_PS = 5
@@ -567,16 +563,29 @@ def aperture_deck(header, netlists, vdd, trials, data_file):
     return "\n".join(lines) + "\n", vectors
 
 
-def aperture(folder, header, netlists, corner):
+def aperture_overdrives(vref_figures):
+    """Overdrives (mV) of the aperture run at the corner of a DAC run: from the eye's edge up."""
+    from model import budget
+
+    ripple = vref_figures.get("vref_ripple_mv")
+    if ripple is None or not np.isfinite(ripple):
+        raise CharacterisationError("no Vref ripple from the DAC run, so no overdrive for the aperture")
+    return budget.aperture_overdrives_mv(ripple)
+
+
+def aperture(folder, header, netlists, corner, overdrives):
     """Time of the data crossing, against the slicer clock, at which each decision flips.
 
-    Bisection over APERTURE_ROUNDS short runs, all overdrives and both directions in
+    Bisection over APERTURE_ROUNDS short runs, all overdrives (mV) and both directions in
     each. The aperture is the spread of the flip times over overdrives and directions.
     """
     vdd = corner["vdd"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cases = [(overdrive, rising) for overdrive in APERTURE_OVERDRIVES_MV for rising in (True, False)]
+    overdrives = tuple(float(value) for value in overdrives)
+    if not overdrives or min(overdrives) <= 0:
+        raise CharacterisationError("the aperture needs overdrives above 0 mV")
+    cases = [(overdrive, rising) for overdrive in overdrives for rising in (True, False)]
     early = dict.fromkeys(cases, APERTURE_SEARCH[0])
     late = dict.fromkeys(cases, APERTURE_SEARCH[1])
     cpu = 0.0
@@ -619,8 +628,9 @@ def aperture(folder, header, netlists, corner):
     flips = {case: 0.5 * (early[case] + late[case]) - clock_cross for case in cases}
     values = np.array(list(flips.values()))
     return {"aperture_ps": 1e12 * float(np.ptp(values)), "sampling_ps": 0.5e12 * float(values.min() + values.max()),
-            "flip_ps": {f"{overdrive}mv_{'rise' if rising else 'fall'}": 1e12 * value
+            "flip_ps": {f"{overdrive:g}mv_{'rise' if rising else 'fall'}": 1e12 * value
                         for (overdrive, rising), value in flips.items()},
+            "overdrives_mv": list(overdrives),
             "resolution_ps": 1e12 * (APERTURE_SEARCH[1] - APERTURE_SEARCH[0]) / 2 ** APERTURE_ROUNDS,
             "cpu_s": cpu}
 
@@ -839,7 +849,7 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
         "crosstalk": lambda: driver.crosstalk_responses(sub("crosstalk"), header, netlists, named,
                                                         neighbour_ohms=NEIGHBOUR_OHMS, edge_ps=NEIGHBOUR_EDGE_PS),
         "launch": lambda: launch(sub("launch"), header, netlists, corner),
-        "aperture": lambda: aperture(sub("aperture"), header, netlists, corner),
+        "aperture": lambda: aperture(sub("aperture"), header, netlists, corner, aperture_overdrives(measured["vref"])),
         "steps": lambda: driver.step_responses(sub("steps"), header, netlists, named, neighbour_ohms=NEIGHBOUR_OHMS),
         "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner)["table"],
         "vref": lambda: vref.characterise(sub("vref"), header, netlists, corner),
@@ -864,9 +874,14 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
         note(f"{name} run: {cpu[name]:.0f} s" + ("" if seconds is not None else " of wall time"))
         return result
 
+    # the aperture is taken from the overdrive that the Vref ripple leaves, so it follows the DAC run
     wanted = [name for name in tasks if name not in measured]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {name: pool.submit(timed, name) for name in wanted}
+        futures = {name: pool.submit(timed, name) for name in wanted if name != "aperture"}
+        if "vref" in futures:
+            measured["vref"] = futures["vref"].result()
+        if "aperture" in wanted:
+            futures["aperture"] = pool.submit(timed, "aperture")
         results = {name: future.result() for name, future in futures.items()}
     measured.update(results)
     char = assemble(corner_name, corner, measured["steps"], measured["crosstalk"], measured["launch"],

@@ -7,8 +7,6 @@ from model import budget, characterise, edges, table, timing
 
 UI_PS = 500.0
 PHASE_STEP = 1e-12
-JITTER_POINTS = 41
-JITTER_SIGMAS = 5.0
 
 
 def pda(char, length, strength, phases, node="core"):
@@ -112,13 +110,45 @@ def fewest_errors(found_table, strength):
     return int(vref_codes[middle]), int(delay_codes[middle])
 
 
+def log_error_rate(margins_v, step_s, index, shift_s, sigma_t, sigma_v):
+    """Natural log of the mean error probability of bits sampled at one instant with Gaussian jitter and noise.
+
+    margins_v[bit, point] is each bit's signed margin (V, positive when decided right) on a
+    grid of step_s, and the instant lies shift_s after point index. For each bit the
+    probability is the sum over grid points of the jitter's mass there times Phi(-margin /
+    sigma_v), and the jitter's mass beyond either end of the grid counts as errors.
+    """
+    margins_v = np.asarray(margins_v, dtype=float)
+    if margins_v.ndim != 2 or margins_v.shape[1] < 2 or not np.all(np.isfinite(margins_v)):
+        raise ValueError("margins must be a finite array of bits by grid points")
+    if step_s <= 0 or sigma_t <= 0 or sigma_v <= 0:
+        raise ValueError("grid step and sigmas must be above zero")
+    points = (np.arange(margins_v.shape[1]) - index) * step_s - shift_s
+    lower = (points - step_s / 2) / sigma_t
+    upper = (points + step_s / 2) / sigma_t
+    mass = _log_mass(lower, upper)
+    beyond = np.logaddexp(log_ndtr(lower[0]), log_ndtr(-upper[-1]))
+    per_bit = logsumexp(np.append(mass[None, :] + log_ndtr(-margins_v / sigma_v),
+                                  np.full((margins_v.shape[0], 1), beyond), axis=1), axis=1)
+    return float(logsumexp(per_bit) - np.log(margins_v.shape[0]))
+
+
+def _log_mass(lower, upper):
+    """log(Phi(upper) - Phi(lower)) elementwise, taken on the side of the tail so deep tails keep their digits."""
+    left = upper <= 0
+    low = np.where(left, lower, -upper)
+    high = np.where(left, upper, -lower)
+    return log_ndtr(high) + np.log1p(-np.exp(log_ndtr(low) - log_ndtr(high)))
+
+
 def log10_ber(char, length, strength, vref_code, delay_code, found=None):
     """Estimated log10 BER at trained codes over the lane's PRBS7 with both neighbours.
 
     Gaussian noise of the thermal sigma and of the supply noise taken as 7 sigma, and
     Gaussian jitter of the strobe path's share of the same supply noise, around the
     worse slicer with the offset, the ripple and half of the other charged timing terms
-    as fixed shifts in their worst direction.
+    as fixed shifts in their worst direction. The jitter is followed across the whole UI
+    about the eye's centre and its mass beyond counts as errors.
     """
     found = found if found is not None else budget.terms(char, delay_code, vref_code)
     supply = char["supply"]
@@ -129,24 +159,18 @@ def log10_ber(char, length, strength, vref_code, delay_code, found=None):
     fixed_v = 1e-3 * (budget.offset_each_mv() + char["vref"]["ripple_mv"] / 2)
     threshold = characterise.vref_levels(char)[vref_code]
 
-    bits, positions, samples, guard = table.bit_samples(char, length, strength, "prbs",
-                                                        fixed_t + JITTER_SIGMAS * sigma_t)
-    first = positions[guard] * 1e12
+    bits, positions, samples, guard = table.bit_samples(char, length, strength, "prbs")
+    step = float(positions[1] - positions[0])
+    first = positions[0] * 1e12
     centre = timing.eye_centre_ps(char, length, strength)
     even, odd = timing.clock_phases_ps(char, length, strength)
-    jitter = np.linspace(-JITTER_SIGMAS, JITTER_SIGMAS, JITTER_POINTS)
-    weights = -0.5 * jitter ** 2
-    weights -= logsumexp(weights)
     worst = -np.inf
     for phase in (even[delay_code], odd[delay_code]):
-        index, _ = table.sources(phase, centre, first, positions.size - 2 * guard)
+        index, _ = table.sources(phase, centre, first, positions.size)
         for shift in (-fixed_t, fixed_t):
-            offsets = guard + index + np.round((shift + jitter * sigma_t) / 1e-12).astype(int)
-            values = samples[:, offsets]
             for level in (threshold - fixed_v, threshold + fixed_v):
-                margin = np.where(bits[:, None] == 1, values - level, level - values)
-                per_bit = logsumexp(log_ndtr(-margin / sigma_v) + weights[None, :], axis=1)
-                worst = max(worst, float(logsumexp(per_bit) - np.log(bits.size)))
+                margin = np.where(bits[:, None] == 1, samples - level, level - samples)
+                worst = max(worst, log_error_rate(margin, step, index, shift, sigma_t, sigma_v))
     return worst / np.log(10), {"sigma_v_mv": sigma_v * 1e3, "sigma_t_ps": sigma_t * 1e12,
                                 "fixed_t_ps": fixed_t * 1e12, "fixed_v_mv": fixed_v * 1e3}
 

@@ -127,6 +127,18 @@ def test_sampling_margins_known_answer():
     assert found["hold_ui"] == pytest.approx(0.4, abs=0.005)
 
 
+def test_sampling_margins_at_the_sampling_instant():
+    # the slicer samples 0.05 UI after its clock pin, so setup grows and hold shrinks by that
+    waves, bits = margin_waves(0.1, -0.15)
+    found = lane.sampling_margins(waves, bits, 0.6, 1.2, sampling_s=0.05 * UI)
+    assert found["setup_even_ui"] == pytest.approx(0.65, abs=0.005)
+    assert found["hold_even_ui"] == pytest.approx(0.35, abs=0.005)
+    assert found["setup_odd_ui"] == pytest.approx(0.40, abs=0.005)
+    assert found["hold_odd_ui"] == pytest.approx(0.60, abs=0.005)
+    assert found["setup_ui"] == pytest.approx(0.40, abs=0.005)
+    assert found["hold_ui"] == pytest.approx(0.35, abs=0.005)
+
+
 def test_sampling_margins_take_the_worst_phase_in_either_order():
     waves, bits = margin_waves(-0.15, 0.1)
     found = lane.sampling_margins(waves, bits, 0.6, 1.2)

@@ -133,34 +133,41 @@ def fake_slicer(monkeypatch, flips):
     monkeypatch.setattr(characterise.sim, "run", lambda deck, folder: "Total analysis time (seconds) = 1.0")
 
 
+OVERDRIVES = (28.5, 100.0, 300.0)
+
+
 def test_aperture_is_the_spread_of_flip_times(tmp_path, monkeypatch):
-    cases = [(overdrive, rising) for overdrive in characterise.APERTURE_OVERDRIVES_MV for rising in (True, False)]
+    cases = [(overdrive, rising) for overdrive in OVERDRIVES for rising in (True, False)]
     flips = {case: 50e-12 for case in cases}
-    flips[(40, True)] = 20e-12
+    flips[(28.5, True)] = 20e-12
     flips[(300, False)] = 95e-12
     fake_slicer(monkeypatch, flips)
-    figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD})
+    figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES)
     clock = 2.1e-9 - characterise.APERTURE_CLOCK[1]
     assert figures["aperture_ps"] == pytest.approx(75.0, abs=2 * figures["resolution_ps"])
-    assert figures["flip_ps"]["40mv_rise"] == pytest.approx(1e12 * (20e-12 - clock), abs=figures["resolution_ps"])
+    assert figures["overdrives_mv"] == list(OVERDRIVES)
+    assert figures["flip_ps"]["28.5mv_rise"] == pytest.approx(1e12 * (20e-12 - clock), abs=figures["resolution_ps"])
     assert figures["sampling_ps"] == pytest.approx(1e12 * (57.5e-12 - clock), abs=figures["resolution_ps"])
     assert figures["cpu_s"] == pytest.approx(characterise.APERTURE_ROUNDS + 1)
 
 
 def test_aperture_fails_when_the_search_does_not_hold_the_flip(tmp_path, monkeypatch):
-    cases = [(overdrive, rising) for overdrive in characterise.APERTURE_OVERDRIVES_MV for rising in (True, False)]
+    cases = [(overdrive, rising) for overdrive in OVERDRIVES for rising in (True, False)]
     flips = {case: 50e-12 for case in cases}
     flips[(100, False)] = 400e-12
     fake_slicer(monkeypatch, flips)
     with pytest.raises(characterise.CharacterisationError):
-        characterise.aperture(tmp_path, None, [], {"vdd": VDD})
+        characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.aperture(tmp_path, None, [], {"vdd": VDD}, ())
 
 
-def test_aperture_starts_above_the_band_the_margins_judge():
-    from model import budget
-
-    band = (budget.SUPPLY_NOISE_MV + budget.THERMAL_SIGMAS * budget.THERMAL_SIGMA_MV + 5.0) / 2
-    assert characterise.APERTURE_OVERDRIVES_MV[0] >= band + budget.offset_each_mv()
+def test_aperture_overdrives_follow_the_dac_run():
+    assert characterise.aperture_overdrives({"vref_ripple_mv": 4.0}) == (28.5, 100.0, 300.0)
+    assert characterise.aperture_overdrives({"vref_ripple_mv": 2.0})[0] == 27.5
+    for figures in ({}, {"vref_ripple_mv": float("nan")}):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.aperture_overdrives(figures)
 
 
 def test_aggressor_source_steps_at_its_times():

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy import stats
 
 from kobus.prbs import prbs7
 from model import agreement, budget, characterise, margins
@@ -17,12 +18,49 @@ def test_budget_sums_to_its_terms(char):
     assert found["strobe path against supply noise"].value == pytest.approx(25.0)
     assert found["delay quantisation"].value == pytest.approx(20.0)
     assert found["Vref quantisation"].value == pytest.approx(16.0, abs=0.01)
-    assert found["slicer offset, even against odd"].value == pytest.approx(2 * 3 * 7 / np.sqrt(2))
+    assert found["slicer offset across the ladder"].value == pytest.approx(2 * 3.3336 * 7, abs=0.01)
+    assert found["thermal noise"].value == pytest.approx(28.0)
     assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20)
-    assert budget.charged(found.values(), "voltage") == pytest.approx(29.698 + 16.0 + 4 + 25 + 14, abs=0.01)
+    assert budget.charged(found.values(), "voltage") == pytest.approx(46.67 + 16.0 + 4 + 25 + 28, abs=0.01)
     timing_band, voltage_band = budget.training_bands(char)
     assert timing_band == pytest.approx((20 + 25 + 2) / 2 * 1e-12)
-    assert voltage_band == pytest.approx((4 + 25 + 14) / 2 * 1e-3)
+    assert voltage_band == pytest.approx((4 + 25 + 28) / 2 * 1e-3)
+
+
+def test_range_of_two_samples_in_closed_form():
+    # the range of two unit normals is sqrt(2) |N|
+    assert budget.range_probability(2, 1.5) == pytest.approx(2 * stats.norm.cdf(1.5 / np.sqrt(2)) - 1, abs=1e-9)
+    assert budget.range_quantile(2, 0.9) == pytest.approx(np.sqrt(2) * stats.norm.ppf(0.95), abs=1e-6)
+
+
+def test_worst_of_the_ladder_sits_half_the_range_away():
+    # the 99.865 % point of the range of 36 is 6.667 sigma (checked by sampling 400,000 sets: 6.68)
+    assert budget.offset_sigmas() == pytest.approx(3.3336, abs=0.001)
+    assert budget.offset_each_mv() == pytest.approx(3.3336 * budget.SLICER_OFFSET_SIGMA_MV, abs=0.01)
+    assert budget.range_quantile(36, 0.5) < budget.range_quantile(36, 0.99865) < budget.range_quantile(72, 0.99865)
+    with pytest.raises(ValueError):
+        budget.range_quantile(36, 1.0)
+    with pytest.raises(ValueError):
+        budget.range_probability(1, 1.0)
+
+
+def test_aperture_from_the_eye_edge_overdrive(char):
+    assert budget.edge_overdrive_mv(4.0) == pytest.approx((4 + 25 + 28) / 2)
+    assert budget.aperture_overdrives_mv(4.0) == (28.5, 100.0, 300.0)
+    found = budget.terms(char)
+    band = sum(term.value for term in found if term.kind == "voltage" and term.seen_in_training) / 2
+    assert band == pytest.approx(budget.edge_overdrive_mv(char["vref"]["ripple_mv"]))
+
+
+@pytest.mark.parametrize("taken", [None, [40.0, 100.0, 300.0], [27.0, 100.0, 300.0]])
+def test_budget_refuses_an_aperture_from_another_overdrive(taken):
+    other = characterisation()
+    if taken is None:
+        del other["aperture"]["overdrives_mv"]
+    else:
+        other["aperture"]["overdrives_mv"] = taken
+    with pytest.raises(characterise.CharacterisationError):
+        budget.terms(other)
 
 
 def test_budget_needs_the_supply_run():
@@ -42,8 +80,8 @@ def rc_edges_of_eye(threshold, band, tau=40.0, start=260.0, ui=500.0, vdd=1.2):
 def test_margins_of_an_rc_eye_at_its_centre(char):
     result = margins.margins(char, 8, 4, 31, 35)
     level = characterise.vref_levels(char)[31]
-    band = (4 + 25 + 14) / 2e3
-    shift = 3 * 7 / np.sqrt(2) / 1e3
+    band = (4 + 25 + 28) / 2e3
+    shift = budget.offset_each_mv() / 1e3
     lefts, rights = zip(*(rc_edges_of_eye(level + sign * shift, band) for sign in (1, -1)))
     position = 260 + 40 * np.log(2) + 250
     side = (20 + 25 + 2 + 10 + 20) / 2
@@ -81,6 +119,63 @@ def test_ber_falls_with_less_supply_jitter():
     assert np.isfinite(low) and low < high < 0
     assert assumed["sigma_v_mv"] == pytest.approx(np.hypot(2.0, 25 / 7))
     assert assumed["sigma_t_ps"] == pytest.approx(25 / 7)
+
+
+STEP = 1e-12
+
+
+def test_error_rate_of_a_square_eye_is_the_jitter_tail():
+    # margins of 1 V within 50 ps of the instant and -1 V beyond: P = 2 Q(50 / 7.5)
+    points = np.arange(-250, 251)
+    margin = np.where(np.abs(points) <= 50, 1.0, -1.0)[None, :].repeat(3, axis=0)
+    found = margins.log_error_rate(margin, STEP, 250, 0.0, 7.5e-12, 1e-3) / np.log(10)
+    assert found == pytest.approx(np.log10(2 * stats.norm.sf(50.5 / 7.5)), abs=0.05)
+
+
+def test_error_rate_follows_a_shift_to_the_nearer_edge():
+    points = np.arange(-250, 251)
+    margin = np.where(np.abs(points) <= 50, 1.0, -1.0)[None, :]
+    found = margins.log_error_rate(margin, STEP, 250, 20e-12, 7.5e-12, 1e-3) / np.log(10)
+    expected = np.log10(stats.norm.sf(30.5 / 7.5) + stats.norm.sf(70.5 / 7.5))
+    assert found == pytest.approx(expected, abs=0.05)
+    same = margins.log_error_rate(margin, STEP, 250, -20e-12, 7.5e-12, 1e-3) / np.log(10)
+    assert same == pytest.approx(expected, abs=0.05)
+
+
+def test_error_rate_of_a_flat_margin_is_the_noise_tail():
+    margin = np.full((2, 101), 30e-3)
+    found = margins.log_error_rate(margin, STEP, 50, 0.0, 1e-13, 4e-3) / np.log(10)
+    assert found == pytest.approx(np.log10(stats.norm.sf(7.5)), abs=0.01)
+
+
+def test_error_rate_counts_the_jitter_beyond_the_grid():
+    # an eye open over the whole grid of +-40 ps still fails when the jitter leaves it
+    margin = np.ones((1, 81))
+    found = margins.log_error_rate(margin, STEP, 40, 0.0, 10e-12, 1e-3) / np.log(10)
+    assert found == pytest.approx(np.log10(2 * stats.norm.sf(40.5 / 10)), abs=0.02)
+
+
+def test_error_rate_averages_bits_in_either_order():
+    points = np.arange(-100, 101)
+    good = np.where(np.abs(points) <= 60, 1.0, -1.0)
+    poor = np.where(np.abs(points) <= 30, 1.0, -1.0)
+    first = margins.log_error_rate(np.stack([good, poor]), STEP, 100, 0.0, 7.5e-12, 1e-3)
+    second = margins.log_error_rate(np.stack([poor, good]), STEP, 100, 0.0, 7.5e-12, 1e-3)
+    assert first == pytest.approx(second)
+    expected = np.log((2 * stats.norm.sf(60.5 / 7.5) + 2 * stats.norm.sf(30.5 / 7.5)) / 2)
+    assert first == pytest.approx(expected, abs=0.05)
+
+
+def test_error_rate_refuses_garbled_input():
+    margin = np.ones((2, 11))
+    broken = margin.copy()
+    broken[0, 3] = np.nan
+    with pytest.raises(ValueError):
+        margins.log_error_rate(broken, STEP, 5, 0.0, 1e-12, 1e-3)
+    with pytest.raises(ValueError):
+        margins.log_error_rate(margin[0], STEP, 5, 0.0, 1e-12, 1e-3)
+    with pytest.raises(ValueError):
+        margins.log_error_rate(margin, STEP, 5, 0.0, 0.0, 1e-3)
 
 
 def test_best_codes_take_the_widest_run_in_either_order():

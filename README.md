@@ -91,7 +91,7 @@ fixed read latency, through `rx_gearbox` (sent words 4 to 20, 272 bits).
 | Eye at the RX bump, 4 mm | 1135 mV, 0.90 UI | 803 mV, 0.77 UI | 1247 mV, 0.91 UI | |
 | Latency, both channels | 4 word clocks | 4 | 4 | at most 4, equal at every corner |
 | FIFO write-to-read slack, 8 / 4 mm | 5.06 / 5.12 ns | 4.85 / 4.85 ns | 4.73 / 4.81 ns | positive |
-| Lane's own setup / hold, 8 mm | 0.23 / 0.44 UI | 0.30 / 0.49 UI | 0.40 / 0.48 UI | (transistor figure beside the model's margins) |
+| Lane's own setup / hold at the sampling instant, 8 mm | TBD | TBD | TBD | at least 0.15 UI (own rows) |
 | Lane's own setup / hold, 4 mm | 0.35 / 0.51 UI | 0.29 / 0.45 UI | 0.42 / 0.51 UI | |
 | Energy per bit, 8 mm | 1.40 pJ | 1.34 pJ | 1.66 pJ | at most 8 pJ at tt (stretch 5 pJ) |
 | Model against lane, eye height / width, 8 mm | 13.6 / 8.8 % | 3.7 / 9.9 % | 5.6 / 5.6 % | within 20 % |
@@ -101,10 +101,10 @@ No rate is claimed from these runs: 272 bits prove only that the lane carries da
 at tt splits into 0.16 pJ for the serialiser, 0.58 pJ for the driver and its wire (one segment), 0.26 pJ for the
 two slicers, 0.02 pJ for the two demuxes and 0.38 pJ for one eighteenth of the strobe path.
 
-The lane's own setup and hold are read from its waveforms (slicer clock against the crossings of rx_in through
-Vref, every bit, no jitter or aperture). They are read at the clock pin, not at the slicer's sampling instant, so
-they are not yet the figures that the model's margins should be compared with (design review, second review of
-the landed slice, Q5).
+The lane's own setup and hold are read from its waveforms: every slicer clock edge plus the corner's sampling
+delay (the middle of the slicer's aperture from the aperture run of the same bench) against the crossings of
+rx_in through Vref, every bit, no jitter and no aperture width. They are the project's own rows, at least
+0.15 UI at every corner, so a lane that training centres badly fails even while its bits pass.
 
 ### Blocks and the model (transistors and the model)
 
