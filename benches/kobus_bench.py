@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from kobus import channel, lane, sim  # noqa: E402
 from model import bench as model_bench  # noqa: E402
+from model import characterise  # noqa: E402
 
 
 def say(name, value):
@@ -154,6 +155,9 @@ def lane_bench():
     char = model_bench.prepare(sub(folder, "model"), header, netlists, corner_name, corner, note,
                                jobs=2 * lane.parallel_jobs())
     tables = model_bench.write_tables(char, sub(folder, "model"))
+    record = sub(folder, "model") / "characterisation.json"
+    characterise.write_case(record, {**characterise.coarse(char),
+                                     "generator": f"written by the lane bench at {corner_name} for reading by hand"})
 
     # the RTL sequencer trains each channel on its table
     codes = {}
@@ -191,6 +195,20 @@ def lane_bench():
         say(f"latency_{length}mm_words", replay["latency_words"])
         say(f"latency_{length}mm_shift_words", replay["shift_words"])
         say(f"write_to_read_slack_{length}mm_ns", replay["slack_ns"])
+
+    # the model's slicer clocks against the lane's, at the clock pin
+    from model import agreement
+
+    for length, run in runs.items():
+        strength, _, delay_code = codes[length]
+        try:
+            found = agreement.clock_offsets(char, run["waves"]["time"], run["waves"]["ck_even"], run["waves"]["ck_odd"],
+                                            vdd, length, strength, delay_code, lane.SETTLE)
+        except ValueError as error:
+            note(f"{length} mm: no clock comparison: {error}")
+            continue
+        for phase, value in found.items():
+            say(f"model_{phase}_clock_error_{length}mm_ps", value)
 
     # the model's eye against the 8 mm lane's, same bits
     waves = runs[8]["waves"]

@@ -789,6 +789,23 @@ A pad fault that moved nothing
    ``faults`` in ``signoff/pending`` says so. The delay deck's stop rule, which a slow strobe receiver
    defeats at ss, is noted here and not changed.
 
+A fault that training cannot buy back
+   Training answers a larger charged term with a stronger driver, so a slip on a margin row is caught only
+   if even four segments cannot restore the margins. On the committed typical case (model only), the even
+   clock had to come about 250 ps late, or the aperture grow to about 300 ps, before training ended in its
+   margin failure. Three slips of the slicer were screened on the aperture deck at ss (schematic, overdrives
+   from the eye's edge): the tail NMOS at a tenth of its width left the 28 mV decision undecided at the
+   search's early end, and the latch NMOS pair at a tenth missed early data, so both would stop the bench,
+   which is no catch. The local clock inverter's NMOS at a tenth (0.2 um for 2 um) makes ckb fall late, so
+   the PMOS half integrates late and a 28 mV input must cross 254 ps before the clock. Its aperture is
+   312 ps at ss against 152 ps, but only 21.1 and 18.8 ps at tt and ff (18.8 and 15.6 ps clean), where ckb
+   still falls in time.
+
+   Planted on a copy as ``slicer_clock_inverter`` and run through ``blocks`` at ss with ``signoff sim``
+   (schematic), training ended in its margin failure at both lengths, and the bench printed the margins at
+   the model's best codes at strength 4: 0.066 / 0.039 UI over 8 mm and 0.070 / 0.060 UI over 4 mm, against
+   0.180 / 0.209 and 0.189 / 0.230 UI on the clean copy. The fault is aimed at ``hold_8mm``, the lowest.
+
 Sampling point against the lane's own eye
    In the whole check after the strobe and pulse-history runs (``signoff run`` on a clean clone, schematic,
    352 bits a lane) every lane carried its bits without error, and at ff the trained codes now sample near

@@ -230,10 +230,11 @@ those of one reader of the work planned after it (N1 to N5).
      - ``blocks`` prints the margins at the model's best codes when training ends in a failure code, and at
        the codes with the fewest errors when no code passes at all. The planted fault ``dac_tap_swap`` (two DAC
        taps swapped, which fails ``vref_monotonic`` and which first showed that the model stopped on such
-       a DAC) was proved on a copy of the project with ``signoff sim`` before it was committed. No planted
-       fault on a margin row is written: of the three slips tried, one moved the margins too little and two
-       were bought back by training's choice of strength or broke a block run (design notes, Bench runs),
-       so ``faults`` stays in ``signoff/pending``.
+       a DAC) was proved on a copy of the project with ``signoff sim`` before it was committed. Of the first
+       three slips tried on a margin row, one moved the margins too little and two were bought back by
+       training's choice of strength or broke a block run. The fourth fault, ``slicer_clock_inverter`` (the
+       slicer's local clock inverter NMOS at a tenth of its width), widens the aperture at ss beyond what
+       four segments restore, and is aimed at ``hold_8mm`` (design notes, Bench runs).
    * - N3
      - Latency measured in ns cannot hold both latency rows.
      - Moderate

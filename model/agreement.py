@@ -9,6 +9,7 @@ from model import characterise, edges
 
 LENGTH = 8
 SEARCH_PS = (0, 3000)
+UI_PS = txbench.UI * 1e12
 
 
 def bump_waveform(char, bits, times, strength, length=LENGTH):
@@ -48,3 +49,27 @@ def compare(char, time, bump, bits, threshold, strength, start, length=LENGTH):
             "lane_height_v": lane_eye["height_v"], "lane_width_ui": lane_eye["width_ui"],
             "height_error_pct": error_pct(model_eye["height_v"], lane_eye["height_v"]),
             "width_error_pct": error_pct(model_eye["width_ui"], lane_eye["width_ui"])}
+
+
+def clock_offsets(char, time, ck_even, ck_odd, vdd, length, strength, delay_code, start):
+    """The model's slicer clock edges less the lane's, both at the clock pin (ps), median over the lane's edges.
+
+    Both are folded onto the bench ck1 grid of the lane's bits, so a whole UI between them
+    does not count. The model's phases carry the slicer's sampling delay, which is taken off.
+    """
+    from kobus.rxclock import edge_times
+    from model import timing
+
+    even, odd = timing.clock_phases_ps(char, length, strength)
+    sampling = char["aperture"]["sampling_ps"]
+    grid = float(characterise.bit_starts(0))
+    found = {}
+    for name, clock, phase in (("even", ck_even, even), ("odd", ck_odd, odd)):
+        rises = edge_times(time, clock, vdd / 2, True)
+        rises = rises[rises >= start]
+        if rises.size == 0:
+            raise ValueError(f"no {name} clock edge after {start:.3e} s")
+        model_ps = phase[delay_code] - sampling
+        differences = (model_ps - (rises - grid) * 1e12 + UI_PS / 2) % UI_PS - UI_PS / 2
+        found[name] = float(np.median(differences))
+    return found

@@ -259,3 +259,28 @@ def test_dac_out_of_order_still_gives_margins():
     assert terms["Vref quantisation"] == pytest.approx(2000 * 3 * lsb, rel=1e-6)
     found = margins.margins(char, 8, 4, 12, 100)
     assert np.isfinite(found["setup_ui"]) and np.isfinite(found["hold_ui"])
+
+
+def test_clock_offsets_of_the_model_against_the_lane():
+    from model import timing
+
+    char = characterisation()
+    sampling = char["aperture"]["sampling_ps"] = 40.0
+    even, odd = timing.clock_phases_ps(char, 8, 4)
+    grid = float(characterise.bit_starts(0))
+    t = np.arange(0, 40e-9, 2e-12)
+
+    def clock(phase_ps, shift_ps):
+        # rising edges every 2 UI, 20 ps ramps, at the model's pin edge plus shift
+        first = grid + (phase_ps - sampling + shift_ps) * 1e-12
+        rises = first + 1e-9 * np.arange(-3, 40)
+        level = np.zeros_like(t)
+        for rise in rises:
+            level = np.maximum(level, np.clip((t - rise) / 20e-12 + 0.5, 0, 1) * (t < rise + 0.5e-9))
+        return 1.2 * level
+
+    found = agreement.clock_offsets(char, t, clock(even[35], 30.0), clock(odd[35], -12.0), 1.2, 8, 4, 35, 5e-9)
+    assert found["even"] == pytest.approx(-30.0, abs=1.0)
+    assert found["odd"] == pytest.approx(12.0, abs=1.0)
+    with pytest.raises(ValueError):
+        agreement.clock_offsets(char, t, np.zeros_like(t), clock(odd[35], 0.0), 1.2, 8, 4, 35, 5e-9)

@@ -127,12 +127,14 @@ Run: the `blocks` bench of the same whole check at tt, ss and ff.
 | Training time (model and logic) | 36.8 us | 67.5 us | 37.9 us | |
 
 The margins are those of the worse slicer at the codes the RTL sequencer trained to, read from a peak-distortion
-eye that carries the pulse-history corrections, with every budget term charged: slicer aperture (15.6 ps at tt from the aperture deck), the strobe path against 25 mV of stated supply
-noise (52 ps at tt, 79 ps at ss), strobe_rx duty error, skew across the slice, one delay step each side, and on
-the voltage side an assumed slicer offset sigma of 7 mV (no mismatch run yet), one Vref step each side, kickback
-ripple, 25 mV of supply noise and 14 mV of thermal noise. The BER estimate assumes Gaussian noise of 4.1 mV sigma
-and Gaussian jitter of 7.5 ps sigma at tt on top of those fixed terms. It truncates the jitter at 5 sigma, so
-its figures mean little until that is mended (design review, Q6).
+eye that carries the pulse-history corrections, with every budget term charged. On the timing side: the slicer
+aperture, taken from the overdrive that the budget leaves at the eye's edge (about 28 mV at every corner), the
+strobe path against 25 mV of stated supply noise, strobe_rx duty error, skew across the slice and one delay step
+each side. On the voltage side: the worst of the 36 slicers on the one Vref ladder (half the 99.865 % range of 36
+offsets of a stated 7 mV sigma, 23.3 mV a side, no mismatch run yet), one Vref step each side, kickback ripple,
+25 mV of supply noise and thermal noise of 2 mV sigma at 7 sigma a side. The BER estimate adds Gaussian noise of
+4.1 mV sigma and Gaussian jitter (the strobe path's share of the supply noise, 7.5 ps sigma at tt) to those fixed
+terms, and follows the jitter across the whole UI.
 
 Plots: `doc/plots/channel_loss.png` (channel model), `doc/plots/delay_line.png` (delay line at tt, 48 codes,
 extracted, written by `python3 benches/kobus_bench.py blocks` run outside signoff after `make extract`),
