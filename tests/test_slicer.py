@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -153,3 +155,63 @@ def test_cold_decision_missing_or_garbled_waveform_fails():
     garbled = dict(waves, **{"v(q0)": np.where(waves["time"] > 3e-9, np.nan, waves["v(q0)"])})
     with pytest.raises(ValueError):
         slicer.reduce_cold(garbled, VDD)
+
+
+# the slicer netlist itself
+
+NETLIST = Path(__file__).resolve().parents[1] / "circuits" / "rx_slicer.spice"
+
+
+def slicer_devices():
+    devices = {}
+    for line in NETLIST.read_text().splitlines():
+        if not line.startswith("XM"):
+            continue
+        fields = line.split("$")[0].split()
+        values = dict(field.split("=") for field in fields[6:])
+        devices[fields[0]] = {"nodes": fields[1:5], "model": fields[5],
+                              **{key: float(value.rstrip("up")) for key, value in values.items()}}
+    return devices
+
+
+def on_grid(value, step=0.01):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def test_slicer_ports_keep_their_order():
+    assert ".subckt rx_slicer in ref ck q qb vdd vss" in NETLIST.read_text()
+
+
+def test_slicer_devices_every_size_has_a_reason():
+    lines = [line for line in NETLIST.read_text().splitlines() if line.startswith("XM")]
+    assert lines
+    assert all("$" in line and line.split("$")[1].strip() for line in lines)
+
+
+def test_slicer_sizes_on_grid_and_fingers_wide_enough():
+    for name, device in slicer_devices().items():
+        assert on_grid(device["w"]) and on_grid(device["l"]), name
+        assert device["w"] / device["ng"] >= 0.3 - 1e-9, name
+
+
+def test_slicer_diffusion_follows_width_and_fingers():
+    for name, device in slicer_devices().items():
+        ng = int(device["ng"])
+        finger = device["w"] / ng
+        regions = [0.34] + [0.38] * (ng - 1) + [0.34]
+        sources, drains = regions[0::2], regions[1::2]
+        assert device["as"] == pytest.approx(sum(finger * r for r in sources), abs=1e-3), name
+        assert device["ad"] == pytest.approx(sum(finger * r for r in drains), abs=1e-3), name
+        assert device["ps"] == pytest.approx(sum(2 * (finger + r) for r in sources), abs=1e-3), name
+        assert device["pd"] == pytest.approx(sum(2 * (finger + r) for r in drains), abs=1e-3), name
+
+
+def test_slicer_precharges_p_and_n_to_full_vdd():
+    # an NMOS precharge leaves p and n apart by the previous decision
+    devices = slicer_devices()
+    for node in ("p", "n"):
+        loads = [device for device in devices.values() if node in (device["nodes"][0], device["nodes"][2])
+                 and device["nodes"][1] == "ck"]
+        assert any(device["model"] == "sg13_lv_pmos" and "vdd" in device["nodes"] for device in loads), node
+        assert not any(device["model"] == "sg13_lv_nmos" and device["nodes"][0] == "vdd"
+                       and device["nodes"][2] == node for device in devices.values()), node
