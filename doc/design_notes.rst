@@ -114,12 +114,17 @@ Longer NMOS pair for the cold mid-rail
    resolves 5 mV at ref 50 % in 427 ps at this corner. With the present latch, 4.8 um at L=0.3 took 442 ps and
    6.6 um at L=0.2 431 ps. A 7 um pair at L=0.2 took 420 ps but put 12.6 fC of kickback on ``ref`` at ff.
 
-Overdrive sweep with the longer pair
-   With the slicer in the tree, ``kobus.rxclock.characterise`` gives demux_ok = 1 at ss (setup 516 ps, hold
-   317 ps) and ff (505 ps, 407 ps). ``kobus.rxclock.overdrive_sweep`` at ss still fails the 5 mV channel
-   (4 slicer errors, as the old slicer did with 10, which also failed the full-swing channel), and at ff the
-   run stops with "no slicer output edges", so one channel's slicer never moved. The cause is not yet found.
-   The slicer also puts 12.3 fC of kickback on ``ref`` at ff, above the 12 fC the DAC's decoupling is sized for.
+Overdrive sweep
+   With the present slicer, ``kobus.rxclock.characterise`` gives demux_ok = 1 at ss (setup 505 ps, hold
+   337 ps) and ff (505 ps, 415 ps), where the longer-pair slicer gave 516/317 ps and 505/407 ps. On
+   ``kobus.rxclock.overdrive_sweep`` the 20 mV, 100 mV and full-swing channels pass at ss and ff. At ss the
+   5 mV channel fails with 10 slicer errors in 54 decisions (4 for the longer-pair slicer, 10 for the old one).
+   At ff the run stops with "no slicer output edges", because both slicers of the 5 mV channel decide 0
+   every time. Each data source on that deck is 200 Ohm with no decoupling, while ``ref`` has 100 Ohm and
+   2 pF, so the kickback moves the data node and not ``ref`` during the decision. At ff that is more than
+   the 5 mV overdrive. With a 20 Ohm data source the ff sweep passes every channel, and the 5 mV channel
+   has 5 slicer errors in 52 decisions. The lane sees the same effect through pad_esd_rx (see Kickback
+   through the source resistance).
 
 Double-tail attempt
    A double-tail latch was tried at the same corner: the pair drains precharged to VDD by PMOS on ck, the PMOS
