@@ -103,7 +103,8 @@ def judge_edges(result, run):
 def judge_trained(result, extra=""):
     run = margins(result) if result["trained"] else None
     passed = bool(result["trained"] and run and min(run["setup_ui"], run["hold_ui"]) >= MARGIN_UI
-                  and result["latency_words"] == logic.FIXED_LATENCY and judge_edges(result, run))
+                  and result["latency_words"] == logic.FIXED_LATENCY and result["latency_changes"] == 0
+                  and judge_edges(result, run))
     if run:
         text = (f"setup={run['setup_ui']:.3f}UI hold={run['hold_ui']:.3f}UI "
                 f"table_run={run['first']}..{run['last']} ")
@@ -358,7 +359,8 @@ def judge_ramp(result):
     run = margins(result, shift) if result["trained"] else None
     passed = bool(result["trained"] and run and result["traffic_errors"] == 0 and result["retrains"] == 0
                   and result["recentres"] > 0 and min(run["setup_ui"], run["hold_ui"]) >= MARGIN_UI
-                  and result["latency_words"] == logic.FIXED_LATENCY and result["moves_without_grant"] == 0)
+                  and result["latency_words"] == logic.FIXED_LATENCY and result["latency_changes"] == 0
+                  and result["moves_without_grant"] == 0)
     text = (f"drift={result['strobe_ps_end'] - result['insertion_ps'] - result['insertion_shift_ps']:.0f}ps "
             f"at {RAMP_PS_PER_US}ps/us recentres={result['recentres']} traffic_errors={result['traffic_errors']} "
             f"retrains={result['retrains']} read_position={result['read_position']} "
@@ -373,7 +375,7 @@ def judge_step(result):
     run = margins(result, shift) if result["trained"] else None
     passed = bool(result["trained"] and result["retrains"] >= 1 and result["slip"] and run
                   and min(run["setup_ui"], run["hold_ui"]) >= MARGIN_UI
-                  and result["latency_words"] == logic.FIXED_LATENCY)
+                  and result["latency_words"] == logic.FIXED_LATENCY and result["latency_changes"] == 0)
     return passed, (f"step={SUPPLY_SHIFT_PS:.0f}ps slip={int(result['slip'])} retrains={result['retrains']} "
                     f"traffic_errors={result['traffic_errors']} latency={result['latency_words']} " + codes_text(result))
 

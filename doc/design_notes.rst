@@ -644,6 +644,14 @@ Logic bench CPU
    trainings took 0.11 and 0.16 CPU s and trained to 0.217 / 0.232 UI over 8 mm and 0.336 / 0.341 UI over
    4 mm (model).
 
+Latency judged on a word taken during a probe
+   With the slicer's second mend the typical case trains in 4,576 word clocks over 8 mm instead of 4,421, and
+   two drift cases (``drift_step_4mm``, ``run_near_end_8mm``) then reported a latency of -1. The testbench kept
+   the latency of the last word only, and a word taken while a probe holds the codes at the eye's edge can
+   match no word sent, which is expected. Over a run the latency had flipped between 4 and -1 730 times. The
+   testbench now counts such words apart (``unmatched_words``) and keeps the latency of the last word that
+   matched, and the judges also require that the latency never changed. Both cases pass, with no change.
+
 Model
 -----
 
@@ -840,18 +848,26 @@ A fault that training cannot buy back
    Training answers a larger charged term with a stronger driver, so a slip on a margin row is caught only
    if even four segments cannot restore the margins. On the committed typical case (model only), the even
    clock had to come about 250 ps late, or the aperture grow to about 300 ps, before training ended in its
-   margin failure. Three slips of the slicer were screened on the aperture deck at ss (schematic, overdrives
-   from the eye's edge): the tail NMOS at a tenth of its width left the 28 mV decision undecided at the
-   search's early end, and the latch NMOS pair at a tenth missed early data, so both would stop the bench,
-   which is no catch. The local clock inverter's NMOS at a tenth (0.2 um for 2 um) makes ckb fall late, so
-   the PMOS half integrates late and a 28 mV input must cross 254 ps before the clock. Its aperture is
-   312 ps at ss against 152 ps, but only 21.1 and 18.8 ps at tt and ff (18.8 and 15.6 ps clean), where ckb
-   still falls in time.
+   margin failure. Slips of the slicer were screened on the aperture deck at tt, ss and ff (schematic,
+   overdrives from the eye's edge).
 
-   Planted on a copy as ``slicer_clock_inverter`` and run through ``blocks`` at ss with ``signoff sim``
-   (schematic), training ended in its margin failure at both lengths, and the bench printed the margins at
-   the model's best codes at strength 4: 0.066 / 0.039 UI over 8 mm and 0.070 / 0.060 UI over 4 mm, against
-   0.180 / 0.209 and 0.189 / 0.230 UI on the clean copy. The fault is aimed at ``hold_8mm``, the lowest.
+   With the first mended slicer (NMOS precharge of p and n), the local clock inverter's NMOS at a tenth of
+   its width made ckb fall late and the aperture 312 ps at ss. Planted on a copy and run through ``blocks``
+   at ss with ``signoff sim``, training ended in its margin failure and the bench printed 0.066 / 0.039 UI
+   over 8 mm at strength 4. With p and n precharged by PMOS on ck the same slip gives 25.8, 9.4 and 7.0 ps
+   at ss, tt and ff, the clean figures, so it was dropped. On the final slicer, the PMOS tail at a tenth
+   and the ckb inverter's PMOS at a tenth gave nothing or 157 ps at tt only, and the p/n precharge ten times
+   too long gave 87 ps at ss, all bought back by strength. The slips that matter (the NMOS tail at a tenth,
+   the latch pair at a tenth, the x/y resets ten times too long, one p/n precharge ten times too long) leave
+   the 28 mV decision undecided or wrong at the search's early end, where the deck used to stop the bench,
+   which is no catch.
+
+   A slicer that cannot take the eye edge's overdrive even from data settled 250 ps before its clock has no
+   aperture to speak of, so the aperture run now lists such a case as unresolved and charges the whole search
+   (600 ps), and the bench goes on to print the margins. The fault ``slicer_tail_width`` writes the NMOS tail
+   at 1.2 um for 12 um. On the aperture deck it gives 23.4 ps at tt and 14.1 ps at ff, which training buys
+   back, and at ss the 28 mV rising case stays undecided (0.76 V at the end of the run). It is aimed at
+   ``hold_8mm``.
 
 Sampling point against the lane's own eye
    In the whole check after the strobe and pulse-history runs (``signoff run`` on a clean clone, schematic,

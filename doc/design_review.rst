@@ -504,7 +504,9 @@ the repair work that followed added P1 to P4. Rows Q11 to Q13, P1 and P4 belong 
      - Serious
      - The aperture run takes its smallest overdrive from the budget's band with the corner's measured Vref
        ripple (``model.budget.aperture_overdrives_mv``), and the budget refuses an aperture from another
-       overdrive. The search runs from -250 to 350 ps so that a slow slicer gives a figure, not a stop.
+       overdrive. The search runs from -250 to 350 ps, and a case that cannot decide inside it is charged the
+       whole search, so that a slicer too slow for the eye's edge fails the margins instead of stopping the
+       bench. The slicer was mended for this (Q10): at ss its aperture from 28 mV went from 153 to 28 ps.
      - The margin rows at every corner; ``test_aperture_from_the_eye_edge_overdrive``,
        ``test_budget_refuses_an_aperture_from_another_overdrive``, ``test_aperture_overdrives_follow_the_dac_run``.
    * - Q8
@@ -525,9 +527,11 @@ the repair work that followed added P1 to P4. Rows Q11 to Q13, P1 and P4 belong 
      - At ss, 1.14 V and -40 C with ref at half the supply the slicer did not resolve 5 mV, and 20 mV took
        about 500 ps.
      - Serious
-     - The NMOS input pair moved to L = 0.25 um and the latch NMOS and the p/n precharge to L = 0.2 um, where
-       SG13G2's NMOS draws two to four times the current a micron of width near threshold (design notes,
-       Receiver). The slicer now resolves every cold 5 mV decision; see the row for its time.
+     - The NMOS input pair moved to L = 0.25 um and the latch NMOS to L = 0.2 um, where SG13G2's NMOS draws
+       two to four times the current a micron of width near threshold; p and n are precharged to full VDD by
+       PMOS, which removed the memory of the previous input that had widened the aperture at ss; the latch and
+       its loads were made small (design notes, Receiver). 5 mV at half the supply now takes 427 ps when cold
+       (slicer deck, schematic), inside the row's 450 ps.
      - The project's own rows ``slicer_cold_resolves`` and ``slicer_cold_decision`` (``blocks`` at ss runs
        one slicer deck at -40 C).
    * - Q11, Q12, Q13, P1, P4

@@ -40,7 +40,7 @@ REGISTERS = ("control", "seed", "min_strength", "interval", "status", "strength"
              "window_errors", "transitions", "traffic_errors", "retrains", "recentres", "read_position", "centre",
              "drift_budget", "timeout", "unchecked_words", "strength_flags")
 BENCH_KEYS = ("time_ns", "timed_out", "trained_cycles", "first_trained_ns", "reset_release_ns", "ended_words",
-              "latency_words", "latency_changes", "strobe_ps_end")
+              "latency_words", "latency_changes", "unmatched_words", "strobe_ps_end")
 CONTROLLER_KEYS = ("words_carried", "word_errors", "bit_errors", "valid_mismatches", "paused_words", "pauses",
                    "longest_pause", "moves_without_grant", "windows_without_grant", "words_after_step",
                    "errors_after_step", "errors_after_retrain", "max_transitions", "over_limit", "unchecked_at_ns",
@@ -430,6 +430,7 @@ def train(table_path, workdir, case=None, seed=1, simulator="verilator", build_d
         recentres=int(values["recentres"]), read_position=int(values["read_position"]),
         centre=int(values["centre"]),
         latency_words=int(values["latency_words"]), latency_changes=int(values["latency_changes"]),
+        unmatched_words=int(values["unmatched_words"]),
         time_ns=int(values["time_ns"]), sequencer_cycles=int(values["trained_cycles"]), insertion_ps=insertion, insertion_shift_ps=shift,
         strobe_ps_end=values["strobe_ps_end"], run_dir=str(run_dir), table=table, delays=delays,
         drift_budget=int(values["drift_budget"]), timeout=int(values["timeout"]),

@@ -111,6 +111,10 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     note(f"characterisation written to {record}; no bench reads it")
     say("strobe_ps_per_mv", char["supply"]["ps_per_mv"])
     say("aperture_overdrive_mv", char["aperture"]["overdrives_mv"][0])
+    unresolved = char["aperture"].get("unresolved") or {}
+    say("aperture_unresolved_cases", len(unresolved))
+    for case, reason in unresolved.items():
+        note(f"aperture case {case} did not resolve in the search ({reason}); the whole search is charged")
     say("slicer_sampling_ps", char["aperture"]["sampling_ps"])
     for name, seconds in char["cpu_s"].items():
         say(f"model_run_{name}_cpu_s", seconds)

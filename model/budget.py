@@ -39,7 +39,10 @@ class Term:
 
 
 def range_probability(count, spread):
-    """P(range of count unit normal samples <= spread): count times the integral of phi(x) (Phi(x + spread) - Phi(x))^(count - 1)."""
+    """P(range of count unit normal samples <= spread).
+
+    count times the integral of phi(x) (Phi(x + spread) - Phi(x))^(count - 1) over x.
+    """
     if count < 2 or spread < 0:
         raise ValueError("a range needs two samples and a spread of at least 0")
 
@@ -113,13 +116,16 @@ def terms(char, delay_code=None, vref_code=None):
         raise characterise.CharacterisationError(
             f"aperture taken from {taken[0] if taken else 'an unknown overdrive'} mV, the budget leaves "
             f"{edge:.1f} mV at the eye's edge")
+    unresolved = char["aperture"].get("unresolved") or {}
     line_skew = float(np.max(np.abs(fall - rise))) if delay_code is None else float(abs(fall[delay_code]
                                                                                       - rise[delay_code]))
     code_text = "all codes" if delay_code is None else f"code {delay_code}"
     return [
         Term("slicer aperture", "timing", char["aperture"]["aperture_ps"],
              f"rx_slicer aperture deck: spread of the decision flip time over {taken[0]:g} to {taken[-1]:g} mV, "
-             "both directions, from the overdrive left at the eye's edge", seen_in_training=True),
+             "both directions, from the overdrive left at the eye's edge"
+             + (f"; the whole search, since {', '.join(unresolved)} did not resolve in it" if unresolved else ""),
+             seen_in_training=True),
         Term("strobe path against supply noise", "timing", supply["ps_per_mv"] * SUPPLY_NOISE_MV,
              f"supply-step deck at code {supply['code']}: {supply['ps_per_mv']:.2f} ps/mV times "
              f"{SUPPLY_NOISE_MV:g} mV peak to peak (stated)", seen_in_training=True),

@@ -577,7 +577,10 @@ def aperture(folder, header, netlists, corner, overdrives):
     """Time of the data crossing, against the slicer clock, at which each decision flips.
 
     Bisection over APERTURE_ROUNDS short runs, all overdrives (mV) and both directions in
-    each. The aperture is the spread of the flip times over overdrives and directions.
+    each. The aperture is the spread of the flip times over overdrives and directions. A
+    case whose decision is wrong or undecided at an end of the search has no flip inside
+    it, so the slicer cannot take that overdrive in time: the aperture is then the whole
+    search and the case is listed as unresolved.
     """
     vdd = corner["vdd"]
     folder = Path(folder)
@@ -590,12 +593,15 @@ def aperture(folder, header, netlists, corner, overdrives):
     late = dict.fromkeys(cases, APERTURE_SEARCH[1])
     cpu = 0.0
     clock_cross = None
+    unresolved = {}
     for round_ in range(APERTURE_ROUNDS + 1):
         # the first round checks both ends of the search
         if round_ == 0:
             trials = [(case, "early", early[case]) for case in cases] + [(case, "late", late[case]) for case in cases]
         else:
-            trials = [(case, "mid", 0.5 * (early[case] + late[case])) for case in cases]
+            trials = [(case, "mid", 0.5 * (early[case] + late[case])) for case in cases if case not in unresolved]
+        if not trials:
+            break
         data_file = folder / f"aperture_{round_}.txt"
         text, vectors = aperture_deck(header, netlists, vdd, [(*case, offset) for case, _, offset in trials], data_file)
         deck = folder / f"aperture_{round_}.cir"
@@ -614,22 +620,29 @@ def aperture(folder, header, netlists, corner, overdrives):
 
             # near the flip time the slicer resolves slowly, so only the ends of the search must be clean
             if kind != "mid" and abs(level - vdd / 2) < 0.3 * vdd:
-                raise CharacterisationError(f"slicer output undecided ({level:.3f} V) at {case}, {kind}")
+                unresolved.setdefault(case, f"output undecided ({level:.3f} V) with the data {kind}")
+                continue
             new = (level > vdd / 2) == case[1]
             if kind == "early" and not new:
-                raise CharacterisationError(f"data well before the clock is missed at {case}")
+                unresolved.setdefault(case, "data well before the clock missed")
             if kind == "late" and new:
-                raise CharacterisationError(f"data well after the clock is taken at {case}")
+                unresolved.setdefault(case, "data well after the clock taken")
             if kind == "mid":
                 if new:
                     early[case] = offset
                 else:
                     late[case] = offset
-    flips = {case: 0.5 * (early[case] + late[case]) - clock_cross for case in cases}
-    values = np.array(list(flips.values()))
+    def name(case):
+        return f"{case[0]:g}mv_{'rise' if case[1] else 'fall'}"
+
+    flips = {case: 0.5 * (early[case] + late[case]) - clock_cross for case in cases if case not in unresolved}
+    if unresolved:
+        values = np.array(APERTURE_SEARCH) - clock_cross
+    else:
+        values = np.array(list(flips.values()))
     return {"aperture_ps": 1e12 * float(np.ptp(values)), "sampling_ps": 0.5e12 * float(values.min() + values.max()),
-            "flip_ps": {f"{overdrive:g}mv_{'rise' if rising else 'fall'}": 1e12 * value
-                        for (overdrive, rising), value in flips.items()},
+            "flip_ps": {name(case): 1e12 * value for case, value in flips.items()},
+            "unresolved": {name(case): reason for case, reason in unresolved.items()},
             "overdrives_mv": list(overdrives),
             "resolution_ps": 1e12 * (APERTURE_SEARCH[1] - APERTURE_SEARCH[0]) / 2 ** APERTURE_ROUNDS,
             "cpu_s": cpu}

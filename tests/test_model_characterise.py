@@ -146,18 +146,27 @@ def test_aperture_is_the_spread_of_flip_times(tmp_path, monkeypatch):
     clock = 2.1e-9 - characterise.APERTURE_CLOCK[1]
     assert figures["aperture_ps"] == pytest.approx(75.0, abs=2 * figures["resolution_ps"])
     assert figures["overdrives_mv"] == list(OVERDRIVES)
+    assert figures["unresolved"] == {}
     assert figures["flip_ps"]["28.5mv_rise"] == pytest.approx(1e12 * (20e-12 - clock), abs=figures["resolution_ps"])
     assert figures["sampling_ps"] == pytest.approx(1e12 * (57.5e-12 - clock), abs=figures["resolution_ps"])
     assert figures["cpu_s"] == pytest.approx(characterise.APERTURE_ROUNDS + 1)
 
 
-def test_aperture_fails_when_the_search_does_not_hold_the_flip(tmp_path, monkeypatch):
+@pytest.mark.parametrize("flip, reason", [(400e-12, "after"), (-300e-12, "before")])
+def test_a_flip_outside_the_search_charges_the_whole_search(tmp_path, monkeypatch, flip, reason):
     cases = [(overdrive, rising) for overdrive in OVERDRIVES for rising in (True, False)]
     flips = {case: 50e-12 for case in cases}
-    flips[(100, False)] = 400e-12
+    flips[(100, False)] = flip
     fake_slicer(monkeypatch, flips)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES)
+    figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES)
+    span = 1e12 * (characterise.APERTURE_SEARCH[1] - characterise.APERTURE_SEARCH[0])
+    assert figures["aperture_ps"] == pytest.approx(span)
+    assert list(figures["unresolved"]) == ["100mv_fall"] and reason in figures["unresolved"]["100mv_fall"]
+    assert "100mv_fall" not in figures["flip_ps"] and len(figures["flip_ps"]) == len(cases) - 1
+
+
+def test_aperture_needs_overdrives(tmp_path, monkeypatch):
+    fake_slicer(monkeypatch, {})
     with pytest.raises(characterise.CharacterisationError):
         characterise.aperture(tmp_path, None, [], {"vdd": VDD}, ())
 

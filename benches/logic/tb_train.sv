@@ -372,8 +372,10 @@ module tb_train;
     end
 
     // latency seen from outside: pin 0's received word against the words that entered
+    // A probe moves the codes to the edges of the eye, so a word taken then may match
+    // nothing. Such words are counted apart and leave the latency as last seen.
     logic [15:0] sent [0:15];
-    int          latency = -1, latency_changes = 0, word_index = 0, reset_release_words = 0;
+    int          latency = -1, latency_changes = 0, unmatched_words = 0, word_index = 0, reset_release_words = 0;
     always @(posedge word_clk) begin
         #1;
         sent[word_index % 16] = dut.pin[0].transmit.held;
@@ -382,8 +384,10 @@ module tb_train;
             found = -1;
             for (int l = 1; l < 12; l++)
                 if (found < 0 && dut.rx_word[0] == sent[(word_index - l) % 16]) found = l;
-            if (found != latency) begin
-                latency_changes++;
+            if (found < 0)
+                unmatched_words++;
+            else if (found != latency) begin
+                if (latency >= 0) latency_changes++;
                 latency = found;
             end
         end
@@ -512,6 +516,7 @@ module tb_train;
         $fdisplay(f, "ended_words %0d", ended_words);
         $fdisplay(f, "latency_words %0d", latency);
         $fdisplay(f, "latency_changes %0d", latency_changes);
+        $fdisplay(f, "unmatched_words %0d", unmatched_words);
         $fdisplay(f, "strobe_ps_end %0.1f", insertion_ps + drift_now($realtime));
         $fdisplay(f, "words_carried %0d", words_carried);
         $fdisplay(f, "word_errors %0d", word_errors);
