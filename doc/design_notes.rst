@@ -791,6 +791,29 @@ Vref levels out of order stopped the model
    table, since each code's threshold is looked up by code. The model now only requires 64 finite levels,
    and the Vref quantisation term takes the size of the step whichever its sign.
 
+Margins with the mended terms
+   With the aperture from the eye edge's overdrive, thermal noise at 7 sigma a side, the offset of the worst
+   of 36 slicers and the BER over the jitter's tails, ``blocks`` was run at tt and ss with ``signoff sim``
+   (schematic, strobe_delay extracted) on each slicer. Codes are strength, Vref and delay over 8 mm.
+
+   "Before" is the last whole check with the old terms and the old slicer (aperture from 40 mV), "longer
+   pair" the slicer with its NMOS pair at L=0.25 um, "PMOS precharge" the final slicer.
+
+   ============== ====== ======== ============ ============= ============= =======
+   Slicer         Corner Aperture Codes, 8 mm  8 mm setup /  4 mm setup /  BER,
+                                               hold (UI)     hold (UI)     8 mm
+   ============== ====== ======== ============ ============= ============= =======
+   before         tt     15.6 ps  1, 30, 113   0.217 / 0.232 0.336 / 0.341 -646
+   before         ss     46.9 ps  2, 31, 29    0.261 / 0.267 0.247 / 0.239 -1135
+   longer pair    tt     18.8 ps  1, 30, 114   0.193 / 0.221 0.318 / 0.339 -75
+   longer pair    ss     152 ps   3, 31, 43    0.180 / 0.209 0.189 / 0.230 -34
+   PMOS precharge tt     9.4 ps   1, 30, 114   0.207 / 0.229 0.332 / 0.345 -82
+   PMOS precharge ss     28.1 ps  2, 31, 30    0.274 / 0.274 0.258 / 0.246 -62
+   ============== ====== ======== ============ ============= ============= =======
+
+   The BER figures before the mend counted no jitter beyond 5 sigma. With the slicer's 152 ps at ss,
+   training bought the margins back with a third segment over 8 mm and a second over 4 mm.
+
 Bench runs
 ----------
 
@@ -865,9 +888,23 @@ A fault that training cannot buy back
    A slicer that cannot take the eye edge's overdrive even from data settled 250 ps before its clock has no
    aperture to speak of, so the aperture run now lists such a case as unresolved and charges the whole search
    (600 ps), and the bench goes on to print the margins. The fault ``slicer_tail_width`` writes the NMOS tail
-   at 1.2 um for 12 um. On the aperture deck it gives 23.4 ps at tt and 14.1 ps at ff, which training buys
-   back, and at ss the 28 mV rising case stays undecided (0.76 V at the end of the run). It is aimed at
-   ``hold_8mm``.
+   at 1.2 um for 12 um. Planted on copies and run through ``blocks`` at each corner with ``signoff sim``
+   (schematic), it gave:
+
+   ====== ============ =============================== ===============================
+   Corner Aperture     Margins 8 mm, setup / hold (UI) Margins 4 mm, setup / hold (UI)
+   ====== ============ =============================== ===============================
+   tt     23.4 ps      0.196 / 0.228 (clean 0.207 /    0.324 / 0.333 (clean 0.332 /
+                       0.229)                          0.345)
+   ss     unresolved,  -0.631 / 0.162 (clean 0.274 /   0.012 / -0.460 (clean 0.258 /
+          600 ps       0.274)                          0.246)
+   ff     14.1 ps      0.344 / 0.342                   0.387 / 0.404
+   ====== ============ =============================== ===============================
+
+   At tt and ff training buys the wider aperture back. At ss the 28 mV rising case stays undecided (0.76 V
+   at the end of its run), training finds no passing point at either length, and the bench prints the
+   margins at the codes with the fewest errors at strength 4. The cold row fails there too (614 ps). The
+   fault is aimed at ``setup_8mm``, which it fails at ss by the most.
 
 Sampling point against the lane's own eye
    In the whole check after the strobe and pulse-history runs (``signoff run`` on a clean clone, schematic,

@@ -232,9 +232,10 @@ those of one reader of the work planned after it (N1 to N5).
        taps swapped, which fails ``vref_monotonic`` and which first showed that the model stopped on such
        a DAC) was proved on a copy of the project with ``signoff sim`` before it was committed. Of the first
        three slips tried on a margin row, one moved the margins too little and two were bought back by
-       training's choice of strength or broke a block run. The fourth fault, ``slicer_clock_inverter`` (the
-       slicer's local clock inverter NMOS at a tenth of its width), widens the aperture at ss beyond what
-       four segments restore, and is aimed at ``hold_8mm`` (design notes, Bench runs).
+       training's choice of strength or broke a block run. The fourth fault, ``slicer_tail_width`` (the
+       slicer's NMOS tail at a tenth of its width), leaves the eye edge's overdrive unresolved at ss, which no
+       strength restores, and is aimed at ``setup_8mm``; the aperture run now charges such a case instead of
+       stopping the bench (design notes, Bench runs).
    * - N3
      - Latency measured in ns cannot hold both latency rows.
      - Moderate
