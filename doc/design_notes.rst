@@ -809,7 +809,11 @@ Margins with the mended terms
    longer pair    ss     152 ps   3, 31, 43    0.180 / 0.209 0.189 / 0.230 -34
    PMOS precharge tt     9.4 ps   1, 30, 114   0.207 / 0.229 0.332 / 0.345 -82
    PMOS precharge ss     28.1 ps  2, 31, 30    0.274 / 0.274 0.258 / 0.246 -62
+   PMOS precharge ff     7.0 ps   1, 31, 107   0.346 / 0.344 0.385 / 0.409 -218
    ============== ====== ======== ============ ============= ============= =======
+
+   The ff row is from the whole check of commit 3eb13a7 (``.ci/run`` on a clean clone), whose tt and ss
+   figures equal the rows above.
 
    The BER figures before the mend counted no jitter beyond 5 sigma. With the slicer's 152 ps at ss,
    training bought the margins back with a third segment over 8 mm and a second over 4 mm.
@@ -908,8 +912,15 @@ A fault that training cannot buy back
 
 Sampling point against the lane's own eye
    In the whole check after the strobe and pulse-history runs (``signoff run`` on a clean clone, schematic,
-   352 bits a lane) every lane carried its bits without error, and at ff the trained codes now sample near
-   the middle of the lane's own opening (0.40 UI after the previous crossing and 0.49 UI before the next over
-   8 mm). At tt and ss the clocks sit 0.08 to 0.12 UI before the middle (0.23/0.44 UI at tt and 0.26/0.50 UI
-   at ss over 8 mm), although the composed clock edge agrees with the lane's within 19 ps. The offset lies
-   between the model's eye centre at the slicer input and the lane's, and has not been traced yet.
+   352 bits a lane) every lane carried its bits without error, and at ff the trained codes sampled near the
+   middle of the lane's own opening, while at tt and ss the clocks sat 0.08 to 0.12 UI before the middle
+   (0.23 / 0.44 UI at tt over 8 mm). The offset was the slicer's own delay from its clock pin to its sampling
+   instant (43 ps at tt with the old slicer), which the model adds and the lane's reading left out. The lane
+   now reads its setup and hold at the clock edge plus the aperture run's sampling delay. In the whole check
+   of commit 3eb13a7 (schematic, 272 bits compared a lane) it gave, over 8 mm, 0.31 / 0.35 UI at tt, 0.41 /
+   0.39 UI at ss and 0.45 / 0.42 UI at ff, and over 4 mm 0.44 / 0.43, 0.41 / 0.36 and 0.48 / 0.46 UI. The
+   same check compared the model's slicer clock edges at the pin with the lane's at the trained codes (the
+   table in "Strobe at the trained strength" done by the bench): the model is early by 18 / 21 ps (even /
+   odd) at tt, 12 / 22 ps at ss and 25 / 28 ps at ff over 8 mm, and by 17 / 22, 10 / 21 and 18 / 24 ps over
+   4 mm. That is the 10 to 19 ps of the earlier table plus a few ps, about what the trapezoidal method leaves
+   in the lane, so the model and the lane now agree on where the slicer samples.

@@ -439,7 +439,7 @@ the repair work that followed added P1 to P4. Rows Q11 to Q13, P1 and P4 belong 
      - Re-centring starts only on a grant: ``update_request`` and ``update_grant`` (after dfi_phyupd_req and
        dfi_phyupd_ack), STATUS bits for a waiting and a granted request, the interval counted in carried
        words (reset 1,024), ``rx_valid`` for the words that come back. ``doc/training.rst`` gives the pause
-       (249 words at 8 mm, typical tables).
+       (250 words at 8 mm, typical tables).
      - ``mission_recentre_granted_8mm`` (pauses only while granted, no code moved and no window measured
        without a grant, no word lost) and ``mission_recentre_refused_8mm`` (no probe at all).
    * - P2
@@ -489,7 +489,8 @@ the repair work that followed added P1 to P4. Rows Q11 to Q13, P1 and P4 belong 
      - The lane's setup and hold are read at the clock edge plus the corner's sampling delay from the aperture
        run (the middle of the aperture at the budget's overdrive), printed for both channels and both phases.
      - The project's own rows ``lane_setup_8mm``, ``lane_hold_8mm``, ``lane_setup_4mm`` and ``lane_hold_4mm``
-       (at least 0.15 UI at every corner, transistors, no jitter); ``test_sampling_margins_at_the_sampling_instant``.
+       (at least 0.15 UI at every corner, transistors, no jitter), 0.31 / 0.35 UI at tt over 8 mm in the
+       whole check of commit 3eb13a7 and at least 0.36 UI elsewhere; ``test_sampling_margins_at_the_sampling_instant``.
    * - Q6
      - ``model.margins.log10_ber`` renormalised Gaussian jitter on +-5 sigma, so jitter alone could not close
        the eye: -646 at tt over 8 mm where jitter alone gives at least -11 for a crossing 50 ps away.

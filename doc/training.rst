@@ -84,7 +84,7 @@ Re-centring
    words have been carried since the last re-centring, and re-centring is enabled, the slice raises
    ``update_request``. Nothing moves until the controller grants it. In the granted pause the slice sends PRBS,
    probes three codes around each stored edge, moves the code one step towards the centre of what passes,
-   checks the new code and then drops the request. A pause lasted 249 words (about 2 us) in the logic bench's
+   checks the new code and then drops the request. A pause lasted 250 words (about 2 us) in the logic bench's
    mission case at 8 mm on the typical-corner tables. Probing one code either side would not see drift until
    the margin is almost gone, so the probes sit at the edges.
 

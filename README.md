@@ -51,7 +51,7 @@ replayed through ``rx_gearbox`` and the RTL aligner in Icarus; bits are compared
 
 Every bench simulates strobe_delay from its extracted layout (capacitance only) and the other blocks from their
 schematics; model figures say so. Unless a table says otherwise, its figures come from one complete whole check:
-`.ci/run` on a clean clone of commit e169e86 with an empty HOME on 8 cores (see CI below), so every corner ran
+`.ci/run` on a clean clone of commit 3eb13a7 with an empty HOME on 8 cores (see CI below), so every corner ran
 under the same load.
 
 ### Strobe delay line (extracted layout)
@@ -85,20 +85,21 @@ fixed read latency, through `rx_gearbox` (sent words 4 to 20, 272 bits).
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, 8 mm | 0 / 272 | 0 / 272 | 0 / 272 | error-free, at least 254 bits |
 | PRBS7 errors / bits compared, 4 mm | 0 / 272 | 0 / 272 | 0 / 272 | error-free, at least 254 bits |
-| Trained codes 8 mm (segments, Vref, delay) | 1, 30, 113 | 2, 31, 29 | 1, 31, 107 | |
-| Trained codes 4 mm | 1, 31, 121 | 1, 31, 28 | 1, 31, 113 | |
-| Eye at the RX bump, 8 mm | 809 mV, 0.68 UI | 921 mV, 0.81 UI | 1123 mV, 0.89 UI | 500 mV and 0.55 UI at ss |
-| Eye at the RX bump, 4 mm | 1135 mV, 0.90 UI | 803 mV, 0.77 UI | 1247 mV, 0.91 UI | |
+| Trained codes 8 mm (segments, Vref, delay) | 1, 30, 114 | 2, 31, 30 | 1, 31, 107 | |
+| Trained codes 4 mm | 1, 31, 122 | 1, 31, 29 | 1, 31, 113 | |
+| Eye at the RX bump, 8 mm | 816 mV, 0.69 UI | 923 mV, 0.82 UI | 1131 mV, 0.90 UI | 500 mV and 0.55 UI at ss |
+| Eye at the RX bump, 4 mm | 1140 mV, 0.90 UI | 811 mV, 0.78 UI | 1253 mV, 0.91 UI | |
 | Latency, both channels | 4 word clocks | 4 | 4 | at most 4, equal at every corner |
-| FIFO write-to-read slack, 8 / 4 mm | 5.06 / 5.12 ns | 4.85 / 4.85 ns | 4.73 / 4.81 ns | positive |
-| Lane's own setup / hold at the sampling instant, 8 mm | TBD | TBD | TBD | at least 0.15 UI (own rows) |
-| Lane's own setup / hold, 4 mm | 0.35 / 0.51 UI | 0.29 / 0.45 UI | 0.42 / 0.51 UI | |
-| Energy per bit, 8 mm | 1.40 pJ | 1.34 pJ | 1.66 pJ | at most 8 pJ at tt (stretch 5 pJ) |
-| Model against lane, eye height / width, 8 mm | 13.6 / 8.8 % | 3.7 / 9.9 % | 5.6 / 5.6 % | within 20 % |
-| ngspice CPU, 8 / 4 mm lane (191 ns each) | 1900 / 2057 s | 1865 / 1920 s | 2156 / 2188 s | |
+| FIFO write-to-read slack, 8 / 4 mm | 5.06 / 5.12 ns | 4.84 / 4.84 ns | 4.73 / 4.81 ns | positive |
+| Lane's own setup / hold at the sampling instant, 8 mm | 0.31 / 0.35 UI | 0.41 / 0.39 UI | 0.45 / 0.42 UI | at least 0.15 UI (own rows) |
+| Lane's own setup / hold at the sampling instant, 4 mm | 0.44 / 0.43 UI | 0.41 / 0.36 UI | 0.48 / 0.46 UI | at least 0.15 UI (own rows) |
+| Model's slicer clock less the lane's, even / odd, 8 mm | -18 / -21 ps | -12 / -22 ps | -25 / -28 ps | |
+| Energy per bit, 8 mm | 1.31 pJ | 1.26 pJ | 1.55 pJ | at most 8 pJ at tt (stretch 5 pJ) |
+| Model against lane, eye height / width, 8 mm | 13.3 / 8.7 % | 3.7 / 8.5 % | 5.0 / 4.4 % | within 20 % |
+| ngspice CPU, 8 / 4 mm lane (191 ns each) | 2038 / 2146 s | 1972 / 2088 s | 2157 / 2262 s | |
 
 No rate is claimed from these runs: 272 bits prove only that the lane carries data at the corner. The 8 mm energy
-at tt splits into 0.16 pJ for the serialiser, 0.58 pJ for the driver and its wire (one segment), 0.26 pJ for the
+at tt splits into 0.16 pJ for the serialiser, 0.57 pJ for the driver and its wire (one segment), 0.17 pJ for the
 two slicers, 0.02 pJ for the two demuxes and 0.38 pJ for one eighteenth of the strobe path.
 
 The lane's own setup and hold are read from its waveforms: every slicer clock edge plus the corner's sampling
@@ -118,13 +119,17 @@ Run: the `blocks` bench of the same whole check at tt, ss and ff.
 | Delay rise minus fall, largest (extracted) | 6.2 ps | 11.7 ps | 11.0 ps | aim 10 ps |
 | Lowest / highest Vref | 29.14 / 70.86 % | 29.14 / 70.86 % | 29.14 / 70.86 % | at most 30 / at least 70 % |
 | Largest Vref step | 7.95 mV | 7.55 mV | 8.35 mV | at most 10 mV, monotonic |
-| Vref settling after a full-scale step | 95 ns | 119 ns | 79 ns | at most 160 ns (own row) |
+| Vref settling after a full-scale step | 99 ns | 119 ns | 100 ns | at most 160 ns (own row) |
 | strobe_rx duty error / delay | 1.8 / 151 ps | 1.7 / 196 ps | 1.9 / 118 ps | aim 10 ps |
-| Strobe path against supply, at the predicted code | 2.09 ps/mV | 3.15 ps/mV | 1.79 ps/mV | |
-| Trained setup / hold, 8 mm (model) | 0.217 / 0.232 UI | 0.261 / 0.267 UI | 0.355 / 0.353 UI | at least 0.15 UI |
-| Trained setup / hold, 4 mm (model) | 0.336 / 0.341 UI | 0.247 / 0.239 UI | 0.390 / 0.406 UI | at least 0.15 UI |
-| BER estimate, 8 mm, log10 (model) | -646 | -1135 | -2236 | at most -15 (stretch) |
-| Training time (model and logic) | 36.8 us | 67.5 us | 37.9 us | |
+| Strobe path against supply, at the predicted code | 2.10 ps/mV | 3.15 ps/mV | 1.78 ps/mV | |
+| Slicer aperture from the eye edge's overdrive (28.6 / 28.2 / 29.2 mV to 300 mV) | 9.4 ps | 28.1 ps | 7.0 ps | charged to the margins |
+| Slicer clock to q, worst / energy a decision at ref 50 % (own supply + clock) | 280 ps / 185 + 47 fJ | 403 ps / 163 + 39 fJ | 197 ps / 213 + 55 fJ | |
+| Slicer 5 mV at half the supply, ss, 1.14 V, -40 C | | 427 ps, every decision right | | at most 450 ps (own rows) |
+| Trained codes 8 mm (segments, Vref, delay, model) | 1, 30, 114 | 2, 31, 30 | 1, 31, 107 | |
+| Trained setup / hold, 8 mm (model) | 0.207 / 0.229 UI | 0.274 / 0.274 UI | 0.346 / 0.344 UI | at least 0.15 UI |
+| Trained setup / hold, 4 mm (model) | 0.332 / 0.345 UI | 0.258 / 0.246 UI | 0.385 / 0.409 UI | at least 0.15 UI |
+| BER estimate, 8 mm, log10 (model) | -82 | -62 | -218 | at most -15 (stretch) |
+| Training time (model and logic) | 36.2 us | 68.1 us | 38.2 us | |
 
 The margins are those of the worse slicer at the codes the RTL sequencer trained to, read from a peak-distortion
 eye that carries the pulse-history corrections, with every budget term charged. On the timing side: the slicer
@@ -153,11 +158,11 @@ all 50 cases of the self-checking bench pass, in five groups that are rows of th
 |---|---|---|
 | training | 29 | both lengths, the insertion delay stepped through one UI, four divider phases, the DAC's settling, a Vref range that ends above code 0, a run that widens at the rechecked Vref, neighbours with and against the victim, the minimum-strength register; stored edges equal the table's own run within a code |
 | drift | 4 | a 2 ps/us supply ramp that re-centring follows with PRBS traffic, at 4 mm and near both ends of the delay range, and a 350 ps step that ends in a slip and retraining |
-| mission | 6 | 1,276 random and worst-case controller words after training, each back exactly 4 word clocks later; re-centring granted (pauses of 249 words, nothing moved without a grant) and refused (no probe, the unchecked bit after DRIFT_BUDGET words); the ramp with the grant refused (the bit at 16.4 us, the margin used up at 67.4 us); a step with the grant given (53 words sent between the step and the probe, then retraining) |
+| mission | 6 | 1,276 random and worst-case controller words after training, each back exactly 4 word clocks later; re-centring granted (pauses of 250 words, nothing moved without a grant) and refused (no probe, the unchecked bit after DRIFT_BUDGET words); the ramp with the grant refused (the bit at 16.4 us, the margin used up at 67.4 us); a step with the grant given (54 words sent between the step and the probe, then retraining) |
 | failure codes | 8 | stuck low and high, no strobe, a zero seed, no passing point, runs too narrow (margin), data two words late (alignment), a short watchdog (time-out) |
 | DBI | 3 | the encoder alone, and random and worst-case words through the slice's pins with DBI on, at most 4 transitions a bit-time with the DBI pin |
 
-Training takes 4464 word clocks over 8 mm and 4597 over 4 mm on those tables. The bench trains in Verilator
+Training takes 4576 word clocks over 8 mm and 4655 over 4 mm on those tables. The bench trains in Verilator
 (a build of about 27 CPU s, then 0.1 to 1 CPU s a case); in Icarus an 8 mm training took 5 to 9 CPU s and a drift
 case about 55. The planted fault `recentre_sign` (re-centring that steps the wrong way) fails the drift group.
 `doc/plots/training_trace.png` is written by the bench when it runs by hand.
@@ -236,15 +241,15 @@ when run by hand (`python3 benches/logic_bench.py`).
 `make test`, and prints the wall time, the core count and the CPU minutes of everything it ran, then each bench's
 own CPU.
 
-On a clean clone of commit e169e86 with an empty HOME on 8 cores (`git clone . /tmp/x && cd /tmp/x &&
-HOME=$(mktemp -d) CI=true bash .ci/run`, nothing beside the clone), `.ci/run` took 4323 s of wall time and 380.3
-CPU minutes and exited 0: 362 pytest tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS` with its layout
-fault caught, and `signoff/kobus.toml` gave `SIGNOFF OPEN`, with every row met at every corner except those listed
-in `signoff/pending` and both planted faults caught (`recentre_sign` by `logic_drift`, `dac_tap_swap` by
-`vref_monotonic` at every corner, 540 s for the two). The `spec` part took 3587 s. The lane benches took 95.6,
-91.8 and 104.0 CPU minutes at tt, ss and ff and the blocks benches 16.9, 17.2 and 16.3 (25 block runs each taken
-from the lane bench of the same corner through `build/runs`); the logic bench took 131 s of wall time, 35 CPU s
-for its Verilator build and 12 CPU s for its 50 training runs. The whole check's 380.3 CPU minutes cannot fit
-CI's 120 minutes on 2 cores, and a lane bench costs more than twice the 40 CPU minutes aimed for (`lane_cpu` in
-`signoff/pending`). The run before it, of commit 25d2fab (the same code but for one unused argument), gave the
-same figures in 4383 s and 386.7 CPU minutes.
+On a clean clone of commit 3eb13a7 with an empty HOME on 8 cores (`git clone . /tmp/ci && cd /tmp/ci &&
+HOME=$(mktemp -d) CI=true bash .ci/run`, nothing beside the clone), `.ci/run` took 6050 s of wall time and 457.3
+CPU minutes, and make reported no error: 390 pytest tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS`
+with its layout fault caught, and `signoff/kobus.toml` gave `SIGNOFF OPEN`, with every row met at every corner
+except those listed in `signoff/pending` and its three planted faults caught (`recentre_sign` by `logic_drift`,
+`dac_tap_swap` by `vref_monotonic` at every corner, `slicer_tail_width` by `setup_8mm` at ss, 2273 s for the three).
+The `spec` part took 3586 s. The lane benches took 113.3, 110.8 and 109.8 CPU minutes at tt, ss and ff; the
+blocks benches 1.2, 1.4 and 9.6, since most of their block runs came from the lane bench of the same corner
+through `build/runs`; the copies of the slicer fault 24.0, 23.0 and 24.0 and those of the DAC fault 9.4, 8.2 and
+9.1. The logic bench took 79 s of wall time, 22 CPU s for its Verilator build and 8 CPU s for its 50 training
+runs. The whole check's 457.3 CPU minutes cannot fit CI's 120 minutes on 2 cores, and a lane bench costs nearly
+three times the 40 CPU minutes aimed for (`lane_cpu` in `signoff/pending`).
