@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 
 from kobus import channel, lane, sim  # noqa: E402
 from model import bench as model_bench  # noqa: E402
-from model import characterise  # noqa: E402
 
 
 def say(name, value):
@@ -155,9 +154,6 @@ def lane_bench():
     char = model_bench.prepare(sub(folder, "model"), header, netlists, corner_name, corner, note,
                                jobs=2 * lane.parallel_jobs())
     tables = model_bench.write_tables(char, sub(folder, "model"))
-    record = sub(folder, "model") / "characterisation.json"
-    characterise.write_case(record, {**characterise.coarse(char),
-                                     "generator": f"written by the lane bench at {corner_name} for reading by hand"})
 
     # the RTL sequencer trains each channel on its table
     codes = {}

@@ -206,7 +206,7 @@ def demux_events(waves, vdd, release=RESET_RELEASE):
     return sorted(events, key=lambda event: event[0])
 
 
-def sampling_margins(waves, bits, vref, vdd, sampling_s=0.0):
+def sampling_margins(waves, bits, vref, vdd, sampling_s):
     """Worst setup and hold (UI) of the slicers' sampling instants against rx_in's crossings of Vref.
 
     Each sampling instant is a rising edge of ck_even or ck_odd plus sampling_s, the

@@ -148,7 +148,7 @@ def clock_pwl(vdd, cycles):
     return " ".join(f"{time:.4e} {level:.4f}" for time, level in points)
 
 
-def deck_text(header, netlists, vdd, output, chosen=None, probes=()):
+def deck_text(header, netlists, vdd, output, chosen=None):
     bits = expected_bits(CYCLES)
     chosen = cases() if chosen is None else chosen
     lines = ["* rx_slicer characterisation", f".include {Path(header).resolve()}", f".include {sim.STDCELLS}"]
@@ -175,7 +175,6 @@ def deck_text(header, netlists, vdd, output, chosen=None, probes=()):
         ]
         vectors += [f"v(ckd{k})", f"v(ck{k})", f"v(q{k})", f"v(qb{k})", f"v(ins{k})", f"v(in{k})",
                     f"v(refs{k})", f"v(ref{k})", f"i(Vsup{k})"]
-        vectors += [f"v(xdut{k}.{node})" for node in probes]
     stop = FIRST_EDGE + CYCLES * PERIOD + 0.2e-9
     lines += [
         "* q and qb each drive one demux input: a kit inverter and 50 um of Metal2 at 0.1 fF/um",

@@ -19,6 +19,10 @@ def prepare(folder, header, netlists, corner_name, corner, note, measured=None, 
     code = characterise.predicted_code(char, 8)
     characterise.add_supply(char, folder, header, netlists, corner, code)
     note(f"supply-step run at code {code}: {char['cpu_s']['supply']:.0f} s")
+    record = folder / "characterisation.json"
+    characterise.write_case(record, {**characterise.coarse(char),
+                                     "generator": f"written at {corner_name} for reading by hand"})
+    note(f"characterisation written to {record}; no bench reads it")
     return char
 
 
@@ -105,10 +109,6 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     char = prepare(folder / "runs", header, netlists, corner_name, corner, note, measured)
-    record = folder / "characterisation.json"
-    characterise.write_case(record, {**characterise.coarse(char),
-                                     "generator": f"written by the blocks bench at {corner_name} for reading by hand"})
-    note(f"characterisation written to {record}; no bench reads it")
     say("strobe_ps_per_mv", char["supply"]["ps_per_mv"])
     say("aperture_overdrive_mv", char["aperture"]["overdrives_mv"][0])
     unresolved = char["aperture"].get("unresolved") or {}

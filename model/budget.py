@@ -1,7 +1,6 @@
 """Voltage and timing budget: every term with its value and where it comes from."""
 
 from dataclasses import dataclass
-
 from functools import lru_cache
 
 import numpy as np

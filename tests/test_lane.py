@@ -116,32 +116,22 @@ def margin_waves(even_offset_ui, odd_offset_ui, high_time=UI, bits=None):
             "ck_odd": clock_wave(odd, high_time, t)}, bits
 
 
-def test_sampling_margins_known_answer():
+@pytest.mark.parametrize("sampling_ui", [0.0, 0.05])
+def test_sampling_margins_known_answer(sampling_ui):
+    # a slicer sampling after its clock pin gains that much setup and loses that much hold
     waves, bits = margin_waves(0.1, -0.15)
-    found = lane.sampling_margins(waves, bits, 0.6, 1.2)
-    assert found["setup_even_ui"] == pytest.approx(0.6, abs=0.005)
-    assert found["hold_even_ui"] == pytest.approx(0.4, abs=0.005)
-    assert found["setup_odd_ui"] == pytest.approx(0.35, abs=0.005)
-    assert found["hold_odd_ui"] == pytest.approx(0.65, abs=0.005)
-    assert found["setup_ui"] == pytest.approx(0.35, abs=0.005)
-    assert found["hold_ui"] == pytest.approx(0.4, abs=0.005)
-
-
-def test_sampling_margins_at_the_sampling_instant():
-    # the slicer samples 0.05 UI after its clock pin, so setup grows and hold shrinks by that
-    waves, bits = margin_waves(0.1, -0.15)
-    found = lane.sampling_margins(waves, bits, 0.6, 1.2, sampling_s=0.05 * UI)
-    assert found["setup_even_ui"] == pytest.approx(0.65, abs=0.005)
-    assert found["hold_even_ui"] == pytest.approx(0.35, abs=0.005)
-    assert found["setup_odd_ui"] == pytest.approx(0.40, abs=0.005)
-    assert found["hold_odd_ui"] == pytest.approx(0.60, abs=0.005)
-    assert found["setup_ui"] == pytest.approx(0.40, abs=0.005)
-    assert found["hold_ui"] == pytest.approx(0.35, abs=0.005)
+    found = lane.sampling_margins(waves, bits, 0.6, 1.2, sampling_ui * UI)
+    assert found["setup_even_ui"] == pytest.approx(0.6 + sampling_ui, abs=0.005)
+    assert found["hold_even_ui"] == pytest.approx(0.4 - sampling_ui, abs=0.005)
+    assert found["setup_odd_ui"] == pytest.approx(0.35 + sampling_ui, abs=0.005)
+    assert found["hold_odd_ui"] == pytest.approx(0.65 - sampling_ui, abs=0.005)
+    assert found["setup_ui"] == pytest.approx(0.35 + sampling_ui, abs=0.005)
+    assert found["hold_ui"] == pytest.approx(0.4 - sampling_ui, abs=0.005)
 
 
 def test_sampling_margins_take_the_worst_phase_in_either_order():
     waves, bits = margin_waves(-0.15, 0.1)
-    found = lane.sampling_margins(waves, bits, 0.6, 1.2)
+    found = lane.sampling_margins(waves, bits, 0.6, 1.2, 0.0)
     assert found["setup_ui"] == pytest.approx(0.35, abs=0.005)
     assert found["hold_ui"] == pytest.approx(0.4, abs=0.005)
     assert found["setup_even_ui"] == pytest.approx(0.35, abs=0.005)
@@ -150,7 +140,7 @@ def test_sampling_margins_take_the_worst_phase_in_either_order():
 def test_sampling_margins_use_rising_clock_edges():
     # falling edges 0.3 UI after each rise would give setup 0.8 and hold 0.2
     waves, bits = margin_waves(0.0, 0.0, high_time=0.3 * UI)
-    found = lane.sampling_margins(waves, bits, 0.6, 1.2)
+    found = lane.sampling_margins(waves, bits, 0.6, 1.2, 0.0)
     assert found["setup_ui"] == pytest.approx(0.5, abs=0.005)
     assert found["hold_ui"] == pytest.approx(0.5, abs=0.005)
 
@@ -158,7 +148,7 @@ def test_sampling_margins_use_rising_clock_edges():
 def test_sampling_margins_follow_a_vref_waveform():
     waves, bits = margin_waves(0.0, 0.0)
     # rx_in ramps 1 V in 20 ps, so 0.25 V higher moves rising crossings 5 ps later and falling ones 5 ps earlier
-    found = lane.sampling_margins(waves, bits, np.full(waves["time"].size, 0.85), 1.2)
+    found = lane.sampling_margins(waves, bits, np.full(waves["time"].size, 0.85), 1.2, 0.0)
     assert found["setup_ui"] == pytest.approx(0.49, abs=0.003)
     assert found["hold_ui"] == pytest.approx(0.49, abs=0.003)
 
@@ -168,16 +158,16 @@ def test_sampling_margins_fail_on_garbled_waves():
     broken = dict(waves, rx_in=waves["rx_in"].copy())
     broken["rx_in"][1000] = np.nan
     with pytest.raises(lane.LaneError):
-        lane.sampling_margins(broken, bits, 0.6, 1.2)
+        lane.sampling_margins(broken, bits, 0.6, 1.2, 0.0)
     with pytest.raises(lane.LaneError):
-        lane.sampling_margins({k: v for k, v in waves.items() if k != "ck_odd"}, bits, 0.6, 1.2)
+        lane.sampling_margins({k: v for k, v in waves.items() if k != "ck_odd"}, bits, 0.6, 1.2, 0.0)
     with pytest.raises(lane.LaneError):
-        lane.sampling_margins(dict(waves, rx_in=np.full(waves["time"].size, 0.1)), bits, 0.6, 1.2)
+        lane.sampling_margins(dict(waves, rx_in=np.full(waves["time"].size, 0.1)), bits, 0.6, 1.2, 0.0)
     noisy = dict(waves, rx_in=0.6 + 0.5 * np.sin(2 * np.pi * waves["time"] / 40e-12))
     with pytest.raises(lane.LaneError):
-        lane.sampling_margins(noisy, bits, 0.6, 1.2)
+        lane.sampling_margins(noisy, bits, 0.6, 1.2, 0.0)
     with pytest.raises(lane.LaneError):
-        lane.sampling_margins(waves, bits, np.nan, 1.2)
+        lane.sampling_margins(waves, bits, np.nan, 1.2, 0.0)
 
 
 def demux_waves(groups_e, groups_o, rises_e, rises_o, change=100e-12, high_time=2e-9, stop=30e-9):
