@@ -252,4 +252,7 @@ blocks benches 1.2, 1.4 and 9.6, since most of their block runs came from the la
 through `build/runs`; the copies of the slicer fault 24.0, 23.0 and 24.0 and those of the DAC fault 9.4, 8.2 and
 9.1. The logic bench took 79 s of wall time, 22 CPU s for its Verilator build and 8 CPU s for its 50 training
 runs. The whole check's 457.3 CPU minutes cannot fit CI's 120 minutes on 2 cores, and a lane bench costs nearly
-three times the 40 CPU minutes aimed for (`lane_cpu` in `signoff/pending`).
+three times the 40 CPU minutes aimed for (`lane_cpu` in `signoff/pending`). The review mend after it (commit 9f51099:
+the characterisation record written in one place, an unused deck argument removed, the lane's sampling delay made
+a required argument) changes no figure; it was checked with pytest (390 passed) and a `signoff sim` of `blocks` at
+tt, not by another whole check, and the lane bench was not rerun on it.
