@@ -273,6 +273,24 @@ CODE_STEP_PAIRS = ((15, 16), (31, 32), (127, 128))
 CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
 
 
+# plain testbenches in benches/ and the function that writes each one's generated parts at a corner
+HAND_RUNS = {}
+
+
+def hand_run(name):
+    """One testbench at the corner, its parts written with their default arguments, the log printed."""
+    import importlib
+
+    if name not in HAND_RUNS:
+        raise SystemExit(f"unknown testbench {name}; known: {', '.join(sorted(HAND_RUNS))}")
+    module, function = HAND_RUNS[name].split(":")
+    corner_name, corner, folder, header, netlists = setup(f"tb/{name}")
+    parts = getattr(importlib.import_module(module), function)(header, netlists, corner)
+    log = sim.run_testbench(name, folder, parts)
+    print(log)
+    note(f"{name} at {corner_name} in {folder}")
+
+
 def cpu_minutes():
     """CPU of this bench and every simulation it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -283,8 +301,11 @@ def cpu_minutes():
 def main(argv):
     modes = {"blocks": blocks, "lane": lane_bench, "delay": delay, "delay-sweep": delay_sweep,
              "code-step": code_step}
+    if len(argv) == 3 and argv[1] == "tb":
+        hand_run(argv[2])
+        return 0
     if len(argv) != 2 or argv[1] not in modes:
-        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep|code-step", file=sys.stderr)
+        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep|code-step|tb NAME", file=sys.stderr)
         return 2
     try:
         modes[argv[1]]()
@@ -292,7 +313,6 @@ def main(argv):
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
         return 1
     finally:
-        note(f"{len(sim.RESTORED)} ngspice run(s) restored from build/runs rather than simulated")
         note(f"bench CPU {argv[1]} {os.environ.get('SIGNOFF_CORNER', 'tt')}: {cpu_minutes():.1f} min")
     return 0
 
