@@ -5,7 +5,7 @@ CONFIG := signoff/kobus.toml
 CORNER ?= tt
 STAMP := build/.python-packages
 
-.PHONY: all channel lane blocks logic lint layout layout-plot extract delay-sweep code-step tb crossed-corners test pytest signoff install clean
+.PHONY: all channel lane blocks logic lint layout layout-plot extract delay-sweep code-step tb case crossed-corners test pytest signoff install clean
 
 all: channel
 
@@ -61,6 +61,10 @@ extract: layout
 # every code of the extracted delay line at one corner, too long for CI
 delay-sweep: install extract
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/kobus_bench.py delay-sweep
+
+# the logic bench's typical case, remade whenever a circuit, a testbench or the characterisation changes
+case: install extract
+	$(PYTHON) -m model.characterise --case tests/cases/model_tt.json
 
 # one plain testbench of benches/ at one corner, by hand: make tb TB=tb_slicer_aperture CORNER=ss
 tb: install extract

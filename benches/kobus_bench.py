@@ -48,6 +48,17 @@ def setup(mode):
     return corner_name, corner, folder, header, netlists
 
 
+def jobs(share):
+    """ngspice runs a bench starts at once.
+
+    signoff starts every corner's benches side by side, so under it a bench takes its share of the
+    cores: the lane benches, whose two long runs set the check's wall time, a quarter each, and the
+    blocks benches an eighth. By hand a bench takes half the cores.
+    """
+    cores = len(os.sched_getaffinity(0))
+    return max(1, cores // (share if "SIGNOFF_CORNER" in os.environ else 2))
+
+
 def sub(folder, name):
     path = folder / name
     path.mkdir(parents=True, exist_ok=True)
@@ -55,7 +66,7 @@ def sub(folder, name):
 
 
 def blocks():
-    from kobus import delayline, driver, rxclock, slicer, strobe, vref
+    from kobus import delayline, driver, rxclock, strobe, vref
 
     corner_name, corner, folder, header, netlists = setup("blocks")
     started = time.process_time()
@@ -81,26 +92,13 @@ def blocks():
                  "vref_ripple_mv"):
         say(name, figures[name])
 
-    # slicer, strobe receiver, clock tree and demux
-    for key, module, call in ((None, slicer, "characterise"), ("strobe_rx", strobe, "characterise_rx"),
-                              ("tree", rxclock, "characterise")):
+    # strobe receiver, clock tree and demux
+    for key, module, call in (("strobe_rx", strobe, "characterise_rx"), ("tree", rxclock, "characterise")):
         figures = getattr(module, call)(sub(folder, module.__name__.split(".")[-1]), header, netlists, corner)
-        if key:
-            measured[key] = figures
+        measured[key] = figures
         for name, value in figures.items():
             if isinstance(value, (int, float)):
                 say(name, value)
-
-    # the slicer at the cold crossing of the slow corner, ss at its low supply and -40 C
-    if corner_name == "ss":
-        cold = sub(folder, "slicer_cold")
-        cold_corner = dict(corner, temp=COLD_TEMP)
-        figures = slicer.cold_decision(cold, sim.header_at_temperature(cold, header, COLD_TEMP), netlists,
-                                       cold_corner)
-        for name, value in figures.items():
-            say(name, value)
-        note(f"slicer at {cold_corner['process']}, {cold_corner['vdd']:g} V and {COLD_TEMP} C, ref at half the supply, "
-             "5 mV either side")
 
     # driver edge responses through 4 mm and 8 mm at each strength
     result = driver.step_responses(sub(folder, "driver"), header, netlists, (corner_name, corner),
@@ -122,12 +120,34 @@ def blocks():
 
     plot = ROOT / "doc/plots/margin_scan.png" if corner_name == "tt" and "SIGNOFF_DIR" not in os.environ else None
     model_bench.run(sub(folder, "model"), header, netlists, corner_name, corner, say, note,
-                    train=partial(train, build_dir=sub(folder, "logic")), measured=measured, plot_path=plot)
+                    train=partial(train, build_dir=sub(folder, "logic")), measured=measured, plot_path=plot,
+                    jobs=jobs(8))
 
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
 
 
 COLD_TEMP = -40
+
+
+def slicer_bench():
+    """rx_slicer alone: decisions, delay and energy at the corner, and at ss the cold crossing its own rows name."""
+    from kobus import slicer
+
+    corner_name, corner, folder, header, netlists = setup("slicer")
+    for name, value in slicer.characterise(sub(folder, "slicer"), header, netlists, corner).items():
+        if isinstance(value, (int, float)):
+            say(name, value)
+
+    # ss at its low supply and -40 C, where both input pairs are weakest at mid-rail
+    if corner_name == "ss":
+        cold = sub(folder, "slicer_cold")
+        cold_corner = dict(corner, temp=COLD_TEMP)
+        figures = slicer.cold_decision(cold, sim.header_at_temperature(cold, header, COLD_TEMP), netlists,
+                                       cold_corner)
+        for name, value in figures.items():
+            say(name, value)
+        note(f"slicer at {cold_corner['process']}, {cold_corner['vdd']:g} V and {COLD_TEMP} C, ref at half the supply, "
+             "5 mV either side")
 EYE_HEIGHT_MV = 500.0
 EYE_WIDTH_UI = 0.55
 
@@ -152,7 +172,7 @@ def lane_bench():
 
     # block runs and the model's error tables
     char = model_bench.prepare(sub(folder, "model"), header, netlists, corner_name, corner, note,
-                               jobs=2 * lane.parallel_jobs())
+                               jobs=jobs(4))
     tables = model_bench.write_tables(char, sub(folder, "model"))
 
     # the RTL sequencer trains each channel on its table
@@ -291,6 +311,9 @@ def hand_run(name):
     note(f"{name} at {corner_name} in {folder}")
 
 
+STARTED = time.time()
+
+
 def cpu_minutes():
     """CPU of this bench and every simulation it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -299,13 +322,13 @@ def cpu_minutes():
 
 
 def main(argv):
-    modes = {"blocks": blocks, "lane": lane_bench, "delay": delay, "delay-sweep": delay_sweep,
-             "code-step": code_step}
+    modes = {"blocks": blocks, "lane": lane_bench, "slicer": slicer_bench, "delay": delay,
+             "delay-sweep": delay_sweep, "code-step": code_step}
     if len(argv) == 3 and argv[1] == "tb":
         hand_run(argv[2])
         return 0
     if len(argv) != 2 or argv[1] not in modes:
-        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep|code-step|tb NAME", file=sys.stderr)
+        print("usage: kobus_bench.py blocks|lane|slicer|dac|delay|delay-sweep|code-step|tb NAME", file=sys.stderr)
         return 2
     try:
         modes[argv[1]]()
@@ -313,7 +336,8 @@ def main(argv):
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
         return 1
     finally:
-        note(f"bench CPU {argv[1]} {os.environ.get('SIGNOFF_CORNER', 'tt')}: {cpu_minutes():.1f} min")
+        note(f"bench CPU {argv[1]} {os.environ.get('SIGNOFF_CORNER', 'tt')}: {cpu_minutes():.1f} min, "
+             f"wall {(time.time() - STARTED) / 60:.1f} min on {len(os.sched_getaffinity(0))} cores")
     return 0
 
 

@@ -104,11 +104,12 @@ def margin_plot(found_table, info, codes, path, title):
     plt.close(figure)
 
 
-def run(folder, header, netlists, corner_name, corner, say, note, train=None, measured=None, plot_path=None):
+def run(folder, header, netlists, corner_name, corner, say, note, train=None, measured=None, plot_path=None,
+        jobs=3):
     """Block runs, budget, tables, training through train(table_path, workdir) and the margin rows."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    char = prepare(folder / "runs", header, netlists, corner_name, corner, note, measured)
+    char = prepare(folder / "runs", header, netlists, corner_name, corner, note, measured, jobs=jobs)
     say("strobe_ps_per_mv", char["supply"]["ps_per_mv"])
     say("aperture_overdrive_mv", char["aperture"]["overdrives_mv"][0])
     unresolved = char["aperture"].get("unresolved") or {}
