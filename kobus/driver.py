@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from kobus import sim, txbench
-from kobus.waves import as_waveform, read_wrdata
+from kobus.waves import as_waveform, crossings, first_crossing, read_wrdata
 
 STEP_RISE = 1.0e-9
 STEP_FALL = 7.0e-9
@@ -138,8 +138,8 @@ def step_responses(folder, header, netlists, corner, lengths=(4, 8), strengths=(
 
     data = read_wrdata(data_file, vectors)
     t = data["time"]
-    edges = {"rise": _crossing_of(t, data["v(din)"], vdd / 2, True, STEP_RISE - 0.5e-9),
-             "fall": _crossing_of(t, data["v(din)"], vdd / 2, False, STEP_FALL - 0.5e-9)}
+    edges = {"rise": first_crossing(t, data["v(din)"], vdd / 2, True, after=STEP_RISE - 0.5e-9),
+             "fall": first_crossing(t, data["v(din)"], vdd / 2, False, after=STEP_FALL - 0.5e-9)}
     grid = np.arange(WINDOW[0], WINDOW[1] + GRID_STEP / 2, GRID_STEP)
     responses = {}
     for length in lengths:
@@ -237,24 +237,6 @@ def _printed(log, name):
     raise ValueError(f"{name} not printed in the log")
 
 
-def _crossing_of(t, v, level, rising, after):
-    times = crossings(t, v, level, rising)
-    times = times[times > after]
-    if times.size == 0:
-        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after {after:.3g} s")
-    return times[0]
-
-
-def crossings(t, v, level, rising=None):
-    """Times where v crosses level, linearly interpolated; rising True/False picks one direction."""
-    t, v = as_waveform(t, v)
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if rising is not None:
-        index = index[above[index + 1] == bool(rising)]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def edge_time(t, v, vdd, rising):
     """20-80 % transition time and 50 % crossing time of one step, both in seconds.
 
@@ -271,10 +253,11 @@ def edge_time(t, v, vdd, rising):
         raise ValueError(f"step ends at {x[-1]:.2f} of the swing, short of 80 % ({'rising' if rising else 'falling'})")
     times = {}
     for fraction in (0.2, 0.5, 0.8):
-        last_below = np.nonzero(x < fraction)[0][-1]
         # last crossing, so a ringing edge is timed where it finally settles through the level
-        i = last_below
-        times[fraction] = t[i] + (fraction - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+        found = crossings(t, x, fraction, rising=True)
+        if found.size == 0:
+            raise ValueError(f"step never passes {fraction:.0%} of the swing ({'rising' if rising else 'falling'})")
+        times[fraction] = found[-1]
     return times[0.8] - times[0.2], times[0.5]
 
 

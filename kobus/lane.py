@@ -13,7 +13,7 @@ from kobus.bits import as_bits, compare, transitions
 from kobus.energy import energy_per_bit
 from kobus.eye import eye_opening
 from kobus.prbs import prbs7, prbs7_shifted
-from kobus.waves import as_waveform, read_wrdata
+from kobus.waves import as_waveform, crossings, read_wrdata
 
 ROOT = sim.ROOT
 DECK = ROOT / "benches/lane.sp"
@@ -195,7 +195,7 @@ def demux_events(waves, vdd, release=RESET_RELEASE):
     named = dict(zip(DEMUX_PROBES, columns))
     events = []
     for phase, clock in (("e", "ck4e"), ("o", "ck4o")):
-        rises = rxclock.edge_times(t, named[clock], vdd / 2, True)
+        rises = crossings(t, named[clock], vdd / 2, True)
         for edge in rises[rises > release]:
             levels = [float(np.interp(edge, t, named[f"{phase}{bit}"])) for bit in range(4)]
             if any(0.2 * vdd < level < 0.8 * vdd for level in levels):
@@ -223,22 +223,22 @@ def sampling_margins(waves, bits, vref, vdd, sampling_s):
     if not np.all(np.isfinite(level)):
         raise LaneError("Vref is not finite")
     difference = rx_in - level
-    crossings = np.sort(np.concatenate([rxclock.edge_times(t, difference, 0.0, rising) for rising in (True, False)]))
-    if crossings.size < max(8, transitions(bits) // 2):
-        raise LaneError(f"rx_in crosses Vref only {crossings.size} times where the bits have "
+    data_crossings = np.sort(np.concatenate([crossings(t, difference, 0.0, rising) for rising in (True, False)]))
+    if data_crossings.size < max(8, transitions(bits) // 2):
+        raise LaneError(f"rx_in crosses Vref only {data_crossings.size} times where the bits have "
                         f"{transitions(bits)} transitions")
-    if np.min(np.diff(crossings)) < UI / 4:
+    if np.min(np.diff(data_crossings)) < UI / 4:
         raise LaneError("rx_in crosses Vref twice within a quarter UI, so its crossings do not mark the bits")
 
     worst = {}
     for phase, clock in (("even", even), ("odd", odd)):
-        edges = rxclock.edge_times(t, clock, vdd / 2, True) + sampling_s
-        edges = edges[(edges > crossings[0]) & (edges < crossings[-1])]
+        edges = crossings(t, clock, vdd / 2, True) + sampling_s
+        edges = edges[(edges > data_crossings[0]) & (edges < data_crossings[-1])]
         if edges.size == 0:
             raise LaneError(f"no {phase} clock edge among the data crossings")
-        after = np.searchsorted(crossings, edges)
-        worst[f"setup_{phase}_ui"] = float(np.min(edges - crossings[after - 1])) / UI
-        worst[f"hold_{phase}_ui"] = float(np.min(crossings[after] - edges)) / UI
+        after = np.searchsorted(data_crossings, edges)
+        worst[f"setup_{phase}_ui"] = float(np.min(edges - data_crossings[after - 1])) / UI
+        worst[f"hold_{phase}_ui"] = float(np.min(data_crossings[after] - edges)) / UI
     worst["setup_ui"] = min(worst["setup_even_ui"], worst["setup_odd_ui"])
     worst["hold_ui"] = min(worst["hold_even_ui"], worst["hold_odd_ui"])
     return worst
@@ -278,7 +278,7 @@ def demux_streams(waves, vdd, release=RESET_RELEASE):
     t = waves["time"]
     streams = []
     for phase, clock in (("e", "ck4e"), ("o", "ck4o")):
-        rises = rxclock.edge_times(t, waves[clock], vdd / 2, True)
+        rises = crossings(t, waves[clock], vdd / 2, True)
         usable = rises[(rises > release) & (rises + 2.2e-9 < t[-1])]
         # the first group after release and the last one, which may hold bits past the sent ones, are dropped
         groups = usable.size - 2

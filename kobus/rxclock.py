@@ -8,7 +8,7 @@ from kobus import sim
 from kobus.bits import as_bits, compare, digitise
 from kobus.energy import energy_per_bit
 from kobus.prbs import prbs7
-from kobus.waves import read_wrdata
+from kobus.waves import crossings, read_wrdata
 
 PERIOD = 1e-9
 UI = PERIOD / 2
@@ -51,21 +51,6 @@ def stop_time(bits):
 
 
 # edge and timing reductions
-
-def edge_times(t, v, level, rising):
-    """Times where v crosses level in one direction, linearly interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)):
-        raise ValueError("waveform is empty or garbled")
-    above = v >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
-
 
 def _as_edges(edges, name):
     edges = np.asarray(edges, dtype=float)
@@ -398,10 +383,10 @@ def _run(folder, header, netlists, corner, name, channels, bits):
 def reduce_capture(waves, vdd, k, sent, bits):
     """Serial bits out of channel k's two demuxes, and whether they match sent."""
     t = waves["time"]
-    release = edge_times(t, waves["v(rst)"], vdd / 2, False)[-1]
+    release = crossings(t, waves["v(rst)"], vdd / 2, False)[-1]
     streams = {}
     for phase in "eo":
-        ck4 = edge_times(t, waves[f"v(ck4{phase})"], vdd / 2, True)
+        ck4 = crossings(t, waves[f"v(ck4{phase})"], vdd / 2, True)
         outputs = [waves[f"v(q{phase}{k}_{j})"] for j in range(4)]
         streams[phase] = group_bits(t, outputs, ck4, release, vdd, bits // 8)
     received = interleave(streams["e"], streams["o"])
@@ -411,13 +396,13 @@ def reduce_capture(waves, vdd, k, sent, bits):
 def reduce_margins(waves, vdd, k):
     """Worst setup and hold of both demuxes of channel k against their slicers, in seconds."""
     t = waves["time"]
-    release = edge_times(t, waves["v(rst)"], vdd / 2, False)[-1]
+    release = crossings(t, waves["v(rst)"], vdd / 2, False)[-1]
     setups, holds = [], []
     for phase in "eo":
         q = waves[f"v(q{phase}{k})"]
-        changes = np.sort(np.concatenate([edge_times(t, q, vdd / 2, True), edge_times(t, q, vdd / 2, False)]))
-        captures = np.sort(np.concatenate([edge_times(t, waves[f"v(ck2{phase})"], vdd / 2, True),
-                                           edge_times(t, waves[f"v(ck2{phase}b)"], vdd / 2, True)]))
+        changes = np.sort(np.concatenate([crossings(t, q, vdd / 2, True), crossings(t, q, vdd / 2, False)]))
+        captures = np.sort(np.concatenate([crossings(t, waves[f"v(ck2{phase})"], vdd / 2, True),
+                                           crossings(t, waves[f"v(ck2{phase}b)"], vdd / 2, True)]))
         captures = captures[captures > release + 4 * PERIOD]
         changes = changes[changes > captures[0] - PERIOD]
         setup, hold = capture_margins(changes, captures)
@@ -430,26 +415,26 @@ def reduce_clocks(waves, vdd):
     """Tree figures: insertion, duty error, skew, divider phase and power."""
     t = waves["time"]
     level = vdd / 2
-    release = edge_times(t, waves["v(rst)"], level, False)[-1]
+    release = crossings(t, waves["v(rst)"], level, False)[-1]
     settled = release + SETTLE_PERIODS * PERIOD
-    in_rise = edge_times(t, waves["v(in)"], level, True)
-    in_fall = edge_times(t, waves["v(in)"], level, False)
+    in_rise = crossings(t, waves["v(in)"], level, True)
+    in_fall = crossings(t, waves["v(in)"], level, False)
     late_rise = in_rise[(in_rise > settled) & (in_rise < t[-1] - PERIOD)]
     late_fall = in_fall[(in_fall > settled) & (in_fall < t[-1] - PERIOD)]
-    even_rise = edge_times(t, waves["v(ck_even)"], level, True)
-    odd_rise = edge_times(t, waves["v(ck_odd)"], level, True)
+    even_rise = crossings(t, waves["v(ck_even)"], level, True)
+    odd_rise = crossings(t, waves["v(ck_odd)"], level, True)
 
     figures = {}
     figures["clktree_insertion_ps"] = 1e12 * insertion_delay(late_rise, even_rise)
     figures["clktree_insertion_fall_ps"] = 1e12 * insertion_delay(
-        late_fall, edge_times(t, waves["v(ck_even)"], level, False))
+        late_fall, crossings(t, waves["v(ck_even)"], level, False))
     figures["clktree_duty_error_ps"] = 1e12 * duty_error(late_rise, in_fall, even_rise, odd_rise)
-    near_even = edge_times(t, waves["v(xtree.spine_e)"], level, True)
-    near_odd = edge_times(t, waves["v(xtree.spine_o)"], level, True)
+    near_even = crossings(t, waves["v(xtree.spine_e)"], level, True)
+    near_odd = crossings(t, waves["v(xtree.spine_o)"], level, True)
     figures["clktree_skew_ps"] = 1e12 * max(skew(near_even[near_even > settled], even_rise),
                                             skew(near_odd[near_odd > settled], odd_rise))
-    figures["divider_phase"] = divider_phase(release, in_fall, edge_times(t, waves["v(ck4e)"], level, True))
-    figures["divider_phase_odd"] = divider_phase(release, in_rise, edge_times(t, waves["v(ck4o)"], level, True))
+    figures["divider_phase"] = divider_phase(release, in_fall, crossings(t, waves["v(ck4e)"], level, True))
+    figures["divider_phase_odd"] = divider_phase(release, in_rise, crossings(t, waves["v(ck4o)"], level, True))
 
     start = late_rise[0]
     whole = int((late_rise[-1] - start) / (4 * PERIOD)) * 4 * PERIOD
@@ -487,17 +472,17 @@ def slicer_decisions(t, q, clock_rise, vdd):
 def reduce_overdrive(waves, vdd, k, sent, bits):
     """Whether channel k's demuxes give back exactly what its slicers decided, and the slicers' own errors."""
     t = waves["time"]
-    release = edge_times(t, waves["v(rst)"], vdd / 2, False)[-1]
-    even_rise = edge_times(t, waves["v(ck_even)"], vdd / 2, True)
+    release = crossings(t, waves["v(rst)"], vdd / 2, False)[-1]
+    even_rise = crossings(t, waves["v(ck_even)"], vdd / 2, True)
     even_rise = even_rise[even_rise > release]
-    odd_rise = edge_times(t, waves["v(ck_odd)"], vdd / 2, True)
+    odd_rise = crossings(t, waves["v(ck_odd)"], vdd / 2, True)
     odd_rise = odd_rise[odd_rise > even_rise[0]]
     count = min(even_rise.size, odd_rise.size)
     decided = interleave(slicer_decisions(t, waves[f"v(qe{k})"], even_rise[:count], vdd),
                          slicer_decisions(t, waves[f"v(qo{k})"], odd_rise[:count], vdd))
     streams = {}
     for phase in "eo":
-        ck4 = edge_times(t, waves[f"v(ck4{phase})"], vdd / 2, True)
+        ck4 = crossings(t, waves[f"v(ck4{phase})"], vdd / 2, True)
         outputs = [waves[f"v(q{phase}{k}_{j})"] for j in range(4)]
         streams[phase] = group_bits(t, outputs, ck4, release, vdd, bits // 8)
     received = interleave(streams["e"], streams["o"])

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from kobus import sim
+from kobus.waves import crossings
 
 PERIOD = 1e-9
 FIRST_EDGE = 1e-9
@@ -49,21 +50,6 @@ def corner_values(corner):
 
 
 # waveform reductions
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level in one direction, linearly interpolated."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
-        raise ValueError("waveform is empty or garbled")
-    above = v >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
-
 
 def clock_to_q(t, ck, q, vdd, bits, skip=1):
     """Delay from each rising ck edge to q crossing vdd/2 towards its bit, and whether q held that bit.

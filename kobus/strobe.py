@@ -12,35 +12,22 @@ SETTLE = 2.0e-9
 STOP = 6.2e-9
 
 
-def crossings(t, v, level):
-    """Times where v crosses level, linearly interpolated, and +1 for rising or -1 for falling."""
-    t, v = waves.as_waveform(t, v)
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    times = t[index] + fraction * (t[index + 1] - t[index])
-    directions = np.where(above[index + 1], 1, -1)
-    return times, directions
-
-
 def edge_delays(t, inp, inn, out, vdd, settle=0.0):
     """Delay from each differential input crossing after `settle` to the next output crossing of vdd/2
     in the same direction. Returns (rising delays, falling delays) in seconds."""
     t, inp, inn, out = waves.as_waveform(t, inp, inn, out)
-    in_times, in_directions = crossings(t, inp - inn, 0.0)
-    out_times, out_directions = crossings(t, out, vdd / 2)
-    rising, falling = [], []
-    for time, direction in zip(in_times, in_directions):
-        if time < settle:
-            continue
-        later = np.nonzero((out_times > time) & (out_directions == direction))[0]
+    inputs = sorted((time, direction) for direction in (True, False)
+                    for time in waves.crossings(t, inp - inn, 0.0, direction) if time >= settle)
+    outputs = {direction: waves.crossings(t, out, vdd / 2, direction) for direction in (True, False)}
+    delays = {True: [], False: []}
+    for time, direction in inputs:
+        later = outputs[direction][outputs[direction] > time]
         if later.size == 0:
             break
-        delay = out_times[later[0]] - time
-        (rising if direction > 0 else falling).append(delay)
-    if len(rising) < 2 or len(falling) < 2:
+        delays[direction].append(later[0] - time)
+    if len(delays[True]) < 2 or len(delays[False]) < 2:
         raise ValueError("fewer than two rising and two falling edges reached the output")
-    return np.array(rising), np.array(falling)
+    return np.array(delays[True]), np.array(delays[False])
 
 
 def duty_error(rising, falling):

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from kobus import sim
-from kobus.slicer import corner_values, crossings, read_columns
+from kobus.slicer import corner_values, read_columns
+from kobus.waves import crossings
 
 CODES = 64
 BITS = 6

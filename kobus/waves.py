@@ -21,6 +21,40 @@ def as_waveform(t, *columns):
     return (t, *arrays)
 
 
+def crossings(t, v, level, rising=None):
+    """Times (s) where v crosses level, linearly interpolated, in time order.
+
+    rising True keeps the upward crossings, False the downward ones and None both.
+    """
+    t, v = as_waveform(t, v)
+    level = float(level)
+    if not np.isfinite(level):
+        raise ValueError(f"level {level} is not finite")
+    if rising is not None and not isinstance(rising, (bool, np.bool_)):
+        raise ValueError(f"direction {rising!r} is not True, False or None")
+
+    # A sample exactly at the level counts as below it. A dip onto the level and back is
+    # then a falling and a rising crossing, so a differential pair that collapses to zero
+    # for a moment shows up as a glitch.
+    above = v > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if rising is not None:
+        index = index[above[index + 1] == bool(rising)]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def first_crossing(t, v, level, rising=None, after=None):
+    """The first crossing (s) of level later than `after`; raises when there is none."""
+    times = crossings(t, v, level, rising)
+    if after is not None:
+        times = times[times > after]
+    if times.size == 0:
+        direction = "" if rising is None else ("rising " if rising else "falling ")
+        later = "" if after is None else f" after {after:.4g} s"
+        raise ValueError(f"no {direction}crossing of {level:.4g} V{later}")
+    return float(times[0])
+
+
 def read_wrdata(path, names):
     """Columns of a file from ngspice's wrdata, written after `set wr_singlescale` and `set wr_vecnames`.
 

@@ -57,7 +57,7 @@ def clock_offsets(char, time, ck_even, ck_odd, vdd, length, strength, delay_code
     Both are folded onto the bench ck1 grid of the lane's bits, so a whole UI between them
     does not count. The model's phases carry the slicer's sampling delay, which is taken off.
     """
-    from kobus.rxclock import edge_times
+    from kobus.waves import crossings
     from model import timing
 
     even, odd = timing.clock_phases_ps(char, length, strength)
@@ -65,7 +65,7 @@ def clock_offsets(char, time, ck_even, ck_odd, vdd, length, strength, delay_code
     grid = float(characterise.bit_starts(0))
     found = {}
     for name, clock, phase in (("even", ck_even, even), ("odd", ck_odd, odd)):
-        rises = edge_times(time, clock, vdd / 2, True)
+        rises = crossings(time, clock, vdd / 2, True)
         rises = rises[rises >= start]
         if rises.size == 0:
             raise ValueError(f"no {name} clock edge after {start:.3e} s")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kobus.waves import crossings
 from model import agreement, budget, characterise, margins, table
 
 LENGTHS = (8, 4)
@@ -56,8 +57,8 @@ def composition_check(char):
     model = characterise.edges.superpose(pair, sent, float(characterise.bit_starts(0)) + char["launch"]["data_ps"]
                                          * 1e-12, t[keep])
     level = char["vdd"] / 2
-    modelled = characterise.driver.crossings(t[keep], model, level)
-    simulated = characterise.driver.crossings(t[keep], np.asarray(check["core_v"])[keep], level)
+    modelled = crossings(t[keep], model, level)
+    simulated = crossings(t[keep], np.asarray(check["core_v"])[keep], level)
 
     # the run goes on past the bits sent, so only crossings of sent bits are paired
     simulated = simulated[simulated < modelled[-1] + characterise.UI / 2]

@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 from kobus import delayline, driver, lane, rxclock, sim, slicer, strobe, txbench, vref  # noqa: E402
 from kobus.bits import as_bits  # noqa: E402
 from kobus.prbs import prbs7  # noqa: E402
-from kobus.waves import read_wrdata  # noqa: E402
+from kobus.waves import crossings, read_wrdata  # noqa: E402
 from model import edges  # noqa: E402
 
 UI = txbench.UI
@@ -172,7 +172,7 @@ def launch_delay(t, values, level, bits):
     if changes.size < 4:
         raise CharacterisationError("the launch pattern has too few transitions")
     origin = float(bit_starts(0))
-    times = driver.crossings(t, values, level)
+    times = crossings(t, values, level)
     times = times[times > origin]
     if times.size < 4:
         raise CharacterisationError("the serialiser output barely toggles in the launch run")
@@ -202,7 +202,7 @@ def reduce_launch(waves, bits, vdd):
     figures = {"data_ps": 1e12 * data}
     for name, vector, rising in (("strobe_rise_ps", "v(stb_qp)", True), ("strobe_fall_ps", "v(stb_qp)", False),
                                  ("strobe_n_fall_ps", "v(stb_qn)", False)):
-        times = driver.crossings(t, waves[vector], level, rising)
+        times = crossings(t, waves[vector], level, rising)
         times = times[times > float(bit_starts(2))]
         if times.size < 3:
             raise CharacterisationError(f"{vector} barely toggles in the launch run")
@@ -211,8 +211,8 @@ def reduce_launch(waves, bits, vdd):
     # flights from the driver inputs, for the launch as the step responses see it
     figures["data_flight_ps"] = 1e12 * driver.flight_delay(t, waves["v(ser_q)"], waves["v(core)"], level)
     differential = waves["v(stbp_in)"] - waves["v(stbn_in)"]
-    launches = driver.crossings(t, waves["v(stb_qp)"], level, True)
-    arrivals = driver.crossings(t, differential, 0.0, True)
+    launches = crossings(t, waves["v(stb_qp)"], level, True)
+    arrivals = crossings(t, differential, 0.0, True)
     flights = [arrivals[arrivals > time][0] - time for time in launches[launches > float(bit_starts(2))]
                if np.any(arrivals > time)]
     if len(flights) < 3:
@@ -221,7 +221,7 @@ def reduce_launch(waves, bits, vdd):
 
     # strobe arrival at strobe_rx, and strobe_rx's own delay there
     arrivals = arrivals[arrivals > float(bit_starts(2))]
-    outputs = driver.crossings(t, waves["v(stb_se)"], level, True)
+    outputs = crossings(t, waves["v(stb_se)"], level, True)
     delays = [outputs[outputs > time][0] - time for time in arrivals if np.any(outputs > time)]
     if len(delays) < 3:
         raise CharacterisationError("strobe_rx output does not follow its input in the launch run")
@@ -315,10 +315,10 @@ def reduce_strobe(waves, vdd):
     differential = waves["v(stbp_in)"] - waves["v(stbn_in)"]
     figures = {}
     for edge, rising in (("rise", True), ("fall", False)):
-        launches = driver.crossings(t, waves["v(stb_qp)"], level, rising)
+        launches = crossings(t, waves["v(stb_qp)"], level, rising)
         launches = launches[(launches > STROBE_WINDOW[0]) & (launches < STROBE_WINDOW[1])]
-        arrivals = driver.crossings(t, differential, 0.0, rising)
-        outputs = driver.crossings(t, waves["v(stb_se)"], level, rising)
+        arrivals = crossings(t, differential, 0.0, rising)
+        outputs = crossings(t, waves["v(stb_se)"], level, rising)
         figures[f"flight_{edge}_ps"] = _following(launches, arrivals, f"{edge} at strobe_rx's pads")
         reached = np.array([arrivals[arrivals > time][0] for time in launches])
         figures[f"rx_{edge}_ps"] = _following(reached, outputs, f"{edge} at strobe_rx's output")
@@ -376,9 +376,9 @@ def path_delays(t, waves, level, after, before, path):
     differential = waves["v(s_inp)"] - waves["v(s_inn)"]
     found = {}
     for name, rising, clock in (("even", True, "v(ck_even)"), ("odd", False, "v(ck_odd)")):
-        inputs = driver.crossings(t, differential, 0.0, rising)
+        inputs = crossings(t, differential, 0.0, rising)
         inputs = inputs[(inputs > after) & (inputs < before)]
-        outputs = driver.crossings(t, waves[clock], level, True)
+        outputs = crossings(t, waves[clock], level, True)
         start = path - delayline.PERIOD / 2
         delays = [outputs[outputs > time + start][0] - time for time in inputs if np.any(outputs > time + start)]
         if len(delays) < 2:
@@ -495,7 +495,7 @@ def reduce_history(char, run):
     waves, vdd = run["waves"], run["vdd"]
     t = waves["time"]
     placed, _ = history_edges()
-    found = driver.crossings(t, waves["v(din)"], vdd / 2)
+    found = crossings(t, waves["v(din)"], vdd / 2)
     if found.size != len(placed):
         raise CharacterisationError(f"the history run's input crosses {found.size} times, not {len(placed)}")
     times = np.array([time for time, _, _ in placed])
@@ -611,7 +611,7 @@ def aperture(folder, header, netlists, corner, overdrives):
         waves = read_wrdata(data_file, vectors)
         t = waves["time"]
         if clock_cross is None:
-            crossing = driver.crossings(t, waves["v(ck0)"], vdd / 2, True)
+            crossing = crossings(t, waves["v(ck0)"], vdd / 2, True)
             if crossing.size < 2:
                 raise CharacterisationError("slicer clock does not reach its second edge")
             clock_cross = crossing[1] - APERTURE_CLOCK[1]

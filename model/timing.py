@@ -2,26 +2,17 @@
 
 import numpy as np
 
+from kobus.waves import first_crossing
 from model import characterise
 
 UI_PS = 500.0
-
-
-def crossing(time, values, level):
-    """First time (s) at which values crosses level, interpolated; raises if it never does."""
-    above = np.asarray(values) > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    if index.size == 0:
-        raise ValueError(f"response never crosses {level:.3g} V")
-    i = index[0]
-    return time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
 
 
 def data_flight_ps(char, length, strength):
     """Mean of the rising and falling 50 % delays from the driver input to the slicer input."""
     pair = characterise.edge_pair(char, length, strength)
     middle = 0.5 * (pair.low + pair.high)
-    return 0.5e12 * (crossing(pair.time, pair.rise, middle) + crossing(pair.time, pair.fall, middle))
+    return 0.5e12 * (first_crossing(pair.time, pair.rise, middle) + first_crossing(pair.time, pair.fall, middle))
 
 
 def strobe_flight_ps(char, length, strength):
@@ -33,7 +24,7 @@ def strobe_flight_ps(char, length, strength):
     lag = 1e-12 * (char["launch"].get("strobe_n_fall_ps", char["launch"]["strobe_rise_ps"])
                    - char["launch"]["strobe_rise_ps"])
     falling = np.interp(pair.time - lag, pair.time, pair.fall, left=pair.fall[0])
-    return 1e12 * crossing(pair.time, pair.rise - falling, 0.0)
+    return 1e12 * first_crossing(pair.time, pair.rise - falling, 0.0)
 
 
 def eye_centre_ps(char, length, strength):

@@ -96,14 +96,6 @@ def test_edge_figures_of_nothing_raise():
         driver.edge_figures(result)
 
 
-def test_crossings_of_a_sine():
-    t = np.linspace(0.1e-9, 2.1e-9, 20001)
-    v = 0.6 + 0.5 * np.sin(2 * np.pi * 1e9 * t)
-    assert driver.crossings(t, v, 0.6, rising=False) == pytest.approx([0.5e-9, 1.5e-9], abs=1e-14)
-    assert driver.crossings(t, v, 0.6, rising=True) == pytest.approx([1e-9, 2e-9], abs=1e-14)
-    assert driver.crossings(t, v, 0.6).size == 4
-
-
 def test_flight_delay_of_a_shifted_copy():
     t = np.linspace(0, 4e-9, 40001)
     near = 0.6 + 0.5 * np.sin(2 * np.pi * 1e9 * t)

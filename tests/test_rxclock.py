@@ -16,23 +16,6 @@ def square(t, period, delay, high=1.2, duty=0.5, edge=20 * PS):
     return high * (rise - fall) * (t >= delay)
 
 
-def test_edge_times_both_directions():
-    t = np.linspace(0, 4 * NS, 40001)
-    v = square(t, NS, 0.3 * NS)
-    rises = rxclock.edge_times(t, v, 0.6, True)
-    falls = rxclock.edge_times(t, v, 0.6, False)
-    assert rises[:3] == pytest.approx(np.array([0.31, 1.31, 2.31]) * NS, abs=0.2 * PS)
-    assert falls[:3] == pytest.approx(np.array([0.81, 1.81, 2.81]) * NS, abs=0.2 * PS)
-
-
-def test_edge_times_refuses_garbled_wave():
-    t = np.linspace(0, 1, 10)
-    with pytest.raises(ValueError):
-        rxclock.edge_times(t, np.full(9, 0.0), 0.6, True)
-    with pytest.raises(ValueError):
-        rxclock.edge_times(t, np.full(10, np.nan), 0.6, True)
-
-
 def test_insertion_delay_is_the_following_edge():
     inputs = np.arange(5) * NS
     outputs = inputs + 120 * PS

@@ -19,20 +19,6 @@ def clock_and_output(delays, bits, period=PERIOD, step=1e-12):
     return t, ck, q
 
 
-def test_crossings_interpolate_both_directions():
-    t = np.array([0.0, 1.0, 2.0, 3.0])
-    v = np.array([0.0, 1.0, 1.0, 0.0])
-    assert slicer.crossings(t, v, 0.25, True) == pytest.approx([0.25])
-    assert slicer.crossings(t, v, 0.25, False) == pytest.approx([2.75])
-
-
-def test_crossings_garbled_fails():
-    with pytest.raises(ValueError):
-        slicer.crossings([0.0, 1.0], [0.0], 0.5, True)
-    with pytest.raises(ValueError):
-        slicer.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5, True)
-
-
 def test_clock_to_q_known_delays():
     bits = [1, 0, 1, 0, 1]
     delays = [100e-12, 150e-12, 220e-12, 90e-12, 300e-12]

@@ -20,14 +20,6 @@ def strobe_pair(t, vdd=1.2, imbalance=0.1):
     return vdd / 2 + vdd / 2 * wave, vdd / 2 - (1 - imbalance) * vdd / 2 * wave
 
 
-def test_crossings_of_a_ramp():
-    t = np.linspace(0, 1e-9, 101)
-    v = np.interp(t, [0, 0.5e-9, 1e-9], [0.0, 1.2, 0.0])
-    times, directions = strobe.crossings(t, v, 0.3)
-    assert times == pytest.approx([0.125e-9, 0.875e-9])
-    assert list(directions) == [1, -1]
-
-
 def test_delays_of_a_known_clock():
     t = np.arange(0, 6e-9, 1e-12)
     inp, inn = strobe_pair(t)
