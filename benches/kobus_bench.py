@@ -274,7 +274,10 @@ CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
 
 
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
-HAND_RUNS = {}
+HAND_RUNS = {
+    "tb_strobe_flight": "model.characterise:strobe_flight_parts",
+    "tb_supply_step": "model.characterise:supply_step_parts",
+}
 
 
 def hand_run(name):

@@ -1,3 +1,6 @@
+import importlib.util
+import re
+
 import numpy as np
 import pytest
 
@@ -285,13 +288,136 @@ def test_strobe_run_with_a_dead_receiver_or_a_glitch_fails():
         characterise.reduce_strobe(dict(waves, **{"v(stbp_in)": glitch}), VDD)
 
 
-def test_strobe_deck_drives_the_pair_at_its_strength(tmp_path):
+def bench_text(name):
+    return (characterise.ROOT / f"benches/{name}.sp").read_text()
+
+
+def written_vectors(text, data_file):
+    """Vectors of the bench's wrdata line, continuation lines joined."""
+    line = text.split(f"wrdata {data_file}", 1)[1].split(".endc", 1)[0]
+    return line.replace("\n+", " ").split()
+
+
+def parameters_used(text):
+    """Names in the brace expressions of a deck, less subcircuit parameters and functions."""
+    expressions = re.sub(r"\b\d[\d.]*(e[-+]?\d+)?", " ", " ".join(re.findall(r"\{([^}]*)\}", text)))
+    words = set(re.findall(r"[a-z_][a-z_0-9]*", expressions, re.IGNORECASE))
+    local = set(re.findall(r"\s([a-z_]+)=", " ".join(line for line in text.splitlines() if line.startswith(".subckt"))))
+    return words - local - {"max", "ceil"}
+
+
+def parameters_given(part):
+    return set(re.findall(r"(\w+)=", " ".join(line for line in part.splitlines() if line.startswith(".param"))))
+
+
+@pytest.fixture
+def netlists(tmp_path):
     header = tmp_path / "header.spice"
     cells = tmp_path / "cells.spice"
-    header.write_text("* header\n")
+    header.write_text("* header\n.param vdd=1.2\n")
     cells.write_text("* cells\n")
-    text, _ = characterise.strobe_deck(header, [cells], VDD, 4, 2, tmp_path / "strobe.txt")
-    drivers = [line for line in text.splitlines() if line.endswith("tx_driver")]
-    assert [line.split()[2:6] for line in drivers] == [["vdd", "vdd", "0", "0"]] * 2
-    assert "channel_4mm" in text and "channel_8mm" not in text
+    return header, [cells]
+
+
+def test_strobe_flight_bench_drives_each_path_at_its_strength():
+    text = bench_text("tb_strobe_flight")
+    lines = text.splitlines()
+    for length in characterise.LENGTHS:
+        for strength in characterise.STRENGTHS:
+            launch = next(line.split() for line in lines if line.startswith(f"Xtx{length}_{strength} "))
+            assert launch[3:7] == ["vdd"] * strength + ["0"] * (4 - strength)
+            channel = next(line.split() for line in lines if line.startswith(f"Xch{length}_{strength} "))
+            assert channel[-1] == f"channel_{length}mm"
     assert "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx" in text
+    wanted = [vector for length in characterise.LENGTHS for strength in characterise.STRENGTHS
+              for vector in characterise.strobe_vectors(length, strength).values()]
+    assert written_vectors(text, "strobe_flight.data") == wanted
+
+
+def test_strobe_flight_parts_give_the_bench_its_includes_and_times(netlists):
+    header, cells = netlists
+    parts = characterise.strobe_flight_parts(header, cells, {"vdd": VDD})
+    text = bench_text("tb_strobe_flight")
+    assert set(re.findall(r"^\.include (\S+)", text, re.MULTILINE)) == set(parts)
+    included = parts["strobe_flight_cells.spice"]
+    assert "channel_4mm.spice" in included and "channel_8mm.spice" in included and "tx_strobe.spice" in included
+    params = parts["strobe_flight_params.spice"]
+    assert parameters_used(text) <= parameters_given(params) | {"vdd"}
+    stop = float(re.search(r"stop=(\S+)", params).group(1))
+    assert stop == pytest.approx(characterise.STROBE_WINDOW[1] + characterise.STROBE_TAIL)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.strobe_flight_parts(header, cells, {"vdd": VDD}, stop=2e-9)
+    with pytest.raises(characterise.sim.SimulationError):
+        characterise.strobe_flight_parts(header.parent / "absent.spice", cells, {"vdd": VDD})
+
+
+def test_strobe_paths_are_read_from_their_own_vectors():
+    waves = {}
+    delays = {}
+    for number, (length, strength) in enumerate((length, strength) for length in characterise.LENGTHS
+                                                for strength in characterise.STRENGTHS):
+        flight, rx = 230.0 + 20 * number, 120.0 + 10 * number
+        delays[(length, strength)] = (flight, rx)
+        path = strobe_waves((flight, flight + 5), (rx, rx + 3))
+        waves["time"] = path["time"]
+        for name, vector in characterise.strobe_vectors(length, strength).items():
+            waves[vector] = path[name]
+    figures = characterise.reduce_strobe_paths(waves, VDD)
+    for path, (flight, rx) in delays.items():
+        assert figures[path]["flight_rise_ps"] == pytest.approx(flight, abs=0.5)
+        assert figures[path]["flight_fall_ps"] == pytest.approx(flight + 5, abs=0.5)
+        assert figures[path]["rx_rise_ps"] == pytest.approx(rx, abs=0.5)
+        assert figures[path]["rx_fall_ps"] == pytest.approx(rx + 3, abs=0.5)
+    missing = dict(waves)
+    del missing[characterise.strobe_vectors(8, 3)["v(stb_se)"]]
+    with pytest.raises(characterise.CharacterisationError, match="8 mm, 3 segments"):
+        characterise.reduce_strobe_paths(missing, VDD)
+
+
+def test_supply_step_bench_takes_its_code_and_times_from_the_parts(netlists):
+    header, cells = netlists
+    parts = characterise.supply_step_parts(header, cells, {"vdd": VDD}, code=41, path_ps=1225.0)
+    text = bench_text("tb_supply_step")
+    assert set(re.findall(r"^\.include (\S+)", text, re.MULTILINE)) == set(parts)
+    params = parts["supply_step_params.spice"]
+    assert parameters_used(text) <= parameters_given(params) | {"vdd"}
+    step_at, settle, stop = characterise.supply_times(1225.0)
+    assert float(re.search(r"step_at=(\S+)", params).group(1)) == pytest.approx(step_at)
+    assert float(re.search(r"stop=(\S+)", params).group(1)) == pytest.approx(stop)
+    assert step_at - 1225e-12 - characterise.SUPPLY_FIRST == pytest.approx(
+        characterise.SUPPLY_PERIODS * characterise.delayline.PERIOD)
+    assert stop - settle > characterise.SUPPLY_PERIODS * characterise.delayline.PERIOD + 1225e-12
+    ties = [line.split()[1:3] for line in parts["supply_step_code.spice"].splitlines() if line.startswith("R")]
+    assert ties == [[pin, "stb" if level else "0"] for pin, level in
+                    zip(characterise.delayline.CONTROL_PINS, characterise.delayline.controls(41))]
+    assert written_vectors(text, "supply_step.data") == ["v(s_inp)", "v(s_inn)", "v(stb_se)", "v(ck_even)",
+                                                         "v(ck_odd)"]
+    for code, path_ps in ((256, 1225.0), (-1, 1225.0), (41, float("nan")), (41, -10.0)):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.supply_step_parts(header, cells, {"vdd": VDD}, code=code, path_ps=path_ps)
+
+
+def test_supply_step_parts_differ_by_code(netlists):
+    header, cells = netlists
+    low = characterise.supply_step_parts(header, cells, {"vdd": VDD}, code=16)["supply_step_code.spice"]
+    high = characterise.supply_step_parts(header, cells, {"vdd": VDD}, code=200)["supply_step_code.spice"]
+    assert low != high
+    assert "Resel1 esel1 stb" in low and "Resel1 esel1 0" in high
+
+def test_strobe_run_with_one_edge_in_its_window_fails():
+    waves = strobe_waves((385.0, 385.0), (225.0, 225.0))
+    t = waves["time"]
+    quiet = np.where(t > characterise.STROBE_WINDOW[0] + 0.6e-9, waves["v(stb_qp)"][-1], waves["v(stb_qp)"])
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.reduce_strobe(dict(waves, **{"v(stb_qp)": quiet}), VDD)
+
+
+def test_hand_runs_name_the_parts_of_both_benches():
+    spec = importlib.util.spec_from_file_location("kobus_bench", characterise.ROOT / "benches/kobus_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    for name, function in (("tb_strobe_flight", characterise.strobe_flight_parts),
+                           ("tb_supply_step", characterise.supply_step_parts)):
+        module, attribute = bench.HAND_RUNS[name].split(":")
+        assert getattr(importlib.import_module(module), attribute) is function
+        assert characterise.sim.testbench(name).is_file()
