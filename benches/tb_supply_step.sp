@@ -56,7 +56,7 @@ Xlc4ob ck4ob stb gate_load nmos={demuxes * demux_ck4} pmos={demuxes * demux_ck4}
 * run control
 * The operating point fails ngspice's default dynamic gmin stepping after about 2,600 iterations (40 CPU s)
 * before true gmin stepping finds it. A fixed gmin ladder fails at once and source stepping then finds the
-* same point in about 400 iterations, so the ladder is asked for.
+* same point, 500 iterations in all, so the ladder is asked for.
 .options gminsteps=10
 .tran 1p {stop} 0 10p
 .save v(s_inp) v(s_inn) v(stb_se) v(ck_even) v(ck_odd)
