@@ -93,13 +93,10 @@ def blocks():
 
     # the slicer at the cold crossing of the slow corner, ss at its low supply and -40 C
     if corner_name == "ss":
-        cold = sub(folder, "slicer_cold")
-        cold_corner = dict(corner, temp=COLD_TEMP)
-        figures = slicer.cold_decision(cold, sim.header_at_temperature(cold, header, COLD_TEMP), netlists,
-                                       cold_corner)
+        figures = slicer.cold_decision(sub(folder, "slicer_cold"), header, netlists, corner)
         for name, value in figures.items():
             say(name, value)
-        note(f"slicer at {cold_corner['process']}, {cold_corner['vdd']:g} V and {COLD_TEMP} C, ref at half the supply, "
+        note(f"slicer at {corner['process']}, {corner['vdd']:g} V and {slicer.COLD_TEMP} C, ref at half the supply, "
              "5 mV either side")
 
     # driver edge responses through 4 mm and 8 mm at each strength
@@ -127,7 +124,6 @@ def blocks():
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
 
 
-COLD_TEMP = -40
 EYE_HEIGHT_MV = 500.0
 EYE_WIDTH_UI = 0.55
 
@@ -274,7 +270,11 @@ CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
 
 
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
-HAND_RUNS = {}
+HAND_RUNS = {
+    "tb_slicer_decision": "kobus.slicer:decision_parts",
+    "tb_slicer_cold": "kobus.slicer:cold_parts",
+    "tb_slicer_aperture": "model.characterise:aperture_parts",
+}
 
 
 def hand_run(name):

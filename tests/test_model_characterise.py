@@ -111,16 +111,26 @@ def test_cpu_seconds_from_rusage():
         characterise.cpu_seconds("Total elapsed time (seconds) = 110.407")
 
 
+CLOCK_DELAY = 100e-12
+
+
 def fake_slicer(monkeypatch, flips):
     """Runs replaced by a slicer that takes new data when it crosses before flips[case] (s after the edge)."""
-    recorded = {}
+    recorded = {"runs": 0}
 
-    def deck(header, netlists, vdd, trials, data_file):
+    def parts(header, netlists, corner, trials=None):
         recorded["trials"] = trials
-        return "", [f"v(q{index})" for index in range(len(trials))] + ["v(ck0)"]
+        return {}
+
+    def run(name, folder, parts):
+        assert name == "tb_slicer_aperture"
+        recorded["runs"] += 1
+        return "Total analysis time (seconds) = 1.0"
 
     def read(path, vectors):
-        t = np.array([0.0, 1.0e-9, 1.1e-9, 1.9e-9, 2.0e-9, 2.2e-9])
+        assert vectors == characterise.APERTURE_VECTORS
+        first, second = characterise.APERTURE_CLOCK
+        t = np.array([0.0, first, first + 2 * CLOCK_DELAY, second - CLOCK_DELAY, second, second + 2 * CLOCK_DELAY])
         waves = {"time": t, "v(ck0)": np.array([0.0, 0.0, VDD, VDD, 0.0, VDD])}
         for index, (overdrive, rising, offset) in enumerate(recorded["trials"]):
             new = offset < flips[(overdrive, rising)]
@@ -128,9 +138,10 @@ def fake_slicer(monkeypatch, flips):
             waves[f"v(q{index})"] = np.full(t.size, VDD if high else 0.0)
         return waves
 
-    monkeypatch.setattr(characterise, "aperture_deck", deck)
+    monkeypatch.setattr(characterise, "aperture_parts", parts)
     monkeypatch.setattr(characterise, "read_wrdata", read)
-    monkeypatch.setattr(characterise.sim, "run", lambda deck, folder: "Total analysis time (seconds) = 1.0")
+    monkeypatch.setattr(characterise.sim, "run_testbench", run)
+    return recorded
 
 
 OVERDRIVES = (28.5, 100.0, 300.0)
@@ -141,15 +152,17 @@ def test_aperture_is_the_spread_of_flip_times(tmp_path, monkeypatch):
     flips = {case: 50e-12 for case in cases}
     flips[(28.5, True)] = 20e-12
     flips[(300, False)] = 95e-12
-    fake_slicer(monkeypatch, flips)
+    recorded = fake_slicer(monkeypatch, flips)
     figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES)
-    clock = 2.1e-9 - characterise.APERTURE_CLOCK[1]
+    clock = CLOCK_DELAY
+    assert figures["resolution_ps"] == pytest.approx(600 / 256)
     assert figures["aperture_ps"] == pytest.approx(75.0, abs=2 * figures["resolution_ps"])
     assert figures["overdrives_mv"] == list(OVERDRIVES)
     assert figures["unresolved"] == {}
     assert figures["flip_ps"]["28.5mv_rise"] == pytest.approx(1e12 * (20e-12 - clock), abs=figures["resolution_ps"])
     assert figures["sampling_ps"] == pytest.approx(1e12 * (57.5e-12 - clock), abs=figures["resolution_ps"])
-    assert figures["cpu_s"] == pytest.approx(characterise.APERTURE_ROUNDS + 1)
+    assert recorded["runs"] == characterise.APERTURE_ROUNDS + 2
+    assert figures["cpu_s"] == pytest.approx(characterise.APERTURE_ROUNDS + 2)
 
 
 @pytest.mark.parametrize("flip, reason", [(400e-12, "after"), (-300e-12, "before")])
@@ -167,8 +180,69 @@ def test_a_flip_outside_the_search_charges_the_whole_search(tmp_path, monkeypatc
 
 def test_aperture_needs_overdrives(tmp_path, monkeypatch):
     fake_slicer(monkeypatch, {})
+    for overdrives in ((), (28.5, 100.0), (28.5, 100.0, 200.0, 300.0), (0.0, 100.0, 300.0)):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.aperture(tmp_path, None, [], {"vdd": VDD}, overdrives)
+
+
+def test_every_case_unresolved_stops_after_the_ends(tmp_path, monkeypatch):
+    cases = [(overdrive, rising) for overdrive in OVERDRIVES for rising in (True, False)]
+    recorded = fake_slicer(monkeypatch, dict.fromkeys(cases, 1e-9))
+    figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES)
+    assert recorded["runs"] == 2 and len(figures["unresolved"]) == len(cases) and figures["flip_ps"] == {}
+
+
+def pwl_points(line):
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("offset", [-100e-12, 40e-12])
+def test_aperture_data_crosses_ref_at_its_offset(offset):
+    cases = [(overdrive, rising) for overdrive in OVERDRIVES for rising in (True, False)]
+    trials = [(overdrive, rising, offset + 10e-12 * index) for index, (overdrive, rising) in enumerate(cases)]
+    lines = characterise.aperture_stimulus(VDD, trials).splitlines()
+    times, levels = pwl_points(lines[1])
+    assert driver_crossings(times, levels, VDD / 2, True)[:2] == pytest.approx(characterise.APERTURE_CLOCK, abs=1e-13)
+    for line, (overdrive, rising, at) in zip(lines[2:], trials):
+        times, levels = pwl_points(line)
+        assert levels[-1] == pytest.approx(VDD / 2 + (overdrive if rising else -overdrive) / 1000)
+        assert levels[0] == pytest.approx(VDD / 2 + (-0.3 if rising else 0.3))
+        crossing = driver_crossings(times, levels, VDD / 2, rising)
+        assert crossing == pytest.approx([characterise.APERTURE_CLOCK[1] + at], abs=0.02e-12)
+
+
+def driver_crossings(t, v, level, rising):
+    from kobus import driver
+
+    return list(driver.crossings(np.asarray(t), np.asarray(v), level, rising))
+
+
+def test_aperture_trials_must_fit_the_slicers():
+    trials = [(overdrive, rising, 0.0) for overdrive in OVERDRIVES for rising in (True, False)]
     with pytest.raises(characterise.CharacterisationError):
-        characterise.aperture(tmp_path, None, [], {"vdd": VDD}, ())
+        characterise.aperture_stimulus(VDD, trials[:4])
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.aperture_stimulus(VDD, [(od, not rising, at) for od, rising, at in trials])
+
+
+def test_aperture_testbench_matches_its_parts(tmp_path):
+    from pathlib import Path
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    parts = characterise.aperture_parts(header, [header], {"vdd": VDD})
+    deck = (Path(characterise.ROOT) / "benches/tb_slicer_aperture.sp").read_text()
+    assert deck.startswith("* ")
+    assert [line.split()[1] for line in deck.splitlines() if line.startswith(".include")] == list(parts)
+    written = [line for line in deck.splitlines() if line.startswith("wrdata")]
+    assert written == ["wrdata aperture.data " + " ".join(characterise.APERTURE_VECTORS)]
+    assert sum(line.startswith("Xdut") for line in deck.splitlines()) == len(characterise.APERTURE_SLOTS)
+    stop = float(parts["aperture_params.spice"].split("stop=")[1])
+    assert stop == pytest.approx(characterise.APERTURE_STOP)
+    assert characterise.APERTURE_STOP == pytest.approx(characterise.APERTURE_CLOCK[1] + 0.45e-9)
+    with pytest.raises(Exception):
+        characterise.aperture_parts(tmp_path / "missing.spice", [header], {"vdd": VDD})
 
 
 def test_aperture_overdrives_follow_the_dac_run():

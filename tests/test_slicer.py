@@ -124,7 +124,7 @@ def cold_waves(delays, bits):
 
 def test_cold_decision_known_worst():
     bits = slicer.expected_bits(slicer.CYCLES)
-    delays = [100e-12, 150e-12, 220e-12, 380e-12, 90e-12, 300e-12, 250e-12]
+    delays = [100e-12, 150e-12, 380e-12, 220e-12, 90e-12, 300e-12, 250e-12][:len(bits)]
     figures = slicer.reduce_cold(cold_waves(delays, bits), VDD)
     assert figures["slicer_cold_resolves"] == 1
     assert figures["slicer_cold_5mv_ps"] == pytest.approx(380, abs=2)
@@ -132,8 +132,8 @@ def test_cold_decision_known_worst():
 
 def test_cold_decision_worst_in_any_order():
     bits = slicer.expected_bits(slicer.CYCLES)
-    rising = [100e-12, 120e-12, 140e-12, 160e-12, 180e-12, 200e-12, 390e-12]
-    falling = [100e-12, 390e-12, 200e-12, 180e-12, 160e-12, 140e-12, 120e-12]
+    rising = [100e-12 + 20e-12 * k for k in range(len(bits) - 1)] + [390e-12]
+    falling = [100e-12, 390e-12] + [200e-12 - 20e-12 * k for k in range(len(bits) - 2)]
     for delays in (rising, falling):
         assert slicer.reduce_cold(cold_waves(delays, bits), VDD)["slicer_cold_5mv_ps"] == pytest.approx(390, abs=2)
 
@@ -155,6 +155,135 @@ def test_cold_decision_missing_or_garbled_waveform_fails():
     garbled = dict(waves, **{"v(q0)": np.where(waves["time"] > 3e-9, np.nan, waves["v(q0)"])})
     with pytest.raises(ValueError):
         slicer.reduce_cold(garbled, VDD)
+
+
+# the whole reduction on synthetic waves of every case
+
+def bench_waves(delays, charges, step=1e-12):
+    """Ideal clock, q taking each bit delays[bit] after its edge, and a supply pulse of charges[bit] after it."""
+    bits = slicer.expected_bits(slicer.CYCLES)
+    t = np.arange(0, slicer.stop_time(), step)
+    edges = slicer.FIRST_EDGE + slicer.PERIOD * np.arange(slicer.CYCLES + 1)
+    ck = np.zeros_like(t)
+    for edge in edges:
+        ck[(t >= edge) & (t < edge + slicer.PERIOD / 2)] = VDD
+    waves = {"time": t, "v(ckin)": ck}
+    for k, (ref_pct, _) in enumerate(slicer.cases()):
+        q = np.full_like(t, VDD * (1 - bits[0]))
+        supply = np.zeros_like(t)
+        for index, edge in enumerate(edges[:-1]):
+            bit = bits[index]
+            q[t >= edge + delays[bit]] = VDD * bit
+            supply[(t > edge + 10e-12) & (t < edge + 110e-12)] = charges[bit] / 100e-12
+        ref = np.full_like(t, ref_pct / 100 * VDD)
+        waves.update({f"v(ck{k})": ck, f"v(ckd{k})": ck, f"v(q{k})": q, f"v(qb{k})": VDD - q, f"v(ins{k})": ref,
+                      f"v(in{k})": ref, f"v(refs{k})": ref, f"v(ref{k})": ref, f"i(vsup{k})": -supply})
+    return waves
+
+
+@pytest.mark.parametrize("charges", [(100e-15, 160e-15), (160e-15, 100e-15)])
+def test_reduce_energy_counts_both_decisions_alike(charges):
+    figures = slicer.reduce(bench_waves({0: 150e-12, 1: 120e-12}, dict(enumerate(charges))), VDD)
+    assert figures["slicer_resolves"] == 1
+    assert figures["slicer_clk_to_q_ps"] == pytest.approx(150, abs=2)
+    assert figures["energy_ref50_od300_fj"] == pytest.approx(1e15 * VDD * 130e-15, rel=0.01)
+
+
+def test_reduce_clock_to_q_worst_in_both_orders():
+    for delays, worst in (({0: 150e-12, 1: 240e-12}, 240), ({0: 240e-12, 1: 150e-12}, 240)):
+        figures = slicer.reduce(bench_waves(delays, {0: 1e-13, 1: 1e-13}), VDD)
+        assert figures["slicer_clk_to_q_ps"] == pytest.approx(worst, abs=2)
+
+
+def test_reduce_wrong_output_is_a_failing_case():
+    waves = bench_waves({0: 150e-12, 1: 120e-12}, {0: 1e-13, 1: 1e-13})
+    waves["v(q2)"] = VDD - waves["v(q2)"]
+    figures = slicer.reduce(waves, VDD)
+    assert figures["slicer_resolves"] == 0
+    assert figures["slicer_failing_cases"] == ["ref50_od5"]
+
+
+def test_read_columns_lower_case_and_garbled(tmp_path):
+    path = tmp_path / "slicer.data"
+    rows = "\n".join(f"{k * 1e-12:.3e} {k:.1f} {2 * k:.1f}" for k in range(12))
+    path.write_text("time v(q0) i(Vsup0)\n" + rows + "\n")
+    columns = slicer.read_columns(path)
+    assert columns["i(vsup0)"][3] == pytest.approx(6.0)
+    path.write_text("time v(q0) i(Vsup0)\n" + "\n".join(f"{k * 1e-12:.3e} {k:.1f}" for k in range(12)) + "\n")
+    with pytest.raises(Exception):
+        slicer.read_columns(path)
+    with pytest.raises(slicer.sim.SimulationError):
+        slicer.read_columns(tmp_path / "missing.data")
+
+
+# the testbenches and their generated parts
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def includes(deck):
+    return [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+
+
+def netlist_files(tmp_path, temp_line=".temp 110"):
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib models.lib mos_ss\n{temp_line}\n.param vdd=1.14\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt rx_slicer in ref ck q qb vdd vss\n.ends\n")
+    return header, [cells]
+
+
+def test_decision_testbench_matches_its_parts(tmp_path):
+    header, netlists = netlist_files(tmp_path)
+    parts = slicer.decision_parts(header, netlists, "tt")
+    deck = (BENCHES / "tb_slicer_decision.sp").read_text()
+    assert deck.startswith("* ")
+    assert includes(deck) == list(parts)
+    assert f".param stop={slicer.stop_time():.4e}" in parts["slicer_params.spice"]
+    refs = [line.split()[3] for line in deck.splitlines() if line.startswith("Vref")]
+    assert refs == [f"{{{ref_pct / 100:g}" for ref_pct, _ in slicer.cases()]
+    sources = parts["slicer_stimulus.spice"].splitlines()
+    assert [line.split()[0] for line in sources[1:]] == ["Vck"] + [f"Vin{k}" for k in range(len(slicer.cases()))]
+    assert f"Xdut{len(slicer.cases())} " not in deck
+
+
+@pytest.mark.parametrize("prefix, ohms", [("Rin", "DATA_SOURCE_OHMS"), ("Rref", "REF_SENSE_OHMS"),
+                                          ("Rck", "CLOCK_SENSE_OHMS")])
+def test_sense_resistors_match_the_reduction(prefix, ohms):
+    names = ["tb_slicer_decision.sp", "tb_slicer_cold.sp"] + (["tb_slicer_aperture.sp"] if prefix != "Rck" else [])
+    for name in names:
+        values = [float(line.split()[3]) for line in (BENCHES / name).read_text().splitlines()
+                  if line.startswith(prefix)]
+        assert values and all(value == getattr(slicer, ohms) for value in values), name
+
+
+def test_data_levels_either_side_of_ref(tmp_path):
+    header, netlists = netlist_files(tmp_path)
+    lines = slicer.decision_parts(header, netlists, "ss")["slicer_stimulus.spice"].splitlines()
+    for line, (ref_pct, overdrive_mv) in zip(lines[2:], slicer.cases()):
+        levels = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()[1::2]]
+        ref = ref_pct / 100 * 1.14
+        assert levels[0] == pytest.approx(ref + overdrive_mv / 1000)
+        assert levels[2] == pytest.approx(ref - overdrive_mv / 1000)
+
+
+def test_cold_parts_run_at_the_cold_temperature(tmp_path):
+    header, netlists = netlist_files(tmp_path)
+    parts = slicer.cold_parts(header, netlists, "ss")
+    deck = (BENCHES / "tb_slicer_cold.sp").read_text()
+    assert includes(deck) == list(parts)
+    cells = parts["slicer_cold_cells.spice"]
+    assert ".temp -40" in cells and ".temp 110" not in cells and "mos_ss" in cells
+    assert str(netlists[0].resolve()) in cells
+    assert "{0.5 * vdd}" in deck
+    assert len(parts["slicer_cold_stimulus.spice"].splitlines()) == 3
+
+
+def test_cold_parts_need_one_temperature_line(tmp_path):
+    for temp_line in ("", ".temp 110\n.temp 25"):
+        header, netlists = netlist_files(tmp_path, temp_line)
+        with pytest.raises(slicer.sim.SimulationError):
+            slicer.cold_parts(header, netlists, "ss")
 
 
 # the slicer netlist itself
@@ -215,3 +344,16 @@ def test_slicer_precharges_p_and_n_to_full_vdd():
         assert any(device["model"] == "sg13_lv_pmos" and "vdd" in device["nodes"] for device in loads), node
         assert not any(device["model"] == "sg13_lv_nmos" and device["nodes"][0] == "vdd"
                        and device["nodes"][2] == node for device in devices.values()), node
+
+
+def test_hand_runs_name_the_slicer_testbenches():
+    import importlib
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("kobus_bench", BENCHES / "kobus_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    for name in ("tb_slicer_decision", "tb_slicer_cold", "tb_slicer_aperture"):
+        module, function = bench.HAND_RUNS[name].split(":")
+        assert callable(getattr(importlib.import_module(module), function)), name
+        assert (BENCHES / f"{name}.sp").is_file(), name
