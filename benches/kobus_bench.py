@@ -126,9 +126,6 @@ def blocks():
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
 
 
-COLD_TEMP = -40
-
-
 def slicer_bench():
     """rx_slicer alone: decisions, delay and energy at the corner, and at ss the cold crossing its own rows name."""
     from kobus import slicer
@@ -140,14 +137,13 @@ def slicer_bench():
 
     # ss at its low supply and -40 C, where both input pairs are weakest at mid-rail
     if corner_name == "ss":
-        cold = sub(folder, "slicer_cold")
-        cold_corner = dict(corner, temp=COLD_TEMP)
-        figures = slicer.cold_decision(cold, sim.header_at_temperature(cold, header, COLD_TEMP), netlists,
-                                       cold_corner)
+        figures = slicer.cold_decision(sub(folder, "slicer_cold"), header, netlists, corner)
         for name, value in figures.items():
             say(name, value)
-        note(f"slicer at {cold_corner['process']}, {cold_corner['vdd']:g} V and {COLD_TEMP} C, ref at half the supply, "
+        note(f"slicer at {corner['process']}, {corner['vdd']:g} V and {slicer.COLD_TEMP} C, ref at half the supply, "
              "5 mV either side")
+
+
 EYE_HEIGHT_MV = 500.0
 EYE_WIDTH_UI = 0.55
 
@@ -297,6 +293,9 @@ CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
 HAND_RUNS = {
     "tb_strobe_flight": "model.characterise:strobe_flight_parts",
     "tb_supply_step": "model.characterise:supply_step_parts",
+    "tb_slicer_decision": "kobus.slicer:decision_parts",
+    "tb_slicer_cold": "kobus.slicer:cold_parts",
+    "tb_slicer_aperture": "model.characterise:aperture_parts",
 }
 
 
