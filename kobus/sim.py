@@ -63,17 +63,14 @@ def header_path(folder, corner):
     return path
 
 
-def header_at_temperature(folder, header, temp):
-    """A copy of a corner's header in folder with its temperature replaced, for a deck at a crossing."""
+def header_at_temperature(header, temp):
+    """The text of a corner's header with its temperature replaced, for a deck at a crossing."""
     lines = Path(header).read_text().splitlines()
     found = [index for index, line in enumerate(lines) if line.lower().startswith(".temp ")]
     if len(found) != 1:
         raise SimulationError(f"{header} has {len(found)} .temp lines, one expected")
     lines[found[0]] = f".temp {temp:g}"
-    path = Path(folder) / f"header_{temp:g}C.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return "\n".join(lines) + "\n"
 
 
 def _spiceinit(folder):

@@ -13,8 +13,7 @@ HEADER = """* ss
 def test_header_at_a_crossing_keeps_everything_but_the_temperature(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
-    cold = sim.header_at_temperature(tmp_path / "cold", header, -40)
-    lines = cold.read_text().splitlines()
+    lines = sim.header_at_temperature(header, -40).splitlines()
     assert ".temp -40" in lines and ".temp 110" not in lines
     assert [line for line in lines if not line.startswith(".temp")] == \
         [line for line in HEADER.splitlines() if not line.startswith(".temp")]
@@ -25,4 +24,4 @@ def test_header_without_one_temperature_fails(tmp_path, text):
     header = tmp_path / "header.spice"
     header.write_text(text)
     with pytest.raises(sim.SimulationError):
-        sim.header_at_temperature(tmp_path, header, -40)
+        sim.header_at_temperature(header, -40)
