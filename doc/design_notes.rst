@@ -318,7 +318,9 @@ All codes of the extracted line
    ``make delay-sweep`` ran all 256 codes of the extracted line, driven by a kit inverter (sg13g2_inv_2) and
    loaded by rx_clktree's input inverter. At ss the range was 1820 ps with steps of 4.06 to 7.92 ps and rise
    minus fall of at most 17.6 ps (92 CPU minutes); at ff 1073 ps, steps of 2.22 to 5.10 ps and at most 9.2 ps
-   (85 CPU minutes). Every step is positive. The sweep at tt has not been run on this netlist.
+   (85 CPU minutes). Every step is positive. At tt (commit c2d2637, driven by strobe_rx, as the sweep
+   now prints) the range was 1376 ps with steps of 2.97 to 6.25 ps, every one positive, and rise minus fall
+   of at most 6.2 ps (77 CPU minutes on a machine loaded by other runs).
 
 Clock tree
 ----------
