@@ -102,10 +102,12 @@ def blocks():
         note(f"slicer at {cold_corner['process']}, {cold_corner['vdd']:g} V and {COLD_TEMP} C, ref at half the supply, "
              "5 mV either side")
 
-    # driver edge responses through 4 mm and 8 mm at each strength
-    result = driver.step_responses(sub(folder, "driver"), header, netlists, (corner_name, corner),
-                                   neighbour_ohms=lane.NEIGHBOUR_OHMS)
-    measured["steps"] = result
+    # driver edge responses through 4 mm and 8 mm at each strength, from the settled steps of the history run
+    from model import characterise
+
+    history = characterise.history_run(sub(folder, "driver"), header, netlists, corner)
+    result = characterise.history_step_responses(history, corner_name)
+    measured["history"], measured["steps"] = history, result
     for (length, strength), edges in sorted(driver.edge_figures(result).items()):
         for name, value in edges.items():
             say(f"driver_{length}mm_{strength}seg_{name}_ps", value * 1e12)
@@ -274,7 +276,12 @@ CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
 
 
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
-HAND_RUNS = {}
+HAND_RUNS = {
+    "tb_driver_steps": "kobus.driver:steps_parts",
+    "tb_driver_crosstalk": "kobus.driver:crosstalk_parts",
+    "tb_launch": "model.characterise:launch_parts",
+    "tb_pulse_history": "model.characterise:history_parts",
+}
 
 
 def hand_run(name):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kobus import txbench
+from kobus import driver, sim, txbench
 from kobus.prbs import prbs7
 from model import characterise
 
@@ -179,18 +179,49 @@ def test_aperture_overdrives_follow_the_dac_run():
             characterise.aperture_overdrives(figures)
 
 
-def test_aggressor_source_steps_at_its_times():
-    from kobus import driver
+def netlist_files(tmp_path):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    return header, [cells]
 
-    lines = driver.aggressor_source("a_8_4_0", VDD, (1e-9, 5e-9), 60.0, 120.0)
-    points = [float(value) for value in lines[0].split("PWL(")[1].rstrip(")").split()]
-    times, levels = points[0::2], points[1::2]
-    assert np.interp(1e-9, times, levels) == pytest.approx(VDD / 2)
-    assert np.interp(5e-9, times, levels) == pytest.approx(VDD / 2)
-    assert np.interp(3e-9, times, levels) == pytest.approx(VDD)
-    assert lines[1].split()[-1] == "60"
-    with pytest.raises(ValueError):
-        driver.aggressor_source("a", VDD, (1e-9, 1.1e-9), 60.0, 120.0)
+
+def included(name):
+    return sorted(line.split()[1] for line in (sim.BENCHES / f"{name}.sp").read_text().splitlines()
+                  if line.lower().startswith(".include"))
+
+
+def pwl_points(line):
+    points = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    return np.array(points[0::2]), np.array(points[1::2])
+
+
+def test_launch_parts_are_what_the_testbench_includes(tmp_path):
+    header, netlists = netlist_files(tmp_path)
+    parts = characterise.launch_parts(header, netlists, sim.CORNERS["tt"], bits=prbs7(16))
+    assert sorted(parts) == included("tb_launch")
+    assert f"stop={characterise.launch_stop(16):.6g}" in parts["launch_params.spice"]
+    assert "channel_8mm" in parts["launch_cells.spice"] and "tx_strobe" in parts["launch_cells.spice"]
+    # two bytes, the last held to the end of the run
+    sources = [line for line in parts["launch_stimulus.spice"].splitlines() if line.startswith("Vd0src")]
+    times, _ = pwl_points(sources[0])
+    assert times[-1] < characterise.launch_stop(16)
+    assert "XMlloadn" in parts["launch_load.spice"]
+
+
+def test_history_parts_step_din_at_the_placed_edges(tmp_path):
+    header, netlists = netlist_files(tmp_path)
+    parts = characterise.history_parts(header, netlists, sim.CORNERS["tt"])
+    assert sorted(parts) == included("tb_pulse_history")
+    placed, stop = characterise.history_edges()
+    times, levels = pwl_points(parts["history_stimulus.spice"].splitlines()[-1])
+    crossings = driver.crossings(times, levels, VDD / 2)
+    assert crossings == pytest.approx([time for time, _, _ in placed], abs=1e-13)
+    fall = placed[1][0]
+    assert np.interp([fall - 30e-12, fall + 30e-12], times, levels) == pytest.approx([VDD, 0.0])
+    assert f"stop={stop:.6g}" in parts["history_params.spice"]
+    assert parts["history_lanes.spice"].count("victim_8mm") == len(characterise.STRENGTHS)
 
 
 def history_waves(char, shapes, drop_edge=False):
@@ -202,7 +233,7 @@ def history_waves(char, shapes, drop_edge=False):
     times = [time for time, _, _ in found]
     if drop_edge:
         times = times[:-1]
-    waves = {"time": t, "v(din)": square(t, times, edge=40e-12)}
+    waves = {"time": t, "din": square(t, times, edge=40e-12)}
     starts = np.array([time for time, _, _ in found])
     signs = np.array([1 if level else -1 for _, level, _ in found])
     runs = np.array([run or 0 for _, _, run in found])
@@ -212,7 +243,8 @@ def history_waves(char, shapes, drop_edge=False):
                 plain = characterise.edge_pair(char, length, strength, node, history=False)
                 corrections = {key: shape(plain.time) for key, shape in shapes.items()}
                 pair = edges.EdgePair(plain.time, plain.rise, plain.fall, corrections)
-                waves[f"v({node}_{length}_{strength})"] = edges.superpose_edges(pair, starts, signs, runs, t, pair.low)
+                waves[driver.probe(f"_{length}_{strength}", node)] = edges.superpose_edges(pair, starts, signs, runs, t,
+                                                                                          pair.low)
     return {"waves": waves, "vdd": VDD}
 
 
@@ -295,3 +327,54 @@ def test_strobe_deck_drives_the_pair_at_its_strength(tmp_path):
     assert [line.split()[2:6] for line in drivers] == [["vdd", "vdd", "0", "0"]] * 2
     assert "channel_4mm" in text and "channel_8mm" not in text
     assert "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx" in text
+
+
+def test_history_steps_are_settled_on_both_sides():
+    placed, stop = characterise.history_edges()
+    times = [time for time, _, _ in placed] + [stop]
+    steps = characterise.history_steps()
+    for edge, time in steps.items():
+        index = times.index(time)
+        assert placed[index][1] == (1 if edge == "rise" else 0) and placed[index][2] is None
+        assert times[index + 1] - time >= characterise.HISTORY_SETTLE - 1e-15
+        assert time - times[index - 1] >= characterise.HISTORY_SETTLE - 1e-15
+    assert characterise.driver.WINDOW[1] - characterise.driver.WINDOW[0] <= characterise.HISTORY_SETTLE
+
+
+def history_with_steps(rise_ps, fall_ps, drop_step=False):
+    """A history run whose every node is an RC edge of 30 ps starting rise_ps or fall_ps after din's edge."""
+    from model import edges
+
+    placed, stop = characterise.history_edges()
+    t = np.arange(0, stop, 1e-12)
+    if drop_step:
+        placed = [edge for edge in placed if edge[0] != characterise.history_steps()["fall"]]
+    starts = np.array([time for time, _, _ in placed])
+    signs = np.array([1 if level else -1 for _, level, _ in placed])
+    grid = np.arange(-200e-12, 2.3e-9, 1e-12)
+    rise = VDD * (1 - np.exp(-np.clip(grid - rise_ps * 1e-12, 0, None) / 30e-12))
+    fall = VDD * np.exp(-np.clip(grid - fall_ps * 1e-12, 0, None) / 30e-12)
+    wave = edges.superpose_edges(edges.EdgePair(grid, rise, fall), starts, signs, np.zeros(starts.size), t, 0.0)
+    waves = {"time": t, "din": square(t, starts, edge=40e-12)}
+    for length in characterise.LENGTHS:
+        for strength in characterise.STRENGTHS:
+            for node in characterise.HISTORY_NODES:
+                waves[driver.probe(f"_{length}_{strength}", node)] = wave
+    return {"waves": waves, "vdd": VDD, "impedance": {4: {"pull_up": 44.0, "pull_down": 38.0}}, "log": ""}
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(100.0, 220.0), (220.0, 100.0)])
+def test_step_responses_from_the_history_run(rise_ps, fall_ps):
+    result = characterise.history_step_responses(history_with_steps(rise_ps, fall_ps), "tt")
+    assert result["time"][0] == pytest.approx(driver.WINDOW[0]) and result["impedance"][4]["pull_up"] == 44.0
+    for edges in result["responses"].values():
+        for node in characterise.HISTORY_NODES:
+            _, rise_delay = driver.edge_time(result["time"], edges["rise"][node], VDD, True)
+            _, fall_delay = driver.edge_time(result["time"], edges["fall"][node], VDD, False)
+            assert rise_delay == pytest.approx(rise_ps * 1e-12 + 30e-12 * np.log(2), abs=1.5e-12)
+            assert fall_delay == pytest.approx(fall_ps * 1e-12 + 30e-12 * np.log(2), abs=1.5e-12)
+
+
+def test_step_responses_of_a_history_run_without_its_step_fail():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.history_step_responses(history_with_steps(100.0, 220.0, drop_step=True), "tt")
