@@ -100,10 +100,12 @@ def blocks():
             if isinstance(value, (int, float)):
                 say(name, value)
 
-    # driver edge responses through 4 mm and 8 mm at each strength
-    result = driver.step_responses(sub(folder, "driver"), header, netlists, (corner_name, corner),
-                                   neighbour_ohms=lane.NEIGHBOUR_OHMS)
-    measured["steps"] = result
+    # driver edge responses through 4 mm and 8 mm at each strength, from the settled steps of the history run
+    from model import characterise
+
+    history = characterise.history_run(sub(folder, "driver"), header, netlists, corner)
+    result = characterise.history_step_responses(history, corner_name)
+    measured["history"], measured["steps"] = history, result
     for (length, strength), edges in sorted(driver.edge_figures(result).items()):
         for name, value in edges.items():
             say(f"driver_{length}mm_{strength}seg_{name}_ps", value * 1e12)
@@ -296,6 +298,10 @@ HAND_RUNS = {
     "tb_slicer_decision": "kobus.slicer:decision_parts",
     "tb_slicer_cold": "kobus.slicer:cold_parts",
     "tb_slicer_aperture": "model.characterise:aperture_parts",
+    "tb_driver_steps": "kobus.driver:steps_parts",
+    "tb_driver_crosstalk": "kobus.driver:crosstalk_parts",
+    "tb_launch": "model.characterise:launch_parts",
+    "tb_pulse_history": "model.characterise:history_parts",
 }
 
 
