@@ -274,7 +274,11 @@ CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
 
 
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
-HAND_RUNS = {}
+HAND_RUNS = {
+    "tb_strobe_rx": "kobus.strobe:rx_parts",
+    "tb_clock_tree": "kobus.rxclock:clock_tree_parts",
+    "tb_clock_tree_overdrive": "kobus.rxclock:overdrive_parts",
+}
 
 
 def hand_run(name):

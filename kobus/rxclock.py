@@ -14,17 +14,14 @@ PERIOD = 1e-9
 UI = PERIOD / 2
 FIRST_EDGE = 1e-9
 EDGE = 50e-12
-RELEASE_PERIODS = 6
+# The dividers give one divided edge of their own before the reset holds them (ck4o at 3.5 ns
+# at tt), so the release waits four periods; after two, that edge was counted as the odd phase.
+RELEASE_PERIODS = 4
 RELEASE_OFFSET = 200e-12
-STEP = 5e-12
 DATA_DELAY = 80e-12
-SLICERS = 18
-DEMUXES = 18
-PATTERN_BITS = 64
+PATTERN_BITS = 16
 OVERDRIVE_BITS = 32
 OVERDRIVES_MV = (5, 20, 100, None)
-SOURCE_OHMS = 200.0
-REF_OHMS = 100.0
 SETTLE_PERIODS = 4
 CLOCK_PORTS = ("ck_even", "ck_odd", "ck2e", "ck2eb", "ck4e", "ck4eb", "ck2o", "ck2ob", "ck4o", "ck4ob")
 
@@ -45,9 +42,13 @@ def release_time():
 
 
 def stop_time(bits):
-    """Long enough for the first, discarded group and then bits / 8 groups per phase, sampled mid-group."""
-    groups = bits // 8 + 1
-    return release_time() + 5 * PERIOD + groups * 4 * PERIOD + 3 * PERIOD
+    """Long enough for the first, discarded group and then bits / 8 groups per phase, sampled mid-group.
+
+    The first ck4 edge after release comes about four strobe periods later (divider phase 4), and the
+    last group is read two periods after its own ck4 edge, so a period is left in hand.
+    """
+    groups = bits // 8
+    return release_time() + 4 * PERIOD + groups * 4 * PERIOD + 3 * PERIOD
 
 
 # edge and timing reductions
@@ -204,21 +205,6 @@ def average_power(t, current, vdd, start, stop):
 
 # bench
 
-def strobe_pwl(vdd, stop):
-    points = [(0.0, 0.0)]
-    rise = FIRST_EDGE - EDGE / 2
-    while rise < stop:
-        fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-        rise += PERIOD
-    return " ".join(f"{time:.5e} {level:.4f}" for time, level in points)
-
-
-def reset_pwl(vdd):
-    release = release_time() - EDGE / 2
-    return f"0 {vdd:.4f} {release:.5e} {vdd:.4f} {release + EDGE:.5e} 0"
-
-
 def data_pwl(low, high, bits):
     """Serial bits at 2 Gb/s, each starting DATA_DELAY after the strobe edge that samples it.
 
@@ -298,78 +284,8 @@ def demux_clock_load(count, nodes=None, rail="vdd", prefix=""):
     return lines
 
 
-def deck_text(header, netlists, vdd, output, channels, stop):
-    """Tree, 18 slicers per phase and one demux per active slicer; channels are (low, high, bits, logic)."""
-    if not 1 <= len(channels) <= min(SLICERS, DEMUXES):
-        raise ValueError(f"{len(channels)} channels do not fit on one tree")
-    lines = ["* rx_clktree and rx_demux4 bench", f".include {Path(header).resolve()}", f".include {sim.STDCELLS}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlists]
-    lines += [
-        f"Vdd vdd 0 {vdd}",
-        f"Vtree vtree 0 {vdd}",
-        f"Vdmx vdmx 0 {vdd}",
-        "",
-        "* strobe_delay output and reset, from kit cells",
-        f"Vstb stb 0 PWL({strobe_pwl(vdd, stop)})",
-        "Xstb in stb vdd 0 sg13g2_buf_4",
-        f"Vrst rsts 0 PWL({reset_pwl(vdd)})",
-        "Xrst rst rsts vdd 0 sg13g2_buf_1",
-        "Cwrst rst 0 20f $ 200 um of Metal2 at 0.1 fF/um",
-        "Xtree in rst ck_even ck_odd ck2e ck2eb ck4e ck4eb ck2o ck2ob ck4o ck4ob vtree 0 rx_clktree",
-        "",
-        "* reference at mid-scale, decoupled as the vref_dac output",
-        f"Vref refs 0 {vdd / 2:.5f}",
-        f"Rref refs ref {REF_OHMS}",
-        "Cref ref 0 2p",
-    ]
-    vectors = ["v(in)", "v(rst)", "v(xtree.spine_e)", "v(xtree.spine_o)", "i(Vtree)", "i(Vdmx)"]
-    vectors += [f"v({port})" for port in CLOCK_PORTS]
-    for k, (low, high, bits, logic) in enumerate(channels):
-        lines.append(f"* channel {k}")
-        if logic:
-            lines += [f"Vd{k} ds{k} 0 PWL({data_pwl(0.0, vdd, bits)})", f"Xd{k} d{k} ds{k} vdd 0 sg13g2_buf_4"]
-        else:
-            lines += [f"Vd{k} ds{k} 0 PWL({data_pwl(low, high, bits)})", f"Rd{k} ds{k} d{k} {SOURCE_OHMS}"]
-        for phase, clock in (("e", "ck_even"), ("o", "ck_odd")):
-            q = f"q{phase}{k}"
-            outs = [f"{q}_{j}" for j in range(4)]
-            lines += [
-                f"Xs{phase}{k} d{k} ref {clock} {q} {q}b vdd 0 rx_slicer",
-                f"Cw{q}b {q}b 0 5f $ 50 um of Metal2 at 0.1 fF/um",
-                f"Cw{q} {q} 0 5f $ 50 um of Metal2 at 0.1 fF/um",
-                f"Xdm{phase}{k} {q} ck2{phase} ck2{phase}b ck4{phase} ck4{phase}b {' '.join(outs)} vdmx 0 rx_demux4",
-            ]
-            for out in outs:
-                lines += [f"Xg{out} g{out} {out} vdd 0 sg13g2_inv_1", f"Cw{out} {out} 0 5f $ 50 um of Metal2 at 0.1 fF/um"]
-            vectors += [f"v({q})"] + [f"v({out})" for out in outs]
-    idle = SLICERS - len(channels)
-    text = "\n".join(Path(path).read_text() for path in netlists)
-    nmos, pmos = gate_widths(text, "rx_slicer", "ck")
-    lines += [f"* clock load of the other {idle} slicers per phase: {nmos:g} um NMOS and {pmos:g} um PMOS gate each",
-              ".subckt slicer_clock_load ck_l vdd", *gate_load("ck", "ck_l", idle * nmos, idle * pmos, idle * 1.0),
-              ".ends",
-              "Xlse ck_even vdd slicer_clock_load",
-              "Xlso ck_odd vdd slicer_clock_load"]
-    spare = DEMUXES - len(channels)
-    lines += [f"* clock load of the other {spare} demuxes per phase",
-              f".subckt demux_clock_load ck2_l ck2b_l ck4_l ck4b_l vdd", *demux_clock_load(spare), ".ends",
-              "Xle ck2e ck2eb ck4e ck4eb vdd demux_clock_load",
-              "Xlo ck2o ck2ob ck4o ck4ob vdd demux_clock_load"]
-    lines += [
-        f".tran {STEP:.1e} {stop:.5e}",
-        ".control",
-        f"option maxstep={STEP:.1e}",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {output} {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def _run(folder, header, netlists, corner, name, channels, bits):
+def _parts(name, header, netlists, corner, channels, bits):
+    """Cells, timing and data of one of the tree's testbenches; channels are (low, high) levels of each pin."""
     values = corner_values(corner)
     netlists = list(netlists)
     if not netlists:
@@ -377,22 +293,53 @@ def _run(folder, header, netlists, corner, name, channels, bits):
     for path in [header, *netlists]:
         if not Path(path).exists():
             raise FileNotFoundError(path)
+    text = "\n".join(Path(path).read_text() for path in netlists)
+    nmos, pmos = gate_widths(text, "rx_slicer", "ck")
+    sent = pattern(bits)
+    params = [f"* generated by kobus.rxclock: timing and the slicer's clock gates for {bits} bits",
+              f".param stop={stop_time(bits):.6e} release={release_time():.6e}",
+              f".param slicer_ck_nmos={nmos:g} slicer_ck_pmos={pmos:g}"]
+    stimulus = ["* generated by kobus.rxclock: data of each pin"]
+    for k, (low, high) in enumerate(channels):
+        stimulus.append(f"Vd{k} ds{k} 0 PWL({data_pwl(low, high, sent)})")
+    return {f"{name}_cells.spice": sim.include_text("kobus.rxclock", header, netlists, extra=(sim.STDCELLS,)),
+            f"{name}_params.spice": "\n".join(params) + "\n",
+            f"{name}_stimulus.spice": "\n".join(stimulus) + "\n"}
+
+
+def pattern(bits):
+    """PRBS7 long enough to fill the whole run."""
+    return prbs7(int(stop_time(bits) / UI) + 1)
+
+
+def clock_tree_parts(header, netlists, corner, bits=PATTERN_BITS):
+    """Generated parts of benches/tb_clock_tree.sp: one pin driven from a kit buffer at full swing."""
+    vdd = corner_values(corner)["vdd"]
+    return _parts("clock_tree", header, netlists, corner, [(0.0, vdd)], bits)
+
+
+def overdrive_parts(header, netlists, corner, bits=OVERDRIVE_BITS):
+    """Generated parts of benches/tb_clock_tree_overdrive.sp: four pins at OVERDRIVES_MV around half the supply."""
+    vdd = corner_values(corner)["vdd"]
+    channels = [(0.0, vdd) if overdrive is None else (vdd / 2 - overdrive / 1000, vdd / 2 + overdrive / 1000)
+                for overdrive in OVERDRIVES_MV]
+    return _parts("clock_tree_overdrive", header, netlists, corner, channels, bits)
+
+
+def _run(folder, name, parts, pins):
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    output = folder / f"{name}_waves.txt"
+    output = folder / f"{name}.data"
     if output.exists():
         output.unlink()
-    deck = folder / f"{name}.spice"
-    deck.write_text(deck_text(header, netlists, values["vdd"], output, channels, stop_time(bits)))
-    sim.run(deck, folder)
+    sim.run_testbench(f"tb_{name}", folder, parts)
     if not output.exists():
         raise sim.SimulationError(f"no waveform file {output}")
     vectors = ["v(in)", "v(rst)", "v(xtree.spine_e)", "v(xtree.spine_o)", "i(vtree)", "i(vdmx)"]
     vectors += [f"v({port})" for port in CLOCK_PORTS]
-    for k in range(len(channels)):
+    for k in range(pins):
         for phase in "eo":
             vectors += [f"v(q{phase}{k})"] + [f"v(q{phase}{k}_{j})" for j in range(4)]
-    return read_wrdata(output, vectors), values["vdd"]
+    return read_wrdata(output, vectors)
 
 
 def reduce_capture(waves, vdd, k, sent, bits):
@@ -461,9 +408,10 @@ def reduce_clocks(waves, vdd):
 
 
 def characterise(folder, header, netlists, corner):
-    """Clock tree figures and a 64-bit capture through two slicers and their demuxes at one corner."""
-    sent = prbs7(int(stop_time(PATTERN_BITS) / UI) + 1)
-    waves, vdd = _run(folder, header, netlists, corner, "rxclock", [(0.0, 0.0, sent, True)], PATTERN_BITS)
+    """Clock tree figures and a PATTERN_BITS capture through two slicers and their demuxes at one corner."""
+    vdd = corner_values(corner)["vdd"]
+    waves = _run(folder, "clock_tree", clock_tree_parts(header, netlists, corner), 1)
+    sent = pattern(PATTERN_BITS)
     figures = reduce_clocks(waves, vdd)
     ok, result = reduce_capture(waves, vdd, 0, sent, PATTERN_BITS)
     figures["demux_ok"] = ok
@@ -514,15 +462,8 @@ def overdrive_sweep(folder, header, netlists, corner):
     slicer's offset and not from the demux.
     """
     vdd = corner_values(corner)["vdd"]
-    sent = prbs7(int(stop_time(OVERDRIVE_BITS) / UI) + 1)
-    channels = []
-    for overdrive in OVERDRIVES_MV:
-        if overdrive is None:
-            channels.append((0.0, vdd, sent, False))
-        else:
-            channels.append((vdd / 2 - overdrive / 1000, vdd / 2 + overdrive / 1000, sent, False))
-    waves, vdd = _run(folder, header, netlists, corner, "overdrive", channels, OVERDRIVE_BITS)
-    return reduce_sweep(waves, vdd, sent)
+    waves = _run(folder, "clock_tree_overdrive", overdrive_parts(header, netlists, corner), len(OVERDRIVES_MV))
+    return reduce_sweep(waves, vdd, pattern(OVERDRIVE_BITS))
 
 
 def reduce_sweep(waves, vdd, sent):

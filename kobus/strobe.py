@@ -5,11 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from kobus import sim, waves
-from kobus.delayline import controls, corner_values, differential_strobe
+from kobus.delayline import controls, corner_values
 
-IMBALANCE = 0.10
 SETTLE = 2.0e-9
-STOP = 6.2e-9
 
 
 def crossings(t, v, level):
@@ -75,42 +73,22 @@ def receiver_load(netlists, node, prefix):
     ]
 
 
-def deck_text(header, netlists, corner):
-    vdd = corner_values(corner)["vdd"]
-    lines = ["* strobe_rx, rounded differential strobe with unequal halves", f".include {header}"]
-    lines += [f".include {Path(path).resolve()}" for path in netlists]
-    lines += [f"Vdd vdd 0 {vdd}"]
-    names = []
-    for prefix, imbalance in (("a", IMBALANCE), ("b", -IMBALANCE)):
-        lines += differential_strobe(vdd, imbalance, prefix)
-        lines += [f"X{prefix}rx {prefix}_inp {prefix}_inn {prefix}_out vdd 0 strobe_rx"]
-        lines += receiver_load(netlists, f"{prefix}_out", prefix)
-        names += [f"{prefix}_inp", f"{prefix}_inn", f"{prefix}_out"]
-    lines += [
-        ".control",
-        "option klu",
-        f"save {' '.join(names)}",
-        f"tran 5p {STOP:g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata strobe_rx.txt {' '.join(f'v({name})' for name in names)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def rx_parts(header, netlists, corner=None):
+    """Generated parts of benches/tb_strobe_rx.sp: the corner header and the cells."""
+    return {"strobe_rx_cells.spice": sim.include_text("kobus.strobe", header, netlists)}
 
 
 def characterise_rx(folder, header, netlists, corner):
     """Worst duty error and delay of strobe_rx over a 10 % smaller inn and a 10 % smaller inp."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "strobe_rx.spice"
-    deck.write_text(deck_text(header, netlists, corner))
-    sim.run(deck, folder)
+    output = folder / "strobe_rx.data"
+    if output.exists():
+        output.unlink()
+    sim.run_testbench("tb_strobe_rx", folder, rx_parts(header, netlists, corner))
     vdd = corner_values(corner)["vdd"]
     cases = []
     for prefix in ("a", "b"):
         names = [f"v({prefix}_inp)", f"v({prefix}_inn)", f"v({prefix}_out)"]
-        data = waves.read_wrdata(folder / "strobe_rx.txt", names)
+        data = waves.read_wrdata(output, names)
         cases.append(edge_delays(data["time"], *(data[name] for name in names), vdd, settle=SETTLE))
     return worst_case(cases)

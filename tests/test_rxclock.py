@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kobus import rxclock
+from kobus import rxclock, sim
 from kobus.prbs import prbs7
 
 NS = 1e-9
@@ -214,18 +214,79 @@ def test_gate_widths_fails_on_missing_cell_or_pin():
         rxclock.gate_widths(NETLIST, "rx_slicer", "ref")
 
 
-def test_deck_loads_the_tree_with_every_slicer_and_demux(tmp_path):
+def deck_of(name):
+    return (sim.BENCHES / f"{name}.sp").read_text()
+
+
+def wrdata_vectors(text):
+    """Vectors of the testbench's wrdata line and its continuations."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("wrdata "))
+    fields = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        fields += line[1:].split()
+    return [field.lower() for field in fields]
+
+
+def parts_for(tmp_path, function):
+    header = tmp_path / "h.spice"
+    header.write_text("* corner\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
-    channel = (0.0, 1.2, [1, 0, 1, 1], True)
-    text = rxclock.deck_text(tmp_path / "h.spice", [netlist], 1.2, tmp_path / "w.txt", [channel], 10e-9)
-    assert text.count(" rx_slicer\n") == 2
-    assert text.count(" rx_demux4\n") == 2
-    assert "clock load of the other 17 slicers per phase: 14 um NMOS and 4 um PMOS gate each" in text
-    assert "w=238.000u" in text and "w=68.000u" in text
-    assert "clock load of the other 17 demuxes per phase" in text
-    with pytest.raises(ValueError):
-        rxclock.deck_text(tmp_path / "h.spice", [netlist], 1.2, tmp_path / "w.txt", [], 10e-9)
+    return function(header, [netlist], "tt")
+
+
+@pytest.mark.parametrize("name, function, pins, others", [
+    ("clock_tree", rxclock.clock_tree_parts, 1, 17),
+    ("clock_tree_overdrive", rxclock.overdrive_parts, 4, 14)])
+def test_testbench_loads_the_tree_with_every_slicer_and_demux(tmp_path, name, function, pins, others):
+    text = deck_of(f"tb_{name}")
+    assert text.startswith("* ")
+    assert text.count(" rx_slicer\n") == 2 and text.count(" rx_demux4\n") == 2
+    assert text.count(" vdmx rx_pin\n") == pins
+    assert f".param others={others}" in text
+    assert pins + others == 18
+    parts = parts_for(tmp_path, function)
+    assert sorted(parts) == sorted(f"{name}_{part}.spice" for part in ("cells", "params", "stimulus"))
+    for part in parts:
+        assert f".include {part}" in text
+    assert ".param slicer_ck_nmos=14 slicer_ck_pmos=4" in parts[f"{name}_params.spice"]
+    assert f".include {sim.STDCELLS}" in parts[f"{name}_cells.spice"]
+    assert parts[f"{name}_stimulus.spice"].count(" PWL(") == pins
+
+
+def test_testbench_writes_what_is_read():
+    for name, pins in (("clock_tree", 1), ("clock_tree_overdrive", 4)):
+        vectors = wrdata_vectors(deck_of(f"tb_{name}"))
+        assert f"wrdata {name}.data " in deck_of(f"tb_{name}")
+        expected = ["v(in)", "v(rst)", "v(xtree.spine_e)", "v(xtree.spine_o)", "i(vtree)", "i(vdmx)"]
+        expected += [f"v({port})" for port in rxclock.CLOCK_PORTS]
+        for k in range(pins):
+            for phase in "eo":
+                expected += [f"v(q{phase}{k})"] + [f"v(q{phase}{k}_{j})" for j in range(4)]
+        assert vectors == expected
+
+
+def test_testbench_strobe_and_reset_match_the_measurement():
+    text = deck_of("tb_clock_tree")
+    first = rxclock.FIRST_EDGE - rxclock.EDGE / 2
+    assert f"pulse(0 {{vdd}} {first * 1e9:g}n {rxclock.EDGE * 1e12:g}p {rxclock.EDGE * 1e12:g}p " \
+           f"{(rxclock.PERIOD / 2 - rxclock.EDGE) * 1e12:g}p {rxclock.PERIOD * 1e9:g}n)" in text
+    assert "pwl(0 {vdd} {release - 25p} {vdd} {release + 25p} 0)" in text
+    assert rxclock.EDGE == pytest.approx(50 * PS)
+
+
+def test_parts_time_and_data(tmp_path):
+    params = parts_for(tmp_path, rxclock.clock_tree_parts)["clock_tree_params.spice"]
+    assert f"stop={rxclock.stop_time(rxclock.PATTERN_BITS):.6e}" in params
+    assert f"release={rxclock.release_time():.6e}" in params
+    stimulus = parts_for(tmp_path, rxclock.overdrive_parts)["clock_tree_overdrive_stimulus.spice"]
+    levels = [sorted({float(value) for value in line[line.index("(") + 1:-1].split()[1::2]})
+              for line in stimulus.splitlines() if line.startswith("Vd")]
+    assert levels == [pytest.approx([0.595, 0.605]), pytest.approx([0.58, 0.62]), pytest.approx([0.5, 0.7]),
+                      pytest.approx([0.0, 1.2])]
 
 
 def test_slicer_decisions_read_q_at_the_next_edge():
@@ -238,3 +299,23 @@ def test_slicer_decisions_read_q_at_the_next_edge():
     assert list(rxclock.slicer_decisions(t, q, clock, 1.2)) == [1, 0, 0, 1]
     with pytest.raises(ValueError):
         rxclock.slicer_decisions(t, q, clock[:1], 1.2)
+
+
+def test_stop_leaves_the_last_group_read():
+    # first ck4 edge about four periods after release, each group read two periods after its edge
+    for bits in (16, 32, 64):
+        last_read = rxclock.release_time() + 4 * NS + (bits // 8) * 4 * NS + 2 * NS
+        assert rxclock.stop_time(bits) - last_read == pytest.approx(NS)
+    assert rxclock.release_time() == pytest.approx(5.2 * NS)
+
+
+@pytest.mark.parametrize("name", ["tb_strobe_rx", "tb_clock_tree", "tb_clock_tree_overdrive"])
+def test_hand_runs_name_a_testbench_and_its_parts(name):
+    import importlib
+    import sys
+
+    sys.path.insert(0, str(sim.BENCHES))
+    bench = importlib.import_module("kobus_bench")
+    module, function = bench.HAND_RUNS[name].split(":")
+    assert callable(getattr(importlib.import_module(module), function))
+    assert sim.testbench(name).is_file()

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -78,12 +80,49 @@ def test_garbled_waveform_raises():
         strobe.edge_delays(t[::-1], t, t, t, 1.2)
 
 
-def test_deck_has_both_imbalances():
-    deck = strobe.deck_text("header.spice", ["strobe_rx.spice"], sim.CORNERS["tt"])
-    assert "Xarx a_inp a_inn a_out vdd 0 strobe_rx" in deck
-    assert "Xbrx b_inp b_inn b_out vdd 0 strobe_rx" in deck
+TESTBENCH = sim.BENCHES / "tb_strobe_rx.sp"
+
+
+def pulse_levels(text, swing_p, swing_n, vdd=1.2):
+    """Low and high of the strobe pair's two pulse sources, their expressions evaluated at one instance's swings."""
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith(("Vp ", "Vn ")):
+            fields = re.findall(r"\{([^}]*)\}", line)
+            levels[line[:2]] = [eval(field, {}, dict(vdd=vdd, swing_p=swing_p, swing_n=swing_n))
+                                for field in fields[:2]]
+    return levels
+
+
+def test_testbench_has_both_imbalances():
+    text = TESTBENCH.read_text()
+    assert text.startswith("* ")
+    assert "Xastb a_inp a_inn strobe_pair swing_p=1 swing_n=0.9" in text
+    assert "Xarx a_inp a_inn a_out vdd 0 strobe_rx" in text
+    assert "Xbstb b_inp b_inn strobe_pair swing_p=0.9 swing_n=1" in text
+    assert "Xbrx b_inp b_inn b_out vdd 0 strobe_rx" in text
     # a: inp full swing, inn 10 % smaller; b the other way round
-    assert "Vap ap_src 0 pulse(0.0000 1.2000" in deck
-    assert "Van an_src 0 pulse(1.1400 0.0600" in deck
-    assert "Vbp bp_src 0 pulse(0.0600 1.1400" in deck
-    assert "Vbn bn_src 0 pulse(1.2000 0.0000" in deck
+    levels = pulse_levels(text, 1, 0.9)
+    assert levels["Vp"] == pytest.approx([0.0, 1.2]) and levels["Vn"] == pytest.approx([1.14, 0.06])
+    levels = pulse_levels(text, 0.9, 1)
+    assert levels["Vp"] == pytest.approx([0.06, 1.14]) and levels["Vn"] == pytest.approx([1.2, 0.0])
+
+
+def test_testbench_writes_what_is_read():
+    text = TESTBENCH.read_text()
+    assert ".include strobe_rx_cells.spice" in text
+    assert "wrdata strobe_rx.data v(a_inp) v(a_inn) v(a_out) v(b_inp) v(b_inn) v(b_out)" in text
+    assert "rusage all" in text
+
+
+def test_parts_include_header_and_cells(tmp_path):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    cells.write_text("* cells\n")
+    parts = strobe.rx_parts(header, [cells], sim.CORNERS["tt"])
+    assert list(parts) == ["strobe_rx_cells.spice"]
+    assert f".include {header.resolve()}" in parts["strobe_rx_cells.spice"]
+    assert f".include {cells.resolve()}" in parts["strobe_rx_cells.spice"]
+    with pytest.raises(sim.SimulationError):
+        strobe.rx_parts(header, [tmp_path / "none.spice"], sim.CORNERS["tt"])
