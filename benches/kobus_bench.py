@@ -302,6 +302,9 @@ HAND_RUNS = {
     "tb_driver_crosstalk": "kobus.driver:crosstalk_parts",
     "tb_launch": "model.characterise:launch_parts",
     "tb_pulse_history": "model.characterise:history_parts",
+    "tb_strobe_rx": "kobus.strobe:rx_parts",
+    "tb_clock_tree": "kobus.rxclock:clock_tree_parts",
+    "tb_clock_tree_overdrive": "kobus.rxclock:overdrive_parts",
 }
 
 
