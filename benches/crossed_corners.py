@@ -39,10 +39,8 @@ def say(crossing, name, value):
 
 def delay_figures(folder, header, netlists, corner):
     """The delay line at a few codes; a long margin, since a crossing can be slower than every locked corner."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "strobe_delay_codes.spice"
-    deck.write_text(delayline.deck_text(header, netlists, corner, codes=DELAY_CODES, margin=DELAY_MARGIN))
-    table = delayline.parse_rows(sim.run(deck, folder), DELAY_CODES)
+    parts = delayline.codes_parts(header, netlists, corner, codes=DELAY_CODES, margin=DELAY_MARGIN)
+    table = delayline.parse_rows(sim.run_testbench(delayline.CODES_BENCH, folder, parts), DELAY_CODES)
     codes = np.asarray(table["code"])
     middle = (np.asarray(table["rise_ps"]) + np.asarray(table["fall_ps"])) / 2
     adjacent = np.diff(codes) == 1

@@ -251,15 +251,14 @@ def code_step():
     corner_name, corner, folder, header, netlists = setup("code-step")
 
     def one(pair):
-        run = sub(folder, f"step_{pair[0]}_{pair[1]}")
-        deck = run / "code_step.spice"
-        schedule = delayline.code_step_schedule(*pair, phases=CODE_STEP_PHASES)
-        deck.write_text(delayline.code_step_deck(header, netlists, corner, schedule))
-        return delayline.code_step_figures(sim.run(deck, run))
+        schedule = delayline.code_step_schedule(*pair, phases=delayline.STEP_PHASES)
+        parts = delayline.code_step_parts(header, netlists, corner, schedule)
+        log = sim.run_testbench(delayline.STEP_BENCH, sub(folder, f"step_{pair[0]}_{pair[1]}"), parts)
+        return delayline.code_step_figures(log)
 
-    with ThreadPoolExecutor(max_workers=len(CODE_STEP_PAIRS)) as pool:
-        results = list(pool.map(one, CODE_STEP_PAIRS))
-    for pair, result in zip(CODE_STEP_PAIRS, results):
+    with ThreadPoolExecutor(max_workers=len(delayline.STEP_PAIRS)) as pool:
+        results = list(pool.map(one, delayline.STEP_PAIRS))
+    for pair, result in zip(delayline.STEP_PAIRS, results):
         note(f"{pair[0]} <-> {pair[1]}: " + ", ".join(f"{name} {value:.1f}" for name, value in result.items()))
     for name in ("narrowest_high_ps", "narrowest_low_ps"):
         say(f"code_step_{name}", min(result[name] for result in results))
@@ -268,13 +267,11 @@ def code_step():
     note(f"{corner_name}, strobe_delay extracted from its layout and driven by a kit inverter, pulses at its output")
 
 
-# code steps across the tap changes of both muxes and the middle, at four phases of the strobe
-CODE_STEP_PAIRS = ((15, 16), (31, 32), (127, 128))
-CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
-
-
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
-HAND_RUNS = {}
+HAND_RUNS = {
+    "tb_delay_codes": "kobus.delayline:codes_parts",
+    "tb_delay_code_step": "kobus.delayline:code_step_parts",
+}
 
 
 def hand_run(name):

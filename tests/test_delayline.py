@@ -94,22 +94,80 @@ def test_broken_log_raises(log):
         delayline.parse_rows(log, codes=3)
 
 
-def test_deck_sets_every_control_line():
-    deck = delayline.deck_text("header.spice", ["strobe_rx.spice", "strobe_delay.spice"], sim.CORNERS["ss"], codes=[5, 200])
-    assert "compose codes values 5 200 200" in deck
-    assert "while index < 2" in deck
-    assert f"Xline din {' '.join(delayline.CONTROL_PINS)} dout vdd 0 strobe_delay" in deck
-    for pin in delayline.CONTROL_PINS:
-        assert f"alter v{pin} dc = $&level" in deck
+def cell_files(tmp_path, *cells):
+    """A header and one netlist file a cell, each holding an empty subcircuit."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.14\n")
+    files = []
+    for cell in cells:
+        path = tmp_path / f"{cell}.spice"
+        path.write_text(f".subckt {cell} a b\n.ends\n")
+        files.append(path)
+    return header, files
+
+
+def included(name):
+    return [line.split()[1] for line in sim.testbench(name).read_text().splitlines() if line.startswith(".include")]
+
+
+def test_codes_parts_set_every_control_line(tmp_path):
+    header, netlists = cell_files(tmp_path, "strobe_rx", "strobe_delay")
+    parts = delayline.codes_parts(header, netlists, sim.CORNERS["ss"], codes=[5, 200])
+    assert sorted(parts) == sorted(included("tb_delay_codes"))
+    listed = parts["delay_codes_list.spice"]
+    assert "compose codes values 5 200 200" in listed
     # code 5: tap 0 and tap 1 selected, five legs odd; code 200: taps 12 and 13, eight legs odd
-    assert "compose esel0_levels values 1.14 0 0" in deck
-    assert "compose esel6_levels values 0 1.14 1.14" in deck
-    assert "compose osel6_levels values 0 1.14 1.14" in deck
-    assert "compose wsel4_levels values 1.14 1.14 1.14" in deck
-    assert "compose wsel7_levels values 0 1.14 1.14" in deck
-    assert "compose wsel8_levels values 0 0 0" in deck
-    assert "Xtree" not in deck
-    assert "XMloadn tree_x0 dout" in deck
+    assert "compose esel0_levels values 1 0 0" in listed
+    assert "compose esel6_levels values 0 1 1" in listed
+    assert "compose osel6_levels values 0 1 1" in listed
+    assert "compose wsel4_levels values 1 1 1" in listed
+    assert "compose wsel7_levels values 0 1 1" in listed
+    assert "compose wsel8_levels values 0 0 0" in listed
+    params = parts["delay_codes_params.spice"]
+    assert "supply=1.14 " in params and "margin=6e-10" in params and "step=1e-11" in params
+    assert f"first_bound={delayline.first_bound(5):g}" in params
+    for name in ("supply", "step", "margin", "second_fall", "first_bound", "bound_per_code"):
+        assert f".csparam {name}={{{name}}}" in params
+    assert "Xrx s_inp s_inn din vdd 0 strobe_rx" in parts["delay_codes_driver.spice"]
+    assert "XMloadn tree_x0 dout" in parts["delay_codes_load.spice"]
+    assert "Xtree" not in parts["delay_codes_load.spice"]
+    assert sim.STDCELLS.name not in parts["delay_codes_cells.spice"]
+
+
+def test_codes_testbench_sets_every_control_line():
+    text = sim.testbench("tb_delay_codes").read_text()
+    assert text.startswith("* ")
+    assert f"Xline din {' '.join(delayline.CONTROL_PINS[:16])}" in text
+    for pin in delayline.CONTROL_PINS:
+        assert f"V{pin} {pin} 0 dc 0" in text
+        assert f"  let level = supply * {pin}_levels[index]\n  alter v{pin} dc = $&level" in text
+    assert "rusage all" in text
+
+
+def test_codes_parts_with_an_inverter_and_the_tree(tmp_path):
+    header, netlists = cell_files(tmp_path, "strobe_delay", "rx_clktree")
+    parts = delayline.codes_parts(header, netlists, "tt", codes=[0])
+    assert "compose codes values 0 0" in parts["delay_codes_list.spice"]
+    assert "sg13g2_inv_2" in parts["delay_codes_driver.spice"]
+    assert str(sim.STDCELLS) in parts["delay_codes_cells.spice"]
+    assert "Xtree dout 0 ck_even" in parts["delay_codes_load.spice"]
+
+
+def test_codes_parts_refuse_a_missing_netlist_or_a_bad_code(tmp_path):
+    header, netlists = cell_files(tmp_path, "strobe_delay")
+    with pytest.raises(sim.SimulationError):
+        delayline.codes_parts(header, [tmp_path / "gone.spice"], "tt", codes=[0, 1])
+    with pytest.raises(ValueError):
+        delayline.codes_parts(header, netlists, "tt", codes=[0, 256])
+    with pytest.raises(ValueError):
+        delayline.codes_parts(header, netlists, "tt", codes=[])
+
+
+def test_cpu_from_the_log():
+    log = "ROW 0 1e-9 1e-9\nTotal elapsed time (seconds) = 40.1\nTotal analysis time (seconds) = 12.345\n"
+    assert delayline.cpu_seconds(log) == pytest.approx(12.345)
+    with pytest.raises(ValueError):
+        delayline.cpu_seconds("ROW 0 1e-9 1e-9\n")
 
 
 def lines_of(code):
@@ -153,11 +211,6 @@ def test_controls_always_one_tap_a_mux():
         assert abs(2 * even[0] - (2 * odd[0] + 1)) == 1
 
 
-def test_real_tree_is_the_load_when_given():
-    deck = delayline.deck_text("header.spice", ["strobe_rx.spice", "strobe_delay.spice", "rx_clktree.spice"], "tt")
-    assert "Xtree dout 0 ck_even" in deck
-
-
 def test_plot(tmp_path):
     path = tmp_path / "delay.png"
     delayline.plot_delay(table(ramp(4.0), ramp(4.0) + 1.0), path)
@@ -196,25 +249,36 @@ def test_rows_of_a_subset():
 
 
 def test_codes_split_over_runs(tmp_path, monkeypatch):
-    decks = []
+    lists, params = [], []
 
-    def fake_run(deck, folder):
-        text = open(deck).read()
-        decks.append(text)
+    def fake_run(deck, folder, timeout):
+        assert deck == sim.testbench("tb_delay_codes")
+        text = (folder / "delay_codes_list.spice").read_text()
+        lists.append(text)
+        params.append((folder / "delay_codes_params.spice").read_text())
         codes = [int(word) for word in text.split("compose codes values ")[1].splitlines()[0].split()[:-1]]
-        return "\n".join(f"ROW {code} {(500 + 9 * code) * 1e-12} {(503 + 9 * code) * 1e-12}" for code in codes)
+        rows = [f"ROW {code} {(500 + 9 * code) * 1e-12} {(503 + 9 * code) * 1e-12}" for code in codes]
+        return "\n".join(rows + [f"Total analysis time (seconds) = {len(codes)}.5"])
 
     monkeypatch.setattr(delayline.sim, "run", fake_run)
-    header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
-    result = delayline.characterise(tmp_path, header, [header], sim.CORNERS["tt"], codes=delayline.SUBSET, parts=4)
-    assert len(decks) == 4
+    header, netlists = cell_files(tmp_path, "strobe_rx", "strobe_delay")
+    result = delayline.characterise(tmp_path / "run", header, netlists, sim.CORNERS["tt"], codes=delayline.SUBSET,
+                                    parts=4)
+    assert len(lists) == 4
     assert result["table"]["code"] == list(delayline.SUBSET)
     assert result["table"]["rise_ps"][-1] == pytest.approx(500 + 9 * 255)
     assert result["delay_max_step_ps"] == pytest.approx(9.0)
-    firsts = sorted(int(text.split("compose codes values ")[1].split()[0]) for text in decks)
+    assert result["cpu_s"] == pytest.approx(len(delayline.SUBSET) + 4 * 0.5)
+    firsts = sorted(int(text.split("compose codes values ")[1].split()[0]) for text in lists)
     for first in firsts:
-        assert any(f"let previous = {delayline.first_bound(first):g}" in text for text in decks)
+        assert any(f"first_bound={delayline.first_bound(first):g} " in text for text in params)
+
+
+def test_codes_of_a_failed_run_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(delayline.sim, "run", lambda deck, folder, timeout: "ROW 0 1e-9 1e-9\nTotal analysis time (seconds) = 1\n")
+    header, netlists = cell_files(tmp_path, "strobe_rx", "strobe_delay")
+    with pytest.raises(ValueError):
+        delayline.characterise(tmp_path / "run", header, netlists, "tt", codes=[0, 1], parts=1)
 
 
 def step_log(edges, counts=None, done=True):
@@ -276,18 +340,42 @@ def test_code_step_figures_refuse_a_broken_log(log):
         delayline.code_step_figures(log)
 
 
-def test_code_step_deck_ramps_the_changed_lines():
+def test_code_step_parts_ramp_the_changed_lines(tmp_path):
+    header, netlists = cell_files(tmp_path, "strobe_rx", "strobe_delay")
     schedule = delayline.code_step_schedule(15, 16, (0.0, 0.25))
     assert [code for _, code in schedule] == [15, 16, 15, 16, 15]
-    deck = delayline.code_step_deck("header.spice", ["strobe_rx.spice", "strobe_delay.spice"], "ff", schedule)
+    parts = delayline.code_step_parts(header, netlists, "ff", schedule)
+    assert sorted(parts) == sorted(included("tb_delay_code_step"))
+    controls = parts["code_step_controls.spice"]
     start = schedule[1][0]
-    assert f"Vwsel15 wsel15 0 pwl(0 0 {start:g} 0 {start + 50e-12:g} 1.26" in deck
-    assert f"Vesel1 esel1 0 pwl(0 0 {start:g} 0 {start + 50e-12:g} 1.26" in deck
-    assert "Vwsel14 wsel14 0 dc 1.26" in deck
-    assert "Vosel1 osel1 0 dc 0" in deck
-    assert f"tran 2p {schedule[-1][0] + 3e-9:g}" in deck
+    assert f"Vwsel15 wsel15 0 pwl(0 0 {start:g} 0 {start + 50e-12:g} 1.26" in controls
+    assert f"Vesel1 esel1 0 pwl(0 0 {start:g} 0 {start + 50e-12:g} 1.26" in controls
+    assert "Vwsel14 wsel14 0 dc 1.26" in controls
+    assert "Vosel1 osel1 0 dc 0" in controls
+    params = parts["code_step_params.spice"]
+    assert f"stop={schedule[-1][0] + 3e-9:g} " in params and "step=2e-12 " in params
+    assert f"start={start:g} " in params
+    assert "sg13g2_inv_2" in parts["code_step_driver.spice"]
     with pytest.raises(ValueError):
-        delayline.code_step_deck("header.spice", [], "ff", schedule[1:])
+        delayline.code_step_parts(header, netlists, "ff", schedule[1:])
+
+
+def test_code_step_parts_by_default_step_the_first_pair(tmp_path):
+    header, netlists = cell_files(tmp_path, "strobe_delay")
+    parts = delayline.code_step_parts(header, netlists, "tt")
+    assert "codes 15 at 0 ns, 16 at" in parts["code_step_controls.spice"]
+    # 15 to 16 moves the last leg and the idle even mux
+    changed = [line.split()[0] for line in parts["code_step_controls.spice"].splitlines() if "pwl(" in line]
+    assert changed == ["Vesel0", "Vesel1", "Vwsel15"]
+
+
+def test_code_step_testbench_counts_three_levels():
+    text = sim.testbench("tb_delay_code_step").read_text()
+    for fraction in ("0.2", "0.5", "0.8"):
+        assert f"let above = v(dout) gt ({fraction} * supply)" in text
+    for edge in ("rise", "fall"):
+        assert f"meas tran at when v(dout)=$&half {edge}=$&k td=$&begin" in text
+    assert "echo DONE" in text
 
 
 def test_line_driver_is_strobe_rx_wherever_a_netlist_defines_it(tmp_path):
@@ -298,5 +386,6 @@ def test_line_driver_is_strobe_rx_wherever_a_netlist_defines_it(tmp_path):
     assert any("strobe_rx" in line for line in delayline.line_driver([cells], "din", 1.2))
     assert any("sg13g2_inv_2" in line for line in delayline.line_driver([alone], "din", 1.2))
     assert any("sg13g2_inv_2" in line for line in delayline.line_driver([cells], "din", 1.2, "inverter"))
+    assert not any(".include" in line for line in delayline.line_driver([alone], "din", 1.2))
     with pytest.raises(ValueError):
         delayline.line_driver([cells], "din", 1.2, "buffer")
