@@ -220,7 +220,7 @@ def delay_sweep():
     from kobus import delayline
 
     corner_name, corner, folder, header, netlists = setup("delay-sweep")
-    figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner, codes=range(256))
+    figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner, codes=range(256), parts=4)
     for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
                  "delay_insertion_ps"):
         say(name, figures[name])
@@ -235,7 +235,7 @@ def delay():
 
     corner_name, corner, folder, header, netlists = setup("delay")
     figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner,
-                                     codes=delayline.ENDS_AND_TAP_CHANGES, parts=2)
+                                     codes=delayline.ENDS_AND_TAP_CHANGES)
     for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
                  "delay_insertion_ps"):
         say(name, figures[name])

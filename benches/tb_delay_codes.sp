@@ -16,7 +16,7 @@ Xline din esel0 esel1 esel2 esel3 esel4 esel5 esel6 esel7 esel8 osel0 osel1 osel
 * rx_clktree, or its input inverter
 .include delay_codes_load.spice
 
-* control lines, set for each code below
+* control lines, set for each code below while the run pauses
 Vesel0 esel0 0 dc 0
 Vesel1 esel1 0 dc 0
 Vesel2 esel2 0 dc 0
@@ -52,17 +52,23 @@ Vwsel14 wsel14 0 dc 0
 Vwsel15 wsel15 0 dc 0
 
 
-* one transient a code, in the order of the list
+* every code in one transient
 * The operating point leaves the cap nodes of the line in a state that no running strobe reaches, so the
-* first cycle only prepares the line and the second rising and falling edges are measured. Each run stops
-* once the second falling edge has left the line: the previous code's delay, a bound on the steps between
-* the two codes and a margin. The first code takes a bound that no code reaches at any corner.
+* first cycle only prepares the line and the first code is measured on the second rising and falling edges.
+* The run pauses once the later measured edge has left the line: its lag behind the source (strobe_rx), the
+* previous code's delay, a bound on the steps between the two codes and a margin. The next code is set
+* there, and its first measured edge, of either sense, enters at least half a period later, so one edge has
+* passed the line at the new code. An output edge is taken as the first after its input edge plus the
+* previous delay less half a period. Edges that entered before the change can take the new code's delay,
+* so the codes must rise and no jump may add half a period. A longer jump starts a fresh transient, measured
+* on its second edges like the first code, with its pause taken from the previous code's delay as above.
+* ngspice reports the first pause of each transient as "Too many iterations without convergence".
+* The pause is the breakpoint set here, and the run goes on from it.
 .control
 save din dout
 .include delay_codes_list.spice
 let half = supply / 2
 let index = 0
-let previous = first_bound
 let previous_code = codes[0]
 option noinit
 option klu
@@ -70,6 +76,16 @@ option klu
 * the list ends in a spare copy of its last code
 while index < length(codes) - 1
   let code = codes[index]
+  let fresh = (index eq 0) + (code - previous_code gt jump)
+  if index eq 0
+    let previous = first_bound + bound_per_code * code
+    let previous_code = code
+    let lag = 0
+  end
+  if fresh
+    let edge = first_rise
+    let rising_first = 1
+  end
   let level = supply * esel0_levels[index]
   alter vesel0 dc = $&level
   let level = supply * esel1_levels[index]
@@ -136,14 +152,35 @@ while index < length(codes) - 1
   alter vwsel14 dc = $&level
   let level = supply * wsel15_levels[index]
   alter vwsel15 dc = $&level
-  let stop = second_fall + margin + previous + bound_per_code * (code - previous_code)
-  tran $&step $&stop
-  meas tran rise trig v(din) val=$&half rise=2 targ v(dout) val=$&half rise=2
-  meas tran fall trig v(din) val=$&half fall=2 targ v(dout) val=$&half fall=2
+  let rise_edge = edge + (1 - rising_first) * period / 2
+  let fall_edge = edge + rising_first * period / 2
+  let pause = edge + period / 2 + lag + previous + bound_per_code * (code - previous_code) + margin
+  delete all
+  stop when time > $&pause
+  if fresh
+    tran $&step $&run_end
+    meas tran din_rise when v(din)=$&half rise=2
+    meas tran dout_rise when v(dout)=$&half rise=2
+    meas tran din_fall when v(din)=$&half fall=2
+    meas tran dout_fall when v(dout)=$&half fall=2
+  else
+    resume
+    meas tran din_rise when v(din)=$&half rise=1 td=$&rise_edge
+    let after = din_rise + previous - period / 2
+    meas tran dout_rise when v(dout)=$&half rise=1 td=$&after
+    meas tran din_fall when v(din)=$&half fall=1 td=$&fall_edge
+    let after = din_fall + previous - period / 2
+    meas tran dout_fall when v(dout)=$&half fall=1 td=$&after
+  end
+  let rise = dout_rise - din_rise
+  let fall = dout_fall - din_fall
   echo ROW $&code $&rise $&fall
-  let previous = (rise + fall)/2 + abs(rise - fall)/2
+  let previous = (rise + fall) / 2 + abs(rise - fall) / 2
   let previous_code = code
-  destroy all
+  let lag = (din_rise - rise_edge + din_fall - fall_edge) / 2 + abs(din_rise - rise_edge - din_fall + fall_edge) / 2
+  let halves = ceil((pause + period / 2 - first_rise) / (period / 2))
+  let edge = first_rise + halves * period / 2
+  let rising_first = 1 - (halves - 2 * floor(halves / 2))
   let index = index + 1
 end
 rusage all

@@ -124,10 +124,14 @@ def test_codes_parts_set_every_control_line(tmp_path):
     assert "compose wsel7_levels values 0 1 1" in listed
     assert "compose wsel8_levels values 0 0 0" in listed
     params = parts["delay_codes_params.spice"]
-    assert "supply=1.14 " in params and "margin=6e-10" in params and "step=1e-11" in params
-    assert f"first_bound={delayline.first_bound(5):g}" in params
-    for name in ("supply", "step", "margin", "second_fall", "first_bound", "bound_per_code"):
+    assert "supply=1.14 " in params and "margin=1e-10 " in params and "step=1e-11 " in params
+    assert "first_rise=1.1e-09 " in params and "jump=32 " in params
+    for name in ("supply", "step", "margin", "period", "first_rise", "first_bound", "bound_per_code", "jump",
+                 "run_end"):
         assert f".csparam {name}={{{name}}}" in params
+    # the run must outlast its pauses even if every code took the first bound
+    run_end = float(params.split("run_end=")[1].split()[0])
+    assert run_end > 2 * (delayline.FIRST_EDGE + 1.5 * delayline.PERIOD + delayline.first_bound(255))
     assert "Xrx s_inp s_inn din vdd 0 strobe_rx" in parts["delay_codes_driver.spice"]
     assert "XMloadn tree_x0 dout" in parts["delay_codes_load.spice"]
     assert "Xtree" not in parts["delay_codes_load.spice"]
@@ -141,6 +145,9 @@ def test_codes_testbench_sets_every_control_line():
     for pin in delayline.CONTROL_PINS:
         assert f"V{pin} {pin} 0 dc 0" in text
         assert f"  let level = supply * {pin}_levels[index]\n  alter v{pin} dc = $&level" in text
+    # each code is set while the transient pauses, a long jump starts a fresh one
+    assert "  stop when time > $&pause" in text and "    resume" in text
+    assert "  let fresh = (index eq 0) + (code - previous_code gt jump)" in text
     assert "rusage all" in text
 
 
@@ -161,6 +168,10 @@ def test_codes_parts_refuse_a_missing_netlist_or_a_bad_code(tmp_path):
         delayline.codes_parts(header, netlists, "tt", codes=[0, 256])
     with pytest.raises(ValueError):
         delayline.codes_parts(header, netlists, "tt", codes=[])
+    with pytest.raises(ValueError):
+        delayline.codes_parts(header, netlists, "tt", codes=[0, 16, 15])
+    with pytest.raises(ValueError):
+        delayline.codes_parts(header, netlists, "tt", codes=[0, 1, 1])
 
 
 def test_cpu_from_the_log():
@@ -231,13 +242,15 @@ def test_subset_steps_only_between_adjacent_codes():
     assert delayline.min_step(swapped) == pytest.approx(3.0)
 
 
-def test_subset_holds_every_fine_step_and_wrap():
+def test_subset_holds_every_tap_change_and_both_ends():
     codes = delayline.SUBSET
     assert codes[0] == 0 and codes[-1] == 255
+    assert list(codes) == sorted(set(codes))
     pairs = {(a, b) for a, b in zip(codes, codes[1:]) if b == a + 1}
-    assert all((code, code + 1) in pairs for code in range(17))
-    assert all((16 * group - 1, 16 * group) in pairs for group in range(1, 16))
-    assert (254, 255) in pairs
+    assert all((16 * tap - 1, 16 * tap) in pairs for tap in range(1, 16))
+    assert {(0, 1), (16, 17), (17, 18), (254, 255)} <= pairs
+    # no jump too long for one transient
+    assert max(b - a for a, b in zip(codes, codes[1:])) <= delayline.LONGEST_JUMP
 
 
 def test_rows_of_a_subset():
@@ -269,9 +282,9 @@ def test_codes_split_over_runs(tmp_path, monkeypatch):
     assert result["table"]["rise_ps"][-1] == pytest.approx(500 + 9 * 255)
     assert result["delay_max_step_ps"] == pytest.approx(9.0)
     assert result["cpu_s"] == pytest.approx(len(delayline.SUBSET) + 4 * 0.5)
-    firsts = sorted(int(text.split("compose codes values ")[1].split()[0]) for text in lists)
-    for first in firsts:
-        assert any(f"first_bound={delayline.first_bound(first):g} " in text for text in params)
+    firsts = [int(text.split("compose codes values ")[1].split()[0]) for text in lists]
+    assert sorted(firsts) == [delayline.SUBSET[k * len(delayline.SUBSET) // 4] for k in range(4)]
+    assert all(f"first_bound={delayline.FIRST_BOUND:g} " in text for text in params)
 
 
 def test_codes_of_a_failed_run_fail(tmp_path, monkeypatch):
