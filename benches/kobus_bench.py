@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """kobus benches: `blocks` characterises every block at the corner, `lane` runs the whole transistor lane,
-`delay` measures the drawn strobe delay line alone."""
+`delay` measures the drawn strobe delay line alone, `dac` the Vref DAC's static levels alone."""
 
 import os
 import resource
@@ -242,6 +242,17 @@ def delay():
     note(f"codes {', '.join(map(str, delayline.ENDS_AND_TAP_CHANGES))} at {corner_name}")
 
 
+def dac():
+    """The Vref DAC's static sweep alone: its ends and its steps between adjacent codes."""
+    from kobus import vref
+
+    corner_name, corner, folder, header, netlists = setup("dac")
+    figures = vref.static_sweep(sub(folder, "vref"), header, netlists, corner)
+    for name in ("vref_low_pct", "vref_high_pct", "vref_max_step_mv", "vref_min_step_mv"):
+        say(name, figures[name])
+    note(f"all {vref.CODES} codes at {corner_name}, {figures['cpu_s']:.1f} CPU s in ngspice")
+
+
 def code_step():
     """The extracted delay line stepped across tap changes while the strobe runs (make extract first)."""
     from concurrent.futures import ThreadPoolExecutor
@@ -274,7 +285,10 @@ CODE_STEP_PHASES = (0.0, 0.125, 0.25, 0.375)
 
 
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
-HAND_RUNS = {}
+HAND_RUNS = {
+    "tb_vref_levels": "kobus.vref:levels_parts",
+    "tb_vref_settle": "kobus.vref:settle_parts",
+}
 
 
 def hand_run(name):
@@ -300,12 +314,12 @@ def cpu_minutes():
 
 def main(argv):
     modes = {"blocks": blocks, "lane": lane_bench, "delay": delay, "delay-sweep": delay_sweep,
-             "code-step": code_step}
+             "code-step": code_step, "dac": dac}
     if len(argv) == 3 and argv[1] == "tb":
         hand_run(argv[2])
         return 0
     if len(argv) != 2 or argv[1] not in modes:
-        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep|code-step|tb NAME", file=sys.stderr)
+        print("usage: kobus_bench.py blocks|lane|delay|delay-sweep|code-step|dac|tb NAME", file=sys.stderr)
         return 2
     try:
         modes[argv[1]]()

@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
-from kobus import vref
+from kobus import sim, vref
 
 
 def ladder(vdd=1.2):
@@ -139,3 +141,96 @@ def test_characterise_without_netlists_fails(tmp_path):
         vref.characterise(tmp_path, header, [tmp_path / "missing.spice"], "tt")
     with pytest.raises(ValueError):
         vref.characterise(tmp_path, header, [header], "nokit")
+
+
+def test_level_figures_of_an_ideal_ladder():
+    levels = ladder()
+    figures = vref.level_figures(levels, np.full(64, 1.6e-3), 1.2)
+    assert figures["vref_low_pct"] == pytest.approx(100 * 44 / 151)
+    assert figures["vref_high_pct"] == pytest.approx(100 * 107 / 151)
+    assert figures["vref_max_step_mv"] == pytest.approx(1200 / 151)
+    assert figures["vref_min_step_mv"] == pytest.approx(1200 / 151)
+    assert figures["vref_monotonic"] == 1
+    assert figures["vref_supply_ua"] == pytest.approx(1600)
+    assert figures["vref_table"][63] == (63, pytest.approx(1.2 * 107 / 151))
+
+
+@pytest.mark.parametrize("first, second", [(12, 13), (13, 12)])
+def test_level_figures_of_swapped_taps(first, second):
+    levels = ladder()
+    levels[first], levels[second] = levels[second], levels[first]
+    figures = vref.level_figures(levels, np.zeros(64), 1.2)
+    assert figures["vref_min_step_mv"] == pytest.approx(-1200 / 151)
+    assert figures["vref_max_step_mv"] == pytest.approx(2 * 1200 / 151)
+    assert figures["vref_monotonic"] == 0
+
+
+def test_level_figures_need_every_code():
+    with pytest.raises(ValueError):
+        vref.level_figures(ladder()[:63], np.zeros(63), 1.2)
+
+
+def test_analysis_seconds():
+    log = "Total analysis time (seconds) = 3.5\nTotal analysis time (seconds) = 41.25\n"
+    assert vref.analysis_seconds(log) == 41.25
+    with pytest.raises(sim.SimulationError):
+        vref.analysis_seconds("Note: Simulation executed from .control section\n")
+
+
+def included(name):
+    lines = sim.testbench(name).read_text().splitlines()
+    assert lines[0].startswith("* ")
+    return [line.split()[1] for line in lines if line.lower().startswith(".include")]
+
+
+def cells(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(sim.header_text(sim.CORNERS["ss"]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return header, [netlist]
+
+
+def params(text):
+    return dict(re.findall(r"^\.param (\w+)=(\S+)$", text, re.MULTILINE))
+
+
+def test_levels_parts_fill_the_testbench(tmp_path):
+    header, netlists = cells(tmp_path)
+    parts = vref.levels_parts(header, netlists, "ss")
+    assert sorted(included(vref.LEVELS_BENCH)) == sorted(parts)
+    assert params(parts["vref_levels_params.spice"]) == {"supply": "1.14"}
+    text = parts["vref_levels_cells.spice"]
+    assert str(header.resolve()) in text and str(netlists[0].resolve()) in text
+    assert vref.LEVELS_FILE in sim.testbench(vref.LEVELS_BENCH).read_text()
+
+
+def test_settle_parts_fill_the_testbench(tmp_path):
+    header, netlists = cells(tmp_path)
+    parts = vref.settle_parts(header, netlists, "tt", segment=100e-9)
+    assert sorted(included(vref.SETTLE_BENCH)) == sorted(parts)
+    values = {name: float(value) for name, value in params(parts["vref_settle_params.spice"]).items()}
+    assert values["supply"] == 1.2
+    assert values["step_down"] - values["step_up"] == pytest.approx(100e-9)
+    assert values["stop"] == pytest.approx(values["step_up"] + 200e-9)
+    assert values["clock_pulses"] == vref.clock_pulses(values["stop"])
+    assert str(sim.STDCELLS) in parts["vref_settle_cells.spice"]
+    assert vref.WAVES_FILE in sim.testbench(vref.SETTLE_BENCH).read_text()
+
+
+def test_settle_parts_refuse_a_segment_inside_the_ripple_window(tmp_path):
+    header, netlists = cells(tmp_path)
+    with pytest.raises(ValueError):
+        vref.settle_parts(header, netlists, "tt", segment=vref.RIPPLE_WINDOW)
+
+
+def test_parts_of_a_missing_netlist_fail(tmp_path):
+    header, _ = cells(tmp_path)
+    with pytest.raises(sim.SimulationError):
+        vref.levels_parts(header, [tmp_path / "missing.spice"], "tt")
+
+
+def test_clock_pulses_end_by_the_stop():
+    assert vref.clock_pulses(245e-9) == 244
+    assert vref.clock_pulses(1.5e-9) == 1
+    assert vref.clock_pulses(1.49e-9) == 0
