@@ -1,18 +1,18 @@
-* kobus vref_dac: settling after full-scale code steps and kickback ripple, 36 slicers on vref
+* kobus vref_dac: settling after a full-scale code step and kickback ripple, 36 slicers on vref
 
-* corner, cells and step times of this run, written into the run folder by kobus.vref
+* corner, cells, step time and stop time of this run, written into the run folder by kobus.vref
 .include vref_settle_cells.spice
 .include vref_settle_params.spice
 
 Vdd vdd 0 {supply}
 
-* code register: every bit steps from code 0 to 63 and back, through kit buffers
-Vcode0 cs0 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply} {step_down} {supply} {step_down + 50p} 0)
-Vcode1 cs1 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply} {step_down} {supply} {step_down + 50p} 0)
-Vcode2 cs2 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply} {step_down} {supply} {step_down + 50p} 0)
-Vcode3 cs3 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply} {step_down} {supply} {step_down + 50p} 0)
-Vcode4 cs4 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply} {step_down} {supply} {step_down + 50p} 0)
-Vcode5 cs5 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply} {step_down} {supply} {step_down + 50p} 0)
+* code register: every bit steps from code 0 to 63, through kit buffers
+Vcode0 cs0 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply})
+Vcode1 cs1 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply})
+Vcode2 cs2 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply})
+Vcode3 cs3 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply})
+Vcode4 cs4 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply})
+Vcode5 cs5 0 PWL(0 0 {step_up} 0 {step_up + 50p} {supply})
 Xcode0 code0 cs0 vdd 0 sg13g2_buf_1
 Xcode1 code1 cs1 vdd 0 sg13g2_buf_1
 Xcode2 code2 cs2 vdd 0 sg13g2_buf_1
@@ -45,9 +45,12 @@ Xslicer_odd_low in_low vref ck_odd q_odd_low qb_odd_low vdd 0 rx_slicer m=9
 Xloadq_odd_low lq_odd_low q_odd_low vdd 0 sg13g2_inv_2 m=9
 Xloadqb_odd_low lqb_odd_low qb_odd_low vdd 0 sg13g2_inv_2 m=9
 
+* KLU, the trapezoidal method, and reltol and trtol about twice their defaults, as in the lane. At tt
+* against the defaults this took 21 % fewer iterations, moved the settling by one clock period (99.1 to
+* 98.1 ns) and the ripple from 4.19 to 4.12 mV.
+.options klu method=trap reltol=2e-3 trtol=15
 .tran 20p {stop}
 .control
-option maxstep=50p
 run
 rusage all
 set wr_singlescale

@@ -86,18 +86,6 @@ def test_garbled_waveform_fails():
         vref.settle_time([0.0, 1.0, 2.0], [0.1, np.nan, 0.1], 0.0, 0.1, 0.004)
 
 
-def test_worst_of_both_orders():
-    assert vref.worst_of(80e-9, 95e-9) == 95e-9
-    assert vref.worst_of(95e-9, 80e-9) == 95e-9
-
-
-def test_worst_of_missing_fails():
-    with pytest.raises(ValueError):
-        vref.worst_of(None, 80e-9)
-    with pytest.raises(ValueError):
-        vref.worst_of(80e-9, float("nan"))
-
-
 def test_ripple_of_a_known_sine():
     t = np.linspace(0, 20e-9, 20001)
     v = 0.6 + 0.0015 * np.sin(2 * np.pi * 1e9 * t)
@@ -113,16 +101,73 @@ def test_ripple_ignores_a_settling_slope():
     assert np.ptp(v[t >= 5e-9]) > 0.002 + 0.003
 
 
-def test_parse_dc_needs_every_code():
-    text = "\n".join(f"{code} {0.35 + 0.008 * code:.6E} {4e-4 + 1e-9 * code:.6E}" for code in reversed(range(64)))
-    levels, currents = vref.parse_dc(text)
-    assert levels[63] == pytest.approx(0.35 + 0.008 * 63)
-    assert levels[0] == pytest.approx(0.35)
-    assert currents[63] == pytest.approx(4e-4 + 63e-9)
-    with pytest.raises(Exception):
-        vref.parse_dc("\n".join(text.splitlines()[:63]))
-    with pytest.raises(Exception):
-        vref.parse_dc("Doing analysis " + text)
+def sweep(vdd=1.2):
+    codes = np.arange(-1, 64, dtype=float)
+    bits = np.maximum(codes, 0)
+    return {"v-sweep": codes, "v(code0)": vdd * (bits % 2), "v(code5)": vdd * (bits >= 32),
+            "v(vref)": np.concatenate([[0.4], ladder(vdd)]), "i(vdd)": -(1.6e-3 + 1e-9 * bits)}
+
+
+def test_parse_levels_of_a_sweep():
+    levels, currents = vref.parse_levels(sweep(), 1.2)
+    assert levels.size == 64
+    assert levels[63] == pytest.approx(1.2 * 107 / 151)
+    assert levels[0] == pytest.approx(1.2 * 44 / 151)
+    assert currents[63] == pytest.approx(1.6e-3 + 63e-9)
+
+
+@pytest.mark.parametrize("name", ["v-sweep", "v(code0)", "v(code5)", "v(vref)", "i(vdd)"])
+def test_parse_levels_of_a_garbled_sweep_fails(name):
+    short = {key: value[:64] for key, value in sweep().items()}
+    with pytest.raises(sim.SimulationError):
+        vref.parse_levels(short, 1.2)
+    waves = sweep()
+    waves[name] = waves[name].copy()
+    waves[name][5] = np.nan
+    with pytest.raises(sim.SimulationError):
+        vref.parse_levels(waves, 1.2)
+
+
+@pytest.mark.parametrize("name", ["v(code0)", "v(code5)"])
+def test_parse_levels_of_a_stuck_bit_fails(name):
+    waves = sweep()
+    waves[name] = np.zeros(65)
+    with pytest.raises(sim.SimulationError):
+        vref.parse_levels(waves, 1.2)
+
+
+def step_waves(tau=20e-9, start=5e-9, stop=125e-9, swing=0.0015, down=None):
+    t = np.linspace(0, stop, 60001)
+    low, high = 0.35, 0.85
+    v = np.where(t < start, low, high - (high - low) * np.exp(-(t - start) / tau))
+    v = v + swing * np.sin(2 * np.pi * 1e9 * t)
+    code = np.where(t < start, 0.0, 1.2)
+    if down is not None:
+        code = np.where(t < down, code, 0.0)
+    return {"time": t, "v(vref)": v, "v(code5)": code}, high
+
+
+def test_reduce_transient_of_a_single_pole_step():
+    waves, high = step_waves()
+    figures = vref.reduce_transient(waves, 1.2, high)
+    assert figures["vref_settle_ns"] == pytest.approx(20 * np.log(0.5 / 0.0025), rel=0.02)
+    assert figures["vref_ripple_mv"] == pytest.approx(3.0, rel=0.1)
+
+
+def test_reduce_transient_of_a_step_that_never_settles_fails():
+    waves, high = step_waves(tau=40e-9)
+    with pytest.raises(ValueError):
+        vref.reduce_transient(waves, 1.2, high)
+
+
+def test_reduce_transient_needs_exactly_one_step_up():
+    waves, high = step_waves(down=100e-9)
+    with pytest.raises(ValueError):
+        vref.reduce_transient(waves, 1.2, high)
+    waves, high = step_waves()
+    waves["v(code5)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        vref.reduce_transient(waves, 1.2, high)
 
 
 def test_code_bits():
@@ -211,8 +256,7 @@ def test_settle_parts_fill_the_testbench(tmp_path):
     assert sorted(included(vref.SETTLE_BENCH)) == sorted(parts)
     values = {name: float(value) for name, value in params(parts["vref_settle_params.spice"]).items()}
     assert values["supply"] == 1.2
-    assert values["step_down"] - values["step_up"] == pytest.approx(100e-9)
-    assert values["stop"] == pytest.approx(values["step_up"] + 200e-9)
+    assert values["stop"] - values["step_up"] == pytest.approx(100e-9)
     assert values["clock_pulses"] == vref.clock_pulses(values["stop"])
     assert str(sim.STDCELLS) in parts["vref_settle_cells.spice"]
     assert vref.WAVES_FILE in sim.testbench(vref.SETTLE_BENCH).read_text()
@@ -234,3 +278,23 @@ def test_clock_pulses_end_by_the_stop():
     assert vref.clock_pulses(245e-9) == 244
     assert vref.clock_pulses(1.5e-9) == 1
     assert vref.clock_pulses(1.49e-9) == 0
+
+
+def test_levels_testbench_sweeps_what_the_parser_reads():
+    text = sim.testbench(vref.LEVELS_BENCH).read_text()
+    assert re.search(r"^\.dc Vcode -1 63 1$", text, re.MULTILINE)
+    assert "wrdata vref_levels.txt v(code0) v(code5) v(vref) i(vdd)" in text
+
+
+def test_hand_runs_name_the_parts(tmp_path):
+    import importlib
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("kobus_bench", sim.BENCHES / "kobus_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    header, netlists = cells(tmp_path)
+    for name in (vref.LEVELS_BENCH, vref.SETTLE_BENCH):
+        module, function = bench.HAND_RUNS[name].split(":")
+        parts = getattr(importlib.import_module(module), function)(header, netlists, sim.CORNERS["tt"])
+        assert sorted(included(name)) == sorted(parts)
