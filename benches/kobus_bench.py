@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """kobus benches: `blocks` characterises every block at the corner, `lane` runs the whole transistor lane,
-`delay` measures the drawn strobe delay line alone."""
+`delay` measures the drawn strobe delay line alone, `dac` the Vref DAC's static levels alone."""
 
 import os
 import resource
@@ -260,6 +260,17 @@ def delay():
     note(f"codes {', '.join(map(str, delayline.ENDS_AND_TAP_CHANGES))} at {corner_name}")
 
 
+def dac():
+    """The Vref DAC's static sweep alone: its ends and its steps between adjacent codes."""
+    from kobus import vref
+
+    corner_name, corner, folder, header, netlists = setup("dac")
+    figures = vref.static_sweep(sub(folder, "vref"), header, netlists, corner)
+    for name in ("vref_low_pct", "vref_high_pct", "vref_max_step_mv", "vref_min_step_mv"):
+        say(name, figures[name])
+    note(f"all {vref.CODES} codes at {corner_name}, {figures['cpu_s']:.1f} CPU s in ngspice")
+
+
 def code_step():
     """The extracted delay line stepped across tap changes while the strobe runs (make extract first)."""
     from concurrent.futures import ThreadPoolExecutor
@@ -301,6 +312,8 @@ HAND_RUNS = {
     "tb_strobe_rx": "kobus.strobe:rx_parts",
     "tb_clock_tree": "kobus.rxclock:clock_tree_parts",
     "tb_clock_tree_overdrive": "kobus.rxclock:overdrive_parts",
+    "tb_vref_levels": "kobus.vref:levels_parts",
+    "tb_vref_settle": "kobus.vref:settle_parts",
 }
 
 
@@ -329,7 +342,7 @@ def cpu_minutes():
 
 
 def main(argv):
-    modes = {"blocks": blocks, "lane": lane_bench, "slicer": slicer_bench, "delay": delay,
+    modes = {"blocks": blocks, "lane": lane_bench, "slicer": slicer_bench, "dac": dac, "delay": delay,
              "delay-sweep": delay_sweep, "code-step": code_step}
     if len(argv) == 3 and argv[1] == "tb":
         hand_run(argv[2])
