@@ -229,9 +229,10 @@ Large insertion delay
 
 Cost of the delay sweep
    One short transient a code costs 8 to 13 CPU seconds, so all 256 codes take 45 to 57 CPU minutes a corner.
-   The ``blocks`` bench measures the 48 codes that hold every fine step with the first coarse group off and on,
-   every coarse wrap step, and the last step (``kobus.delayline.SUBSET``). The steps inside the other coarse
-   groups are the same fine steps with more load behind them and are not measured at every corner.
+   The ``blocks`` and ``lane`` benches measure 36 codes (``kobus.delayline.SUBSET``): both ends, both codes of
+   every tap change, and the fine steps 0 to 1, 16 to 17, 17 to 18 and 254 to 255, all in one transient
+   (see "Delay line runs" under Bench runs). The steps repeat every 32 codes within 0.2 ps in the sweep at tt,
+   so the steps inside the other tap intervals are the same fine steps and are not measured at every corner.
 
 Duty error of strobe_rx when cold
    At the crossing of ss transistors, 1.14 V and -40 C, the self-biased amplifier of strobe_rx delayed
@@ -410,11 +411,16 @@ Gear damping in the lane
    point was this error.
 
 Strobe start-up
-   Both strobe legs sit at 1.2 V at the operating point, and strobe_rx settles high or low depending on the
-   deck's element order (``.ic`` and ``.nodeset`` did not pin it). Half the delay line's off-unit plates
-   then start on the wrong side, and the clocks land 30 to 39 ps apart between the two starts. Not fixed;
-   it needs the strobe pair apart at reset or a DC path for the floating plates. Levers were compared only
-   between runs with the same start.
+   At the operating point tx_strobe holds both strobe legs at the supply, so strobe_rx sees no difference at
+   its input, and the present receiver starts with its output low. On the ss lane deck (8 mm, strength 2,
+   Vref code 31, delay code 30, 6 ns, schematic with strobe_delay extracted) the deck's element order does
+   not change that: as landed, with strobe_rx's instance first, and with the delay line and the clock tree
+   first, the first ck_even edges come at 3891.4 and 5001.5 ps and the first ck_odd edges at 4555.5 and
+   5531.8 ps, the same to 0.1 ps. An earlier receiver settled high or low by the element order, and its
+   slicer clocks landed 30 to 39 ps apart between the two starts. The legs are still equal at reset, so a
+   new receiver must be checked for the same hazard. Only ss was checked. Edges reported at review for
+   strobe_rx first (3887.6 and 4997.5 ps) are 3.8 ps earlier than all three runs here; that run's bits or
+   cells differ in some way that was not traced.
 
 Stop time of the lane
    The old stop, 4 ns after the last bit, ended before the last demux group was taken, which happens about
@@ -823,27 +829,125 @@ Margins with the mended terms
 Bench runs
 ----------
 
-Block runs shared by the benches
-   The blocks and lane benches of one corner each ran the same block decks (delay line, DAC, clock tree,
-   driver edges, crosstalk, launch, aperture, pulse history, strobe), about 30 CPU minutes a corner twice.
-   Finished runs are now kept in ``build/runs`` under a digest of what ngspice reads: the deck with its run
-   folder and the project root blanked, the lines of every file it includes without comments, only those
-   subcircuits the deck can reach, and the kit's files by name, size and time. A bench that needs a run
-   another bench is making waits on that run's lock and then copies its outputs. A planted circuit fault
-   changes the digest of exactly the decks that reach the changed cell, so a fault's copy of the project,
-   which signoff makes with its build folder, reruns only those. Setting ``KOBUS_RUN_CACHE=0`` runs every
-   deck afresh, for cost measurements.
+Every bench makes its own runs
+   The blocks and lane benches of a corner, and the copies that planted faults run in, used to share finished
+   block runs through a store under ``build/runs``. The store is gone: each bench runs every deck it needs in
+   its own folder under ``$SIGNOFF_DIR`` every time, and no bench reads what another bench or another corner
+   wrote. Without the store the old ``blocks`` bench cost 45.0 CPU minutes at tt (``signoff sim`` of
+   ``blocks`` alone on commit c2d2637, 38 minutes of wall time on a machine loaded by other runs), and the
+   ``lane`` bench makes the same characterisation again before its two lanes. The levers below brought the
+   block runs down; each was measured at tt on one run, one ngspice at a time, while the machine was loaded by
+   other runs, so CPU seconds moved by up to 40 % between equal runs and the time points and iterations that
+   ``rusage all`` reports are the steadier figure.
 
-   The first digests differed between benches for two reasons that carry no meaning for the simulator:
-   signoff's ``.spiceinit`` names the project root in its source path, and its cell file begins with a
-   comment naming the bench. Both are now left out of the digest.
+Plain testbenches
+   Every block run is a plain ngspice deck in ``benches/`` with a title line, named for the block and what it
+   measures (``tb_delay_codes.sp``, ``tb_vref_levels.sp``, ``tb_vref_settle.sp``, ``tb_slicer_decision.sp``,
+   ``tb_slicer_cold.sp``, ``tb_slicer_aperture.sp``, ``tb_strobe_rx.sp``, ``tb_clock_tree.sp``,
+   ``tb_driver_steps.sp``, ``tb_driver_crosstalk.sp``, ``tb_launch.sp``, ``tb_pulse_history.sp``,
+   ``tb_strobe_flight.sp``, ``tb_supply_step.sp``, and for runs outside CI ``tb_delay_code_step.sp`` and
+   ``tb_clock_tree_overdrive.sp``). Python writes its generated includes (corner header and cells, parameters,
+   stimulus) into the run folder and reads the results; ``make tb TB=tb_slicer_aperture CORNER=ss`` runs one
+   by hand. Every conversion was run against the old deck at tt and gave the same figures (the delay line,
+   DAC, slicer and clock tree to every printed digit, the driver runs within 20 uV).
 
-Long decks split
-   The delay line's 48 codes ran one after another in one deck, about 950 s under a whole check's load and
-   on the path of every later step. They now run in four decks side by side (3.5 minutes of wall time at tt
-   in a ``signoff sim`` run of ``blocks`` alone, schematic). Each part sizes its first code's run from a
-   bound of 2.5 ns plus 25 ps a code, as it has no previous code to go by, and every code's transient still
-   starts from its own operating point, so the figures are the same. The DAC's DC sweep and its settling transient also run side by side.
+Short benches for the faults
+   The two circuit faults sat on ``blocks`` rows, so the whole check reran ``blocks`` at every corner for each.
+   The slicer's characterisation and its cold case now form the ``slicer`` bench, which holds the rows
+   ``slicer_cold_resolves`` and ``slicer_cold_decision``, and ``slicer_tail_width`` is aimed at the latter
+   (see "A fault that training cannot buy back"). The DAC's static sweep alone forms the ``dac`` bench with the
+   project's row ``dac_monotonic``, at which ``dac_tap_swap`` is now aimed: on a copy with the patch, the sweep
+   at tt gave a smallest step of -7.947 mV (code 12 to 13) in 11.7 CPU s. The locked DAC rows stay on
+   ``blocks``.
+
+Jobs
+   signoff starts every corner's benches side by side, so a bench sizes its parallel ngspice runs from the
+   cores: the lane benches, whose two long runs set the check's wall time, start a quarter of the cores each
+   during their block runs, and the blocks benches an eighth, which on 8 cores is one run at a time.
+
+Delay line runs
+   The old deck ran one transient a code after its own operating point, 48 codes split over four runs
+   (about 830 CPU s at tt on the loaded machine, about 500 quiet, 92,000 iterations). The plain deck runs every
+   code in one transient: ngspice pauses once the measured falling edge has left the line, the next code is set
+   with ``alter``, and the next edge pair that enters at least half a period later is measured. The pause allows
+   for the edge's lag behind strobe_rx (measured on the previous code), the previous delay, 15 ps a code of the
+   jump and 0.1 ns. A jump of more than 32 codes starts a fresh transient, because a first version picked the
+   edge one period early after the jumps 32 to 127 and 128 to 254. The code list went from 48 to 36 codes (see
+   "Cost of the delay sweep"). The 36 codes in one run took 456 CPU s and 48,367 iterations; against the
+   per-code rows every delay was within 0.20 ps and every step within 0.08 ps (range 1375.67 ps, largest step
+   6.180, smallest 2.969, rise minus fall 6.166, insertion 578.63 ps). The largest step of the new list is
+   nearer the 6.25 ps of all 256 codes than the old list's 5.991 ps. Interpolated to 256 codes, the model's
+   table is off the sweep at tt by at most 2.28 ps (0.98 ps rms) against 2.28 ps (0.96 ps rms) for the old
+   list; ss and ff were not compared. Rejected: a 20 ps step (348 CPU s, but range +14 ps and insertion
+   +2.8 ps), one code a strobe period (227 CPU s, delays moved up to 1.8 ps at the tap changes) and measuring
+   after two edges past the change (361 CPU s, delays moved up to 0.44 ps).
+
+Vref DAC runs
+   The 64 operating points of the static sweep, each through dynamic gmin stepping (10,979 iterations), became
+   one ``.dc`` sweep of a code source whose bits B sources take apart (3,763 iterations, 13.8 against 43.4
+   CPU s). The sweep's first point came out 0.17 mV high, so it starts one step below code 0 and drops that
+   point; every level then agrees within 0.5 uV. The settling deck now steps from code 0 to 63 only, since the
+   rising step is the slower one and its top code the noisier at every corner (rising against falling: 99.1
+   against 60.2 ns at tt, 119.2 against 77.3 at ss, 98.1 against 49.1 at ff; ripple at code 63 against 0:
+   4.19 against 2.74 mV at tt, 3.35 against 2.11 at ss, 5.33 against 3.47 at ff). With KLU and the lane's
+   tolerances (trapezoidal, reltol 2e-3, trtol 15) the transient took 133 CPU s against 524, the settling
+   read 98.1 against 99.1 ns (one clock period earlier) and the ripple 4.116 against 4.194 mV, which leaves
+   the aperture's edge overdrive at 28.6 mV. The old ``maxstep=50p`` had no effect (the 20 ps ``.tran`` step
+   binds) and was removed. A 100 ps maximum step saved nothing. The 120 ns segment stays, since ss settles
+   0.7 ns before its end. Together 147 against 567 CPU s, against 60 aimed for.
+
+Slicer runs
+   The decision deck's first clock edge moved from 1.0 to 0.3 ns and its cycles from 7 to 5 (every judged
+   decision repeats to 0.01 ps from the first judged cycle), 17.2 against 32.8 CPU s. The energy is now the
+   mean over an even number of periods, so both decisions count alike: 200.2, 183.1 and 156.7 fJ at ref 29,
+   50 and 71 % where the old window's 3 to 2 weighting gave 201.1, 185.4 and 159.1 fJ. The aperture run now
+   has six fixed slicers (two decks of six at the search's ends), its clock edges at 0.1 and 1.1 ns, and a
+   10 ps largest step instead of 5: at tt the aperture stayed 9.375 ps and the sampling delay moved from
+   35.76 to 35.49 ps, at ss the aperture stayed 28.125 ps and the sampling delay moved 0.10 ps, one flip by
+   one search step. Eight search rounds stay, since seven would resolve 4.7 ps against ff's 7.0 ps aperture.
+   Both runs 54 against 95 CPU s.
+
+strobe_rx and clock tree runs
+   strobe_rx's deck costs 2.5 CPU s and was only converted. The clock tree's deck now captures 16 bits
+   instead of 64, releases the dividers after four strobe periods instead of six (two gave a wrong odd divider
+   phase, because the divider's own first edge fell after the release) and stops one period after the last
+   group is read: 20.2 against 51.2 ns. With KLU and a 10 ps largest step instead of 5 it took 66.8 against
+   280.4 CPU s; insertion moved 0.4 ps, duty error 0.3 ps and skew 0.01 ps, the phases, capture and power
+   stayed. A 20 ps step (43.9 CPU s) moved the insertion by 1.75 ps and was not taken. The demux energy,
+   averaged now over 17 bits instead of 72, moved 7 % and feeds no row.
+
+Driver, crosstalk, launch and history runs
+   The step responses settle within 0.25 mV 1.8 ns after the step and the crosstalk within 0.025 mV, so
+   both windows were cut to 1.8 ns (no margin moved by more than 0.00001 UI). The history deck simulates the
+   same eight victims as the step deck; its pattern now takes each run length as a pulse from the level held,
+   a step to the other level and a pulse from there, and the step responses are read from its first settled
+   steps, so the benches no longer run the step deck (it stays for the crossed corners and hand runs). Its
+   steps are within 1.66 mV and 0.23 ps of the step deck's. Crosstalk and launch run at a 10 ps step
+   (crosstalk within 0.62 mV, launch figures within 0.6 ps); the history keeps 5 ps, because at 10 ps
+   training chose Vref code 31 instead of 30 over 8 mm at tt. A 24-bit launch (18 % less) moved the data
+   launch offset by 1.55 ps and was not taken. Together 350 against 641 CPU s at tt, against 400 aimed for
+   in a whole check's load (about 750 there). The model's margins at tt moved from 0.2070 / 0.2291 to
+   0.2079 / 0.2306 UI over 8 mm and from 0.3321 / 0.3447 to 0.3309 / 0.3463 UI over 4 mm, with the same
+   trained codes.
+
+Strobe flight and supply step runs
+   The eight strobe runs are one deck with the eight paths side by side, each with its own ck1 buffers (no
+   CPU gain, since the 5 ps step binds everywhere, but one operating point and one testbench). Its first ck1
+   edge moved to 0.1 ns, its window to 3.2 to 5.0 ns and its tail to 0.9 ns (the weakest path is 0.4 ps off
+   its settled flight at the window's first edge): 106.7 against 124.8 CPU s, figures within 0.001 ps. A 10 ps
+   step moved figures by up to 0.98 ps and was rejected. The supply step runs two strobe periods either side
+   instead of four (2.0959 against 2.0960 ps/mV) and asks for the fixed gmin ladder (``gminsteps=10``), which
+   fails at once and lets source stepping find the same operating point in 500 iterations instead of 3,106:
+   66.1 against 146.5 CPU s. Together 173 against 262 CPU s, against 120 aimed for.
+
+The lane's runs
+   The lane sends 352 bits and judges sent words 4 to 20 (272 bits). At least 256 bits with one word in hand
+   is 17 words, so the judged words are already the fewest; the four words before them are the divider reset
+   (released at 8 ns, after the first slicer clocks at about 3.9 ns at ss) and the alignment, and starting
+   the bits one word earlier would put the first judged word before the reset's release. The stop time was
+   therefore kept. The fixed gmin ladder that saved the supply step's operating point was tried on a 5 ns lane
+   window at tt: the lane's operating point then fails at the first time point (ESD diode of the TX pad), so
+   the lane keeps dynamic gmin stepping, about 50 CPU s of a 2,000 s run.
 
 A pad fault that moved nothing
    The first candidate for the planted fault on a margin row was the RX pad's series rppd drawn at the
@@ -910,7 +1014,10 @@ A fault that training cannot buy back
    At tt and ff training buys the wider aperture back. At ss the 28 mV rising case stays undecided (0.76 V
    at the end of its run), training finds no passing point at either length, and the bench prints the
    margins at the codes with the fewest errors at strength 4. The cold row fails there too (614 ps). The
-   fault is aimed at ``setup_8mm``, which it fails at ss by the most.
+   fault was first aimed at ``setup_8mm``, which it fails at ss by the most, but that made the whole check
+   rerun ``blocks`` at every corner for it. It is now aimed at ``slicer_cold_decision`` in the short
+   ``slicer`` bench: on a copy with the patch, that bench at ss gave 613.9 ps against the row's 450 ps
+   (426.6 ps clean), in 0.8 CPU minutes.
 
 Sampling point against the lane's own eye
    In the whole check after the strobe and pulse-history runs (``signoff run`` on a clean clone, schematic,

@@ -234,8 +234,10 @@ those of one reader of the work planned after it (N1 to N5).
        three slips tried on a margin row, one moved the margins too little and two were bought back by
        training's choice of strength or broke a block run. The fourth fault, ``slicer_tail_width`` (the
        slicer's NMOS tail at a tenth of its width), leaves the eye edge's overdrive unresolved at ss, which no
-       strength restores, and is aimed at ``setup_8mm``; the aperture run now charges such a case instead of
-       stopping the bench (design notes, Bench runs).
+       strength restores, and failed ``setup_8mm`` at ss; the aperture run now charges such a case instead of
+       stopping the bench (design notes, Bench runs). To keep the faults off ``blocks``, ``slicer_tail_width``
+       is now aimed at ``slicer_cold_decision`` in the ``slicer`` bench and ``dac_tap_swap`` at
+       ``dac_monotonic`` in the ``dac`` bench (P1).
    * - N3
      - Latency measured in ns cannot hold both latency rows.
      - Moderate
@@ -411,7 +413,7 @@ Second review of the landed slice
 The slice as landed with the drawn delay line was read again: the leaf netlists, the lane deck and its run
 folders, the README, the pending list, the configuration and ``.ci/run``, a clean-clone whole check, and two
 passes over the RTL and the model, each case worked in Icarus or Python on the project's own code. A reader of
-the repair work that followed added P1 to P4. Rows Q11 to Q13, P1 and P4 belong to work not done yet.
+the repair work that followed added P1 to P4.
 
 .. list-table::
    :header-rows: 1
@@ -536,9 +538,42 @@ the repair work that followed added P1 to P4. Rows Q11 to Q13, P1 and P4 belong 
        (slicer deck, schematic), inside the row's 450 ps.
      - The project's own rows ``slicer_cold_resolves`` and ``slicer_cold_decision`` (``blocks`` at ss runs
        one slicer deck at -40 C).
-   * - Q11, Q12, Q13, P1, P4
-     - Block runs shared through ``build/runs``, README figures from runs that had not finished, the strobe
-       start-up note, the CPU budgets, the committed case going stale.
-     - Serious to note
-     - Not made yet.
-     - ``lane_cpu`` in ``signoff/pending``.
+   * - Q11
+     - Block runs were kept under a digest in ``build/runs`` and reused by the other bench of a corner and by
+       the fault copies; waiting on its locks, the check ran 3 ngspice jobs on 8 cores for minutes and 22 at
+       other times.
+     - Serious
+     - The store and ``kobus/runcache.py`` are gone: every bench runs its own decks in its own folder every
+       time. Every block run is a plain testbench in ``benches/`` completed by generated includes, the decks
+       were cut by measured levers (design notes, Bench runs), and a bench's parallel runs are sized from the
+       cores (lane benches a quarter, blocks benches an eighth).
+     - The whole check's wall time, cores and CPU of each bench, printed by ``.ci/run`` and recorded in the
+       README.
+   * - Q12
+     - The README reported figures of runs that had not finished.
+     - Moderate
+     - The README's result tables come from one complete whole check of the submitted commit, and each names
+       it.
+     - The README's CI section.
+   * - Q13
+     - The design notes said strobe_rx starts high or low by the deck's element order.
+     - Note
+     - Three 6 ns windows of the ss lane deck in three element orders (as landed, strobe_rx first, the delay
+       line and clock tree first) gave the same slicer clock edges to 0.1 ps; the note now says so and keeps
+       the warning for a new receiver.
+     - Design notes, Strobe start-up.
+   * - P1
+     - Without the store both circuit faults would rerun ``blocks`` at every corner, and the budgets could not
+       all hold.
+     - Moderate
+     - The runs of a check were counted (README, CI). ``slicer_tail_width`` is aimed at ``slicer_cold_decision``
+       in the short ``slicer`` bench and ``dac_tap_swap`` at ``dac_monotonic`` in the short ``dac`` bench, so
+       no fault reruns ``blocks`` or ``lane``. The lane's 40 CPU minutes and the check's 200 are not raised.
+     - ``lane_cpu`` and ``check_time`` in ``signoff/pending``; the fault runs of the whole check.
+   * - P4
+     - The logic bench's committed typical case goes stale when a circuit changes.
+     - Moderate
+     - ``make case`` remakes ``tests/cases/model_tt.json`` and records a digest of the circuits, channel,
+       layout script, testbenches and characterisation code it was made from; a bench may run a deck at a
+       condition its own row names (the slicer at -40 C in the ``slicer`` bench at ss).
+     - ``test_committed_case_matches_its_sources``; ``mismatch`` in ``signoff/pending`` for slicer_mc.
