@@ -953,13 +953,15 @@ The blocks bench without sharing
    With every lever above, ``signoff sim`` of ``blocks`` at tt on a quiet machine (commit 1417720, the same
    decks as the whole check's commit) took 19.3 CPU minutes and 19.4 minutes of wall time, one ngspice at a
    time: delay codes 413 s, pulse history 168 s, strobe flight 82 s, clock tree 64 s, launch 61 s, supply step
-   42 s, crosstalk 28 s, aperture 14 s, strobe_rx 2 s, and the DAC's two runs. That misses the 15 CPU minutes
-   a corner aimed for, and ``blocks_cpu`` in ``signoff/pending`` keeps the figure. The delay line's one
-   transient of 36 codes is the largest part; its cheaper forms moved delays by 0.4 to 17 ps (see "Delay line
-   runs"). KLU is not yet set in the driver, launch, history, strobe flight, supply and slicer decks, where it
-   saved 13 to 21 % on the clock tree and DAC decks with the same time points; that is the next lever. The
-   bench trained 8 mm to Vref code 31 instead of 30 (which of the changed runs moved it was not traced), with setup and hold of 0.198 / 0.224 UI over 8 mm and 0.331 / 0.346 UI over 4 mm (model),
-   against 0.207 / 0.229 and 0.332 / 0.345 before.
+   42 s, crosstalk 28 s, aperture 14 s, strobe_rx 2 s, and the DAC's two runs. In the whole check of commit
+   e88da0b it took 19.9, 21.0 and 19.8 CPU minutes at tt, ss and ff. That misses the 15 CPU minutes a corner
+   aimed for, and ``blocks_cpu`` in ``signoff/pending`` keeps the figure. The delay line's one transient of
+   36 codes is the largest part; its cheaper forms moved delays by 0.4 to 17 ps (see "Delay line runs"). KLU
+   is not yet set in the driver, launch, history, strobe flight, supply and slicer decks, where it saved 13 to
+   21 % on the clock tree and DAC decks with the same time points; that is the next lever. The bench trained
+   8 mm to Vref code 31 instead of 30 (which of the changed runs moved it was not traced), with setup and hold
+   of 0.198 / 0.224 UI over 8 mm and 0.331 / 0.346 UI over 4 mm (model), against 0.207 / 0.229 and
+   0.332 / 0.345 before.
 
 A pad fault that moved nothing
    The first candidate for the planted fault on a margin row was the RX pad's series rppd drawn at the

@@ -55,9 +55,11 @@ layout to `circuits/strobe_delay.spice`, and its `delay` bench runs the extracte
 | Range, code 0 to 255 | 1376 ps | 1821 ps | 1073 ps | at least 600 ps |
 | Largest step, every step positive | 6.18 ps | 7.92 ps | 4.93 ps | at most 20 ps, monotonic |
 
-`make delay-sweep` (outside CI, extracted) ran all 256 codes: every step positive, 2.97 to 6.25 ps at tt, 4.06 to
-7.92 ps at ss and 2.22 to 5.10 ps at ff. `make code-step` stepped the line across tap changes with the strobe
-running at ss and ff: no pulse cut or swallowed, the narrowest 456 ps against 500. Layout:
+`make delay-sweep` (outside CI, extracted) ran all 256 codes: every step positive, 2.97 to 6.25 ps at tt (commit
+c2d2637), 4.06 to 7.92 ps at ss and 2.22 to 5.10 ps at ff (earlier runs on the same layout, design notes, "All codes
+of the extracted line"). `make code-step` (outside CI, extracted, design notes, "Code steps with the strobe running")
+stepped the line across tap changes with the strobe running at ss and ff: no pulse cut or swallowed, the narrowest
+456 ps against 500. Layout:
 `doc/plots/strobe_delay_layout.png`.
 
 ### Lane (transistors, trained codes)
@@ -146,7 +148,7 @@ of the whole, then each bench's own CPU and wall time. On a clean clone of commi
 
 | Bench | Runs in one check | CPU minutes each (tt / ss / ff) |
 |---|---|---|
-| `lane` | 3 | 75.9 / 74.7 / 80.0 (43 minutes of wall time each) |
+| `lane` | 3 | 75.9 / 74.7 / 80.0 (42.0, 41.5 and 43.7 minutes of wall time) |
 | `blocks` | 3 | 19.9 / 21.0 / 19.8 |
 | `delay` (strobe_delay) | 3 | 1.8 / 1.9 / 1.8 |
 | `slicer` | 3, and once at ss for `slicer_tail_width` | 0.3 to 0.4 |
