@@ -167,8 +167,6 @@ def minimum_strength(char, length):
 
 def lane_bench():
     """What training needs, training on the model, both transistor lanes at the trained codes, then the gearbox."""
-    from kobus import logic
-
     corner_name, corner, folder, header, netlists = setup("lane")
     vdd = corner["vdd"]
 
@@ -180,25 +178,93 @@ def lane_bench():
     # the RTL sequencer trains each channel on its table
     codes = {}
     for length in (8, 4):
-        minimum = minimum_strength(char, length)
-        result = logic.train(tables[length], sub(folder, f"train{length}"), case=dict(min_strength=minimum),
-                             build_dir=sub(folder, "logic"))
+        result = train_length(char, tables, folder, length, note)
         if result["failure"]:
             raise lane.LaneError(f"{length} mm: training ended in {result['failure_name']}")
         codes[length] = (result["strength"], result["vref_code"], result["delay_code"])
+
+    # both transistor lanes at the trained codes, margins read at the slicer's sampling instant
+    runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_instant(char, note))
+    replay_words(runs, folder, vdd, say, note)
+
+    # the model's slicer clocks against the lane's, at the clock pin
+    clock_agreement(char, runs, codes, vdd, say, note)
+
+    # the model's eye against the 8 mm lane's, same bits
+    waves = runs[8]["waves"]
+    threshold = float(waves["vref"][waves["time"] >= lane.SETTLE].mean())
+    try:
+        model_bench.agreement_figures(char, waves, runs[8]["sent"], threshold, codes[8][0], lane.SETTLE, say)
+    except ValueError as error:
+        note(f"no model agreement: {error}")
+
+
+def lane16_bench():
+    """The 16 mm stretch lane: its own block runs, training on the model, the transistor lane at the codes found,
+    then the gearbox, with the model's eye, margins and BER at the same codes."""
+    corner_name, corner, folder, header, netlists = setup("lane16")
+    vdd = corner["vdd"]
+    say("channel_loss_16mm_db", channel.loss_db(16, 1e9, corner["temp"]))
+
+    # block runs over 16 mm and the model's error table
+    char = model_bench.prepare(sub(folder, "model"), header, netlists, corner_name, corner, note,
+                               jobs=jobs(4), lengths=(16,))
+    tables = model_bench.write_tables(char, sub(folder, "model"), lengths=(16,))
+
+    # A training that fails is printed as such, and the lane still runs, at the codes with
+    # the fewest errors in the model's table, so that its errors stand as the row's figure.
+    from model import margins, table
+
+    result = train_length(char, tables, folder, 16, note)
+    say("training_failure_16mm", result["failure"])
+    if result["failure"]:
+        found_table, _ = table.read_memh(tables[16])
+        vref_code, delay_code = margins.fewest_errors(found_table, 4)
+        codes = {16: (4, vref_code, delay_code)}
+        note(f"16 mm: training ended in {result['failure_name']}; the lane runs at strength 4, Vref {vref_code} and "
+             f"delay {delay_code}, the model's codes with the fewest errors")
+    else:
+        codes = {16: (result["strength"], result["vref_code"], result["delay_code"])}
+
+    # the model at those codes
+    model_bench.length_margins(char, 16, codes[16], say, note)
+    model_bench.length_ber(char, 16, codes[16], say, note)
+
+    # the transistor lane, one PRBS7 period and the start-up
+    runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_instant(char, note),
+                    bits=lane.LANE16_BITS)
+    replay_words(runs, folder, vdd, say, note)
+    clock_agreement(char, runs, codes, vdd, say, note)
+
+
+def train_length(char, tables, folder, length, note):
+    """The RTL sequencer trained on one channel's table, its minimum strength from the model's eye."""
+    from kobus import logic
+
+    minimum = minimum_strength(char, length)
+    result = logic.train(tables[length], sub(folder, f"train{length}"), case=dict(min_strength=minimum),
+                         build_dir=sub(folder, "logic"))
+    if not result["failure"]:
         note(f"{length} mm: trained in {result['cycles']} word clocks, minimum strength {minimum} from the model's "
              f"eye at the bump, passing run {result['run_first']} to {result['run_last']}, "
              f"Vref {result['vref_first']} to {result['vref_last']}, {result['cpu_s']:.2f} CPU s in Verilator")
+    return result
 
-    # both transistor lanes at the trained codes, margins read at the slicer's sampling instant
-    sampling_s = char["aperture"]["sampling_ps"] * 1e-12
+
+def sampling_instant(char, note):
     note(f"lane margins at the sampling instant, {char['aperture']['sampling_ps']:.1f} ps after the slicer clock's "
          f"mid-swing (the middle of its aperture from {char['aperture']['overdrives_mv'][0]:g} mV)")
-    runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_s)
+    return char["aperture"]["sampling_ps"] * 1e-12
 
-    # bits and latency through rx_gearbox at the alignment the RTL finds
-    # A lane whose words cannot be aligned at the fixed latency prints no bits or latency, so
-    # those rows fail, while its eye and energy still print.
+
+def replay_words(runs, folder, vdd, say, note):
+    """Bits and latency through rx_gearbox at the alignment the RTL finds.
+
+    A lane whose words cannot be aligned at the fixed latency prints no bits or latency, so
+    those rows fail, while its eye and energy still print.
+    """
+    from kobus import logic
+
     for length, run in runs.items():
         words = len(run["sent"]) // 16
         try:
@@ -214,7 +280,9 @@ def lane_bench():
         say(f"latency_{length}mm_shift_words", replay["shift_words"])
         say(f"write_to_read_slack_{length}mm_ns", replay["slack_ns"])
 
-    # the model's slicer clocks against the lane's, at the clock pin
+
+def clock_agreement(char, runs, codes, vdd, say, note):
+    """The model's slicer clocks against the lane's, at the clock pin."""
     from model import agreement
 
     for length, run in runs.items():
@@ -227,14 +295,6 @@ def lane_bench():
             continue
         for phase, value in found.items():
             say(f"model_{phase}_clock_error_{length}mm_ps", value)
-
-    # the model's eye against the 8 mm lane's, same bits
-    waves = runs[8]["waves"]
-    threshold = float(waves["vref"][waves["time"] >= lane.SETTLE].mean())
-    try:
-        model_bench.agreement_figures(char, waves, runs[8]["sent"], threshold, codes[8][0], lane.SETTLE, say)
-    except ValueError as error:
-        note(f"no model agreement: {error}")
 
 
 def delay_sweep():
@@ -430,14 +490,14 @@ def cpu_minutes():
 
 
 def main(argv):
-    modes = {"blocks": blocks, "lane": lane_bench, "slicer": slicer_bench, "dac": dac, "delay": delay,
+    modes = {"blocks": blocks, "lane": lane_bench, "lane16": lane16_bench, "slicer": slicer_bench, "dac": dac, "delay": delay,
              "delay-sweep": delay_sweep, "code-step": code_step, "delay_mc": delay_mc, "dac_mc": dac_mc,
              "slicer_mc": slicer_mc, "clock_mc": clock_mc}
     if len(argv) == 3 and argv[1] == "tb":
         hand_run(argv[2])
         return 0
     if len(argv) != 2 or argv[1] not in modes:
-        print("usage: kobus_bench.py blocks|lane|slicer|dac|delay|delay-sweep|code-step|delay_mc|dac_mc|slicer_mc|"
+        print("usage: kobus_bench.py blocks|lane|lane16|slicer|dac|delay|delay-sweep|code-step|delay_mc|dac_mc|slicer_mc|"
               "clock_mc|tb NAME", file=sys.stderr)
         return 2
     try:

@@ -1,7 +1,7 @@
-* tx_ser8 and tx_strobe launching into 8 mm at strength 4
+* tx_ser8 and tx_strobe launching into the channel at strength 4
 
-* corner, cells, stop time, bench clocks and bytes, and the strobe receiver's load, written into the run
-* folder by model.characterise
+* corner, cells and the channel, stop time, bench clocks and bytes, and the strobe receiver's load, written
+* into the run folder by model.characterise
 .include launch_cells.spice
 .include launch_params.spice
 .include launch_stimulus.spice
@@ -16,7 +16,7 @@ Xdrv ser_q vdd vdd vdd vdd pad vdd 0 tx_driver
 Xesdtx bump_tx pad vdd 0 pad_esd_tx
 Rnba nba_tx 0 {neighbour_ohms}
 Rnbc nbc_tx 0 {neighbour_ohms}
-Xchd nba_tx bump_tx nbc_tx nba_rx bump nbc_rx channel_8mm
+Xchd nba_tx bump_tx nbc_tx nba_rx bump nbc_rx launch_channel
 Xesdrx bump core vdd 0 pad_esd_rx
 Xesdra nba_rx nba_in vdd 0 pad_esd_rx
 Xesdrc nbc_rx nbc_in vdd 0 pad_esd_rx
@@ -30,7 +30,7 @@ Xstbdn stb_qn vdd vdd vdd vdd stbn_out vdd 0 tx_driver
 Xesdsp stbp_tx stbp_out vdd 0 pad_esd_tx
 Xesdsn stbn_tx stbn_out vdd 0 pad_esd_tx
 Rnbs nbs_tx 0 {neighbour_ohms}
-Xchs nbs_tx stbp_tx stbn_tx nbs_rx stbp_rx stbn_rx channel_8mm
+Xchs nbs_tx stbp_tx stbn_tx nbs_rx stbp_rx stbn_rx launch_channel
 Xesdrs nbs_rx nbs_in vdd 0 pad_esd_rx
 Xesdrp stbp_rx stbp_in vdd 0 pad_esd_rx
 Xesdrn stbn_rx stbn_in vdd 0 pad_esd_rx

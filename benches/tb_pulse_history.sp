@@ -39,6 +39,21 @@ Xrxa afar corea vdd 0 pad_esd_rx
 Xrxc cfar corec vdd 0 pad_esd_rx
 .ends victim_8mm
 
+.subckt victim_16mm din en0 en1 en2 en3 vdd vref
+Xdrv din en0 en1 en2 en3 pad vdd 0 tx_driver
+Xtx bumptx pad vdd 0 pad_esd_tx
+Vna na 0 0
+Rna na a {neighbour_ohms}
+Vnc nc 0 0
+Rnc nc c {neighbour_ohms}
+Xch a bumptx c afar bump cfar channel_16mm
+Xrx bump core vdd 0 pad_esd_rx
+Xsl0 core vref 0 slq0 slqb0 vdd 0 rx_slicer
+Xsl1 core vref 0 slq1 slqb1 vdd 0 rx_slicer
+Xrxa afar corea vdd 0 pad_esd_rx
+Xrxc cfar corec vdd 0 pad_esd_rx
+.ends victim_16mm
+
 
 * supplies and the slicers' reference
 Vvdd vdd 0 {vdd}

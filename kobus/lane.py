@@ -41,6 +41,11 @@ BENCH_OHMS = 100.0
 # slice aligns one word later (as every corner did in the whole check of commit bf22fb8). The
 # last word is not judged, because the run can end before its last demux group is written.
 LANE_BITS = 352
+# The 16 mm stretch lane sends 15 words, so that at least 8 words (128 bits, one whole PRBS7
+# period and a bit) are judged at the same alignment, or one word later.
+LANE16_BITS = 240
+# channels the lane deck can take
+LENGTHS = (4, 8, 16)
 TAIL = 10e-9
 CODE_RANGES = {"strength": (1, 4), "vref_code": (0, 63), "delay_code": (0, 255)}
 
@@ -409,7 +414,7 @@ def figures(length, waves, sent, codes, vdd, say, sampling_s):
 
 
 def run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_s, bits=LANE_BITS):
-    """Run both lanes at their codes, print the figures and return each lane's waveforms.
+    """Run a lane of each length at its codes, print the figures and return each lane's waveforms.
 
     codes maps the length in mm to (strength, vref_code, delay_code); sampling_s is the
     slicer's delay from its clock pin to its sampling instant at this corner.
@@ -417,15 +422,15 @@ def run(folder, header, netlists, corner_name, corner, say, note, codes, samplin
     vdd = corner["vdd"]
     folder = Path(folder)
     sent = prbs7(bits)
-    if sorted(codes) != [4, 8]:
-        raise LaneError(f"codes given for {sorted(codes)} mm, not for 4 and 8 mm")
+    if not codes or any(length not in LENGTHS for length in codes):
+        raise LaneError(f"codes given for {sorted(codes)} mm, where the lane takes {LENGTHS} mm")
 
-    jobs = parallel_jobs()
+    jobs = min(parallel_jobs(), len(codes))
     note(f"{corner_name}: {jobs} lane run(s) at once on {len(os.sched_getaffinity(0))} cores")
     started = time.time()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {length: pool.submit(simulate, folder / f"lane{length}", length, sent, codes[length], vdd, header,
-                                       netlists) for length in (8, 4)}
+                                       netlists) for length in sorted(codes, reverse=True)}
         runs = {length: future.result() for length, future in futures.items()}
 
     results = {}

@@ -12,12 +12,13 @@ LENGTHS = (8, 4)
 WORD_CLOCK_NS = 8.0
 
 
-def prepare(folder, header, netlists, corner_name, corner, note, measured=None, jobs=3):
-    """Characterisation of the corner with the strobe path's supply sensitivity at the code 8 mm should train to."""
+def prepare(folder, header, netlists, corner_name, corner, note, measured=None, jobs=3, lengths=LENGTHS):
+    """Characterisation of the corner over lengths, with the strobe path's supply sensitivity at the code that
+    8 mm (or the first length, without 8 mm) should train to."""
     folder = Path(folder)
     char = characterise.run_blocks(folder, header, netlists, corner_name, corner, jobs=jobs, measured=measured,
-                                   note=note)
-    code = characterise.predicted_code(char, 8)
+                                   note=note, lengths=lengths)
+    code = characterise.predicted_code(char, 8 if 8 in lengths else lengths[0])
     characterise.add_supply(char, folder, header, netlists, corner, code)
     note(f"supply-step run at code {code}: {char['cpu_s']['supply']:.0f} s")
     record = folder / "characterisation.json"
@@ -27,9 +28,9 @@ def prepare(folder, header, netlists, corner_name, corner, note, measured=None, 
     return char
 
 
-def write_tables(char, folder):
+def write_tables(char, folder, lengths=LENGTHS):
     paths = {}
-    for length in LENGTHS:
+    for length in lengths:
         path = Path(folder) / f"table_{length}mm.memh"
         table.write_memh(path, table.error_table(char, length), table.info(char, length))
         paths[length] = path
@@ -51,7 +52,7 @@ def composition_check(char):
         return None
     t = np.asarray(check["core_t"])
     sent = characterise.prbs7(check["bits"])
-    pair = characterise.edge_pair(char, characterise.LAUNCH_LENGTH, characterise.LAUNCH_STRENGTH)
+    pair = characterise.edge_pair(char, characterise.launch_length(char), characterise.LAUNCH_STRENGTH)
     start = float(characterise.bit_starts(2))
     keep = t > start
     model = characterise.edges.superpose(pair, sent, float(characterise.bit_starts(0)) + char["launch"]["data_ps"]
@@ -103,6 +104,33 @@ def margin_plot(found_table, info, codes, path, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def length_margins(char, length, codes, say, note):
+    """The model's eyes, setup and hold over one length at its codes."""
+    strength, vref_code, delay_code = codes
+    threshold = characterise.vref_levels(char)[vref_code]
+    for node, (height, width) in margins.pda_eyes(char, length, strength, threshold).items():
+        say(f"model_pda_eye_height_{length}mm_{node}_mv", height)
+        say(f"model_pda_eye_width_{length}mm_{node}_ui", width)
+    result = margins.margins(char, length, strength, vref_code, delay_code)
+    say(f"setup_margin_{length}mm_ui", result["setup_ui"])
+    say(f"hold_margin_{length}mm_ui", result["hold_ui"])
+    note(f"{length} mm at strength {strength}, Vref {vref_code}, delay {delay_code}: worst-case eye "
+         f"{result['height_mv']:.0f} mV, setup edge {result['setup_edge_ps']:.0f} ps ({result['setup_slicer']} "
+         f"slicer), hold edge {result['hold_edge_ps']:.0f} ps ({result['hold_slicer']} slicer), less "
+         f"{result['side_terms_ps']:.0f} ps a side")
+    return result
+
+
+def length_ber(char, length, codes, say, note):
+    """The model's BER estimate over one length at its codes, with the noise and jitter it assumes."""
+    ber, assumed = margins.log10_ber(char, length, *codes)
+    say(f"log10_ber_{length}mm", ber)
+    note(f"BER estimate over {length} mm: Gaussian noise of {assumed['sigma_v_mv']:.1f} mV sigma, Gaussian jitter of "
+         f"{assumed['sigma_t_ps']:.1f} ps sigma followed across the UI, fixed shifts of {assumed['fixed_t_ps']:.0f} ps "
+         f"and {assumed['fixed_v_mv']:.1f} mV in their worst direction, PRBS7 with both neighbours")
+    return ber
 
 
 def run(folder, header, netlists, corner_name, corner, say, note, train=None, measured=None, plot_path=None,
@@ -167,21 +195,9 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
                 note(f"{length} mm: no code passes at strength 4; margins below are at the codes with the "
                      f"fewest errors, Vref {best[0]} and delay {best[1]}")
             codes[length] = (4, *best)
-        strength, vref_code, delay_code = codes[length]
         for name, value in zip(("strength", "vref_code", "delay_code"), codes[length]):
             say(f"model_{name}_{length}mm", value)
-
-        threshold = characterise.vref_levels(char)[vref_code]
-        for node, (height, width) in margins.pda_eyes(char, length, strength, threshold).items():
-            say(f"model_pda_eye_height_{length}mm_{node}_mv", height)
-            say(f"model_pda_eye_width_{length}mm_{node}_ui", width)
-        result = margins.margins(char, length, strength, vref_code, delay_code)
-        say(f"setup_margin_{length}mm_ui", result["setup_ui"])
-        say(f"hold_margin_{length}mm_ui", result["hold_ui"])
-        note(f"{length} mm at strength {strength}, Vref {vref_code}, delay {delay_code}: worst-case eye "
-             f"{result['height_mv']:.0f} mV, setup edge {result['setup_edge_ps']:.0f} ps ({result['setup_slicer']} "
-             f"slicer), hold edge {result['hold_edge_ps']:.0f} ps ({result['hold_slicer']} slicer), less "
-             f"{result['side_terms_ps']:.0f} ps a side")
+        length_margins(char, length, codes[length], say, note)
 
     # the budget at the 8 mm codes
     print_budget(char, say, note, codes[8])
@@ -189,11 +205,7 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     height, left = margins.voltage_left_mv(char, 8, codes[8][0], codes[8][2], found_terms)
     say("budget_voltage_left_8mm_mv", left)
     for length in LENGTHS:
-        ber, assumed = margins.log10_ber(char, length, *codes[length])
-        say(f"log10_ber_{length}mm", ber)
-        note(f"BER estimate over {length} mm: Gaussian noise of {assumed['sigma_v_mv']:.1f} mV sigma, Gaussian jitter of "
-             f"{assumed['sigma_t_ps']:.1f} ps sigma followed across the UI, fixed shifts of {assumed['fixed_t_ps']:.0f} ps "
-             f"and {assumed['fixed_v_mv']:.1f} mV in their worst direction, PRBS7 with both neighbours")
+        length_ber(char, length, codes[length], say, note)
     if cycles:
         say("training_time_us", max(cycles.values()) * WORD_CLOCK_NS / 1000)
         note("training cycles " + ", ".join(f"{length} mm {count}" for length, count in cycles.items()))

@@ -324,3 +324,17 @@ def test_write_run_fills_the_folder_with_what_the_deck_includes(tmp_path):
     assert f"stop={lane.stop_time(64):.6e}" in (folder / "lane_params.spice").read_text()
     with pytest.raises(lane.LaneError):
         lane.write_run(tmp_path / "bad", 8, prbs7(64), (4, 31), 1.2, header, [])
+
+
+def test_run_refuses_a_length_the_deck_has_no_channel_for(tmp_path):
+    for codes in ({32: (4, 31, 100)}, {}):
+        with pytest.raises(lane.LaneError):
+            lane.run(tmp_path, tmp_path / "header.spice", [], "tt", {"vdd": 1.2}, print, print, codes, 40e-12)
+    assert set(lane.LENGTHS) == {4, 8, 16}
+    assert (lane.ROOT / "channel/channel_16mm.spice").is_file()
+
+
+def test_the_16_mm_lane_judges_a_whole_prbs7_period_one_word_late():
+    words = lane.LANE16_BITS // 16
+    # aligned on sent word 3 (or 4), judged from the next word, the last word not judged
+    assert 16 * (words - 1 - 5) >= 127

@@ -280,6 +280,10 @@ def test_launch_parts_are_what_the_testbench_includes(tmp_path):
     assert sorted(parts) == included("tb_launch")
     assert f"stop={characterise.launch_stop(16):.6g}" in parts["launch_params.spice"]
     assert "channel_8mm" in parts["launch_cells.spice"] and "tx_strobe" in parts["launch_cells.spice"]
+    assert "Xline a_in b_in c_in a_out b_out c_out channel_8mm" in parts["launch_cells.spice"]
+    assert characterise.sim.testbench("tb_launch").read_text().count(" launch_channel") == 2
+    longer = characterise.launch_parts(header, netlists, sim.CORNERS["tt"], bits=prbs7(16), length=16)
+    assert "channel_16mm.spice" in longer["launch_cells.spice"] and "channel_8mm" not in longer["launch_cells.spice"]
     # two bytes, the last held to the end of the run
     sources = [line for line in parts["launch_stimulus.spice"].splitlines() if line.startswith("Vd0src")]
     times, _ = pwl_points(sources[0])
@@ -299,6 +303,21 @@ def test_history_parts_step_din_at_the_placed_edges(tmp_path):
     assert np.interp([fall - 30e-12, fall + 30e-12], times, levels) == pytest.approx([VDD, 0.0])
     assert f"stop={stop:.6g}" in parts["history_params.spice"]
     assert parts["history_lanes.spice"].count("victim_8mm") == len(characterise.STRENGTHS)
+
+
+def test_history_parts_over_16_mm_hold_its_victims_only(tmp_path):
+    header, netlists = netlist_files(tmp_path)
+    parts = characterise.history_parts(header, netlists, sim.CORNERS["tt"], lengths=(16,))
+    assert parts["history_lanes.spice"].count("victim_16mm") == len(characterise.STRENGTHS)
+    assert "victim_8mm" not in parts["history_lanes.spice"]
+    assert "channel_16mm" in parts["history_cells.spice"] and "channel_4mm" not in parts["history_cells.spice"]
+
+
+def test_lengths_of_a_case_written_before_16_mm_are_4_and_8():
+    assert characterise.lengths_of({}) == (4, 8)
+    assert characterise.lengths_of({"lengths_mm": [16]}) == (16,)
+    assert characterise.launch_length({}) == 8
+    assert characterise.launch_length({"launch_length_mm": 16}) == 16
 
 
 def history_waves(char, shapes, drop_edge=False):
@@ -425,19 +444,24 @@ def netlists(tmp_path):
     return header, [cells]
 
 
-def test_strobe_flight_bench_drives_each_path_at_its_strength():
-    text = bench_text("tb_strobe_flight")
+@pytest.mark.parametrize("lengths", [characterise.LENGTHS, (16,)])
+def test_strobe_flight_paths_drive_each_path_at_its_strength(lengths):
+    text = characterise.strobe_flight_paths(lengths)
     lines = text.splitlines()
-    for length in characterise.LENGTHS:
+    for length in lengths:
         for strength in characterise.STRENGTHS:
             launch = next(line.split() for line in lines if line.startswith(f"Xtx{length}_{strength} "))
             assert launch[3:7] == ["vdd"] * strength + ["0"] * (4 - strength)
+            assert launch[-1] == "strobe_launch"
             channel = next(line.split() for line in lines if line.startswith(f"Xch{length}_{strength} "))
             assert channel[-1] == f"channel_{length}mm"
-    assert "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx" in text
-    wanted = [vector for length in characterise.LENGTHS for strength in characterise.STRENGTHS
+    assert sum(line.startswith("Xtx") for line in lines) == 4 * len(lengths)
+    assert "Xstbrx stbp_in stbn_in stb_se vdd 0 strobe_rx" in bench_text("tb_strobe_flight")
+    wanted = [vector for length in lengths for strength in characterise.STRENGTHS
               for vector in characterise.strobe_vectors(length, strength).values()]
-    assert written_vectors(text, "strobe_flight.data") == wanted
+    saved = [word for line in lines if line.startswith(".save") for word in line.split()[1:]]
+    assert saved == [f"v({vector})" for vector in wanted]
+    assert "wrdata strobe_flight.data all" in bench_text("tb_strobe_flight")
 
 
 def test_strobe_flight_parts_give_the_bench_its_includes_and_times(netlists):
@@ -447,6 +471,11 @@ def test_strobe_flight_parts_give_the_bench_its_includes_and_times(netlists):
     assert set(re.findall(r"^\.include (\S+)", text, re.MULTILINE)) == set(parts)
     included = parts["strobe_flight_cells.spice"]
     assert "channel_4mm.spice" in included and "channel_8mm.spice" in included and "tx_strobe.spice" in included
+    assert "channel_16mm.spice" not in included
+    only16 = characterise.strobe_flight_parts(header, cells, {"vdd": VDD}, lengths=(16,))
+    assert "channel_16mm.spice" in only16["strobe_flight_cells.spice"]
+    assert "channel_8mm.spice" not in only16["strobe_flight_cells.spice"]
+    assert "Xch16_4 " in only16["strobe_flight_paths.spice"]
     params = parts["strobe_flight_params.spice"]
     assert parameters_used(text) <= parameters_given(params) | {"vdd"}
     stop = float(re.search(r"stop=(\S+)", params).group(1))
