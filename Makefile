@@ -5,7 +5,7 @@ CONFIG := signoff/kobus.toml
 CORNER ?= tt
 STAMP := build/.python-packages
 
-.PHONY: all channel lane blocks slicer dac logic lint layout layout-plot extract delay-sweep code-step tb case crossed-corners test pytest signoff install clean
+.PHONY: all channel lane blocks slicer dac logic lint layout extract delay-sweep code-step tb case crossed-corners test pytest signoff install clean
 
 all: channel
 
@@ -37,14 +37,11 @@ mismatch: install layout
 logic: install
 	signoff sim $(CONFIG) logic --corner tt
 
-# the drawn strobe delay line, build/gds/strobe_delay.gds, and its picture in doc/plots
+# the drawn strobe delay line, build/gds/strobe_delay.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/strobe_delay.py
 
 layout:
 	$(KLAYOUT)
-
-layout-plot:
-	$(KLAYOUT) -rd png=1
 
 # the logic through the stock OpenROAD flow, in build/flow; FLOW_CORES sets its threads (4 unless given)
 .PHONY: flow flow-plot
@@ -54,6 +51,11 @@ flow:
 # doc/plots/logic_placement.png from the last make flow
 flow-plot:
 	$(PYTHON) flow/plot.py
+
+# doc/datasheet_figures.rst and the datasheet's plots from the whole check in build/signoff
+.PHONY: datasheet
+datasheet: install
+	$(PYTHON) doc/datasheet.py build/signoff --commit $$(git rev-parse --short HEAD)
 
 # the RTL lint
 lint:

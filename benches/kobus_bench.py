@@ -124,10 +124,8 @@ def blocks():
 
     from kobus.logic import train
 
-    plot = ROOT / "doc/plots/margin_scan.png" if corner_name == "tt" and "SIGNOFF_DIR" not in os.environ else None
     model_bench.run(sub(folder, "model"), header, netlists, corner_name, corner, say, note,
-                    train=partial(train, build_dir=sub(folder, "logic")), measured=measured, plot_path=plot,
-                    jobs=jobs(8))
+                    train=partial(train, build_dir=sub(folder, "logic")), measured=measured, jobs=jobs(8))
 
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
 

@@ -64,9 +64,6 @@ def codes_text(result):
             f"codes_per_ui={result['codes_per_ui']} cycles={result['cycles']}")
 
 
-traces = {}
-
-
 def plot_trace(trace, path, title):
     """Codes and window error counts against word clocks, from a training trace."""
     import matplotlib
@@ -375,8 +372,6 @@ def run_cases(workdir, jobs):
         tool_errors += 1 if outcome.get("tool_error") else 0
         case_line(name, outcome["passed"], f"[{group}] {outcome['text']} cpu={outcome['cpu']:.1f}s")
     cycles = {length: results[f"train_{length}mm"]["cycles"] for length in (4, 8) if f"train_{length}mm" in results}
-    traces.clear()
-    traces.update({length: results[f"train_{length}mm"]["trace_path"] for length in cycles})
     return cases, failures, tool_errors, cycles, build_cpu, sum(outcome["cpu"] for outcome in outcomes.values())
 
 
@@ -458,9 +453,6 @@ def main():
     if at_reset is not None and at_reset["pauses_ended"] >= RESET_PAUSES:
         say("recentre_pause_words", at_reset["longest_pause"])
         say("recentre_paused_pct", paused_share_pct(at_reset))
-    if "SIGNOFF_DIR" not in os.environ and 8 in traces:
-        plot_trace(traces[8], ROOT / "doc/plots/training_trace.png",
-                   "Training over 8 mm on the model's typical-corner table (RTL in Verilator)")
     print(f"# logic bench wall time {time.time() - started:.0f} s with {jobs} case(s) at a time: Verilator build "
           f"{build_cpu:.1f} CPU s, training runs {cases_cpu:.1f} CPU s, Python {time.process_time() - cpu:.1f} CPU s, "
           f"most cores held at once {logic.cores.most_held_here()} of a pool of {logic.cores.size()}",

@@ -105,8 +105,7 @@ def margin_plot(found_table, info, codes, path, title):
     plt.close(figure)
 
 
-def run(folder, header, netlists, corner_name, corner, say, note, train=None, measured=None, plot_path=None,
-        jobs=3):
+def run(folder, header, netlists, corner_name, corner, say, note, train=None, measured=None, jobs=3):
     """Block runs, budget, tables, training through train(table_path, workdir) and the margin rows."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -197,10 +196,6 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     if cycles:
         say("training_time_us", max(cycles.values()) * WORD_CLOCK_NS / 1000)
         note("training cycles " + ", ".join(f"{length} mm {count}" for length, count in cycles.items()))
-
-    if plot_path is not None:
-        margin_plot(found[8][0], found[8][1], codes[8], plot_path,
-                    f"model, 8 mm, {corner_name}, from schematic block runs of the blocks bench")
     return char, codes
 
 
