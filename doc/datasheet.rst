@@ -338,14 +338,13 @@ sends PRBS7, probes the code at each stored edge, moves the delay one code towar
 when the other fails, checks the new code and drops the request. The pause and its share of the word clocks at
 the reset values are in the logic bench's table above.
 
-Since a pause moves at most one code, the interval sets the fastest drift that is followed. At the reset
-values, with each grant 8 word clocks after its request, that is one delay step every 32,911 word clocks
-(263 us). At the smallest steps of the extracted line over all 256 codes (``make delay-sweep``) it comes to
-11.3 ps/ms at tt, 15.4 ps/ms at ss and 8.4 ps/ms at ff (Training sequence, Re-centring). The drift to follow
-is much slower. At the trained
-8 mm code at tt the strobe path up to the slicers' sampling instant moves 0.27 ps per degree against the data
-path (``make strobe-drift``, extracted line, tt only), which is 0.55 ps/ms at an assumed die temperature slew of
-2 C/ms. Fast supply noise is charged in the model's timing budget instead. A controller that expects faster
+Since a pause moves at most one code, the interval sets the fastest drift that is followed. At the reset values,
+with each grant 8 word clocks after its request, that is one delay step every 32,911 word clocks (263 us). At the
+smallest steps of the extracted line over all 256 codes (``make delay-sweep``) it comes to 11.3 ps/ms at tt, 15.4
+ps/ms at ss and 8.4 ps/ms at ff (Training sequence, Re-centring). The drift to follow is much slower. At the
+trained 8 mm code at tt the strobe path up to the slicers' sampling instant moves 0.27 ps per degree against the
+data path (``make strobe-drift``, extracted line, tt only), which is 0.55 ps/ms at an assumed die temperature slew
+of 2 C/ms. Fast supply noise is charged in the model's timing budget instead. A controller that expects faster
 drift writes a shorter interval.
 
 Retraining after a slip
