@@ -327,16 +327,27 @@ def strobe_runs(folder, header, netlists, corner, lengths=LENGTHS):
 
 
 def reduce_strobe_paths(waves, vdd, lengths=LENGTHS):
-    """reduce_strobe on each of the flight bench's paths, keyed by (length, strength)."""
+    """reduce_strobe on each of the flight bench's paths, keyed by (length, strength).
+
+    A path whose strobe does not reach strobe_rx's output edge for edge is kept as {"lost": why},
+    because the slice cannot run at that strength over that length; a missing vector, or a
+    length with no strength left, fails.
+    """
     figures = {}
     for length in lengths:
         for strength in STRENGTHS:
             vectors = strobe_vectors(length, strength)
             try:
                 named = {"time": waves["time"]} | {name: waves[vector] for name, vector in vectors.items()}
+            except KeyError as error:
+                raise CharacterisationError(f"strobe run, {length} mm, {strength} segments: no vector {error}") from None
+            try:
                 figures[(length, strength)] = reduce_strobe(named, vdd)
-            except (KeyError, CharacterisationError) as error:
-                raise CharacterisationError(f"strobe run, {length} mm, {strength} segments: {error}") from None
+            except CharacterisationError as error:
+                figures[(length, strength)] = {"lost": f"strobe run, {length} mm, {strength} segments: {error}"}
+        if all("lost" in figures[(length, strength)] for strength in STRENGTHS):
+            raise CharacterisationError(f"strobe run, {length} mm: the strobe is lost at every strength, "
+                                        f"{figures[(length, STRENGTHS[-1])]['lost']}")
     return figures
 
 
@@ -376,6 +387,8 @@ def strobe_figures(char, length, strength):
     """Flights from tx_strobe's output and strobe_rx's delays in place, rise and fall (ps)."""
     try:
         found = char["strobe"][str(length)][str(strength)]
+        if "lost" in found:
+            raise CharacterisationError(f"no strobe over {length} mm at {strength} segments: {found['lost']}")
         values = {key: float(found[key]) for key in STROBE_KEYS}
     except (KeyError, TypeError, ValueError) as error:
         raise CharacterisationError(f"no strobe run for {length} mm, {strength} segments: {error!r}") from None
@@ -827,6 +840,14 @@ REQUIRED = ("corner", "vdd", "ui_ps", "edge_grid_ps", "edges", "crosstalk_grid_p
             "strobe_rx", "tree", "delay", "vref", "aperture")
 
 
+def strobe_lost(char, length, strength):
+    """True where the strobe run found no strobe at strobe_rx's output over length at strength."""
+    try:
+        return "lost" in char["strobe"][str(length)][str(strength)]
+    except (KeyError, TypeError):
+        return False
+
+
 def lengths_of(char):
     """The channel lengths (mm) a characterisation covers; case files written before 16 mm hold 4 and 8."""
     return tuple(int(length) for length in char.get("lengths_mm", LENGTHS))
@@ -850,7 +871,10 @@ def check(char):
             raise CharacterisationError(f"launch lacks {key}")
     if "strobe" in char:
         for length in lengths_of(char):
-            for strength in STRENGTHS:
+            kept = [strength for strength in STRENGTHS if not strobe_lost(char, length, strength)]
+            if not kept:
+                raise CharacterisationError(f"the strobe is lost over {length} mm at every strength")
+            for strength in kept:
                 strobe_figures(char, length, strength)
     delay_codes(char)
     # A DAC whose steps are out of order is judged by its own rows; the model still runs on its levels.
@@ -1012,9 +1036,13 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
                     measured["strobe_rx"], measured["tree"], measured["delay_table"], measured["vref"],
                     measured["aperture"], lengths=lengths)
     char["history"] = reduce_history(char, measured["history"])
-    char["strobe"] = {str(length): {str(strength): {key: measured["strobe"]["paths"][(length, strength)][key]
-                                                    for key in STROBE_KEYS} for strength in STRENGTHS}
-                      for length in lengths}
+    paths = measured["strobe"]["paths"]
+    char["strobe"] = {str(length): {str(strength): dict(lost=paths[(length, strength)]["lost"])
+                                    if "lost" in paths[(length, strength)] else
+                                    {key: paths[(length, strength)][key] for key in STROBE_KEYS}
+                                    for strength in STRENGTHS} for length in lengths}
+    for path in (path for path in paths.values() if "lost" in path):
+        note(f"{path['lost']}; training cannot choose that strength")
     check(char)
     char["cpu_s"] = cpu
     char["launch_check"] = {"core_t": measured["launch"].get("core_t"), "core_v": measured["launch"].get("core_v"),

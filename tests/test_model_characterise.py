@@ -607,3 +607,22 @@ def test_step_responses_from_the_history_run(rise_ps, fall_ps):
 def test_step_responses_of_a_history_run_without_its_step_fail():
     with pytest.raises(characterise.CharacterisationError):
         characterise.history_step_responses(history_with_steps(100.0, 220.0, drop_step=True), "tt")
+
+
+def test_a_strobe_lost_at_one_strength_is_kept_as_lost():
+    waves = {}
+    for length in characterise.LENGTHS:
+        for strength in characterise.STRENGTHS:
+            path = strobe_waves((250.0, 255.0), (130.0, 133.0))
+            if (length, strength) == (8, 1):
+                path["v(stb_se)"] = np.zeros_like(path["v(stb_se)"])
+            waves["time"] = path["time"]
+            for name, vector in characterise.strobe_vectors(length, strength).items():
+                waves[vector] = path[name]
+    figures = characterise.reduce_strobe_paths(waves, VDD)
+    assert "8 mm, 1 segments" in figures[(8, 1)]["lost"]
+    assert "lost" not in figures[(8, 2)] and "lost" not in figures[(4, 1)]
+    for strength in characterise.STRENGTHS:
+        waves[characterise.strobe_vectors(4, strength)["v(stb_se)"]] = np.zeros_like(waves["time"])
+    with pytest.raises(characterise.CharacterisationError, match="4 mm: the strobe is lost at every strength"):
+        characterise.reduce_strobe_paths(waves, VDD)

@@ -236,3 +236,19 @@ def test_a_missing_or_garbled_strobe_run_fails(char):
         characterise.check(garbled)
     with pytest.raises(characterise.CharacterisationError):
         timing.clock_phases_ps(garbled, 8, 1)
+
+
+def test_a_strength_whose_strobe_is_lost_fails_every_window(char):
+    found = table.error_table(char, 8)
+    lost = json.loads(json.dumps(char))
+    strobe = {str(strength): {key: 200.0 for key in characterise.STROBE_KEYS} for strength in range(1, 5)}
+    lost["strobe"] = {"4": strobe, "8": {**strobe, "1": {"lost": "no edge at strobe_rx's output"}}}
+    assert characterise.strobe_lost(lost, 8, 1) and not characterise.strobe_lost(lost, 8, 2)
+    with pytest.raises(characterise.CharacterisationError, match="8 mm at 1 segments"):
+        characterise.strobe_figures(lost, 8, 1)
+    without = table.error_table(lost, 8)
+    assert (without[0] == table.SATURATE).all()
+    assert (found[0] == 0).any()
+    lost["strobe"]["8"] = {str(strength): {"lost": "gone"} for strength in range(1, 5)}
+    with pytest.raises(characterise.CharacterisationError, match="every strength"):
+        characterise.check(lost)
