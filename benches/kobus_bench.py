@@ -153,10 +153,10 @@ EYE_WIDTH_UI = 0.55
 
 
 def minimum_strength(char, length):
-    """Weakest strength whose worst-case eye at the RX bump meets the eye rows, from the model."""
-    from model import margins
+    """Weakest usable strength whose worst-case eye at the RX bump meets the eye rows, from the model."""
+    from model import characterise, margins
 
-    for strength in range(1, 5):
+    for strength in characterise.usable_strengths(char, length):
         height, width = margins.pda_eyes(char, length, strength, char["vdd"] / 2)["bump"]
         if height >= EYE_HEIGHT_MV and width >= EYE_WIDTH_UI:
             return strength

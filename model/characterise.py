@@ -605,7 +605,7 @@ def reduce_history(char, run):
     grid = np.arange(HISTORY_WINDOW[0], HISTORY_WINDOW[1] + 0.5e-12, 1e-12)
     result = {"grid_ps": [HISTORY_WINDOW[0] * 1e12, 1.0, int(grid.size)], "edges": {}}
     for length in run.get("lengths", LENGTHS):
-        for strength in STRENGTHS:
+        for strength in usable_strengths(char, length):
             for node in ("bump", "core"):
                 pair = edge_pair(char, length, strength, node, history=False)
                 model = edges.superpose_edges(pair, found, signs, np.zeros(signs.size), t, pair.low)
@@ -791,9 +791,13 @@ def assemble(corner_name, corner, steps, crosstalk, launch_figures, strobe_rx, t
         span = span[(span >= edge_span_ps[0] * 1e-12) & (span <= edge_span_ps[1] * 1e-12)]
     edge_grid = _grid_of(span, edge_step_ps)
     crosstalk_grid = _grid_of(np.asarray(crosstalk["time"]), crosstalk_step_ps)
-    responses = {}
+    responses, unusable = {}, {}
     for (length, strength), pair in steps["responses"].items():
         if length not in lengths or strength not in STRENGTHS:
+            continue
+        unsettled = settling_failure(steps["time"], pair)
+        if unsettled:
+            unusable.setdefault(str(length), {})[str(strength)] = f"{length} mm, {strength} segments: {unsettled}"
             continue
         responses.setdefault(str(length), {})[str(strength)] = {
             edge: {node: _resample(steps["time"], pair[edge][node], edge_grid) for node in ("bump", "core")}
@@ -827,6 +831,7 @@ def assemble(corner_name, corner, steps, crosstalk, launch_figures, strobe_rx, t
                  "ripple_mv": float(vref_figures["vref_ripple_mv"]) if "vref_ripple_mv" in vref_figures else None},
         "aperture": {key: value for key, value in aperture_figures.items() if key != "cpu_s"},
         "lengths_mm": [int(length) for length in lengths],
+        "unusable": unusable,
         "supply": None if supply is None else {key: value for key, value in supply.items() if key != "cpu_s"},
         "cpu_s": {},
     }
@@ -848,6 +853,28 @@ def strobe_lost(char, length, strength):
         return False
 
 
+def unusable(char, length, strength):
+    """Why the slice cannot run over length at strength, or None: its strobe is lost, or its step
+    responses do not settle within their window."""
+    if strobe_lost(char, length, strength):
+        return char["strobe"][str(length)][str(strength)]["lost"]
+    return (char.get("unusable") or {}).get(str(length), {}).get(str(strength))
+
+
+def usable_strengths(char, length):
+    return [strength for strength in STRENGTHS if not unusable(char, length, strength)]
+
+
+def settling_failure(time, pair):
+    """Why a length and strength's step responses cannot be superposed, or None."""
+    for node in ("bump", "core"):
+        try:
+            edges.EdgePair(time, pair["rise"][node], pair["fall"][node])
+        except ValueError as error:
+            return f"{node} step responses: {error}"
+    return None
+
+
 def lengths_of(char):
     """The channel lengths (mm) a characterisation covers; case files written before 16 mm hold 4 and 8."""
     return tuple(int(length) for length in char.get("lengths_mm", LENGTHS))
@@ -863,7 +890,10 @@ def check(char):
     if abs(char["ui_ps"] - UI * 1e12) > 1e-6:
         raise CharacterisationError(f"UI of {char['ui_ps']} ps where the slice runs {UI * 1e12:g} ps")
     for length in lengths_of(char):
-        for strength in STRENGTHS:
+        if not usable_strengths(char, length):
+            reasons = "; ".join(unusable(char, length, strength) for strength in STRENGTHS)
+            raise CharacterisationError(f"no strength is usable over {length} mm: {reasons}")
+        for strength in usable_strengths(char, length):
             edge_pair(char, length, strength)
             neighbour(char, length, strength)
     for key in ("data_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_rx_in_situ_ps"):
@@ -871,9 +901,9 @@ def check(char):
             raise CharacterisationError(f"launch lacks {key}")
     if "strobe" in char:
         for length in lengths_of(char):
-            kept = [strength for strength in STRENGTHS if not strobe_lost(char, length, strength)]
+            kept = usable_strengths(char, length)
             if not kept:
-                raise CharacterisationError(f"the strobe is lost over {length} mm at every strength")
+                raise CharacterisationError(f"the strobe is lost over {length} mm at every usable strength")
             for strength in kept:
                 strobe_figures(char, length, strength)
     delay_codes(char)
@@ -1041,8 +1071,10 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
                                     if "lost" in paths[(length, strength)] else
                                     {key: paths[(length, strength)][key] for key in STROBE_KEYS}
                                     for strength in STRENGTHS} for length in lengths}
-    for path in (path for path in paths.values() if "lost" in path):
-        note(f"{path['lost']}; training cannot choose that strength")
+    for length in lengths:
+        for strength in STRENGTHS:
+            if unusable(char, length, strength):
+                note(f"{unusable(char, length, strength)}; training cannot choose that strength")
     check(char)
     char["cpu_s"] = cpu
     char["launch_check"] = {"core_t": measured["launch"].get("core_t"), "core_v": measured["launch"].get("core_v"),

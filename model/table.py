@@ -134,8 +134,8 @@ def error_table(char, channel_mm, neighbours="prbs", insertion_shift_ps=0.0, ban
     thresholds = characterise.vref_levels(char)
     table = np.zeros(SHAPE, dtype=np.int32)
     for strength in range(1, 5):
-        # no strobe at strobe_rx's output, so every window at this strength fails
-        if characterise.strobe_lost(char, channel_mm, strength):
+        # no strobe at strobe_rx's output, or edges that do not settle: every window at this strength fails
+        if characterise.unusable(char, channel_mm, strength):
             table[strength - 1] = SATURATE
             continue
         bits, positions, samples, guard = bit_samples(char, channel_mm, strength, neighbours, timing_band)

@@ -250,5 +250,28 @@ def test_a_strength_whose_strobe_is_lost_fails_every_window(char):
     assert (without[0] == table.SATURATE).all()
     assert (found[0] == 0).any()
     lost["strobe"]["8"] = {str(strength): {"lost": "gone"} for strength in range(1, 5)}
-    with pytest.raises(characterise.CharacterisationError, match="every strength"):
+    with pytest.raises(characterise.CharacterisationError, match="no strength is usable over 8 mm: gone"):
         characterise.check(lost)
+
+
+def test_a_strength_whose_edges_do_not_settle_is_unusable(char):
+    from model_synthetic import rc_edges
+
+    time = characterise.grid_times(char["edge_grid_ps"])
+    settled = char["edges"]["8"]["4"]
+    assert characterise.settling_failure(time, settled) is None
+    # an RC tail of 2 ns still moves at the end of a 3 ns window
+    rise, fall = rc_edges(time * 1e12, 2000.0, 180.0)
+    slow = {"rise": {"bump": rise, "core": rise}, "fall": {"bump": fall, "core": fall}}
+    assert "bump" in characterise.settling_failure(time, slow)
+
+    unsettled = json.loads(json.dumps(char))
+    del unsettled["edges"]["8"]["1"]
+    unsettled["unusable"] = {"8": {"1": "8 mm, 1 segments: bump step responses do not settle"}}
+    assert characterise.check(unsettled) is unsettled
+    assert characterise.usable_strengths(unsettled, 8) == [2, 3, 4]
+    assert characterise.usable_strengths(unsettled, 4) == [1, 2, 3, 4]
+    assert (table.error_table(unsettled, 8)[0] == table.SATURATE).all()
+    unsettled["unusable"]["8"] = {str(strength): "gone" for strength in range(1, 5)}
+    with pytest.raises(characterise.CharacterisationError, match="no strength is usable over 8 mm"):
+        characterise.check(unsettled)
