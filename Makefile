@@ -5,7 +5,7 @@ CONFIG := signoff/kobus.toml
 CORNER ?= tt
 STAMP := build/.python-packages
 
-.PHONY: all channel lane blocks slicer dac logic lint layout extract delay-sweep code-step tb case crossed-corners test pytest signoff install clean
+.PHONY: all channel lane lane16 blocks slicer dac logic lint layout extract delay-sweep code-step tb case crossed-corners test pytest signoff install clean
 
 all: channel
 
@@ -23,7 +23,7 @@ channel/channel_%mm.spice: channel/generate.py
 	$(PYTHON) channel/generate.py
 
 # one bench at one corner while designing; the configuration simulates the drawn line's layout
-blocks lane slicer dac: install channel layout
+blocks lane lane16 slicer dac: install channel layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the mismatch benches at their rows' sample counts, two ngspice runs at once

@@ -536,6 +536,23 @@ Sampling point at ff, mended
    the trapezoidal method leaves in the lane. The strobe runs in "Strobe at the trained strength" now measure
    the strobe at every strength that training can choose.
 
+16 mm lane
+   The ``lane16`` bench makes its own block runs over 16 mm only (the driver's history and crosstalk runs,
+   the strobe's flight at every strength, and the launch run through 16 mm), so the decks that named 4 and 8 mm
+   take their lengths now. The launch deck wired ``channel_8mm`` in and failed on the first run
+   ("unknown subckt"), so it instantiates a ``launch_channel`` that its generated cells wrap. The strobe flight
+   deck held eight fixed paths, so its paths are generated for the lengths of the run.
+
+Strength 1 over 16 mm at ss
+   The first ``lane16`` run at ss stopped in the strobe run: at 1 segment over 16 mm strobe_rx's output did not
+   follow the strobe at all, and the rerun found the step responses at that strength still moving at the end of
+   their 1.8 ns window (5.05 % of the swing against the 5 % allowed). Training cannot use such a strength, since
+   the slice has no clock there, so the characterisation now records a strength whose strobe is lost, or whose
+   edges do not settle in the window, as unusable over that length, with its reason in the bench's log. The error
+   table fails every window at an unusable strength, the minimum-strength rule skips it, and a length with no
+   usable strength still fails. At 4 and 8 mm, where either would have stopped the bench before, every
+   strength was usable at every corner in the whole check of commit 8c7237f.
+
 Crossed corners
 ---------------
 

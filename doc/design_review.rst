@@ -691,8 +691,9 @@ A reader of the two items that finish the specification worked cases through the
        latency and slack).
      - Moderate
      - The 16 mm lane prints them and ``blocks`` prints ``log10_ber_4mm``.
-     - ``blocks`` prints ``log10_ber_4mm`` at every corner. Not yet run: ``lane16`` and ``datasheet``
-       stand in ``signoff/pending``.
+     - ``blocks`` prints ``log10_ber_4mm`` at every corner, and ``lane16`` prints the 16 mm lane's errors,
+       bits, codes, eye, own margins, latency, slack and energy with the model's eye, margins and BER at its
+       codes, at every corner of the whole check. ``doc/datasheet.py`` fails on a figure that no run printed.
    * - V6
      - strobe_rx's duty, the even against odd clock skew and each slicer's sampling instant were charged from
        nominal runs, though matching sets them.

@@ -856,9 +856,9 @@ def strobe_lost(char, length, strength):
 def unusable(char, length, strength):
     """Why the slice cannot run over length at strength, or None: its strobe is lost, or its step
     responses do not settle within their window."""
-    if strobe_lost(char, length, strength):
-        return char["strobe"][str(length)][str(strength)]["lost"]
-    return (char.get("unusable") or {}).get(str(length), {}).get(str(strength))
+    reasons = [char["strobe"][str(length)][str(strength)]["lost"]] if strobe_lost(char, length, strength) else []
+    reasons += [reason for reason in [(char.get("unusable") or {}).get(str(length), {}).get(str(strength))] if reason]
+    return "; ".join(reasons) or None
 
 
 def usable_strengths(char, length):

@@ -89,7 +89,7 @@ From a fresh clone:
 | Command | What it does |
 |---|---|
 | `make test` | the layout, pytest, then `signoff run` of `signoff/strobe_delay.toml` and `signoff/kobus.toml` (CI runs this) |
-| `make lane`, `make blocks`, `make slicer`, `make dac` | one bench at the typical corner through `signoff sim` (`CORNER=ss` or `ff` for another) |
+| `make lane`, `make lane16`, `make blocks`, `make slicer`, `make dac` | one bench at the typical corner through `signoff sim` (`CORNER=ss` or `ff` for another) |
 | `make mismatch` | the four mismatch benches with their rows' sample counts at the typical corner through `signoff sim` |
 | `make logic` | the logic bench: the cases of `kobus_slice` around the model's typical-corner tables |
 | `make tb TB=tb_slicer_aperture CORNER=ss` | one plain testbench of `benches/` by hand, its generated includes written into `build/bench/tb/` |
