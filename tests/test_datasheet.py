@@ -328,25 +328,17 @@ def test_garbled_value_fails(check, tmp_path, capsys, garbled):
     assert "eye_height_8mm_mv" in capsys.readouterr().err
 
 
-def test_fractional_count_fails(check, tmp_path, capsys):
-    log = check / "kobus/spec/lane/tt/command.log"
-    log.write_text(log.read_text().replace("bits_8mm = 251", "bits_8mm = 251.5"))
+@pytest.mark.parametrize("bench, old, new, message", [
+    ("lane/tt", "bits_8mm = 251", "bits_8mm = 251.5", "not a whole number"),
+    ("blocks/tt", "setup_margin_8mm_ui = ", "setup_margin_8mm_ui = 0.5\nsetup_margin_8mm_ui = ", "printed 2 times"),
+    ("blocks/ff", "# BER estimate over 4 mm", "# estimate over 4 mm", "BER estimate over 4 mm"),
+])
+def test_log_that_cannot_be_read_exactly_fails(check, tmp_path, capsys, bench, old, new, message):
+    log = check / f"kobus/spec/{bench}/command.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new, 1))
     assert run(check, tmp_path / "doc") == 1
-    assert "not a whole number" in capsys.readouterr().err
-
-
-def test_figure_printed_twice_with_different_values_fails(check, tmp_path, capsys):
-    log = check / "kobus/spec/blocks/tt/command.log"
-    log.write_text(log.read_text() + "setup_margin_8mm_ui = 0.5\n")
-    assert run(check, tmp_path / "doc") == 1
-    assert "printed 2 times" in capsys.readouterr().err
-
-
-def test_missing_ber_note_fails(check, tmp_path, capsys):
-    log = check / "kobus/spec/blocks/ff/command.log"
-    log.write_text(log.read_text().replace("# BER estimate over 4 mm", "# estimate over 4 mm"))
-    assert run(check, tmp_path / "doc") == 1
-    assert "BER estimate over 4 mm" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_missing_mismatch_row_fails(check, tmp_path, capsys):
