@@ -4,7 +4,8 @@ kobus data slice
 kobus is the data slice of an HBM-style memory PHY in IHP SG13G2 1.2 V CMOS (sg13_lv devices). One slice carries
 16 data pins and 2 DBI pins at 2 Gb/s per pin, with a forwarded differential strobe, over a silicon-interposer
 trace of 4 mm or 8 mm. The same design serves both lengths, and training picks the drive strength, the Vref code
-and the strobe delay for the trace that the slice sits on.
+and the strobe delay for the trace that the slice sits on. A 16 mm trace is a stretch that the same slice is run
+over at a stronger trained strength, and its figures are given on their own.
 
 Each pin sends through an 8:1 serialiser of latch muxes, whose last stage runs at half rate, into a four-segment
 unterminated push-pull driver. At the far end the pin's two StrongARM slicers fire on the rising and falling
@@ -265,7 +266,8 @@ A controller brings the slice up in four steps:
 1. Run the word and byte clocks and the transmit clocks, and so the strobe, and hold ``rst`` for a few word
    clocks.
 2. Write MIN_STRENGTH for the channel's length. The safe value is the weakest strength whose eye meets the eye
-   rows at the slow corner, which is the strength trained at ss in the tables below.
+   rows at the slow corner, which is the strength trained at ss in the tables below. Over 16 mm at ss one
+   segment does not carry the strobe to ``strobe_rx``'s output at all, so MIN_STRENGTH must be at least 2 there.
 3. Write CONTROL. For example 0xB starts training with re-centring and bus inversion on and PRBS traffic off.
 4. Wait for ``trained``, or for ``failed`` and the failure code in STATUS.
 
@@ -445,7 +447,7 @@ clock are bounded by a maximum delay of one ck4 period.
 
 .. figure:: plots/logic_placement.png
 
-   The placed cells of ``kobus_slice`` from the flow run of the whole check of commit ebd3f3a (``flow/plot.py``).
+   The placed cells of ``kobus_slice`` from the flow run of the whole check of commit fddb6be (``flow/plot.py``).
 
 What the figures assume
 -----------------------
@@ -478,7 +480,9 @@ Not met and not claimed
 
 These are open:
 
-- The 16 mm lane is a stretch row, and its table above says whether it ran and what it carried.
+- The 16 mm lane is a stretch row. Its table above gives what each corner's lane carried, a single run of
+  one PRBS7 period and the start-up, which shows that the slice carries data over 16 mm and proves no error
+  rate.
 - The plan's aim for ``strobe_rx``'s duty error (10 ps) is missed under mismatch: 3 sigma of the ``clock_mc``
   figure with the typical run's error gave 10.1 ps in the whole check of commit ebd3f3a. The budget charges
   both, and the margin rows decide (``strobe_rx_duty`` in ``signoff/pending``).

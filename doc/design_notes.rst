@@ -551,7 +551,11 @@ Strength 1 over 16 mm at ss
    edges do not settle in the window, as unusable over that length, with its reason in the bench's log. The error
    table fails every window at an unusable strength, the minimum-strength rule skips it, and a length with no
    usable strength still fails. At 4 and 8 mm, where either would have stopped the bench before, every
-   strength was usable at every corner in the whole check of commit 8c7237f.
+   strength was usable at every corner in the whole check of commit 8c7237f. In the whole check of commit fddb6be only 1 segment over 16 mm
+   at ss was unusable, and the 16 mm lane (schematic, extracted delay line, 240 bits sent, 144 compared)
+   carried every bit at every corner at strengths 2, 3 and 2 (tt, ss, ff), with its own setup and hold at the
+   sampling instant 0.353 / 0.355, 0.367 / 0.316 and 0.484 / 0.423 UI and the model's 0.178 / 0.218,
+   0.192 / 0.180 and 0.346 / 0.359 UI. The bench cost 21.6 to 22.4 CPU minutes a corner, under its aim of 35.
 
 Crossed corners
 ---------------

@@ -51,7 +51,7 @@ and says transistors or model. `doc/datasheet.py` writes those tables (`doc/data
 datasheet's plots in `doc/plots` from a whole check's run folders: `make datasheet` after `make test`, or
 `python3 doc/datasheet.py BUILD/signoff --commit COMMIT` for a check run elsewhere. It fails on a missing log,
 figure or plot input rather than leave a cell blank. The committed tables and plots are from the whole check
-of commit 8c7237f, whose `build/signoff/kobus/spec/values.csv` holds every row's figure. strobe_delay is
+of commit fddb6be, whose `build/signoff/kobus/spec/values.csv` holds every row's figure. strobe_delay is
 simulated from its extracted layout (capacitance only), the other blocks from their schematics.
 
 `signoff/strobe_delay.toml` (kind analog) holds the drawn line to the kit's KLayout DRC deck, to an LVS match
@@ -64,7 +64,8 @@ the logic bench's drift group.
 Each `lane` bench characterises its corner with its own block runs, trains both channels with the RTL sequencer
 and runs the 8 mm and 4 mm lanes at the codes it found: 352 PRBS7 bits sent with both neighbours and the strobe
 pair's neighbour sending PRBS7 at their own phases, 256 compared through `rx_gearbox` at the trained alignment
-and the fixed latency of 4 word clocks. The `blocks` bench characterises every block at the corner, builds the
+and the fixed latency of 4 word clocks. Each `lane16` bench does the same over 16 mm with its own block runs over
+that length: 240 bits sent, one PRBS7 period and the start-up, 144 compared. The `blocks` bench characterises every block at the corner, builds the
 model, trains on it and reads the margins of the worse slicer at the trained codes with every budget term
 charged. The logic bench runs 51 cases in five groups (training, drift, mission, failure codes, DBI), each group
 a row of its own, on `tests/cases/model_tt.json`, the typical-corner characterisation that `make case` writes.
@@ -121,7 +122,34 @@ brings.
 
 `.ci/run` installs what the checks use, runs `make test`, and prints the wall time, the cores and the CPU minutes
 of the whole, the most cores its jobs held at once from the machine's pool (`kobus/cores.py`), then each run's
-own CPU and wall time after its folder. On a clean clone of commit ebd3f3a with an empty HOME on 8 cores it took
+own CPU and wall time after its folder.
+
+The last whole check, of commit fddb6be (with `lane16`), ran on a clean clone with an empty HOME on 8 cores
+while the release check below ran beside it from its own pool of cores, so 16 ngspice runs shared the machine.
+It took 6442 s of wall time and 365.6 CPU minutes and exited 0: 620 pytest tests passed,
+`signoff/strobe_delay.toml` gave `SIGNOFF PASS`, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its 60 rows
+met (spec 5304 s) and its three planted faults caught (1008 s). Its jobs held at most 8 of the 8 cores of its
+pool at once (501 jobs). The lane benches took 45.2, 44.4 and 47.7 CPU minutes, `lane16` 21.6, 21.8 and 22.4,
+`blocks` 11.0, 11.6 and 10.2, and the flow 56.2 CPU minutes and 21.3 minutes of wall time. The datasheet's
+tables and plots come from this check's run folders.
+
+## Release check
+
+`signoff run signoff/strobe_delay.toml --release` and `signoff run signoff/kobus.toml --release` ran once on a
+clean clone of commit fddb6be, with an empty HOME, from 09:33 to 11:20 on 23 December 2026, beside the whole check
+above. Both exited 0. strobe_delay printed `SIGNOFF PASS strobe_delay: 5 passed; not applicable: lock, lef,
+rebuilt, goals`, with its rows (2 of 2) met and its layout fault caught. kobus printed `SIGNOFF PASS kobus: 2
+passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with all 60 rows met at every
+corner (spec 5315 s), the stretch row `prbs_16mm` met at tt, ss and ff (0 errors in 144 bits each), and the
+three faults caught (1018 s). signoff judges no row of `signoff/pending`: the rows that still stand there are
+the project's own aims, not rows of the specification. They are `lane_cpu`, `flow_cpu` and `check_time` (the
+cost of the check, not the slice, each with its recorded attempts in the design notes) and `strobe_rx_duty`
+(the plan's 10 ps of strobe_rx duty error, 10.1 ps under mismatch, which the budget charges while the margin
+rows are met).
+
+## Earlier whole checks
+
+On a clean clone of commit ebd3f3a with an empty HOME on 8 cores it took
 4551 s of wall time and 333.7 CPU minutes and exited 0: 578 pytest tests passed, `signoff/strobe_delay.toml` gave
 `SIGNOFF PASS`, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its 60 rows met (spec 3116 s) and its three
 planted faults caught (1307 s). Its jobs held at most 8 of the 8 cores at once (426 jobs). The last whole check, of commit 8c7237f (the same code, with the flow report computing its CPU
