@@ -541,7 +541,9 @@ Sampling point at ff, mended
    the strobe's flight at every strength, and the launch run through 16 mm), so the decks that named 4 and 8 mm
    take their lengths now. The launch deck wired ``channel_8mm`` in and failed on the first run
    ("unknown subckt"), so it instantiates a ``launch_channel`` that its generated cells wrap. The strobe flight
-   deck held eight fixed paths, so its paths are generated for the lengths of the run.
+   deck held eight fixed paths, so its paths are generated for the lengths of the run. Its first run at
+   16 mm then failed on reading ("no vector 'v(qp16_1)'"), because ``wrdata ... all`` names the saved columns
+   without ``v()``; the reader now asks for the bare node names, as the history and crosstalk runs do.
 
 Strength 1 over 16 mm at ss
    The first ``lane16`` run at ss stopped in the strobe run: at 1 segment over 16 mm strobe_rx's output did not
