@@ -144,17 +144,19 @@ Between the logic and the analog side
      - ``rx_clktree``'s divider reset, released on a known strobe edge
    * - ``even_clk``, ``odd_clk``
      - in
-     - the even and odd demuxes' ck4 (250 MHz) from ``rx_clktree``
+     - the even and odd demuxes' ck4 (250 MHz) from ``rx_clktree``; the rings write on its falling edge
    * - ``even_groups[71:0]``, ``odd_groups[71:0]``
      - in
-     - the demux outputs, bit j of pin p's group at 18j + p
+     - the demux outputs, launched on the rising edge of their ck4, bit j of pin p's group at 18j + p
    * - ``strobe_active``
      - in
      - high while the received strobe toggles
 
 The serialiser and the delay line's controls are timed with a quarter of the byte clock period outside the
-slice, and the demux groups with a quarter of their own ck4 period. The rings of ``rx_gearbox`` are a FIFO
-between each ck4 and the word clock, and ``divider_reset`` must reach every ring register within 2 ns.
+slice. The demux groups change 0.10 to 0.27 ns after the rising edge of their own ck4 at the port, and the
+rings of ``rx_gearbox`` take them on its falling edge, which leaves about half a ck4 period for the logic's
+clock tree either way. The rings are a FIFO between each ck4 and the word clock, and ``divider_reset`` must
+reach every ring register within 2 ns.
 
 Registers
 ---------

@@ -713,6 +713,54 @@ Re-centring overhead at reset
    2,048 for its 2 ps/us ramp. The planted fault ``recentre_sign``, made again on the new lines, fails the
    drift group with three hung cases in a copy.
 
+Demux groups into the logic
+---------------------------
+
+Ring capture racing the demux
+   ``rx_demux4`` puts out a group on the rising edge of its ck4, and ``rx_gearbox``'s rings took the groups on
+   the rising edge of the same clock after the logic's own clock tree (about 630 sinks, roughly 0.5 to 1 ns at
+   slow). Once the tree's latency exceeds the demux's clock-to-output (below), a ring takes the group launched
+   by the same edge, and where the two are close at some leaf or corner one group's bits come from two edges,
+   which training cannot remove. The SDC hid this by counting the ports from the rings' mean clock arrival,
+   and the lane's replay read the demux at the bare rising edge. The rings and their Gray write pointer now
+   write on the falling edge of their ck4, half a ck4 period after the launch, so the tree and the demux have
+   about 2 ns either way. A group is then written 2 ns after its launch instead of 4 ns, one entry earlier in
+   the ring, and the aligner picks a read position one entry (8 bits) lower at the same word edge, so the
+   latency stays 4 word clocks. The logic bench (``make logic``, 51 cases, none failing) trains to latency 4
+   at every strobe insertion and divider phase over 4 mm and 8 mm, with read positions 42, 40, 38 and 36 for
+   divider phases 0 to 3. The kit has no falling-edge flip-flop. A yosys-only synthesis with the flow's
+   ``opt`` after ``dfflibmap`` maps the rings to the rising-edge flip-flop behind one inverter on each demux
+   clock.
+
+Clock-to-output of the demux
+   The SDC times the group ports against the clock at the port with the demux's clock-to-output from the
+   clock tree run of the blocks bench: one pin's even and odd demux on the loaded tree, each output driving a
+   kit inverter and 50 um of Metal2, timed from the ck4 rise at the demux's pins to the output's mid-swing.
+   Each corner's run (``python3 -m kobus.rxclock CORNER`` by hand, schematic, circuits of commit cd71f67,
+   about 35 CPU s) gives eight output edges after the release, three rising and one falling a phase. The
+   falling outputs are the slow ones, and the even and odd demuxes agree within 0.1 ps.
+
+   ====== ================ ================
+   Corner Least (ps)       Most (ps)
+   ====== ================ ================
+   tt     150.9            188.1
+   ss     215.3            264.8
+   ff     107.5            135.0
+   ====== ================ ================
+
+   The SDC takes 0.27 ns (ss) as the late bound and 0.10 ns (ff) as the early one. OpenSTA on a yosys-only
+   netlist of the slice at the slow Liberty corner with ideal clocks (no flow run) checks these ports against
+   the falling edge, with 1.32 ns of setup slack and 2.28 ns of hold slack at the worst port. A propagated
+   tree's latency comes off the hold slack and adds to the setup slack.
+
+The replay of the lane
+   ``lane.demux_events`` now reads each phase's outputs at its falling ck4 edges, and ``tb_replay`` starts
+   each group 100 ps after a rising edge half a period before the event and writes it on the falling edge.
+   The old replay put the group read at a rising edge back on the bus after that edge, so the ring took it
+   one group later than the circuit would have, and the transistor lane's write-to-read slack (about 5 ns in
+   the whole check of 62cee24) should grow by about 6 ns. The lane bench was not run with this change. The
+   behavioural replay in ``tests/test_logic.py`` aligns with 12.87 ns of slack.
+
 Logic flow
 ----------
 

@@ -22,8 +22,6 @@ set_load 0.010 [all_outputs]
 source /opt/signoff/sdc.tcl
 set word_clock [at_mean_arrival word_clk]
 set byte_clock [at_mean_arrival byte_clk]
-set even_clock [at_mean_arrival even_clk]
-set odd_clock [at_mean_arrival odd_clk]
 
 # controller side, a quarter of the word period outside
 set word_inputs [get_ports {rst reg_address* reg_write_data* reg_write update_grant tx_data*}]
@@ -39,11 +37,15 @@ set byte_outputs [get_ports {tx_bytes* delay_code* delay_even* delay_odd* delay_
 set_output_delay {*}$byte_clock -max 1.0 $byte_outputs
 set_output_delay {*}$byte_clock -min 0.0 $byte_outputs
 
-# demux groups, launched by the same ck4 edges that clock the rings
-set_input_delay {*}$even_clock -max 1.0 [get_ports even_groups*]
-set_input_delay {*}$even_clock -min 0.0 [get_ports even_groups*]
-set_input_delay {*}$odd_clock -max 1.0 [get_ports odd_groups*]
-set_input_delay {*}$odd_clock -min 0.0 [get_ports odd_groups*]
+# Demux groups. rx_demux4 launches a group on the rising edge of its ck4 and the rings take it on
+# the falling edge, so these ports count from the clock at the port and not from the rings. The
+# delays bound the demux's clock-to-output with its load in the clock tree run of the blocks bench:
+# 264.8 ps at ss and 107.5 ps at ff (kobus.rxclock by hand at each corner, schematic; design notes,
+# Clock-to-output of the demux).
+set_input_delay -clock even_clk -max 0.27 [get_ports even_groups*]
+set_input_delay -clock even_clk -min 0.10 [get_ports even_groups*]
+set_input_delay -clock odd_clk -max 0.27 [get_ports odd_groups*]
+set_input_delay -clock odd_clk -min 0.10 [get_ports odd_groups*]
 
 # strobe_active is asynchronous and goes to a two-stage synchroniser, so only its wire is bounded
 set_input_delay -clock word_clk 0.0 [get_ports strobe_active]

@@ -199,10 +199,12 @@ def transient_counts(log):
 
 
 def demux_events(waves, vdd, release=RESET_RELEASE):
-    """The victim's demux outputs as rx_gearbox's first flip-flops take them: (time, phase, (b0, b1, b2, b3)).
+    """The victim's demux outputs as rx_gearbox's rings take them: (time, phase, (b0, b1, b2, b3)).
 
-    Each phase's outputs are read at every rising edge of its own ck4 after the reset release,
-    in time order. An output near mid-swing at its edge is a race, not a bit, and fails.
+    The rings write on the falling edge of each phase's own ck4, so the outputs are read at every
+    falling edge after the reset release, in time order, and each event holds the group launched
+    by the rising edge half a period before. An output near mid-swing at its edge is a race, not
+    a bit, and fails.
     """
     try:
         t, *columns = as_waveform(waves["time"], *(waves[name] for name in DEMUX_PROBES))
@@ -211,14 +213,14 @@ def demux_events(waves, vdd, release=RESET_RELEASE):
     named = dict(zip(DEMUX_PROBES, columns))
     events = []
     for phase, clock in (("e", "ck4e"), ("o", "ck4o")):
-        rises = crossings(t, named[clock], vdd / 2, True)
-        for edge in rises[rises > release]:
+        falls = crossings(t, named[clock], vdd / 2, False)
+        for edge in falls[falls > release]:
             levels = [float(np.interp(edge, t, named[f"{phase}{bit}"])) for bit in range(4)]
             if any(0.2 * vdd < level < 0.8 * vdd for level in levels):
-                raise LaneError(f"demux output of phase {phase} is mid-swing at its ck4 edge at {edge:.4e} s")
+                raise LaneError(f"demux output of phase {phase} is mid-swing at its falling ck4 edge at {edge:.4e} s")
             events.append((float(edge), phase, tuple(int(level > vdd / 2) for level in levels)))
     if not events:
-        raise LaneError("no ck4 edge after the reset release")
+        raise LaneError("no falling ck4 edge after the reset release")
     return sorted(events, key=lambda event: event[0])
 
 

@@ -514,6 +514,7 @@ def lane_events(word_edges, strobe_delay_s, words, divider_phase=0, flip_bits=()
         index -= offset
         return int(bits[index]) if 0 <= index < bits.size else 0
 
+    # each group is written on the falling edge after the ck4 rise that launched it
     events = []
     for m in range(4 + divider_phase, 8 * words + 16, 4):
         sample = first + CHANNEL_S + 2 * m * UI_PS * 1e-12 + strobe_delay_s
@@ -521,16 +522,17 @@ def lane_events(word_edges, strobe_delay_s, words, divider_phase=0, flip_bits=()
             break
         even = tuple(bit(2 * k + skip) for k in range(m - 3, m + 1))
         odd = tuple(bit(2 * k + skip + 1) for k in range(m - 3, m + 1))
-        events.append((sample + DIVIDER_DELAY_S, "e", even))
-        events.append((sample + DIVIDER_DELAY_S + UI_PS * 1e-12, "o", odd))
+        capture = sample + DIVIDER_DELAY_S + GROUP_PERIOD_S / 2
+        events.append((capture, "e", even))
+        events.append((capture + UI_PS * 1e-12, "o", odd))
     return events
 
 
 def replay_rx(events, word_edges, workdir, sent_words=None):
     """Latency, errors and FIFO slack of the lane's pin 0 through rx_gearbox and rx_align in Icarus.
 
-    events are (time_s, "e" or "o", (b0, b1, b2, b3)) at the demux clocks' rising edges, b0 the
-    earliest bit; word k enters tx_gearbox at word_edges[k]. The aligner may use the first two
+    events are (time_s, "e" or "o", (b0, b1, b2, b3)) at the demux clocks' falling edges, where the
+    rings write them, b0 the earliest bit; word k enters tx_gearbox at word_edges[k]. The aligner may use the first two
     received words, which are not counted. Only words below sent_words (default: every edge) were
     sent whole, so only those are judged.
     """

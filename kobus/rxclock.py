@@ -182,6 +182,46 @@ def capture_margins(q_edges, capture_edges):
     return float(min(setups)), float(min(holds))
 
 
+def clock_to_output(clock_rise, output_edges, window=PERIOD):
+    """Delay from the last ck4 rise before each output edge to that edge, in seconds.
+
+    An output edge with no ck4 rise within window before it was not launched by the clock and fails.
+    """
+    clock_rise = _as_edges(clock_rise, "ck4 rising")
+    output_edges = _as_edges(output_edges, "demux output")
+    delays = []
+    for edge in output_edges:
+        earlier = clock_rise[clock_rise < edge]
+        if earlier.size == 0 or edge - earlier[-1] > window:
+            raise ValueError(f"demux output edge at {edge:.4g} s follows no ck4 rise within {window:.3g} s")
+        delays.append(edge - earlier[-1])
+    return np.array(delays)
+
+
+def reduce_clock_to_output(waves, vdd, k):
+    """Least and most clock-to-output of channel k's two demuxes, over their bits, rise and fall, in seconds.
+
+    Each phase is timed from its own ck4 at the demux's pins, from the first rise after the
+    release, and every output must rise and fall at least once on each phase.
+    """
+    t = waves["time"]
+    release = crossings(t, waves["v(rst)"], vdd / 2, False)[-1]
+    delays = []
+    for phase in "eo":
+        rises = crossings(t, waves[f"v(ck4{phase})"], vdd / 2, True)
+        rises = rises[rises > release]
+        if rises.size == 0:
+            raise ValueError(f"no ck4 rise of phase {phase} after the release")
+        for rising in (True, False):
+            edges = np.concatenate([crossings(t, waves[f"v(q{phase}{k}_{j})"], vdd / 2, rising) for j in range(4)])
+            edges = edges[edges > rises[0]]
+            if edges.size == 0:
+                raise ValueError(f"no {'rising' if rising else 'falling'} demux output of phase {phase}")
+            delays.append(clock_to_output(rises, edges))
+    delays = np.concatenate(delays)
+    return float(delays.min()), float(delays.max())
+
+
 def average_power(t, current, vdd, start, stop):
     """Mean power drawn from a supply over [start, stop], in watts."""
     periods = (stop - start) / PERIOD
@@ -404,6 +444,9 @@ def characterise(folder, header, netlists, corner):
     setup, hold = reduce_margins(waves, vdd, 0)
     figures["demux_setup_ps"] = 1e12 * setup
     figures["demux_hold_ps"] = 1e12 * hold
+    fastest, slowest = reduce_clock_to_output(waves, vdd, 0)
+    figures["demux_clock_to_output_min_ps"] = 1e12 * fastest
+    figures["demux_clock_to_output_max_ps"] = 1e12 * slowest
     # two demuxes at 1 Gb/s each
     figures["demux_energy_fj_per_bit"] = 1e15 * figures.pop("_demux_power_w") / 2e9
     return figures

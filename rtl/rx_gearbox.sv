@@ -1,7 +1,9 @@
 // The even and odd demux groups of one pin, each written on its own ck4 clock in the strobe
 // domain, to a 16-bit word at 125 MHz. Each clock writes a 4-bit group into an 8-entry ring, so
-// the ring holds 64 serial bits with the even slicer's bits at even positions. The word clock
-// reads 16 bits from a trained bit position straight into the output register; the position
+// the ring holds 64 serial bits with the even slicer's bits at even positions. The rings write on
+// the falling edge of their ck4, half a period after the demux launched the group on the rising
+// edge, so the clock tree's latency and the demux's clock-to-output have room both ways. The word
+// clock reads 16 bits from a trained bit position straight into the output register; the position
 // moves on 16 bits each word, so bit parity, byte pairing and the read point are one number.
 module rx_gearbox (
     input  logic        even_clk,
@@ -21,8 +23,8 @@ module rx_gearbox (
     logic [3:0] odd_ring [8];
     logic [2:0] even_pointer, odd_pointer;
 
-    // write side, one ring per demux clock; both clocks are still while the dividers are held
-    always_ff @(posedge even_clk or posedge divider_reset)
+    // write side, one ring per demux clock; both clocks are held low with the dividers
+    always_ff @(negedge even_clk or posedge divider_reset)
         if (divider_reset) begin
             even_pointer <= '0;
             for (int i = 0; i < 8; i++) even_ring[i] <= '0;
@@ -32,11 +34,11 @@ module rx_gearbox (
         end
 
     // the even write pointer in Gray code, for a synchroniser in the word domain
-    always_ff @(posedge even_clk or posedge divider_reset)
+    always_ff @(negedge even_clk or posedge divider_reset)
         if (divider_reset) write_gray <= '0;
         else write_gray <= (even_pointer + 3'd1) ^ ((even_pointer + 3'd1) >> 1);
 
-    always_ff @(posedge odd_clk or posedge divider_reset)
+    always_ff @(negedge odd_clk or posedge divider_reset)
         if (divider_reset) begin
             odd_pointer <= '0;
             for (int i = 0; i < 8; i++) odd_ring[i] <= '0;

@@ -3,8 +3,9 @@ import re
 import numpy as np
 import pytest
 
-from kobus import lane, txbench
+from kobus import lane, logic, txbench
 from kobus.prbs import prbs7
+from kobus.waves import crossings
 
 CASES = "tests/cases"
 
@@ -190,16 +191,16 @@ GROUPS_E = [(0, 0, 0, 0), (1, 0, 1, 1), (0, 1, 1, 0), (1, 1, 0, 0), (0, 0, 1, 1)
 GROUPS_O = [(1, 1, 1, 1), (0, 1, 0, 0), (1, 0, 0, 1), (0, 0, 1, 0), (1, 1, 0, 1)]
 
 
-def test_demux_events_read_each_phase_at_its_own_rises():
+def test_demux_events_read_each_phase_at_its_own_falls():
     rises_e = [6e-9, 10e-9, 14e-9, 18e-9]
     rises_o = [6.5e-9, 10.5e-9, 14.5e-9, 18.5e-9]
-    events = lane.demux_events(demux_waves(GROUPS_E, GROUPS_O, rises_e, rises_o), 1.2, release=8e-9)
+    events = lane.demux_events(demux_waves(GROUPS_E, GROUPS_O, rises_e, rises_o), 1.2, release=9e-9)
     assert [phase for _, phase, _ in events] == ["e", "o", "e", "o", "e", "o"]
-    assert [time for time, _, _ in events] == pytest.approx([10e-9, 10.5e-9, 14e-9, 14.5e-9, 18e-9, 18.5e-9],
+    assert [time for time, _, _ in events] == pytest.approx([12e-9, 12.5e-9, 16e-9, 16.5e-9, 20e-9, 20.5e-9],
                                                              abs=2e-12)
-    # each edge takes what the outputs held before it, the group from the previous edge
-    assert [bits for _, phase, bits in events if phase == "e"] == GROUPS_E[1:4]
-    assert [bits for _, phase, bits in events if phase == "o"] == GROUPS_O[1:4]
+    # each falling edge takes the group launched by the rise before it
+    assert [bits for _, phase, bits in events if phase == "e"] == GROUPS_E[2:5]
+    assert [bits for _, phase, bits in events if phase == "o"] == GROUPS_O[2:5]
 
 
 def test_demux_events_are_in_time_order_when_odd_leads():
@@ -207,23 +208,52 @@ def test_demux_events_are_in_time_order_when_odd_leads():
     rises_o = [10e-9, 14e-9]
     events = lane.demux_events(demux_waves(GROUPS_E, GROUPS_O, rises_e, rises_o), 1.2, release=8e-9)
     assert [phase for _, phase, _ in events] == ["o", "e", "o", "e"]
-    assert events[0][2] == GROUPS_O[0]
+    assert events[0][2] == GROUPS_O[1]
 
 
 def test_demux_events_fail_on_a_race_or_garbled_waves():
     rises = [10e-9, 14e-9]
-    racing = demux_waves(GROUPS_E, GROUPS_O, rises, [10.5e-9, 14.5e-9], change=0.0)
+    racing = demux_waves(GROUPS_E, GROUPS_O, rises, [10.5e-9, 14.5e-9], change=2e-9)
     with pytest.raises(lane.LaneError):
         lane.demux_events(racing, 1.2, release=8e-9)
     waves = demux_waves(GROUPS_E, GROUPS_O, rises, [10.5e-9, 14.5e-9])
     with pytest.raises(lane.LaneError):
         lane.demux_events({k: v for k, v in waves.items() if k != "o3"}, 1.2, release=8e-9)
+    with pytest.raises(lane.LaneError):
+        lane.demux_events({k: v for k, v in waves.items() if k != "ck4o"}, 1.2, release=8e-9)
     broken = dict(waves, e1=waves["e1"].copy())
     broken["e1"][10] = np.nan
     with pytest.raises(lane.LaneError):
         lane.demux_events(broken, 1.2, release=8e-9)
     with pytest.raises(lane.LaneError):
         lane.demux_events(waves, 1.2, release=25e-9)
+
+
+def test_replay_of_groups_that_change_just_after_the_rise(tmp_path):
+    # The demux launches each group 30 ps after its ck4 rise, well inside the logic's clock
+    # tree latency, so a reading at the rise would race. The falling edge must give the group
+    # launched by the rise before it, and the words through rx_gearbox must come back whole.
+    edges = np.arange(24) * 8e-9 + 10e-9
+    sent = logic.lane_events(edges, 1.93e-9, 24)
+    rises = {phase: [time - 2e-9 for time, side, _ in sent if side == phase] for phase in "eo"}
+    groups = {phase: [(0, 0, 0, 0)] + [bits for _, side, bits in sent if side == phase] for phase in "eo"}
+    waves = demux_waves(groups["e"], groups["o"], rises["e"], rises["o"], change=30e-12, stop=edges[-1] + 40e-9)
+
+    events = lane.demux_events(waves, 1.2)
+    assert [(phase, bits) for _, phase, bits in events] == [(phase, bits) for _, phase, bits in sent]
+    assert [time for time, _, _ in events] == pytest.approx([time for time, _, _ in sent], abs=2e-12)
+
+    t = waves["time"]
+    for phase in "eo":
+        at_rise = [tuple(int(np.interp(rise, t, waves[f"{phase}{bit}"]) > 0.6) for bit in range(4))
+                   for rise in crossings(t, waves[f"ck4{phase}"], 0.6, True)]
+        at_fall = [bits for _, side, bits in events if side == phase]
+        assert len(at_rise) == len(at_fall) and at_rise != at_fall
+        assert at_rise[1:] == at_fall[:-1]
+
+    replay = logic.replay_rx(events, edges, tmp_path)
+    assert (replay["latency_words"], replay["shift_words"], replay["errors"]) == (4, 0, 0)
+    assert replay["bits_compared"] >= 240
 
 
 def test_word_edges_lead_the_first_byte_launch_by_4_ns():

@@ -56,7 +56,7 @@ def test_replay_of_a_clean_lane(workdir):
     result = logic.replay_rx(logic.lane_events(EDGES, 1.93e-9, 24), EDGES, workdir / "clean")
     assert (result["latency_words"], result["shift_words"], result["errors"]) == (4, 0, 0)
     assert result["bits_compared"] == 16 * result["words"] >= 240
-    assert 9.0 < result["slack_ns"] < 12.0
+    assert 11.0 < result["slack_ns"] < 14.0
 
 
 def test_replay_counts_one_flipped_bit(workdir):

@@ -144,6 +144,68 @@ def test_capture_margins_setup_and_hold():
         rxclock.capture_margins([], captures)
 
 
+def test_clock_to_output_counts_from_the_rise_before():
+    rises = np.array([0.0, 4.0, 8.0]) * NS
+    delays = rxclock.clock_to_output(rises, [120 * PS, 4 * NS + 180 * PS, 8 * NS + 95 * PS])
+    assert delays == pytest.approx([120 * PS, 180 * PS, 95 * PS])
+    with pytest.raises(ValueError):
+        rxclock.clock_to_output(rises, [2.5 * NS])
+    with pytest.raises(ValueError):
+        rxclock.clock_to_output(rises, [])
+    with pytest.raises(ValueError):
+        rxclock.clock_to_output(rises + 1 * NS, [0.5 * NS])
+
+
+def demux_output_waves(delays, vdd=1.2):
+    """ck4 of each phase high for 2 ns, and channel 0's outputs toggling delays[phase, rising] after each rise."""
+    t = np.arange(0, 24 * NS, 5 * PS)
+    waves = {"time": t, "v(rst)": vdd * (t < 2 * NS)}
+    groups = [(1, 0, 1, 1), (0, 1, 0, 1), (1, 1, 0, 0), (0, 0, 1, 0), (1, 0, 1, 1)]
+    for phase, offset in (("e", 0.0), ("o", 0.5 * NS)):
+        rises = 4 * NS + offset + np.arange(5) * 4 * NS
+        waves[f"v(ck4{phase})"] = square(t, 4 * NS, 4 * NS + offset, vdd)
+        for j in range(4):
+            times, levels = [0.0], [0.0]
+            for rise, group in zip(rises, groups):
+                if group[j] != levels[-1] / vdd:
+                    # mid-swing exactly the delay after the clock's, whose 20 ps edge is half done at 10 ps
+                    middle = rise + 10 * PS + delays[phase, bool(group[j])]
+                    times += [middle - 10 * PS, middle + 10 * PS]
+                    levels += [levels[-1], vdd * group[j]]
+            times.append(t[-1])
+            levels.append(levels[-1])
+            waves[f"v(q{phase}0_{j})"] = np.interp(t, times, levels)
+    return waves
+
+
+def test_clock_to_output_range_over_phases_and_directions():
+    delays = {("e", True): 150 * PS, ("e", False): 210 * PS, ("o", True): 170 * PS, ("o", False): 240 * PS}
+    fastest, slowest = rxclock.reduce_clock_to_output(demux_output_waves(delays), 1.2, 0)
+    assert (fastest, slowest) == pytest.approx((150 * PS, 240 * PS), abs=0.1 * PS)
+    swapped = {("e", True): 240 * PS, ("e", False): 170 * PS, ("o", True): 210 * PS, ("o", False): 150 * PS}
+    assert rxclock.reduce_clock_to_output(demux_output_waves(swapped), 1.2, 0) == pytest.approx(
+        (150 * PS, 240 * PS), abs=0.1 * PS)
+
+
+def test_clock_to_output_fails_on_missing_or_unclocked_outputs():
+    delays = {(phase, rising): 150 * PS for phase in "eo" for rising in (True, False)}
+    waves = demux_output_waves(delays)
+    with pytest.raises(KeyError):
+        rxclock.reduce_clock_to_output({k: v for k, v in waves.items() if k != "v(qo0_2)"}, 1.2, 0)
+    # an output that changes on the falling edge of ck4 was not launched by the rise
+    late = dict(delays)
+    late["o", False] = 2.1 * NS
+    with pytest.raises(ValueError):
+        rxclock.reduce_clock_to_output(demux_output_waves(late), 1.2, 0)
+    stuck = dict(waves)
+    for j in range(4):
+        stuck[f"v(qe0_{j})"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        rxclock.reduce_clock_to_output(stuck, 1.2, 0)
+    with pytest.raises(ValueError):
+        rxclock.reduce_clock_to_output(dict(waves, **{"v(ck4o)": np.zeros_like(waves["time"])}), 1.2, 0)
+
+
 def test_average_power_of_known_current():
     t = np.linspace(0, 8 * NS, 801)
     current = np.full_like(t, -1e-3)

@@ -8,6 +8,7 @@ module tb_replay;
     localparam int MAX_EVENTS = 4096;
     localparam int MAX_WORDS = 1024;
     localparam int EARLY_EDGES = 4;
+    localparam longint HALF_PERIOD = 2000;
 
     string events_path, edges_path, result_path;
 
@@ -50,8 +51,8 @@ module tb_replay;
     longint even_written [8];
     longint odd_written [8];
 
-    always @(posedge even_clk) even_written[receive.even_pointer] = longint'($realtime);
-    always @(posedge odd_clk) odd_written[receive.odd_pointer] = longint'($realtime);
+    always @(negedge even_clk) even_written[receive.even_pointer] = longint'($realtime);
+    always @(negedge odd_clk) odd_written[receive.odd_pointer] = longint'($realtime);
 
     // called just after a word edge, so the phase counter has already moved on
     function automatic longint read_slack();
@@ -113,19 +114,22 @@ module tb_replay;
         #1 divider_reset = 1'b1;
 
         fork
-            // demux groups: each edge writes the group launched at the previous edge of its phase
+            // Demux groups. Each event is a falling ck4 edge, which writes the group that the demux
+            // put out 100 ps after the rising edge half a period before.
             begin
+                longint rise;
                 for (int i = 0; i < events; i++) begin
-                    if (event_time[i] > longint'($realtime)) #(event_time[i] - longint'($realtime));
+                    rise = event_time[i] - HALF_PERIOD;
+                    if (rise > longint'($realtime)) #(rise - longint'($realtime));
                     divider_reset = 1'b0;
                     if (event_phase[i] == 0) begin
                         even_clk = 1'b1;
                         even <= #100 event_bits[i];
-                        even_clk <= #2000 1'b0;
+                        even_clk <= #(HALF_PERIOD) 1'b0;
                     end else begin
                         odd_clk = 1'b1;
                         odd <= #100 event_bits[i];
-                        odd_clk <= #2000 1'b0;
+                        odd_clk <= #(HALF_PERIOD) 1'b0;
                     end
                 end
             end
