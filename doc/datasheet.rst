@@ -437,9 +437,13 @@ Logic
 
 ``kobus_slice`` goes through the stock OpenROAD flow for ihp-sg13g2, repaired at the kit's slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) Liberty corners and timed again on the routed layout's OpenRCX parasitics with a 5 %
-early and late derate. ``word_clk`` (8 ns) and ``byte_clk`` (4 ns) are timed with each other. ``even_clk`` and
-``odd_clk`` (4 ns, odd half a strobe period later) are timed with neither, and their crossings into the word
-clock are bounded by a maximum delay of one ck4 period.
+early and late derate. The slow corner takes the extracted capacitance times 1.12 (max RC) and the fast corner
+times 0.88 (min RC), as sign-off does for the kit's nominal extraction rules. ``word_clk`` (8 ns) and
+``byte_clk`` (4 ns) are timed with each other. ``even_clk`` and ``odd_clk`` (4 ns, odd half a strobe period
+later) are timed with neither, and their crossings into the word clock are bounded by a maximum delay of one
+ck4 period. The demux groups' slack covers the paths from the ``even_groups`` and ``odd_groups`` inputs alone.
+The electrical counts take antenna diodes off a net's fanout, and route violations are counted when detailed
+routing ends, before the fill cells go in.
 
 .. include:: datasheet_figures.rst
    :start-after: .. section: flow

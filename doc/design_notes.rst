@@ -803,6 +803,42 @@ Routing time
    which 15.3 in the two antenna rounds), with setup slack 0.12 ns and hold 0.08 ns, and the check 4551 s
    against 5989 s for that of commit bf22fb8.
 
+Timing the routed layout as sign-off does
+   The final timing (``flow/timing.tcl``) read the SDC before the parasitics, so ``at_mean_arrival`` chose the
+   port budgets' reference registers from clock latencies without wires, and both Liberty corners were timed on
+   one nominal RC. It now reads the SPEF, sources the SDC and reads the SPEF again, because a load set after the
+   first arrival is timed wrongly until then. IHP's OpenRCX rules hold a single nominal model, so the flow
+   extracts once and each corner reads its own copy of that SPEF with the capacitance unit scaled, 1.12 at slow
+   (max RC) and 0.88 at fast (min RC), resistance as extracted. Sign-off treats the same rules the same way.
+
+   The script now also prints each kind of check_setup warning, the pins over Liberty's slew, capacitance and
+   fanout limits at each corner, and the worst slack of the paths from the ``even_groups`` and ``odd_groups``
+   inputs, and own rows hold the counts at zero. The first count found three buffers over the fanout of 8
+   (14, 11 and 9 loads). Each was over only because of the 6, 3 and 1 antenna diodes that the router's antenna
+   repair had put on its net. The timer counts a diode as a load and sign-off does not, so the report reader
+   takes each net's diodes off its fanout, which left no violator.
+
+   The routed layout of a flow run of commit cd71f67 (``signoff sim ... flow`` on 4 cores, 84.1 CPU minutes
+   and 30.9 minutes of wall time with other jobs on the machine) was timed three ways:
+
+   ==================================  ===========  ===========  ===========  ===========
+   Timing                              Setup, slow  Setup, fast  Hold, slow   Hold, fast
+   ==================================  ===========  ===========  ===========  ===========
+   SDC first, nominal RC (before)      0.12 ns      1.23 ns      0.21 ns      0.08 ns
+   SPEF first, nominal RC              0.12 ns      1.20 ns      0.22 ns      0.09 ns
+   SPEF first, max / min RC (now)      0.08 ns      1.21 ns      0.23 ns      0.08 ns
+   ==================================  ===========  ===========  ===========  ===========
+
+   Max RC takes most of the slow corner's setup slack from ``word_clk`` (0.31 to 0.08 ns), and the slack of the
+   path delay group falls from 0.12 to 0.08 ns. The demux groups had 1.85 / 2.55 ns of setup slack and 0.39 /
+   0.16 ns of hold slack at slow / fast, under the SDC of that commit. check_setup gave no warning, and no pin
+   was over its slew, capacitance or fanout limit at either corner. With limits tightened in a copy of the
+   script (a fanout of 6, 0.5 ns and 0.05 pF after the SDC) the reader counted 7,182 slew, 2,389 capacitance
+   and 2,787 fanout violators at slow and 64, 2,064 and 2,787 at fast, two fanout pins fewer than the timer
+   flagged at each corner, both within the limit once their diodes were off. The timing step now takes about
+   2 CPU minutes (1.5 to 3 minutes of wall time on 2 threads), most of it in writing and reading the two SPEF
+   copies.
+
 Model
 -----
 

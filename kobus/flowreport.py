@@ -11,6 +11,14 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
+# check_setup's kinds of warning, as timing.tcl names them
+SETUP_WARNINGS = ("inputs_without_delay", "outputs_without_delay", "multiple_clock_pins", "unclocked_register_pins",
+                  "unconstrained_endpoints", "combinational_loops", "unconnected_generated_clocks")
+
+# report_check_types' section titles
+LIMIT_TITLES = {"max slew": "max_slew", "max capacitance": "max_capacitance", "max fanout": "max_fanout"}
+LIMITS = tuple(LIMIT_TITLES.values())
+
 # cell classes of report_cell_usage that hold no logic
 PHYSICAL_ONLY = ("Fill cell", "Tap cell", "Endcap cell", "Antenna cell")
 
@@ -58,14 +66,14 @@ def derate_pct(text):
     return round(min(margins), 6)
 
 
-def corner_slacks(text):
+def corner_slacks(text, label="corner"):
     """{(corner, check): worst slack in ns} from report_checks -format slack_only tables, each behind a line
-    'corner CORNER CHECK'."""
+    'LABEL CORNER CHECK'."""
     slacks = {}
     lines = text.splitlines()
     index = 0
     while index < len(lines):
-        header = re.fullmatch(r"corner (\S+) (\S+)", lines[index].strip())
+        header = re.fullmatch(rf"{label} (\S+) (\S+)", lines[index].strip())
         index += 1
         if not header:
             continue
@@ -73,25 +81,89 @@ def corner_slacks(text):
         if key[0] not in CORNERS or key[1] not in CHECKS:
             raise FlowReportError(f"unknown corner or check in {lines[index - 1]!r}")
         if key in slacks:
-            raise FlowReportError(f"two tables for {key[0]} {key[1]}")
+            raise FlowReportError(f"two tables for {label} {key[0]} {key[1]}")
         if index + 1 >= len(lines) or lines[index].split() != ["Group", "Slack"] \
                 or not re.fullmatch(r"-+", lines[index + 1].strip()):
-            raise FlowReportError(f"no slack table under 'corner {key[0]} {key[1]}'")
+            raise FlowReportError(f"no slack table under '{label} {key[0]} {key[1]}'")
         index += 2
         groups = []
         while index < len(lines) and lines[index].strip():
+            if lines[index].strip() == "No paths found.":
+                raise FlowReportError(f"no path for {label} {key[0]} {key[1]}")
             row = re.fullmatch(rf"(\S.*?)\s+({NUMBER})", lines[index].strip())
             if not row:
                 raise FlowReportError(f"unreadable slack row {lines[index]!r}")
             groups.append(float(row.group(2)))
             index += 1
         if not groups:
-            raise FlowReportError(f"the slack table for {key[0]} {key[1]} is empty")
+            raise FlowReportError(f"the slack table for {label} {key[0]} {key[1]} is empty")
         slacks[key] = min(groups)
-    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
+    missing = [f"{label} {corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
     if missing:
         raise FlowReportError(f"no slack table for {', '.join(missing)}")
     return slacks
+
+
+def setup_warnings(text):
+    """{kind: count} from the 'check_setup KIND COUNT' lines, one for each kind of warning."""
+    counts = {}
+    for line in text.splitlines():
+        if not line.startswith("check_setup "):
+            continue
+        row = re.fullmatch(r"check_setup (\w+) (\d+)", line.strip())
+        if not row or row.group(1) not in SETUP_WARNINGS:
+            raise FlowReportError(f"unreadable check_setup line {line!r}")
+        if row.group(1) in counts:
+            raise FlowReportError(f"two counts of {row.group(1)}")
+        counts[row.group(1)] = int(row.group(2))
+    missing = [kind for kind in SETUP_WARNINGS if kind not in counts]
+    if missing:
+        raise FlowReportError(f"check_setup gave no count of {', '.join(missing)}")
+    return counts
+
+
+def antenna_diodes(text):
+    """{driver pin: antenna diodes on its net} from the 'antenna diodes PIN COUNT' lines."""
+    diodes = {}
+    for line in text.splitlines():
+        if not line.startswith("antenna diodes "):
+            continue
+        row = re.fullmatch(r"antenna diodes (\S+) (\d+)", line.strip())
+        if not row or row.group(1) in diodes:
+            raise FlowReportError(f"unreadable antenna diode line {line!r}")
+        diodes[row.group(1)] = int(row.group(2))
+    return diodes
+
+
+def limit_violations(text, diodes):
+    """{(corner, limit): violators} from report_check_types -violators, between the lines 'electrical CORNER' and
+    'end of electrical CORNER'. A fanout counts the net's antenna diodes, which are taken off before it is judged."""
+    counts = {}
+    lines = text.splitlines()
+    for corner in CORNERS:
+        starts = [index for index, line in enumerate(lines) if line.strip() == f"electrical {corner}"]
+        ends = [index for index, line in enumerate(lines) if line.strip() == f"end of electrical {corner}"]
+        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+            raise FlowReportError(f"no single report of the electrical limits at the {corner} corner")
+        found = {limit: 0 for limit in LIMITS}
+        limit = None
+        for line in lines[starts[0] + 1:ends[0]]:
+            words = line.split()
+            if not words or re.fullmatch(r"-+", line.strip()) or words[0] == "Pin":
+                continue
+            if " ".join(words) in LIMIT_TITLES:
+                limit = LIMIT_TITLES[" ".join(words)]
+                continue
+            row = re.fullmatch(rf"(\S+)\s+({NUMBER})\s+({NUMBER})(?:\s+{NUMBER})?\s+\((MET|VIOLATED)\)", line.strip())
+            if not row or limit is None:
+                raise FlowReportError(f"unreadable electrical line {line!r} at the {corner} corner")
+            pin, most, value = row.group(1), float(row.group(2)), float(row.group(3))
+            if limit == "max_fanout":
+                found[limit] += value - diodes.get(pin, 0) > most
+            else:
+                found[limit] += row.group(4) == "VIOLATED"
+        counts |= {(corner, name): count for name, count in found.items()}
+    return counts
 
 
 def worst(slacks, check):
@@ -158,12 +230,20 @@ def read(work, base="results/ihp-sg13g2/kobus_slice/base"):
     slacks = corner_slacks(timing)
     setup, setup_corner = worst(slacks, "setup")
     hold, hold_corner = worst(slacks, "hold")
+    groups = corner_slacks(timing, "groups")
+    warnings = setup_warnings(timing)
+    violations = limit_violations(timing, antenna_diodes(timing))
     nets, pins = antenna_violations(timing)
     area, utilisation = design_area(timing)
     figures = dict(
-        setup_slack_ns=setup, hold_slack_ns=hold,
+        setup_slack_ns=setup, groups_setup_slack_ns=worst(groups, "setup")[0],
+        hold_slack_ns=hold, groups_hold_slack_ns=worst(groups, "hold")[0],
         **{f"{check}_slack_{corner}_ns": slacks[(corner, check)] for corner in CORNERS for check in CHECKS},
+        **{f"groups_{check}_slack_{corner}_ns": groups[(corner, check)] for corner in CORNERS for check in CHECKS},
         derate_pct=derate_pct(timing),
+        setup_check_warnings=sum(warnings.values()), **warnings,
+        **{f"{limit}_violations": max(violations[(corner, limit)] for corner in CORNERS) for limit in LIMITS},
+        **{f"{limit}_violations_{corner}": violations[(corner, limit)] for limit in LIMITS for corner in CORNERS},
         route_violations=route_violations(read_text(logs / "5_2_route.log"), read_text(reports / "5_route_drc.rpt")),
         antenna_violations=nets, antenna_pins=pins,
         cells=logic_cells(timing), area_um2=area, utilisation_pct=utilisation)
@@ -184,6 +264,7 @@ def main(argv=None):
         print(f"flow report: {error}", file=sys.stderr)
         return 1
     print(f"worst setup at the {corners['setup']} corner, worst hold at the {corners['hold']} corner")
+    print("route violations are counted after detailed routing, before the fill cells go in")
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     cpu_min = (options.user_seconds + options.system_seconds) / 60

@@ -52,6 +52,31 @@ def test_the_case_gives_its_figures(work):
     assert figures["utilisation_pct"] == pytest.approx(36)
 
 
+def test_the_case_gives_its_demux_group_slacks(work):
+    figures, _ = flowreport.read(work)
+    assert figures["groups_setup_slack_ns"] == pytest.approx(1.74)
+    assert figures["groups_hold_slack_ns"] == pytest.approx(0.12)
+    assert figures["groups_setup_slack_fast_ns"] == pytest.approx(2.46)
+    assert figures["groups_hold_slack_slow_ns"] == pytest.approx(0.35)
+
+
+def test_the_case_gives_its_setup_warnings(work):
+    figures, _ = flowreport.read(work)
+    assert figures["unconstrained_endpoints"] == 3
+    assert figures["combinational_loops"] == 1
+    assert figures["unclocked_register_pins"] == 0
+    assert figures["setup_check_warnings"] == 4
+
+
+def test_the_case_gives_its_electrical_violators(work):
+    figures, _ = flowreport.read(work)
+    assert figures["max_slew_violations_slow"] == 2 and figures["max_slew_violations_fast"] == 0
+    assert figures["max_capacitance_violations_slow"] == 0 and figures["max_capacitance_violations_fast"] == 1
+    assert figures["max_slew_violations"] == 2 and figures["max_capacitance_violations"] == 1
+    # place14341/X is within its limit once its six diodes are taken off, the other two are not
+    assert figures["max_fanout_violations_slow"] == 2 and figures["max_fanout_violations"] == 2
+
+
 def test_negative_slack_and_violations_read_as_such(work):
     edit(work / "timing.log", "byte_clk                                0.12", "byte_clk                               -1.35")
     edit(work / "timing.log", "Found 0 net violations", "Found 3 net violations")
@@ -88,6 +113,93 @@ def test_the_worst_group_of_a_table_counts_in_both_orders():
     for rows in (("a 0.50", "b -0.25"), ("b -0.25", "a 0.50")):
         slacks = flowreport.corner_slacks(table.format(*rows) + "corner slow hold" + rest)
         assert slacks[("slow", "setup")] == pytest.approx(-0.25)
+
+
+# electrical limits and antenna diodes
+
+def electrical(slow_rows, fast_rows, title="max slew"):
+    text = ""
+    for corner, rows in (("slow", slow_rows), ("fast", fast_rows)):
+        text += f"electrical {corner}\n"
+        if rows:
+            text += f"{title}\n\nPin  Limit  Slew  Slack\n{'-' * 30}\n" + "".join(f"{row}\n" for row in rows) + "\n"
+        text += f"end of electrical {corner}\n"
+    return text
+
+
+SLEW = ["_1_/A  2.51  2.73  -0.22 (VIOLATED)", "_2_/A  2.51  2.60  -0.09 (VIOLATED)"]
+
+
+def test_the_worst_corner_of_a_limit_in_both_orders():
+    counts = flowreport.limit_violations(electrical(SLEW, SLEW[:1]), {})
+    assert counts[("slow", "max_slew")] == 2 and counts[("fast", "max_slew")] == 1
+    counts = flowreport.limit_violations(electrical(SLEW[:1], SLEW), {})
+    assert counts[("slow", "max_slew")] == 1 and counts[("fast", "max_slew")] == 2
+
+
+def test_each_limit_is_counted_under_its_own_title():
+    for title, name in (("max capacitance", "max_capacitance"), ("max fanout", "max_fanout")):
+        counts = flowreport.limit_violations(electrical(SLEW, [], title), {})
+        assert counts[("slow", name)] == 2 and counts[("slow", "max_slew")] == 0
+
+
+def test_a_clean_report_counts_zero():
+    counts = flowreport.limit_violations(electrical([], []), {})
+    assert set(counts.values()) == {0} and len(counts) == 6
+
+
+def test_diodes_come_off_their_own_driver_only():
+    rows = ["_1_/X  8  10  -2 (VIOLATED)", "_2_/X  8  9  (VIOLATED)"]
+    text = electrical(rows, rows, "max fanout")
+    assert flowreport.limit_violations(text, {})[("slow", "max_fanout")] == 2
+    assert flowreport.limit_violations(text, {"_1_/X": 2})[("slow", "max_fanout")] == 1
+    assert flowreport.limit_violations(text, {"_1_/X": 1, "_2_/X": 1})[("slow", "max_fanout")] == 1
+    assert flowreport.limit_violations(text, {"_3_/X": 2})[("slow", "max_fanout")] == 2
+
+
+def test_a_row_before_any_title_fails():
+    with pytest.raises(flowreport.FlowReportError, match="unreadable electrical"):
+        flowreport.limit_violations(f"electrical slow\n{SLEW[0]}\nend of electrical slow\n"
+                                    + electrical([], []).split("end of electrical slow\n")[1], {})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("_36321_/A                                2.51    2.73   -0.22 (VIOLATED)", "_36321_/A  2.51  (VIOLATED)"),
+    ("_36321_/A                                2.51    2.73   -0.22 (VIOLATED)", "_36321_/A  2.51  2.73  -0.22"),
+    ("max capacitance", "max transition"),
+    ("antenna diodes place11711/X 1", "antenna diodes place11711/X one"),
+    ("antenna diodes tx_data[3] 1", "antenna diodes place14341/X 1"),
+    ("check_setup combinational_loops 1", "check_setup combinational_loops many"),
+    ("check_setup combinational_loops 1", "check_setup loops 1"),
+    ("check_setup combinational_loops 1", "check_setup unconstrained_endpoints 1"),
+])
+def test_a_garbled_line_fails(work, old, new):
+    edit(work / "timing.log", old, new)
+    with pytest.raises(flowreport.FlowReportError):
+        flowreport.read(work)
+
+
+@pytest.mark.parametrize("line", ["electrical fast", "end of electrical slow", "check_setup unconstrained_endpoints 3",
+                                  "check_setup unconnected_generated_clocks 0", "groups fast hold"])
+def test_a_missing_check_fails(work, line):
+    edit(work / "timing.log", line + "\n", "")
+    with pytest.raises(flowreport.FlowReportError):
+        flowreport.read(work)
+
+
+def test_demux_groups_without_a_path_fail(work):
+    edit(work / "timing.log", "even_clk                                0.41\nodd_clk                                 0.35",
+         "No paths found.")
+    with pytest.raises(flowreport.FlowReportError, match="no path for groups slow hold"):
+        flowreport.read(work)
+
+
+def test_demux_groups_are_read_apart_from_the_whole_design(work):
+    edit(work / "timing.log", "even_clk                                0.12\nodd_clk                                 0.14",
+         "even_clk                               -0.20\nodd_clk                                 0.14")
+    figures, _ = flowreport.read(work)
+    assert figures["groups_hold_slack_ns"] == pytest.approx(-0.20)
+    assert figures["hold_slack_ns"] == pytest.approx(0.04)
 
 
 # derate
@@ -186,6 +298,9 @@ def test_the_figures_print_as_name_and_number(work, capsys):
     out = capsys.readouterr().out
     assert status == 0
     assert "setup_slack_ns = 0.12\n" in out and "hold_slack_ns = 0.04\n" in out
+    assert "groups_setup_slack_ns = 1.74\n" in out and "unconstrained_endpoints = 3\n" in out
+    assert "max_fanout_violations = 2\n" in out
+    assert "before the fill cells go in" in out
     assert "cpu_min = 11.0\n" in out and "wall_min = 7.0\n" in out
 
 
