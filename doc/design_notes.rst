@@ -835,7 +835,9 @@ Timing the routed layout as sign-off does
    was over its slew, capacitance or fanout limit at either corner. With limits tightened in a copy of the
    script (a fanout of 6, 0.5 ns and 0.05 pF after the SDC) the reader counted 7,182 slew, 2,389 capacitance
    and 2,787 fanout violators at slow and 64, 2,064 and 2,787 at fast, two fanout pins fewer than the timer
-   flagged at each corner, both within the limit once their diodes were off. The timing step now takes about
+   flagged at each corner, both within the limit once their diodes were off. With ``rst`` and ``rx_valid``
+   taken out of the SDC's port lists in a copy, check_setup counted one input and one output without a delay and
+   two unconstrained endpoints (``rx_valid`` and ``byte_rst``'s register, which ``rst`` feeds). The timing step now takes about
    2 CPU minutes (1.5 to 3 minutes of wall time on 2 threads), most of it in writing and reading the two SPEF
    copies.
 
