@@ -67,11 +67,16 @@ test: install channel layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff's -j counts the benches it runs at once, and hands the faults' copies a third of it each. Every
+# CPU-bound job of a bench takes its cores from the machine's pool (kobus/cores.py), so every run is started
+# at once and the pool serves them by rank, the flow and the lanes first.
+SIGNOFF_JOBS ?= 48
+
 signoff:
 	@echo "Pending (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
 	@status=0; signoff run signoff/strobe_delay.toml || status=1; \
-	signoff run $(CONFIG) || status=1; exit $$status
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; exit $$status
 
 # the drawn line's netlist with its wiring, build/extracted/strobe_delay.spice
 extract: layout

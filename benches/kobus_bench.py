@@ -18,12 +18,14 @@ from kobus import channel, cores, lane, sim  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 
 
+# Block runs report from their own threads, so every line goes out in one write.
+
 def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+    print(f"{name} = {value:.6g}\n", end="", flush=True)
 
 
 def note(text):
-    print(f"# {text}", flush=True)
+    print(f"# {text}\n", end="", flush=True)
 
 
 def run_folder(mode, corner_name):
@@ -51,16 +53,20 @@ def setup(mode):
     return corner_name, corner, folder, header, netlists
 
 
-def jobs(share):
-    """ngspice runs a bench asks for at once.
+def jobs():
+    """ngspice runs a bench starts at once: as many as the pool has cores.
 
-    Every run takes its core from the machine's pool (kobus.cores), so the check never runs more
-    than there are cores. Under signoff a bench asks for its share, so that one bench's queue
-    does not hold the others back: the lane benches, whose two long runs set the check's wall
-    time, a quarter each, and the blocks benches an eighth. By hand a bench asks for half.
+    Every run waits for its core in the machine's pool (kobus.cores), which the whole check shares,
+    so a bench may start all its independent runs and use whatever cores the others leave free.
+    The pool serves the lanes' runs first (lane_rank), so their long runs are not starved.
     """
-    cores = len(os.sched_getaffinity(0))
-    return max(1, cores // (share if "SIGNOFF_CORNER" in os.environ else 2))
+    return cores.size()
+
+
+def lane_rank():
+    """The lane benches' own block runs go ahead of the other benches' runs, since they lead to the two
+    long transistor runs that set the check's wall time."""
+    os.environ["KOBUS_RANK"] = str(cores.LANE_BLOCKS_RANK)
 
 
 def sub(folder, name):
@@ -70,7 +76,7 @@ def sub(folder, name):
 
 
 def blocks():
-    from kobus import delayline, driver, rxclock, strobe, vref
+    from kobus import delayline, driver
 
     corner_name, corner, folder, header, netlists = setup("blocks")
     started = time.process_time()
@@ -79,37 +85,36 @@ def blocks():
     for length in (4, 8):
         say(f"channel_loss_{length}mm_db", channel.loss_db(length, 1e9, corner["temp"]))
 
+    # every block run side by side: delay line, Vref DAC, strobe_rx, clock tree, driver history and the
+    # model's own runs
+    from model import characterise
+
+    measured, cpu = characterise.block_runs(sub(folder, "runs"), header, netlists, corner_name, corner, jobs=jobs(),
+                                            note=note)
+    measured["cpu_s"] = cpu
+
     # strobe delay line at every code
-    measured = {}
-    figures = delayline.characterise(sub(folder, "delay"), header, netlists, corner)
-    measured["delay_table"] = figures["table"]
+    figures = delayline.figures(measured["delay_table"])
     for name in ("delay_range_ps", "delay_max_step_ps", "delay_min_step_ps", "delay_rise_fall_ps",
                  "delay_insertion_ps"):
         say(name, figures[name])
     if corner_name == "tt" and "SIGNOFF_DIR" not in os.environ:
-        delayline.plot_delay(figures["table"], ROOT / "doc/plots/delay_line.png")
+        delayline.plot_delay(measured["delay_table"], ROOT / "doc/plots/delay_line.png")
 
     # Vref DAC at every code, and its settling
-    figures = vref.characterise(sub(folder, "vref"), header, netlists, corner)
-    measured["vref"] = figures
     for name in ("vref_low_pct", "vref_high_pct", "vref_max_step_mv", "vref_min_step_mv", "vref_settle_ns",
                  "vref_ripple_mv"):
-        say(name, figures[name])
+        say(name, measured["vref"][name])
 
     # strobe receiver, clock tree and demux
-    for key, module, call in (("strobe_rx", strobe, "characterise_rx"), ("tree", rxclock, "characterise")):
-        figures = getattr(module, call)(sub(folder, module.__name__.split(".")[-1]), header, netlists, corner)
-        measured[key] = figures
-        for name, value in figures.items():
+    for key in ("strobe_rx", "tree"):
+        for name, value in measured[key].items():
             if isinstance(value, (int, float)):
                 say(name, value)
 
     # driver edge responses through 4 mm and 8 mm at each strength, from the settled steps of the history run
-    from model import characterise
-
-    history = characterise.history_run(sub(folder, "driver"), header, netlists, corner)
-    result = characterise.history_step_responses(history, corner_name)
-    measured["history"], measured["steps"] = history, result
+    result = characterise.history_step_responses(measured["history"], corner_name)
+    measured["steps"] = result
     for (length, strength), edges in sorted(driver.edge_figures(result).items()):
         for name, value in edges.items():
             say(f"driver_{length}mm_{strength}seg_{name}_ps", value * 1e12)
@@ -125,7 +130,7 @@ def blocks():
     from kobus.logic import train
 
     model_bench.run(sub(folder, "model"), header, netlists, corner_name, corner, say, note,
-                    train=partial(train, build_dir=sub(folder, "logic")), measured=measured, jobs=jobs(8))
+                    train=partial(train, build_dir=sub(folder, "logic")), measured=measured, jobs=jobs())
 
     note(f"blocks bench CPU time in Python {time.process_time() - started:.1f} s")
 
@@ -165,12 +170,13 @@ def minimum_strength(char, length):
 
 def lane_bench():
     """What training needs, training on the model, both transistor lanes at the trained codes, then the gearbox."""
+    lane_rank()
     corner_name, corner, folder, header, netlists = setup("lane")
     vdd = corner["vdd"]
 
     # block runs and the model's error tables
     char = model_bench.prepare(sub(folder, "model"), header, netlists, corner_name, corner, note,
-                               jobs=jobs(4))
+                               jobs=jobs())
     tables = model_bench.write_tables(char, sub(folder, "model"))
 
     # the RTL sequencer trains each channel on its table
@@ -200,13 +206,14 @@ def lane_bench():
 def lane16_bench():
     """The 16 mm stretch lane: its own block runs, training on the model, the transistor lane at the codes found,
     then the gearbox, with the model's eye, margins and BER at the same codes."""
+    lane_rank()
     corner_name, corner, folder, header, netlists = setup("lane16")
     vdd = corner["vdd"]
     say("channel_loss_16mm_db", channel.loss_db(16, 1e9, corner["temp"]))
 
     # block runs over 16 mm and the model's error table
     char = model_bench.prepare(sub(folder, "model"), header, netlists, corner_name, corner, note,
-                               jobs=jobs(4), lengths=(16,))
+                               jobs=jobs(), lengths=(16,))
     tables = model_bench.write_tables(char, sub(folder, "model"), lengths=(16,))
 
     # A training that fails is printed as such, and the lane still runs, at the codes with
@@ -430,12 +437,18 @@ def clock_mc():
     """strobe_rx's duty error and the even against odd skew of rx_clktree under one mismatch sample."""
     from kobus import rxclock, strobe
 
+    from concurrent.futures import ThreadPoolExecutor
+
     corner_name, corner, folder, header, netlists = sample_setup(
         "clock_mc", ("strobe_rx", "rx_clktree", "rx_slicer", "rx_demux4"))
-    for name, (rising, falling) in zip(("inn_short", "inp_short"),
-                                       strobe.rx_cases(sub(folder, "strobe_rx"), header, netlists, corner)):
+
+    # both runs side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        receiver = pool.submit(strobe.rx_cases, sub(folder, "strobe_rx"), header, netlists, corner)
+        tree = pool.submit(rxclock.characterise, sub(folder, "rxclock"), header, netlists, corner)
+        cases, tree = receiver.result(), tree.result()
+    for name, (rising, falling) in zip(("inn_short", "inp_short"), cases):
         say(f"strobe_rx_duty_{name}_ps", 1e12 * strobe.signed_duty_error(rising, falling))
-    tree = rxclock.characterise(sub(folder, "rxclock"), header, netlists, corner)
     say("even_odd_skew_ps", tree["clktree_duty_error_ps"])
     note(f"strobe_rx with one leg 10 % short either way, rx_clktree with the clock load of 18 slicers and 18 "
          f"demuxes a phase, {corner_name}, {sample_name()}")

@@ -43,6 +43,8 @@ BER_NOTE = re.compile(r"^BER estimate over (\d+) mm: Gaussian noise of ([-0-9.eE
                       r"([-0-9.eE+]+) mV in their worst direction")
 BITS_NOTE = re.compile(r"^(\d+) mm: (\d+) bits sent")
 SAMPLES = re.compile(r"sigma of (\d+) samples")
+BUDGET_NOTE = re.compile(r"^(budget_\w+) is (charged|printed, not charged): ([^;]+); (.+)$")
+BUDGET_LEFT = "budget_voltage_left_8mm_mv"
 STEP_NOTE = re.compile(r"^case mission_step_granted_4mm: (pass|MISS) \[\w+\] words_between_step_and_probe=(\d+) "
                        r"word_errors_before_retraining=(\d+) errors_after_retraining=(\d+) ")
 
@@ -268,13 +270,16 @@ class Row:
     lengths: tuple = LENGTHS
     names_16mm: tuple = None   # lane16 prints some figures under other names
     aligned: bool = False      # printed only once the lane's words align
+    training: str = ""         # "trained" or "read": the 16 mm codes, which a failed training leaves untrained
 
 
 LANE_ROWS = (
     Row("PRBS7 errors / bits compared", "lane", ("errors_{L}mm", "bits_{L}mm"), "{0:d} / {1:d}", "transistors",
-        {8: ("prbs_8mm", "prbs_8mm_bits"), 4: ("prbs_4mm", "prbs_4mm_bits"), 16: ("prbs_16mm",)}, aligned=True),
+        {8: ("prbs_8mm", "prbs_8mm_bits"), 4: ("prbs_4mm", "prbs_4mm_bits"), 16: ("prbs_16mm", "prbs_16mm_bits")},
+        aligned=True),
     Row("Trained strength (segments), Vref code, delay code", "lane",
-        ("strength_{L}mm", "vref_code_{L}mm", "delay_code_{L}mm"), "{0:d}, {1:d}, {2:d}", "RTL on the model"),
+        ("strength_{L}mm", "vref_code_{L}mm", "delay_code_{L}mm"), "{0:d}, {1:d}, {2:d}", "RTL on the model",
+        {16: ("training_16mm",)}, training="trained"),
     Row("Eye at the RX bump, height and width", "lane", ("eye_height_{L}mm_mv", "eye_width_{L}mm_ui"),
         "{0:.0f} mV, {1:.2f} UI", "transistors", {8: ("eye_height_8mm", "eye_width_8mm")}),
     Row("Lane's own setup / hold at the sampling instant", "lane", ("lane_setup_{L}mm_ui", "lane_hold_{L}mm_ui"),
@@ -304,7 +309,7 @@ LANE_ROWS = (
         "channel model", {8: ("channel_loss_8mm",), 4: ("channel_loss_4mm",)}),
     Row("Codes the model's margins are read at", "model",
         ("model_strength_{L}mm", "model_vref_code_{L}mm", "model_delay_code_{L}mm"), "{0:d}, {1:d}, {2:d}",
-        "RTL on the model", names_16mm=("strength_16mm", "vref_code_16mm", "delay_code_16mm")),
+        "RTL on the model", names_16mm=("strength_16mm", "vref_code_16mm", "delay_code_16mm"), training="read"),
     Row("Worst-case eye at the RX bump (peak distortion)", "model",
         ("model_pda_eye_height_{L}mm_bump_mv", "model_pda_eye_width_{L}mm_bump_ui"), "{0:.0f} mV, {1:.2f} UI",
         "model"),
@@ -314,6 +319,7 @@ LANE_ROWS = (
 )
 
 NOT_ALIGNED = "no aligned words"
+NOT_TRAINED = " (fewest errors, not trained)"
 
 
 def bench_for(part, length):
@@ -340,8 +346,25 @@ def lane_cells(check, row, length):
             unaligned.append(corner)
             continue
         values = [log.figure(name) for name in names]
-        texts.append(cell(row.text, values, f"{log.path}: {', '.join(names)}"))
+        text = cell(row.text, values, f"{log.path}: {', '.join(names)}")
+        failure = training_failure(log) if length == 16 and row.training else 0
+        if failure and row.training == "trained":
+            text = f"training failed: {failure_name(failure)} ({failure})"
+        elif failure:
+            text += NOT_TRAINED
+        texts.append(text)
     return texts, unaligned
+
+
+def training_failure(log):
+    """lane16's training failure code, 0 when it trained; a missing or fractional code fails."""
+    return whole(log.figure("training_failure_16mm"), f"{log.path}: training_failure_16mm")
+
+
+def failure_name(code):
+    from kobus.logic import FAILURES
+
+    return FAILURES.get(code, f"code_{code}")
 
 
 def ber_rows(check, length):
@@ -543,6 +566,41 @@ def mismatch_section(check, rows):
     ]
     table = list_table(["Bench (samples, netlist)", "Figure", "Result", "Specification"], body, (22, 38, 18, 22))
     return "\n".join([marker("mismatch"), table])
+
+
+def budget_terms(log):
+    """(figure, name, charged, source) of every budget term a blocks log prints, each note with its figure."""
+    terms = []
+    for text in log.notes:
+        match = BUDGET_NOTE.match(text)
+        if match:
+            terms.append((match[1], match[3].strip(), match[2] == "charged", match[4].strip()))
+    if not terms:
+        raise DatasheetError(f"{log.path}: no budget term notes ('budget_... is charged: name; source')")
+    noted = [figure for figure, _, _, _ in terms]
+    if len(set(noted)) < len(noted):
+        raise DatasheetError(f"{log.path}: a budget term is noted twice")
+    printed = [name for name in log.printed if name.startswith("budget_") and name != BUDGET_LEFT]
+    if unnoted := sorted(set(printed) - set(noted)):
+        raise DatasheetError(f"{log.path}: {', '.join(unnoted)} printed without a note of its term")
+    return terms
+
+
+def budget_section(check):
+    parts = [marker("budget"), heading("Budget terms"),
+             paragraph("Each term is the whole width (ps) or height (mV) it takes of the eye, shared between its two "
+                       "sides, at the codes that the model's margins over 8 mm are read at (``blocks``, model on "
+                       "transistor block runs). A term that is not charged is printed for reference, with the reason "
+                       "in its source.")]
+    for corner in CORNERS:
+        log = check.log("blocks", corner)
+        body = []
+        for figure, name, charged, source in budget_terms(log):
+            unit = "ps" if figure.endswith("_ps") else "mV"
+            body.append([name, f"{log.figure(figure):.1f} {unit}", "yes" if charged else "no", source])
+        parts.append(heading(f"At {corner}", "^"))
+        parts.append(list_table(["Term", "Width or height", "Charged", "Source"], body, (26, 12, 10, 52)))
+    return "\n".join(parts)
 
 
 def flow_section(check, rows):
@@ -778,6 +836,7 @@ def figures_text(check, commit, date=None):
         delay_section(check, rows, layout_outline(check.gds())),
         vref_section(check, rows),
         mismatch_section(check, rows),
+        budget_section(check),
         flow_section(check, rows),
         marker("end"),
     ]

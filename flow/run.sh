@@ -20,9 +20,10 @@ failed() {
     return 1
 }
 
-# the flow's threads come from the machine's pool of cores, shared with every other job of the check
+# The flow's threads come from the machine's pool of cores, shared with every other job of the check. It asks
+# at the pool's top rank (kobus.cores FLOW_RANK), since it is the longest job and starts late otherwise.
 hold() {
-    PYTHONPATH=$root python3 -m kobus.cores hold "$cores" "$@"
+    KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$cores" "$@"
 }
 
 flow() {

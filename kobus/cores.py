@@ -10,6 +10,14 @@ from pathlib import Path
 
 POLL_S = 0.2
 
+# Ranks of waiting jobs: free cores go to the highest rank first, and in the order of asking within a rank.
+# The flow and the lanes' transistor runs are the longest jobs of a check, and the lanes' block runs lead to
+# those runs, so they go ahead of the other benches' runs.
+FLOW_RANK = 3
+LANE_RUN_RANK = 2
+LANE_BLOCKS_RANK = 1
+TOP_RANK = 9
+
 
 class PoolError(RuntimeError):
     pass
@@ -30,6 +38,14 @@ def folder():
     path = Path(os.environ.get("KOBUS_CORE_POOL") or f"/tmp/kobus-cores-{os.getuid()}")
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+def default_rank():
+    """KOBUS_RANK, else 0: the rank of this process's jobs where a job gives none."""
+    text = os.environ.get("KOBUS_RANK", "0")
+    if not text.isdigit() or int(text) > TOP_RANK:
+        raise PoolError(f"KOBUS_RANK={text!r} is not a rank from 0 to {TOP_RANK}")
+    return int(text)
 
 
 # cores this process holds now and at most, over all its threads
@@ -58,36 +74,92 @@ def _try_slot(pool, index):
 
 
 @contextlib.contextmanager
-def slots(count=1, what="job"):
+def _ticket(pool, rank):
+    """A waiting job's place in the queue, a file locked for as long as the job waits.
+
+    Names sort by rank, then by the time of asking. The file is locked under a hidden name and
+    then renamed, so no other job can take a new ticket for the ticket of a dead job.
+    """
+    queue = pool / "queue"
+    queue.mkdir(exist_ok=True)
+    name = f"{TOP_RANK - rank}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    stream = open(queue / f".{name}", "w")
+    try:
+        fcntl.flock(stream, fcntl.LOCK_EX)
+        os.rename(queue / f".{name}", queue / name)
+        try:
+            yield name
+        finally:
+            with contextlib.suppress(FileNotFoundError):
+                os.unlink(queue / name)
+    finally:
+        stream.close()
+
+
+def _first(pool, name):
+    """Whether no waiting job stands ahead of the ticket name; tickets left by dead jobs are removed."""
+    queue = pool / "queue"
+    for other in sorted(entry for entry in os.listdir(queue) if not entry.startswith(".")):
+        if other >= name:
+            return True
+        try:
+            stream = open(queue / other)
+        except FileNotFoundError:
+            continue
+        with stream:
+            try:
+                fcntl.flock(stream, fcntl.LOCK_SH | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return False
+            with contextlib.suppress(FileNotFoundError):
+                os.unlink(queue / other)
+    return True
+
+
+@contextlib.contextmanager
+def slots(count=1, what="job", rank=None):
     """Hold count cores of the pool while the block runs, waiting until they are free.
 
     signoff starts every corner's benches side by side and each bench starts jobs of its own, so
     no bench can size its jobs alone: every job of every bench, and of the copies that faults run
     in, takes its cores here. A slot is an flock on its file, so a job that dies gives it back.
-    Takers queue at the pool's gate and only the one holding it takes slots, so two jobs that want
-    several cores never each hold part of what the other waits for.
+    Waiting jobs queue by rank (default_rank() where none is given) and then by the time they
+    asked, and only the first takes slots, holding the pool's gate while it does. A wide job
+    therefore collects its cores one by one without narrow jobs taking them from under it, and
+    it gives back what it holds if a job of a higher rank comes to stand ahead of it.
     """
     total = size()
     if count < 1:
         raise PoolError(f"{what}: asked for {count} cores")
+    rank = default_rank() if rank is None else rank
+    if not 0 <= rank <= TOP_RANK:
+        raise PoolError(f"{what}: rank {rank} is not from 0 to {TOP_RANK}")
     count = min(count, total)
     pool = folder()
     taken = []
     try:
-        with open(pool / "gate", "a") as gate:
-            fcntl.flock(gate, fcntl.LOCK_EX)
-            try:
-                while len(taken) < count:
-                    for index in range(total):
-                        stream = _try_slot(pool, index)
-                        if stream:
-                            taken.append(stream)
-                            if len(taken) == count:
-                                break
-                    else:
-                        time.sleep(POLL_S)
-            finally:
-                fcntl.flock(gate, fcntl.LOCK_UN)
+        with _ticket(pool, rank) as name, open(pool / "gate", "a") as gate:
+            while len(taken) < count:
+                if not _first(pool, name):
+                    time.sleep(POLL_S)
+                    continue
+                fcntl.flock(gate, fcntl.LOCK_EX)
+                try:
+                    while len(taken) < count and _first(pool, name):
+                        for index in range(total):
+                            stream = _try_slot(pool, index)
+                            if stream:
+                                taken.append(stream)
+                                if len(taken) == count:
+                                    break
+                        else:
+                            time.sleep(POLL_S)
+                finally:
+                    fcntl.flock(gate, fcntl.LOCK_UN)
+                if len(taken) < count:
+                    for stream in taken:
+                        stream.close()
+                    taken.clear()
         _log(pool, "+", count, what)
         with _held_lock:
             _held["now"] += count
@@ -103,6 +175,23 @@ def slots(count=1, what="job"):
             stream.close()
 
 
+def _changes(lines):
+    """(time, change) of each line of a pool log, in the order written; a garbled line fails."""
+    for number, line in enumerate(lines, 1):
+        words = line.split(maxsplit=3)
+        if not line.strip():
+            continue
+        try:
+            stamp = float(words[0])
+            change = words[1]
+            amount = int(change[1:])
+        except (IndexError, ValueError):
+            raise PoolError(f"line {number} of the pool log is not 'time +N pid what': {line!r}") from None
+        if change[0] not in "+-" or amount < 1 or len(words) < 3:
+            raise PoolError(f"line {number} of the pool log is not 'time +N pid what': {line!r}")
+        yield number, stamp, amount if change[0] == "+" else -amount
+
+
 def most_at_once(lines):
     """Most cores held at once in a pool log, and the number of takes; a garbled or unbalanced log fails.
 
@@ -112,23 +201,9 @@ def most_at_once(lines):
     millisecond cannot order a job shorter than that against its own give.
     """
     held = most = takes = 0
-    for number, line in enumerate(lines, 1):
-        words = line.split(maxsplit=3)
-        if not line.strip():
-            continue
-        try:
-            float(words[0])
-            change = words[1]
-            amount = int(change[1:])
-        except (IndexError, ValueError):
-            raise PoolError(f"line {number} of the pool log is not 'time +N pid what': {line!r}") from None
-        if change[0] not in "+-" or amount < 1 or len(words) < 3:
-            raise PoolError(f"line {number} of the pool log is not 'time +N pid what': {line!r}")
-        if change[0] == "+":
-            held += amount
-            takes += 1
-        else:
-            held -= amount
+    for number, _, change in _changes(lines):
+        held += change
+        takes += change > 0
         if held < 0:
             raise PoolError(f"line {number} of the pool log gives back more cores than were taken")
         most = max(most, held)
@@ -139,9 +214,25 @@ def most_at_once(lines):
     return most, takes
 
 
+def average_held(lines):
+    """Cores held on average from the log's first take to its last give, and that span in seconds.
+
+    Every give less every take, each weighted by its time stamp, is the core-seconds held, whichever
+    take a give belongs to. The log must balance as most_at_once() reads it.
+    """
+    most_at_once(lines)
+    changes = list(_changes(lines))
+    stamps = [stamp for _, stamp, _ in changes]
+    span = max(stamps) - min(stamps)
+    if span <= 0:
+        raise PoolError("the pool log spans no time")
+    held = -sum(stamp * change for _, stamp, change in changes)
+    return held / span, span
+
+
 def main(argv):
     """python3 -m kobus.cores hold N COMMAND...: run a command on N cores of the pool.
-    python3 -m kobus.cores most [LOG]: the most cores held at once in a pool log."""
+    python3 -m kobus.cores most [LOG]: the most cores held at once in a pool log, and the average."""
     if len(argv) >= 4 and argv[1] == "hold" and argv[2].isdigit():
         import subprocess
 
@@ -153,11 +244,14 @@ def main(argv):
             print(f"no pool log at {path}", file=sys.stderr)
             return 1
         try:
-            most, takes = most_at_once(path.read_text().splitlines())
+            lines = path.read_text().splitlines()
+            most, takes = most_at_once(lines)
+            average, span = average_held(lines)
         except PoolError as error:
             print(f"pool log {path}: {error}", file=sys.stderr)
             return 1
-        print(f"most cores held at once: {most} of {size()} ({takes} jobs)")
+        print(f"most cores held at once: {most} of {size()} ({takes} jobs), {average:.2f} held on average "
+              f"over {span:.0f} s")
         return 0
     print("usage: python3 -m kobus.cores hold N COMMAND... | most [LOG]", file=sys.stderr)
     return 2

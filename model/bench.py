@@ -72,13 +72,18 @@ def composition_check(char):
             "strobe_rx_ps": char["launch"]["strobe_rx_in_situ_ps"] - char["strobe_rx"]["delay_ps"]}
 
 
+def budget_figure(term):
+    return f"budget_{slug(term.name)}_{term.unit}"
+
+
 def print_budget(char, say, note, codes):
-    """Every term at the 8 mm codes, each with its source."""
+    """Every term at the 8 mm codes as a figure, and a note after it with its name, whether it is charged and its
+    source, which the datasheet reads."""
     strength, vref_code, delay_code = codes
     for term in budget.terms(char, delay_code, vref_code):
-        say(f"budget_{slug(term.name)}_{term.unit}", term.value)
-        note(f"  {term.name}: {term.value:.1f} {term.unit}, {term.source}"
-             + ("" if term.charged else " (printed, not charged)"))
+        say(budget_figure(term), term.value)
+        note(f"{budget_figure(term)} is {'charged' if term.charged else 'printed, not charged'}: {term.name}; "
+             f"{term.source}")
 
 
 def margin_plot(found_table, info, codes, path, title):

@@ -1002,14 +1002,13 @@ def path_estimate_ps(char, code):
     return char["strobe_rx"]["delay_ps"] + rise[code] + char["tree"]["insertion_ps"]
 
 
-def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print, lengths=LENGTHS):
-    """Every block run the model needs, at most `jobs` ngspice runs at once; measured results are reused.
+def block_runs(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print, lengths=LENGTHS):
+    """Every block run the model needs that measured lacks, at most `jobs` ngspice runs at once.
 
-    measured may hold "history", "steps", "delay_table", "vref", "strobe_rx", "tree" and the other
-    task names below from runs the caller has already made. The step responses are taken from the
-    history run's settled steps unless given. The channel runs cover lengths, and the launch run goes
-    through 8 mm, or through the one length given when 8 mm is not among them. Returns the
-    characterisation (without the supply term) and the CPU seconds of each run made here.
+    Each run has its own folder and returns its own result, and the runs share nothing else, so
+    they go side by side. The channel runs cover lengths, and the launch run goes through 8 mm,
+    or through the one length given when 8 mm is not among them. Returns a copy of measured with
+    the new results, and the CPU seconds of each run made here.
     """
     from concurrent.futures import ThreadPoolExecutor
 
@@ -1058,6 +1057,23 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
             futures["aperture"] = pool.submit(timed, "aperture")
         results = {name: future.result() for name, future in futures.items()}
     measured.update(results)
+    return measured, cpu
+
+
+def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print, lengths=LENGTHS):
+    """Every block run the model needs, at most `jobs` ngspice runs at once; measured results are reused.
+
+    measured may hold "history", "steps", "delay_table", "vref", "strobe_rx", "tree" and the other
+    task names of block_runs() from runs the caller has already made, and "cpu_s", the CPU seconds
+    of those runs. The step responses are taken from the history run's settled steps unless given.
+    Returns the characterisation (without the supply term) and the CPU seconds of each run.
+    """
+    measured = dict(measured or {})
+    cpu = dict(measured.pop("cpu_s", {}))
+    measured, made = block_runs(folder, header, netlists, corner_name, corner, jobs=jobs, measured=measured,
+                                note=note, lengths=lengths)
+    cpu.update(made)
+    lengths = tuple(lengths)
     if "steps" not in measured:
         measured["steps"] = history_step_responses(measured["history"], corner_name)
     if "history" not in cpu and "cpu_s" in measured["history"]:

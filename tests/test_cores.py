@@ -122,3 +122,137 @@ def test_command_line_holds_cores_for_a_command(pool, monkeypatch, capsys):
     assert cores.main(["cores", "hold", "1", "false"]) == 1
     assert cores.main(["cores", "most"]) == 0
     assert "most cores held at once: 2 of 2 (2 jobs)" in capsys.readouterr().out
+
+
+# ranks
+
+def queue_behind(pool, holder_seconds, waiters):
+    """One job holds the only core; waiters (name, rank) ask one after another. Returns the order served."""
+    order = []
+    release = threading.Event()
+
+    def hold():
+        with cores.slots(1, "holder"):
+            release.wait(5)
+
+    def wait(name, rank):
+        with cores.slots(1, name, rank=rank):
+            order.append(name)
+
+    holder = threading.Thread(target=hold)
+    holder.start()
+    time.sleep(0.3)
+    threads = []
+    for name, rank in waiters:
+        thread = threading.Thread(target=wait, args=(name, rank))
+        thread.start()
+        threads.append(thread)
+        time.sleep(0.3)
+    time.sleep(holder_seconds)
+    release.set()
+    for thread in [holder, *threads]:
+        thread.join(10)
+    return order
+
+
+def test_a_higher_rank_is_served_first_whenever_it_asked(pool, monkeypatch):
+    monkeypatch.setenv("KOBUS_CORES", "1")
+    assert queue_behind(pool, 0.1, [("low", 0), ("high", 2)]) == ["high", "low"]
+    assert queue_behind(pool, 0.1, [("high", 2), ("low", 0)]) == ["high", "low"]
+
+
+def test_one_rank_is_served_in_the_order_of_asking(pool, monkeypatch):
+    monkeypatch.setenv("KOBUS_CORES", "1")
+    assert queue_behind(pool, 0.1, [("first", 1), ("second", 1), ("third", 1)]) == ["first", "second", "third"]
+
+
+def test_rank_comes_from_the_environment(pool, monkeypatch):
+    monkeypatch.setenv("KOBUS_CORES", "1")
+    monkeypatch.setenv("KOBUS_RANK", "3")
+    assert queue_behind(pool, 0.1, [("explicit", 2), ("inherited", None)]) == ["inherited", "explicit"]
+
+
+def test_ticket_of_a_dead_job_is_passed_over_and_removed(pool, monkeypatch):
+    monkeypatch.setenv("KOBUS_CORES", "1")
+    queue = pool / "queue"
+    queue.mkdir(parents=True)
+    stale = queue / f"0-{0:020d}-1-1"
+    stale.write_text("")
+    with cores.slots(1, "alive", rank=0):
+        pass
+    assert not stale.exists()
+
+
+def test_wide_job_gives_back_its_cores_to_a_higher_rank(pool, monkeypatch):
+    monkeypatch.setenv("KOBUS_CORES", "2")
+    served = []
+    release = threading.Event()
+
+    def hold():
+        with cores.slots(1, "holder"):
+            release.wait(5)
+
+    def wide():
+        with cores.slots(2, "wide", rank=0):
+            served.append("wide")
+
+    def urgent():
+        with cores.slots(1, "urgent", rank=2):
+            served.append("urgent")
+
+    threads = [threading.Thread(target=hold), threading.Thread(target=wide), threading.Thread(target=urgent)]
+    threads[0].start()
+    time.sleep(0.3)
+    threads[1].start()
+    time.sleep(0.5)
+    threads[2].start()
+    threads[2].join(3)
+    assert served == ["urgent"]
+    release.set()
+    for thread in threads:
+        thread.join(5)
+    assert served == ["urgent", "wide"]
+    assert most(pool)[0] <= 2
+
+
+@pytest.mark.parametrize("text", ["10", "high", "-1"])
+def test_bad_rank_fails(pool, monkeypatch, text):
+    monkeypatch.setenv("KOBUS_RANK", text)
+    with pytest.raises(cores.PoolError):
+        with cores.slots(1):
+            pass
+
+
+# average held
+
+@pytest.mark.parametrize("lines, expected", [
+    # 1 core for 2 s and 2 cores for 2 s over 3 s
+    (["0 +1 10 a", "1 +2 11 b", "2 -1 10 a", "3 -2 11 b"], (2.0, 3.0)),
+    # 2 cores for 3 s and 1 core for 1 s inside them
+    (["0 +2 11 b", "1 +1 10 a", "2 -1 10 a", "3 -2 11 b"], (7 / 3, 3.0)),
+    # 4 cores for 1 s, then none for 3 s
+    (["10 +4 12 c", "11 -4 12 c", "14 +1 13 d", "14 -1 13 d"], (1.0, 4.0)),
+])
+def test_average_held_known_logs(lines, expected):
+    average, span = cores.average_held(lines)
+    assert average == pytest.approx(expected[0]) and span == pytest.approx(expected[1])
+
+
+@pytest.mark.parametrize("lines", [[], ["1 +1 10 a"], ["1 +1 10 a", "1 -1 10 a"], ["1 +1 10 a", "x -1 10 a"],
+                                   ["1 -1 10 a", "2 +1 10 a"]])
+def test_average_of_a_garbled_unbalanced_or_empty_log_fails(lines):
+    with pytest.raises(cores.PoolError):
+        cores.average_held(lines)
+
+
+def test_command_line_prints_the_average(tmp_path, capsys):
+    log = tmp_path / "log"
+    log.write_text("0 +1 10 a\n1 +2 11 b\n2 -1 10 a\n3 -2 11 b\n")
+    assert cores.main(["cores", "most", str(log)]) == 0
+    assert "2.00 held on average over 3 s" in capsys.readouterr().out
+
+
+def test_flow_asks_at_the_flow_rank():
+    text = (cores.Path(__file__).resolve().parent.parent / "flow/run.sh").read_text()
+    assert f"KOBUS_RANK={cores.FLOW_RANK} " in text
+    assert cores.FLOW_RANK > cores.LANE_RUN_RANK > cores.LANE_BLOCKS_RANK > 0

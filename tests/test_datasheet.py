@@ -58,6 +58,28 @@ def ber_note(length, index):
             "PRBS7 with both neighbours")
 
 
+def budget_lines(index, extra=()):
+    """The lines that the blocks bench's print_budget writes for known terms at the corner of the given index."""
+    from unittest import mock
+
+    from model import bench as model_bench
+    from model.budget import Term
+
+    terms = [
+        Term("slicer aperture", "timing", 9.25 + index, "rx_slicer aperture deck: spread of the flip time",
+             seen_in_training=True),
+        Term("delay line rise against fall", "timing", 6.5, f"kobus.delayline table at code {110 + index}; in the "
+             "odd slicer's phase, not charged again", charged=False),
+        Term("supply noise", "voltage", 25.0, "stated peak to peak"),
+        *extra,
+    ]
+    lines = []
+    with mock.patch.object(model_bench.budget, "terms", lambda char, delay_code, vref_code: terms):
+        model_bench.print_budget(None, lambda name, value: lines.append(f"{name} = {value:.6g}"),
+                                 lambda text: lines.append(f"# {text}"), (3, 40, 110))
+    return lines + ["budget_voltage_left_8mm_mv = 120.5"]
+
+
 def log_text(figures, notes=()):
     lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
              for name, value in figures.items()]
@@ -71,7 +93,7 @@ def write(path, text):
 
 def lane16_logs(spec):
     for index, corner in enumerate(CORNERS, start=1):
-        figures = {**lane_figures(16, index), **model_figures(16, index)}
+        figures = {**lane_figures(16, index), **model_figures(16, index), "training_failure_16mm": 0}
         for name in [name for name in figures if name.startswith("model_") and name.endswith(("strength_16mm",
                                                                                                 "code_16mm"))]:
             del figures[name]
@@ -93,7 +115,8 @@ def check(tmp_path):
                   "delay_rise_fall_ps": 6.5, "delay_insertion_ps": 580 + index, "vref_low_pct": 29.14,
                   "vref_high_pct": 70.86, "vref_max_step_mv": 8.5, "vref_min_step_mv": 7.25,
                   "vref_settle_ns": 100 + index, "vref_ripple_mv": 4.5}
-        write(spec / "blocks" / corner / "command.log", log_text(blocks, [ber_note(8, index), ber_note(4, index)]))
+        write(spec / "blocks" / corner / "command.log", log_text(blocks, [ber_note(8, index), ber_note(4, index),
+                                                                          *budget_lines(index)]))
 
         delay = {"delay_range_ps": 1400 + index, "delay_max_step_ps": 5.5, "delay_min_step_ps": 3.25,
                  "delay_rise_fall_ps": 3.5, "delay_insertion_ps": 590 + index}
@@ -266,7 +289,10 @@ def test_16mm_figures_come_from_lane16(check, tmp_path):
     assert cells(text, "Codes the model's margins are read at", "Over 16 mm (stretch)")[:3] == [
         "1, 31, 101", "2, 32, 102", "3, 33, 103"]
     assert cells(text, "Setup / hold margin after training", "Over 16 mm (stretch)")[3] == "``lane16``, model"
-    assert cells(text, "PRBS7 errors / bits compared", "Over 16 mm (stretch)")[-1] == "at most 0 bits (stretch)"
+    assert cells(text, "PRBS7 errors / bits compared", "Over 16 mm (stretch)")[-1] == (
+        "at most 0 bits (stretch); at least 127 bits (stretch) (own row)")
+    assert cells(text, "Trained strength (segments), Vref code, delay code", "Over 16 mm (stretch)")[-1] == (
+        "at most 0 (stretch) (own row)")
 
 
 def test_16mm_corner_without_aligned_words_says_so(check, tmp_path):
@@ -391,3 +417,65 @@ def test_shrink_fails_past_the_size_limit(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "PNG_LIMIT_BYTES", 10_000)
     with pytest.raises(datasheet.DatasheetError, match="over 10000"):
         datasheet.shrink(path, "noise")
+
+
+def test_16mm_training_that_failed_shows_as_a_failure(check, tmp_path):
+    spec = check / "kobus/spec"
+    lane16_logs(spec)
+    log = spec / "lane16/ss/command.log"
+    log.write_text(log.read_text().replace("training_failure_16mm = 0", "training_failure_16mm = 5"))
+    assert run(check, tmp_path / "doc") == 0
+    text = (tmp_path / "doc" / datasheet.FIGURES_NAME).read_text()
+    assert cells(text, "Trained strength (segments), Vref code, delay code", "Over 16 mm (stretch)")[:3] == [
+        "1, 31, 101", "training failed: no_passing_point (5)", "3, 33, 103"]
+    assert cells(text, "Codes the model's margins are read at", "Over 16 mm (stretch)")[:3] == [
+        "1, 31, 101", "2, 32, 102 (fewest errors, not trained)", "3, 33, 103"]
+
+
+@pytest.mark.parametrize("old, new", [("training_failure_16mm = 0", ""),
+                                      ("training_failure_16mm = 0", "training_failure_16mm = 2.5")])
+def test_16mm_training_figure_missing_or_garbled_fails(check, tmp_path, capsys, old, new):
+    spec = check / "kobus/spec"
+    lane16_logs(spec)
+    log = spec / "lane16/tt/command.log"
+    log.write_text(log.read_text().replace(old, new))
+    assert run(check, tmp_path / "doc") == 1
+    assert "training_failure_16mm" in capsys.readouterr().err
+
+
+# the budget's terms
+
+def test_budget_table_gives_every_term_at_each_corner(made):
+    assert cells(made, "slicer aperture", "At tt") == [
+        "10.2 ps", "yes", "rx_slicer aperture deck: spread of the flip time"]
+    assert cells(made, "slicer aperture", "At ff")[0] == "12.2 ps"
+    assert cells(made, "delay line rise against fall", "At ss") == [
+        "6.5 ps", "no", "kobus.delayline table at code 112; in the odd slicer's phase, not charged again"]
+    assert cells(made, "supply noise", "At tt")[:2] == ["25.0 mV", "yes"]
+
+
+def test_budget_table_takes_a_term_it_has_not_seen(check, tmp_path):
+    from model.budget import Term
+
+    log = check / "kobus/spec/blocks/ss/command.log"
+    added = Term("delay line rise-fall mismatch", "timing", 19.25, "delay_mc sigma, 3 sigma")
+    log.write_text(log.read_text() + "\n".join(budget_lines(2, [added])[-3:-1]) + "\n")
+    assert run(check, tmp_path / "doc") == 0
+    text = (tmp_path / "doc" / datasheet.FIGURES_NAME).read_text()
+    assert cells(text, "delay line rise-fall mismatch", "At ss") == ["19.2 ps", "yes", "delay_mc sigma, 3 sigma"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("# budget_supply_noise_mV is charged", "# budget_supply_noise_mV was charged"),
+     "budget_supply_noise_mV printed without a note"),
+    (lambda text: text.replace("budget_slicer_aperture_ps = ", "slicer_aperture_ps = "),
+     "no line 'budget_slicer_aperture_ps = ...'"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "budget_" not in line) + "\n",
+     "no budget term notes"),
+    (lambda text: text + "# budget_supply_noise_mV is charged: supply noise; stated again\n", "noted twice"),
+])
+def test_budget_log_that_cannot_be_read_fails(check, tmp_path, capsys, change, message):
+    log = check / "kobus/spec/blocks/ff/command.log"
+    log.write_text(change(log.read_text()))
+    assert run(check, tmp_path / "doc") == 1
+    assert message in capsys.readouterr().err

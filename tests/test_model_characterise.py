@@ -1,5 +1,7 @@
 import importlib.util
 import re
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -626,3 +628,67 @@ def test_a_strobe_lost_at_one_strength_is_kept_as_lost():
         waves[characterise.strobe_vectors(4, strength)["v(stb_se)"]] = np.zeros_like(waves["time"])
     with pytest.raises(characterise.CharacterisationError, match="4 mm: the strobe is lost at every strength"):
         characterise.reduce_strobe_paths(waves, VDD)
+
+
+# block runs side by side
+
+def fake_block_runs(monkeypatch, fail=None):
+    """Every block run replaced by a 0.3 s stand-in that records its folder and how many ran at once."""
+    seen = {"folders": [], "now": 0, "most": 0}
+    lock = threading.Lock()
+
+    def stand_in(name, result):
+        def run(folder, *args, **options):
+            with lock:
+                seen["now"] += 1
+                seen["most"] = max(seen["most"], seen["now"])
+                seen["folders"].append(folder)
+            time.sleep(0.3)
+            with lock:
+                seen["now"] -= 1
+            if name == fail:
+                raise sim.SimulationError(f"{name} failed")
+            return result(*args, **options) if callable(result) else result
+        return run
+
+    monkeypatch.setattr(characterise.driver, "crosstalk_responses", stand_in("crosstalk", {"cpu_s": 1.0}))
+    monkeypatch.setattr(characterise, "launch", stand_in("launch", {"cpu_s": 2.0}))
+    monkeypatch.setattr(characterise, "aperture", stand_in("aperture", lambda header, netlists, corner, overdrives:
+                                                           {"overdrives": overdrives, "cpu_s": 3.0}))
+    monkeypatch.setattr(characterise, "aperture_overdrives", lambda figures: (figures["vref_ripple_mv"],))
+    monkeypatch.setattr(characterise.delayline, "characterise", stand_in("delay", {"table": "delays", "cpu_s": 4.0}))
+    monkeypatch.setattr(characterise.vref, "characterise", stand_in("vref", {"vref_ripple_mv": 4.25, "cpu_s": 5.0}))
+    monkeypatch.setattr(characterise.strobe, "characterise_rx", stand_in("strobe_rx", {"duty_ps": 1.5}))
+    monkeypatch.setattr(characterise.rxclock, "characterise", stand_in("tree", {"skew_ps": 2.5}))
+    monkeypatch.setattr(characterise, "history_run", stand_in("history", {"cpu_s": 6.0}))
+    monkeypatch.setattr(characterise, "strobe_runs", stand_in("strobe", {"paths": {}, "cpu_s": 7.0}))
+    return seen
+
+
+def test_block_runs_go_side_by_side_each_in_its_own_folder(monkeypatch, tmp_path):
+    seen = fake_block_runs(monkeypatch)
+    started = time.time()
+    measured, cpu = characterise.block_runs(tmp_path, "header", ["cells"], "tt", {"vdd": VDD}, jobs=9,
+                                            note=lambda text: None)
+    assert time.time() - started < 1.5
+    assert seen["most"] >= 7
+    assert len(seen["folders"]) == 9 and len(set(seen["folders"])) == 9
+    assert measured["delay_table"] == "delays" and measured["tree"] == {"skew_ps": 2.5}
+    assert measured["aperture"]["overdrives"] == (4.25,)
+    assert cpu["launch"] == 2.0 and cpu["strobe"] == 7.0 and set(cpu) == set(measured)
+
+
+def test_block_runs_keep_what_was_measured(monkeypatch, tmp_path):
+    seen = fake_block_runs(monkeypatch)
+    given = {"vref": {"vref_ripple_mv": 9.5}, "delay_table": "given"}
+    measured, cpu = characterise.block_runs(tmp_path, "header", ["cells"], "tt", {"vdd": VDD}, jobs=9,
+                                            measured=given, note=lambda text: None)
+    assert len(seen["folders"]) == 7 and "vref" not in cpu and "delay_table" not in cpu
+    assert measured["delay_table"] == "given" and measured["aperture"]["overdrives"] == (9.5,)
+    assert given == {"vref": {"vref_ripple_mv": 9.5}, "delay_table": "given"}
+
+
+def test_one_block_run_that_fails_fails_them_all(monkeypatch, tmp_path):
+    fake_block_runs(monkeypatch, fail="history")
+    with pytest.raises(sim.SimulationError, match="history failed"):
+        characterise.block_runs(tmp_path, "header", ["cells"], "tt", {"vdd": VDD}, jobs=9, note=lambda text: None)
