@@ -63,10 +63,10 @@ def jobs():
     return cores.size()
 
 
-def lane_rank():
-    """The lane benches' own block runs go ahead of the other benches' runs, since they lead to the two
-    long transistor runs that set the check's wall time."""
-    os.environ["KOBUS_RANK"] = str(cores.LANE_BLOCKS_RANK)
+def lane_rank(rank):
+    """Rank in the pool of the lane benches' runs that follow. Their own block runs go ahead of the other
+    benches' runs, and their transistor runs further still, since those set the check's wall time."""
+    os.environ["KOBUS_RANK"] = str(rank)
 
 
 def sub(folder, name):
@@ -170,7 +170,7 @@ def minimum_strength(char, length):
 
 def lane_bench():
     """What training needs, training on the model, both transistor lanes at the trained codes, then the gearbox."""
-    lane_rank()
+    lane_rank(cores.LANE_BLOCKS_RANK)
     corner_name, corner, folder, header, netlists = setup("lane")
     vdd = corner["vdd"]
 
@@ -188,6 +188,7 @@ def lane_bench():
         codes[length] = (result["strength"], result["vref_code"], result["delay_code"])
 
     # both transistor lanes at the trained codes, margins read at the slicer's sampling instant
+    lane_rank(cores.LANE_RUN_RANK)
     runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_instant(char, note))
     replay_words(runs, folder, vdd, say, note)
 
@@ -206,7 +207,7 @@ def lane_bench():
 def lane16_bench():
     """The 16 mm stretch lane: its own block runs, training on the model, the transistor lane at the codes found,
     then the gearbox, with the model's eye, margins and BER at the same codes."""
-    lane_rank()
+    lane_rank(cores.LANE_BLOCKS_RANK)
     corner_name, corner, folder, header, netlists = setup("lane16")
     vdd = corner["vdd"]
     say("channel_loss_16mm_db", channel.loss_db(16, 1e9, corner["temp"]))
@@ -236,6 +237,7 @@ def lane16_bench():
     model_bench.length_ber(char, 16, codes[16], say, note)
 
     # the transistor lane, one PRBS7 period and the start-up
+    lane_rank(cores.LANE_RUN_RANK)
     runs = lane.run(folder, header, netlists, corner_name, corner, say, note, codes, sampling_instant(char, note),
                     bits=lane.LANE16_BITS)
     replay_words(runs, folder, vdd, say, note)

@@ -1231,6 +1231,67 @@ Sampling point against the lane's own eye
    4 mm. That is the 10 to 19 ps of the earlier table plus a few ps, about what the trapezoidal method leaves
    in the lane, so the model and the lane now agree on where the slicer samples.
 
+
+The check within the hour
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Start order of the benches
+   The whole check of commit 62cee24 took 4,913 s and 365 CPU minutes on 8 cores, 4.45 cores busy on average.
+   signoff builds its list of runs from the rows, in their order, and a bench and corner take the place of the
+   first row that reads them. The locked rows come first, so the order of the ``[[bench]]`` entries sets
+   nothing: the flow's first row is the 43rd run, behind the lanes, ``lane16``, ``blocks`` and every mismatch
+   sample. With ``-j 8`` signoff ran 8 bench processes at once, and the six lane benches held six of them
+   for half an hour while mostly waiting for their ngspice runs, so the flow started 32 minutes in. The
+   ``[[bench]]`` entries are now listed longest first for the reader, and the Makefile runs signoff with
+   ``-j 48``. signoff's count then only says how many bench processes wait at the pool, since every
+   ngspice, Verilator and flow job takes its cores from ``kobus/cores.py``, which holds the machine to its
+   cores. Every run of the present configuration up to the flow starts at once (48 runs of about 100).
+
+Ranks in the pool
+   With every bench waiting at once, the pool decides the order. Waiting jobs now hold a ticket in the pool's
+   ``queue`` folder, named by rank and time of asking, and only the first ticket takes slots. The flow asks
+   at rank 3 (4 cores, about 21 minutes), the lanes' transistor runs at rank 2 and the lanes' own block runs
+   at rank 1, and every other run at rank 0 in the order it asked. A wide job that is collecting its cores
+   gives them back when a higher rank comes to stand ahead of it. A ticket is an flock'd file, so the ticket
+   of a job that died is passed over and removed. Since rank 0 now waits until the lanes' runs are placed,
+   ``logic``, ``slicer`` and ``dac`` got the 90 minutes of the other short benches.
+
+Block runs side by side
+   ``blocks`` ran its delay line, Vref, strobe_rx, clock tree and history runs one after another and then the
+   model's four runs one at a time, since a blocks bench asked for an eighth of the cores. It now starts all
+   nine through ``characterise.block_runs`` (each in its own folder, the aperture after the Vref run as
+   before), and the lane benches ask for as many runs as the pool has cores. ``clock_mc`` runs its strobe_rx
+   and clock tree decks together. ``signoff sim`` of ``blocks`` at tt, on a machine whose shared pool other
+   runs were using:
+
+   ========= ========== ============= =====================
+   Code      CPU (min)  Wall (min)    ngspice runs at once
+   ========= ========== ============= =====================
+   before    13.36      31.2          2
+   after     15.25      13.4          4
+   ========= ========== ============= =====================
+
+   All 113 figures other than CPU times were equal to the last digit, and the bench now also prints the CPU
+   of the delay line and Vref runs. The CPU rose with the load of the machine (history run 118 against
+   149 s, supply step 31 against 49 s). ``clock_mc`` without mismatch gave the blocks bench's figures
+   (even against odd 6.2581 ps, strobe_rx duty 1.7535 ps).
+
+The faults' copies
+   A fault's copy runs signoff with a share of the cores, ``-j`` divided by the number of faults. With
+   ``-j 8`` and three faults that was 2, so ``slicer_tail_width`` ran ``blocks`` at two corners and then at
+   the third, each one run at a time, and the faults took 1,458 s. With ``-j 48`` each copy gets 16, so
+   all three corners run at once, each with its block runs side by side.
+
+Estimate of the whole check
+   The whole check has not been run with these changes. A short event model of the pool (ranks, one core a
+   run, the flow on 4 cores for 21 minutes) fed with the block runs above scaled to the 11 CPU minutes that
+   ``blocks`` took in the whole check, the lane runs of the README and the samples added since (32 of
+   ``slicer_mc`` and ``clock_mc``, 8 of ``tx_mc``) gives about 50 minutes for the rows with the cores busy
+   all along and about 8 minutes for the faults, where the delay line's run of about 5 minutes is the
+   longest chain of ``blocks``. With about 2 minutes for the install, the tests and the drawn line's check,
+   the whole check comes to about 60 minutes on 8 cores, so ``check_time`` stays until a whole check
+   measures it. The flow holds 4 cores and uses about 2.7 on average, about 27 core-minutes of the hour.
+
 Mismatch
 --------
 

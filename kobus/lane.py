@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kobus import cores, delayline, rxclock, sim, txbench
+from kobus import delayline, rxclock, sim, txbench
 from kobus.bits import as_bits, compare, transitions
 from kobus.energy import energy_per_bit
 from kobus.eye import eye_opening
@@ -383,7 +383,7 @@ def simulate(folder, length_mm, bits, codes, vdd, header, netlists, stop=None):
     output = folder / "lane.data"
     if output.exists():
         output.unlink()
-    log = sim.run(DECK, folder, timeout=7200, rank=cores.LANE_RUN_RANK)
+    log = sim.run(DECK, folder, timeout=7200)
     return read(output), cpu_seconds(log), transient_counts(log)
 
 

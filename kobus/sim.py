@@ -87,9 +87,8 @@ def _spiceinit(folder):
     return str(init)
 
 
-def run(deck, folder, timeout=3600, rank=None):
-    """Run one deck in batch mode, one thread, in its own folder, every time, on a core of the pool taken at
-    the given rank (kobus.cores).
+def run(deck, folder, timeout=3600):
+    """Run one deck in batch mode, one thread, in its own folder, every time.
 
     Returns the log text; raises on any error.
     """
@@ -99,7 +98,7 @@ def run(deck, folder, timeout=3600, rank=None):
     env = dict(os.environ, SPICE_USERINIT_DIR=init, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / (Path(deck).stem + ".log")
 
-    with cores.slots(1, f"ngspice {deck.name}", rank=rank), open(log, "w") as out:
+    with cores.slots(1, f"ngspice {deck.name}"), open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=env, timeout=timeout)
     text = log.read_text(errors="replace")

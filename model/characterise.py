@@ -1028,7 +1028,7 @@ def block_runs(folder, header, netlists, corner_name, corner, jobs=3, measured=N
                                                         neighbour_ohms=NEIGHBOUR_OHMS, edge_ps=NEIGHBOUR_EDGE_PS),
         "launch": lambda: launch(sub("launch"), header, netlists, corner, length=through),
         "aperture": lambda: aperture(sub("aperture"), header, netlists, corner, aperture_overdrives(measured["vref"])),
-        "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner)["table"],
+        "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner),
         "vref": lambda: vref.characterise(sub("vref"), header, netlists, corner),
         "strobe_rx": lambda: strobe.characterise_rx(sub("strobe_rx"), header, netlists, corner),
         "tree": lambda: rxclock.characterise(sub("rxclock"), header, netlists, corner),
@@ -1037,14 +1037,21 @@ def block_runs(folder, header, netlists, corner_name, corner, jobs=3, measured=N
     }
     cpu = {}
 
+    # A run whose result gives no CPU time is noted with its wall time, which includes its wait for a core,
+    # and is left out of the CPU figures.
     def timed(name):
         started = time.time()
         result = tasks[name]()
         seconds = result.get("cpu_s") if isinstance(result, dict) and "cpu_s" in result else None
         if seconds is None and isinstance(result, dict) and "log" in result:
             seconds = cpu_seconds(result["log"])
-        cpu[name] = seconds if seconds is not None else round(time.time() - started, 1)
-        note(f"{name} run: {cpu[name]:.0f} s" + ("" if seconds is not None else " of wall time"))
+        if seconds is None:
+            note(f"{name} run: {time.time() - started:.0f} s of wall time")
+        else:
+            cpu[name] = seconds
+            note(f"{name} run: {seconds:.0f} s")
+        if name == "delay_table":
+            return result["table"]
         return result
 
     # the aperture is taken from the overdrive that the Vref ripple leaves, so it follows the DAC run

@@ -656,7 +656,8 @@ def fake_block_runs(monkeypatch, fail=None):
     monkeypatch.setattr(characterise, "aperture", stand_in("aperture", lambda header, netlists, corner, overdrives:
                                                            {"overdrives": overdrives, "cpu_s": 3.0}))
     monkeypatch.setattr(characterise, "aperture_overdrives", lambda figures: (figures["vref_ripple_mv"],))
-    monkeypatch.setattr(characterise.delayline, "characterise", stand_in("delay", {"table": "delays", "cpu_s": 4.0}))
+    monkeypatch.setattr(characterise.delayline, "characterise", stand_in("delay", {"table": "delays", "cpu_s": 4.0,
+                                                                                   "delay_range_ps": 1300.0}))
     monkeypatch.setattr(characterise.vref, "characterise", stand_in("vref", {"vref_ripple_mv": 4.25, "cpu_s": 5.0}))
     monkeypatch.setattr(characterise.strobe, "characterise_rx", stand_in("strobe_rx", {"duty_ps": 1.5}))
     monkeypatch.setattr(characterise.rxclock, "characterise", stand_in("tree", {"skew_ps": 2.5}))
@@ -675,7 +676,8 @@ def test_block_runs_go_side_by_side_each_in_its_own_folder(monkeypatch, tmp_path
     assert len(seen["folders"]) == 9 and len(set(seen["folders"])) == 9
     assert measured["delay_table"] == "delays" and measured["tree"] == {"skew_ps": 2.5}
     assert measured["aperture"]["overdrives"] == (4.25,)
-    assert cpu["launch"] == 2.0 and cpu["strobe"] == 7.0 and set(cpu) == set(measured)
+    assert cpu["launch"] == 2.0 and cpu["strobe"] == 7.0 and cpu["delay_table"] == 4.0
+    assert set(cpu) == set(measured) - {"strobe_rx", "tree"}
 
 
 def test_block_runs_keep_what_was_measured(monkeypatch, tmp_path):
