@@ -1002,14 +1002,13 @@ def path_estimate_ps(char, code):
     return char["strobe_rx"]["delay_ps"] + rise[code] + char["tree"]["insertion_ps"]
 
 
-def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print, lengths=LENGTHS):
-    """Every block run the model needs, at most `jobs` ngspice runs at once; measured results are reused.
+def block_runs(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print, lengths=LENGTHS):
+    """Every block run the model needs that measured lacks, at most `jobs` ngspice runs at once.
 
-    measured may hold "history", "steps", "delay_table", "vref", "strobe_rx", "tree" and the other
-    task names below from runs the caller has already made. The step responses are taken from the
-    history run's settled steps unless given. The channel runs cover lengths, and the launch run goes
-    through 8 mm, or through the one length given when 8 mm is not among them. Returns the
-    characterisation (without the supply term) and the CPU seconds of each run made here.
+    Each run has its own folder and returns its own result, and the runs share nothing else, so
+    they go side by side. The channel runs cover lengths, and the launch run goes through 8 mm,
+    or through the one length given when 8 mm is not among them. Returns a copy of measured with
+    the new results, and the CPU seconds of each run made here.
     """
     from concurrent.futures import ThreadPoolExecutor
 
@@ -1029,7 +1028,7 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
                                                         neighbour_ohms=NEIGHBOUR_OHMS, edge_ps=NEIGHBOUR_EDGE_PS),
         "launch": lambda: launch(sub("launch"), header, netlists, corner, length=through),
         "aperture": lambda: aperture(sub("aperture"), header, netlists, corner, aperture_overdrives(measured["vref"])),
-        "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner)["table"],
+        "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner),
         "vref": lambda: vref.characterise(sub("vref"), header, netlists, corner),
         "strobe_rx": lambda: strobe.characterise_rx(sub("strobe_rx"), header, netlists, corner),
         "tree": lambda: rxclock.characterise(sub("rxclock"), header, netlists, corner),
@@ -1038,14 +1037,21 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
     }
     cpu = {}
 
+    # A run whose result gives no CPU time is noted with its wall time, which includes its wait for a core,
+    # and is left out of the CPU figures.
     def timed(name):
         started = time.time()
         result = tasks[name]()
         seconds = result.get("cpu_s") if isinstance(result, dict) and "cpu_s" in result else None
         if seconds is None and isinstance(result, dict) and "log" in result:
             seconds = cpu_seconds(result["log"])
-        cpu[name] = seconds if seconds is not None else round(time.time() - started, 1)
-        note(f"{name} run: {cpu[name]:.0f} s" + ("" if seconds is not None else " of wall time"))
+        if seconds is None:
+            note(f"{name} run: {time.time() - started:.0f} s of wall time")
+        else:
+            cpu[name] = seconds
+            note(f"{name} run: {seconds:.0f} s")
+        if name == "delay_table":
+            return result["table"]
         return result
 
     # the aperture is taken from the overdrive that the Vref ripple leaves, so it follows the DAC run
@@ -1058,6 +1064,23 @@ def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=N
             futures["aperture"] = pool.submit(timed, "aperture")
         results = {name: future.result() for name, future in futures.items()}
     measured.update(results)
+    return measured, cpu
+
+
+def run_blocks(folder, header, netlists, corner_name, corner, jobs=3, measured=None, note=print, lengths=LENGTHS):
+    """Every block run the model needs, at most `jobs` ngspice runs at once; measured results are reused.
+
+    measured may hold "history", "steps", "delay_table", "vref", "strobe_rx", "tree" and the other
+    task names of block_runs() from runs the caller has already made, and "cpu_s", the CPU seconds
+    of those runs. The step responses are taken from the history run's settled steps unless given.
+    Returns the characterisation (without the supply term) and the CPU seconds of each run.
+    """
+    measured = dict(measured or {})
+    cpu = dict(measured.pop("cpu_s", {}))
+    measured, made = block_runs(folder, header, netlists, corner_name, corner, jobs=jobs, measured=measured,
+                                note=note, lengths=lengths)
+    cpu.update(made)
+    lengths = tuple(lengths)
     if "steps" not in measured:
         measured["steps"] = history_step_responses(measured["history"], corner_name)
     if "history" not in cpu and "cpu_s" in measured["history"]:
