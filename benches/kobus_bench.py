@@ -385,6 +385,11 @@ def delay_mc():
     say("min_step_ps", figures["delay_min_step_ps"])
     say("max_step_ps", figures["delay_max_step_ps"])
     say("range_ps", figures["delay_range_ps"])
+
+    # rise less fall where one mux carries every leg, and from each such code to the next
+    for name, value in delayline.rise_fall_figures(figures["table"]).items():
+        say(name, value)
+
     rise_steps, fall_steps = delayline.steps(figures["table"])
     codes = [code for code, later in zip(figures["table"]["code"], figures["table"]["code"][1:]) if later == code + 1]
     smallest = codes[int(np.argmin(np.minimum(rise_steps, fall_steps)))]

@@ -126,6 +126,53 @@ def rise_fall_mismatch(table):
     return np.max(np.abs(rise - fall))
 
 
+def mux_path(code):
+    """The mux that carries every leg at a code, "even" at 32m and "odd" at 32m + 16, else None."""
+    if not 0 <= code < CODES or int(code) != code:
+        raise ValueError(f"delay code {code!r} is not 0 to {CODES - 1}")
+    return {0: "even", 16: "odd"}.get(int(code) % 32)
+
+
+def rise_fall(table):
+    """Rising less falling delay at each code of the table, ps."""
+    codes, rise, fall = check_table(table)
+    return dict(zip(codes.tolist(), (rise - fall).tolist()))
+
+
+def rise_fall_by_path(table):
+    """Rise less fall at each code of the table that one mux carries whole, by mux path.
+
+    Both paths must be in the table, since the odd slicer's clock can come through either.
+    """
+    found = {"even": {}, "odd": {}}
+    for code, value in rise_fall(table).items():
+        path = mux_path(code)
+        if path:
+            found[path][code] = value
+    if not (found["even"] and found["odd"]):
+        raise ValueError("delay table lacks the codes of one mux path (32m and 32m + 16)")
+    return found
+
+
+def rise_fall_changes(table, span=16):
+    """Change of rise less fall from each code a of the table to a + span, where both are in it."""
+    values = rise_fall(table)
+    found = {(code, code + span): values[code + span] - values[code] for code in values if code + span in values}
+    if not found:
+        raise ValueError(f"delay table holds no two codes {span} apart")
+    return found
+
+
+def rise_fall_figures(table):
+    """Rise less fall at every code of the table that one mux carries whole, and its change to the next such code."""
+    found = {f"rise_fall_{path}_{code}_ps": value
+             for path, values in rise_fall_by_path(table).items() for code, value in values.items()}
+    for (first, second), value in rise_fall_changes(table).items():
+        if mux_path(first):
+            found[f"rise_fall_change_{first}_{second}_ps"] = value
+    return found
+
+
 def insertion(table):
     """Delay at code 0, the later of the two edges."""
     _, rise, fall = check_table(table)
@@ -219,15 +266,21 @@ def line_driver(netlists, node, vdd, driver=None):
 
 
 def line_load(netlists, node):
-    """rx_clktree when its netlist is given, else its input inverter as drawn there."""
+    """rx_clktree when its netlist is given, else its input inverter as drawn there, behind 20 um of Metal2.
+
+    The 30 fF on the inverter's output stands for the phase splitter. With it the inverter alone gives
+    the delays of the whole tree within 0.2 ps at codes 0, 1, 16, 128 and 255 (tt, extracted line), for
+    about a quarter less CPU.
+    """
+    wire = ["* 20 um of Metal2 at 0.2 fF/um to rx_clktree", f"Cwload {node} 0 4f"]
     if any(Path(path).stem == "rx_clktree" for path in netlists):
-        return [f"Xtree {node} 0 ck_even ck_odd ck2e ck2eb ck4e ck4eb ck2o ck2ob ck4o ck4ob vdd 0 rx_clktree"]
+        return [*wire, f"Xtree {node} 0 ck_even ck_odd ck2e ck2eb ck4e ck4eb ck2o ck2ob ck4o ck4ob vdd 0 rx_clktree"]
     return [
-        "* rx_clktree input inverter, 1.0/1.6 um, with 20 um of Metal2 at 0.2 fF/um",
-        f"XMloadn tree_x0 {node} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        f"XMloadp tree_x0 {node} vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u",
-        f"Cwload {node} 0 4f",
-        "Cwtree tree_x0 0 10f",
+        *wire,
+        "* rx_clktree input inverter x0, 2/4 um, and the phase splitter it drives",
+        f"XMloadn tree_x0 {node} 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        f"XMloadp tree_x0 {node} vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        "Cwtree tree_x0 0 30f",
     ]
 
 

@@ -145,6 +145,15 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     for case, reason in unresolved.items():
         note(f"aperture case {case} did not resolve in the search ({reason}); the whole search is charged")
     say("slicer_sampling_ps", char["aperture"]["sampling_ps"])
+
+    # the same search at the lane's slowest edge; the budget charges the wider aperture
+    lane_slope = char["aperture"]["lane_slope"]
+    say("aperture_stock_edge_ps", char["aperture"]["aperture_ps"])
+    say("aperture_lane_slope_ps", lane_slope["aperture_ps"])
+    say("slicer_sampling_lane_slope_ps", lane_slope["sampling_ps"])
+    say("aperture_lane_slope_unresolved_cases", len(lane_slope.get("unresolved") or {}))
+    note(f"aperture at {lane_slope['edge_slope_mv_per_ps']:g} mV/ps against the stock edge's "
+         f"{char['aperture']['edge_slope_mv_per_ps']:.1f} mV/ps at the eye edge's overdrive")
     for name, seconds in char["cpu_s"].items():
         say(f"model_run_{name}_cpu_s", seconds)
 

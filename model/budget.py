@@ -34,7 +34,12 @@ STROBE_RX_DUTY_SIGMA_PS = 3.0
 EVEN_ODD_SKEW_SIGMA_PS = 3.0
 SAMPLING_SIGMA_PS = 1.0
 
-# one strobe_rx and one rx_clktree a slice
+# The line's rise less fall is taken at every code one mux carries whole (delay_mc), and the stated sigma
+# is the largest of those codes over three seed sets, rounded up to the next half ps. It stands for every
+# code, since the trained code moves with the length, the corner and re-centring.
+LINE_RISE_FALL_SIGMA_PS = 11.5
+
+# one strobe_rx, one strobe_delay and one rx_clktree a slice
 ONE_INSTANCE_SIGMAS = 3.0
 
 
@@ -147,14 +152,21 @@ def terms(char, delay_code=None, vref_code=None):
         raise characterise.CharacterisationError(
             f"aperture taken from {taken[0] if taken else 'an unknown overdrive'} mV, the budget leaves "
             f"{edge:.1f} mV at the eye's edge")
-    unresolved = char["aperture"].get("unresolved") or {}
+    lane_slope = char["aperture"].get("lane_slope") or {}
+    if not np.isfinite(lane_slope.get("aperture_ps", np.nan)):
+        raise characterise.CharacterisationError("no aperture at the lane's slope in the characterisation")
+    slow = lane_slope["aperture_ps"] > char["aperture"]["aperture_ps"]
+    aperture = lane_slope if slow else char["aperture"]
+    edge_text = "the lane's slowest edge" if slow else "the stock edge"
+    unresolved = aperture.get("unresolved") or {}
     line_skew = float(np.max(np.abs(fall - rise))) if delay_code is None else float(abs(fall[delay_code]
                                                                                       - rise[delay_code]))
     code_text = "all codes" if delay_code is None else f"code {delay_code}"
     return [
-        Term("slicer aperture", "timing", char["aperture"]["aperture_ps"],
+        Term("slicer aperture", "timing", aperture["aperture_ps"],
              f"rx_slicer aperture deck: spread of the decision flip time over {taken[0]:g} to {taken[-1]:g} mV, "
-             "both directions, from the overdrive left at the eye's edge"
+             f"both directions, from the overdrive left at the eye's edge, on {edge_text}, the wider of "
+             f"{char['aperture']['aperture_ps']:.1f} and {lane_slope['aperture_ps']:.1f} ps"
              + (f"; the whole search, since {', '.join(unresolved)} did not resolve in it" if unresolved else ""),
              seen_in_training=True),
         Term("strobe path against supply noise", "timing", supply["ps_per_mv"] * SUPPLY_NOISE_MV,
@@ -167,6 +179,9 @@ def terms(char, delay_code=None, vref_code=None):
              f"{ONE_INSTANCE_SIGMAS:g} sigma"),
         Term("delay line rise against fall", "timing", line_skew,
              f"kobus.delayline table at {code_text}; in the odd slicer's phase, not charged again", charged=False),
+        Term("delay line rise against fall mismatch", "timing", ONE_INSTANCE_SIGMAS * LINE_RISE_FALL_SIGMA_PS,
+             f"stated sigma of {LINE_RISE_FALL_SIGMA_PS:g} ps (delay_mc), the largest over the codes of both mux "
+             f"paths, charged at every code, one line a slice, {ONE_INSTANCE_SIGMAS:g} sigma"),
         Term("clock tree even against odd", "timing", abs(char["tree"]["duty_ps"]),
              "kobus.rxclock duty error; in the odd slicer's phase, not charged again", charged=False),
         Term("clock tree even against odd mismatch", "timing", ONE_INSTANCE_SIGMAS * EVEN_ODD_SKEW_SIGMA_PS,

@@ -49,7 +49,10 @@ def characterisation(crosstalk_mv=0.0, tau_scale=1.0, rise_fall_ps=0.0, vdd=VDD)
         "tree": {"insertion_ps": 300.0, "duty_ps": 0.0, "skew_ps": 10.0},
         "delay": {"codes": codes, "rise_ps": rise_ps, "fall_ps": [value + rise_fall_ps for value in rise_ps]},
         "vref": {"levels_v": list(np.linspace(0.29 * vdd, 0.71 * vdd, 64)), "ripple_mv": 4.0},
-        "aperture": {"aperture_ps": 20.0, "sampling_ps": 0.0, "overdrives_mv": [28.5, 100.0, 300.0]},
+        "aperture": {"aperture_ps": 20.0, "sampling_ps": 0.0, "overdrives_mv": [28.5, 100.0, 300.0],
+                     "edge_slope_mv_per_ps": 4.1,
+                     "lane_slope": {"aperture_ps": 16.0, "sampling_ps": 3.0, "overdrives_mv": [28.5, 100.0, 300.0],
+                                    "edge_slope_mv_per_ps": 1.9}},
         "supply": {"code": 50, "ps_per_mv": 1.0, "path_even_ps": 1900.0},
         "cpu_s": {},
     }

@@ -55,6 +55,75 @@ def test_rise_fall_sign_does_not_matter():
     assert delayline.rise_fall_mismatch(table(fall, rise)) == pytest.approx(12.0)
 
 
+def test_mux_path_of_a_code():
+    assert [delayline.mux_path(code) for code in (0, 16, 32, 112, 128, 240)] == ["even", "odd", "even", "odd",
+                                                                                 "even", "odd"]
+    assert [delayline.mux_path(code) for code in (1, 15, 17, 31, 255)] == [None] * 5
+    for bad in (-1, 256, 3.5):
+        with pytest.raises(ValueError):
+            delayline.mux_path(bad)
+
+
+def mismatch_table(rise_fall):
+    """The mismatch codes on a 5 ps ramp, the falling delay earlier by rise_fall(code)."""
+    codes = list(delayline.MISMATCH_CODES)
+    rise = [600.0 + 5.0 * code for code in codes]
+    return {"code": codes, "rise_ps": rise, "fall_ps": [value - rise_fall(code) for value, code in zip(rise, codes)]}
+
+
+def test_rise_fall_by_mux_path_and_its_sign():
+    def planted(code):
+        return 3.0 if delayline.mux_path(code) == "odd" else -1.0 + 0.01 * code
+
+    found = delayline.rise_fall_by_path(mismatch_table(planted))
+    assert sorted(found["even"]) == list(range(0, 256, 32))
+    assert sorted(found["odd"]) == list(range(16, 256, 32))
+    assert found["odd"][112] == pytest.approx(3.0)
+    assert found["even"][128] == pytest.approx(0.28)
+
+    # rise and fall swapped: every value changes sign
+    swapped = mismatch_table(planted)
+    swapped["rise_ps"], swapped["fall_ps"] = swapped["fall_ps"], swapped["rise_ps"]
+    found = delayline.rise_fall_by_path(swapped)
+    assert found["odd"][112] == pytest.approx(-3.0)
+    assert found["even"][128] == pytest.approx(-0.28)
+
+
+def test_rise_fall_change_over_16_codes():
+    planted = {112: 4.0, 128: -6.5}
+    figures = delayline.rise_fall_figures(mismatch_table(lambda code: planted.get(code, 0.0)))
+    assert figures["rise_fall_change_112_128_ps"] == pytest.approx(-10.5)
+    assert figures["rise_fall_change_96_112_ps"] == pytest.approx(4.0)
+    assert figures["rise_fall_change_128_144_ps"] == pytest.approx(6.5)
+    assert figures["rise_fall_odd_112_ps"] == pytest.approx(4.0)
+    assert figures["rise_fall_even_128_ps"] == pytest.approx(-6.5)
+    # 16 codes on one mux and 15 changes between them; the mixed pairs such as 15 to 31 are left out
+    assert len(figures) == 31 and "rise_fall_change_15_31_ps" not in figures
+
+
+@pytest.mark.parametrize("codes", [list(range(16)), [0, 1, 15, 32, 33]])
+def test_rise_fall_needs_both_mux_paths(codes):
+    flat = {"code": codes, "rise_ps": [600.0 + code for code in codes], "fall_ps": [600.0 + code for code in codes]}
+    with pytest.raises(ValueError):
+        delayline.rise_fall_figures(flat)
+
+
+def test_rise_fall_change_needs_codes_16_apart():
+    codes = [0, 1, 15, 30, 48]
+    with pytest.raises(ValueError):
+        delayline.rise_fall_changes({"code": codes, "rise_ps": [1.0] * 5, "fall_ps": [1.0] * 5})
+
+
+def test_rise_fall_refuses_a_missing_delay():
+    table_ = mismatch_table(lambda code: 0.0)
+    table_["fall_ps"][20] = float("nan")
+    with pytest.raises(ValueError):
+        delayline.rise_fall_figures(table_)
+    del table_["fall_ps"]
+    with pytest.raises(ValueError):
+        delayline.rise_fall_figures(table_)
+
+
 def test_insertion_is_the_later_edge_at_code_0():
     assert delayline.insertion(table(ramp(4.0, start=600.0), ramp(4.0))) == pytest.approx(600.0)
     assert delayline.insertion(table(ramp(4.0), ramp(4.0, start=600.0))) == pytest.approx(600.0)

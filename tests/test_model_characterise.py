@@ -121,8 +121,9 @@ def fake_slicer(monkeypatch, flips):
     """Runs replaced by a slicer that takes new data when it crosses before flips[case] (s after the edge)."""
     recorded = {"runs": 0}
 
-    def parts(header, netlists, corner, trials=None):
+    def parts(header, netlists, corner, trials=None, slope_mv_per_ps=None):
         recorded["trials"] = trials
+        recorded["slope"] = slope_mv_per_ps
         return {}
 
     def run(name, folder, parts):
@@ -213,6 +214,41 @@ def test_aperture_data_crosses_ref_at_its_offset(offset):
         assert levels[0] == pytest.approx(VDD / 2 + (-0.3 if rising else 0.3))
         crossing = driver_crossings(times, levels, VDD / 2, rising)
         assert crossing == pytest.approx([characterise.APERTURE_CLOCK[1] + at], abs=0.02e-12)
+
+
+@pytest.mark.parametrize("slope", [1.9, 2.8])
+def test_aperture_data_crosses_ref_at_the_lane_slope(slope):
+    cases = [(overdrive, rising) for overdrive in OVERDRIVES for rising in (True, False)]
+    trials = [(overdrive, rising, 20e-12) for overdrive, rising in cases]
+    stock = characterise.aperture_stimulus(VDD, trials).splitlines()
+    lines = characterise.aperture_stimulus(VDD, trials, slope).splitlines()
+    for line, old, (overdrive, rising, at) in zip(lines[2:], stock[2:], trials):
+        times, levels = pwl_points(line)
+        found = abs(levels[-1] - levels[0]) / (times[-1] - times[-2]) / 1e9
+        assert found == pytest.approx(slope, rel=1e-3)
+        assert driver_crossings(times, levels, VDD / 2, rising) == pytest.approx(
+            [characterise.APERTURE_CLOCK[1] + at], abs=0.02e-12)
+        # the stock edge is faster than either slope of the lane
+        old_times, old_levels = pwl_points(old)
+        assert abs(old_levels[-1] - old_levels[0]) / (old_times[-1] - old_times[-2]) / 1e9 > slope
+
+
+def test_aperture_refuses_a_slope_of_zero_or_less():
+    trials = [(overdrive, rising, 0.0) for overdrive in OVERDRIVES for rising in (True, False)]
+    for slope in (0.0, -1.9):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.aperture_stimulus(VDD, trials, slope)
+
+
+def test_aperture_search_passes_its_slope_to_every_run(tmp_path, monkeypatch):
+    cases = [(overdrive, rising) for overdrive in OVERDRIVES for rising in (True, False)]
+    recorded = fake_slicer(monkeypatch, dict.fromkeys(cases, 50e-12))
+    figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES, characterise.LANE_SLOPE_MV_PER_PS)
+    assert recorded["slope"] == characterise.LANE_SLOPE_MV_PER_PS
+    assert figures["edge_slope_mv_per_ps"] == characterise.LANE_SLOPE_MV_PER_PS
+    figures = characterise.aperture(tmp_path, None, [], {"vdd": VDD}, OVERDRIVES)
+    assert recorded["slope"] is None
+    assert figures["edge_slope_mv_per_ps"] == pytest.approx((300 + 28.5) / 80)
 
 
 def driver_crossings(t, v, level, rising):

@@ -23,8 +23,11 @@ def test_budget_sums_to_its_terms(char):
     assert found["thermal noise"].value == pytest.approx(28.0)
     assert found["strobe_rx duty mismatch"].value == pytest.approx(3 * 3.0)
     assert found["clock tree even against odd mismatch"].value == pytest.approx(3 * 3.0)
+    assert found["delay line rise against fall mismatch"].value == pytest.approx(3 * budget.LINE_RISE_FALL_SIGMA_PS)
     assert found["slicer sampling instant across the slice"].value == pytest.approx(2 * 3.3336 * 1.0, abs=0.01)
-    assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20 + 9 + 9 + 6.667, abs=0.01)
+    line = 3 * budget.LINE_RISE_FALL_SIGMA_PS
+    assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20 + 9 + 9 + line + 6.667,
+                                                                     abs=0.01)
     assert budget.charged(found.values(), "voltage") == pytest.approx(46.72 + 16.0 + 4 + 25 + 28, abs=0.01)
     timing_band, voltage_band = budget.training_bands(char)
     assert timing_band == pytest.approx((20 + 25 + 2) / 2 * 1e-12)
@@ -80,6 +83,53 @@ def test_budget_refuses_an_aperture_from_another_overdrive(taken):
         budget.terms(other)
 
 
+def test_line_rise_fall_mismatch_is_charged_at_every_code(char):
+    for code in (20, 35, 200):
+        found = {term.name: term for term in budget.terms(char, delay_code=code, vref_code=31)}
+        term = found["delay line rise against fall mismatch"]
+        assert term.charged and not term.seen_in_training
+        assert term.value == pytest.approx(3 * budget.LINE_RISE_FALL_SIGMA_PS)
+        assert "largest over the codes of both mux paths" in term.source
+        assert not found["delay line rise against fall"].charged
+
+
+def test_line_rise_fall_mismatch_enters_margins_and_ber(char, monkeypatch):
+    before = margins.margins(char, 8, 4, 31, 35)
+    _, shifts_before = margins.log10_ber(char, 8, 4, 31, 35)
+    monkeypatch.setattr(budget, "LINE_RISE_FALL_SIGMA_PS", budget.LINE_RISE_FALL_SIGMA_PS + 10.0)
+    after = margins.margins(char, 8, 4, 31, 35)
+    _, shifts_after = margins.log10_ber(char, 8, 4, 31, 35)
+    # 30 ps more, half from each side of the eye
+    assert after["setup_ui"] == pytest.approx(before["setup_ui"] - 15 / 500, abs=1e-6)
+    assert after["hold_ui"] == pytest.approx(before["hold_ui"] - 15 / 500, abs=1e-6)
+    assert shifts_after["fixed_t_ps"] == pytest.approx(shifts_before["fixed_t_ps"] + 15.0)
+
+
+@pytest.mark.parametrize("stock, lane", [(20.0, 16.0), (16.0, 20.0)])
+def test_aperture_is_the_wider_of_the_two_edges(stock, lane):
+    other = characterisation()
+    other["aperture"]["aperture_ps"] = stock
+    other["aperture"]["lane_slope"]["aperture_ps"] = lane
+    found = {term.name: term for term in budget.terms(other)}
+    assert found["slicer aperture"].value == pytest.approx(20.0)
+    assert ("lane's slowest edge" in found["slicer aperture"].source) == (lane > stock)
+
+
+@pytest.mark.parametrize("garble", ["missing", "none", "nan"])
+def test_budget_needs_the_aperture_at_the_lane_slope(garble):
+    other = characterisation()
+    if garble == "missing":
+        del other["aperture"]["lane_slope"]
+    elif garble == "none":
+        other["aperture"]["lane_slope"] = None
+    else:
+        other["aperture"]["lane_slope"]["aperture_ps"] = float("nan")
+    with pytest.raises(characterise.CharacterisationError):
+        budget.terms(other)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(other)
+
+
 def test_budget_needs_the_supply_run():
     partial = characterisation()
     partial["supply"] = None
@@ -101,7 +151,7 @@ def test_margins_of_an_rc_eye_at_its_centre(char):
     shift = budget.offset_each_mv(level / char["vdd"]) / 1e3
     lefts, rights = zip(*(rc_edges_of_eye(level + sign * shift, band) for sign in (1, -1)))
     position = 260 + 40 * np.log(2) + 250
-    side = (20 + 25 + 2 + 10 + 20 + 9 + 9 + 6.667) / 2
+    side = (20 + 25 + 2 + 10 + 20 + 9 + 9 + 3 * budget.LINE_RISE_FALL_SIGMA_PS + 6.667) / 2
     assert result["setup_ui"] == pytest.approx((position - max(lefts) - side) / 500, abs=0.004)
     assert result["hold_ui"] == pytest.approx((min(rights) - position - side) / 500, abs=0.004)
 
