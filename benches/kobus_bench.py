@@ -441,6 +441,26 @@ def clock_mc():
          f"demuxes a phase, {corner_name}, {sample_name()}")
 
 
+
+def tx_mc():
+    """One data pin's launch and bit widths at its pad, and at the far pad, under one mismatch sample."""
+    from kobus import txmc
+    from kobus.waves import read_wrdata
+    from model import characterise
+
+    corner_name, corner, folder, header, netlists = sample_setup("tx_mc", txmc.CELLS)
+    run = sub(folder, "tx")
+    log = sim.run_testbench("tx_mc", run, txmc.parts(header, netlists, corner))
+    waves = read_wrdata(run / "tx_mc.data", txmc.VECTORS)
+    for node, prefix in (("v(pad)", ""), ("v(core)", "far_")):
+        figures = txmc.launch_figures(waves["time"], waves["v(ck1)"], waves["v(ck1b)"], waves[node], txmc.PATTERN,
+                                      corner["vdd"])
+        for name, value in figures.items():
+            say(prefix + name, value)
+    note(f"{txmc.PATTERN.size} bits at strength {txmc.STRENGTH} over {txmc.LENGTH} mm, {corner_name}, "
+         f"{sample_name()}, {characterise.cpu_seconds(log):.1f} CPU s in ngspice for "
+         f"{txmc.stop_time(txmc.PATTERN.size) * 1e9:.1f} ns")
+
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
 HAND_RUNS = {
     "tb_delay_codes": "kobus.delayline:codes_parts",
@@ -460,6 +480,7 @@ HAND_RUNS = {
     "tb_clock_tree_overdrive": "kobus.rxclock:overdrive_parts",
     "tb_vref_levels": "kobus.vref:levels_parts",
     "tb_vref_settle": "kobus.vref:settle_parts",
+    "tx_mc": "kobus.txmc:parts",
 }
 
 
@@ -490,13 +511,13 @@ def cpu_minutes():
 def main(argv):
     modes = {"blocks": blocks, "lane": lane_bench, "lane16": lane16_bench, "slicer": slicer_bench, "dac": dac, "delay": delay,
              "delay-sweep": delay_sweep, "code-step": code_step, "delay_mc": delay_mc, "dac_mc": dac_mc,
-             "slicer_mc": slicer_mc, "clock_mc": clock_mc}
+             "slicer_mc": slicer_mc, "clock_mc": clock_mc, "tx_mc": tx_mc}
     if len(argv) == 3 and argv[1] == "tb":
         hand_run(argv[2])
         return 0
     if len(argv) != 2 or argv[1] not in modes:
         print("usage: kobus_bench.py blocks|lane|lane16|slicer|dac|delay|delay-sweep|code-step|delay_mc|dac_mc|slicer_mc|"
-              "clock_mc|tb NAME", file=sys.stderr)
+              "clock_mc|tx_mc|tb NAME", file=sys.stderr)
         return 2
     try:
         modes[argv[1]]()

@@ -37,6 +37,16 @@ SAMPLING_SIGMA_PS = 1.0
 # one strobe_rx and one rx_clktree a slice
 ONE_INSTANCE_SIGMAS = 3.0
 
+# The transmit half of one pin at strength 1 over 8 mm (tx_mc). One delay code serves every pin,
+# so the launch is charged, like the slicers' sampling instants, at half the range of the pins
+# on either side. The stated sigmas are the largest of three fixed-seed sets of 8 samples at tt,
+# rounded up to the next half ps: 13.17 ps for the rising launch (9.16 on the rows' own seeds)
+# and 4.94 ps for the even bits' width (design notes, Mismatch).
+TX_PINS = 18
+TX_STRENGTH = 1
+TX_LAUNCH_SIGMA_PS = 13.5
+TX_WIDTH_SIGMA_PS = 5.0
+
 
 @dataclass
 class Term:
@@ -98,6 +108,11 @@ def offset_each_mv(share=None):
 def sampling_each_ps():
     """Sampling instant of the worst slicer from the middle of the ladder's slicers, either way."""
     return offset_sigmas() * SAMPLING_SIGMA_PS
+
+
+def launch_sigmas():
+    """Worst pin's launch from the middle of the pins on one delay code, in launch sigmas."""
+    return range_quantile(TX_PINS, OFFSET_SHARE) / 2
 
 
 def thermal_mv():
@@ -174,6 +189,13 @@ def terms(char, delay_code=None, vref_code=None):
         Term("slicer sampling instant across the slice", "timing", 2 * sampling_each_ps(),
              f"stated sigma of {SAMPLING_SIGMA_PS:g} ps a slicer (slicer_mc), half the range of {SLICERS_ON_LADDER} "
              f"instants on one trained code ({offset_sigmas():.2f} sigma), as the offset"),
+        Term("pin launch across the slice", "timing", 2 * launch_sigmas() * TX_LAUNCH_SIGMA_PS,
+             f"stated sigma of {TX_LAUNCH_SIGMA_PS:g} ps a pin for rising and for falling bits (tx_mc, tx_ser8 and "
+             f"tx_driver at strength {TX_STRENGTH}, 8 mm), half the range of {TX_PINS} pins on one trained code "
+             f"({launch_sigmas():.2f} sigma)"),
+        Term("pin bit width mismatch", "timing", ONE_INSTANCE_SIGMAS * TX_WIDTH_SIGMA_PS,
+             f"stated sigma of {TX_WIDTH_SIGMA_PS:g} ps of a pin's even bit width (tx_mc, tx_ser8 and tx_driver at "
+             f"strength {TX_STRENGTH}, 8 mm), {ONE_INSTANCE_SIGMAS:g} sigma"),
         Term("skew across the slice", "timing", char["tree"]["skew_ps"],
              "kobus.rxclock nearest to farthest slicer clock (no per-bit deskew)"),
         Term("delay quantisation", "timing", 2 * step, f"one step each side, largest step near {code_text}"),

@@ -7,6 +7,10 @@ from model import agreement, budget, characterise, margins
 from model_synthetic import characterisation, with_early_edges
 
 
+# the transmit half: 13.5 ps at half the range of 18 pins (6.253 sigma) and 3 x 5 ps
+TX_TERMS = 6.2529 * 13.5 + 3 * 5.0
+
+
 @pytest.fixture(scope="module")
 def char():
     return characterise.check(characterisation())
@@ -24,11 +28,36 @@ def test_budget_sums_to_its_terms(char):
     assert found["strobe_rx duty mismatch"].value == pytest.approx(3 * 3.0)
     assert found["clock tree even against odd mismatch"].value == pytest.approx(3 * 3.0)
     assert found["slicer sampling instant across the slice"].value == pytest.approx(2 * 3.3336 * 1.0, abs=0.01)
-    assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20 + 9 + 9 + 6.667, abs=0.01)
+    assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20 + 9 + 9 + 6.667 + TX_TERMS,
+                                                                     abs=0.01)
     assert budget.charged(found.values(), "voltage") == pytest.approx(46.72 + 16.0 + 4 + 25 + 28, abs=0.01)
     timing_band, voltage_band = budget.training_bands(char)
     assert timing_band == pytest.approx((20 + 25 + 2) / 2 * 1e-12)
     assert voltage_band == pytest.approx((4 + 25 + 28) / 2 * 1e-3)
+
+
+def test_transmit_half_is_charged_everywhere(char):
+    found = {term.name: term for term in budget.terms(char, delay_code=35, vref_code=31)}
+    launch, width = found["pin launch across the slice"], found["pin bit width mismatch"]
+    # the 99.865 % point of the range of 18 is 6.253 sigma, below the 6.667 of 36
+    assert budget.launch_sigmas() == pytest.approx(6.2529 / 2, abs=0.001)
+    assert launch.value == pytest.approx(6.2529 * budget.TX_LAUNCH_SIGMA_PS, abs=0.01)
+    assert width.value == pytest.approx(3 * budget.TX_WIDTH_SIGMA_PS)
+    for term in (launch, width):
+        assert term.kind == "timing" and term.charged and not term.seen_in_training
+        assert "tx_mc" in term.source and "strength 1" in term.source
+    assert "18 pins" in launch.source
+
+    # both go into each side of the margins and into the BER's fixed shift
+    without = [term for term in found.values() if term not in (launch, width)]
+    full = margins.margins(char, 8, 4, 31, 35, list(found.values()))
+    bare = margins.margins(char, 8, 4, 31, 35, without)
+    shift = (launch.value + width.value) / 2 / 500
+    assert full["setup_ui"] == pytest.approx(bare["setup_ui"] - shift, abs=1e-6)
+    assert full["hold_ui"] == pytest.approx(bare["hold_ui"] - shift, abs=1e-6)
+    _, shifts = margins.log10_ber(char, 8, 4, 31, 35, list(found.values()))
+    _, bare_shifts = margins.log10_ber(char, 8, 4, 31, 35, without)
+    assert shifts["fixed_t_ps"] - bare_shifts["fixed_t_ps"] == pytest.approx((launch.value + width.value) / 2)
 
 
 def test_range_of_two_samples_in_closed_form():
@@ -101,7 +130,7 @@ def test_margins_of_an_rc_eye_at_its_centre(char):
     shift = budget.offset_each_mv(level / char["vdd"]) / 1e3
     lefts, rights = zip(*(rc_edges_of_eye(level + sign * shift, band) for sign in (1, -1)))
     position = 260 + 40 * np.log(2) + 250
-    side = (20 + 25 + 2 + 10 + 20 + 9 + 9 + 6.667) / 2
+    side = (20 + 25 + 2 + 10 + 20 + 9 + 9 + 6.667 + TX_TERMS) / 2
     assert result["setup_ui"] == pytest.approx((position - max(lefts) - side) / 500, abs=0.004)
     assert result["hold_ui"] == pytest.approx((min(rights) - position - side) / 500, abs=0.004)
 
