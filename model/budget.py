@@ -14,8 +14,9 @@ SLICER_OFFSET_SIGMA_MV = 7.0
 
 # The offset grows towards the top of the Vref range, where only the NMOS pair amplifies ahead of the
 # small latch. Each point is a share of VDD and the stated sigma there, held by its own row of slicer_mc;
-# the ends were raised from 7 mV to the first fixed-seed run's 7.40 and 10.6 mV, rounded up.
-OFFSET_SIGMA_BY_SHARE = ((0.291, 7.5), (0.5, SLICER_OFFSET_SIGMA_MV), (0.709, 11.0))
+# the ends were raised from 7 mV to the first fixed-seed run's 7.40 and 10.6 mV, rounded up, and the low end
+# again to 8 mV when a second seed set of 32 samples gave 7.92 mV (design notes, Mismatch).
+OFFSET_SIGMA_BY_SHARE = ((0.291, 8.0), (0.5, SLICER_OFFSET_SIGMA_MV), (0.709, 11.0))
 THERMAL_SIGMA_MV = 2.0
 THERMAL_SIGMAS = 7.0
 
@@ -28,10 +29,11 @@ APERTURE_ABOVE_MV = (100.0, 300.0)
 APERTURE_EDGE_TOLERANCE_MV = 0.5
 
 # stated mismatch sigmas, each held by an own row to the sigma its mismatch bench measures
-# Each is the sigma of the first fixed-seed run at tt rounded up to the next half ps (design notes,
-# Mismatch). A row that fails raises its sigma to the measured figure.
-STROBE_RX_DUTY_SIGMA_PS = 3.0
-EVEN_ODD_SKEW_SIGMA_PS = 3.0
+# Each is the largest sigma of three fixed-seed sets at tt, rounded up to the next half ps (design notes,
+# Mismatch): 32 samples of clock_mc gave 3.43 ps for strobe_rx's duty and 4.70 ps for the tree's even
+# against odd spacing. A row that fails raises its sigma to the measured figure, never lowers it.
+STROBE_RX_DUTY_SIGMA_PS = 3.5
+EVEN_ODD_SKEW_SIGMA_PS = 5.0
 SAMPLING_SIGMA_PS = 1.0
 
 # The line's rise less fall is taken at every code one mux carries whole (delay_mc), and the stated sigma

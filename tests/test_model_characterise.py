@@ -689,8 +689,9 @@ def fake_block_runs(monkeypatch, fail=None):
 
     monkeypatch.setattr(characterise.driver, "crosstalk_responses", stand_in("crosstalk", {"cpu_s": 1.0}))
     monkeypatch.setattr(characterise, "launch", stand_in("launch", {"cpu_s": 2.0}))
-    monkeypatch.setattr(characterise, "aperture", stand_in("aperture", lambda header, netlists, corner, overdrives:
-                                                           {"overdrives": overdrives, "cpu_s": 3.0}))
+    monkeypatch.setattr(characterise, "aperture", stand_in("aperture", lambda header, netlists, corner, overdrives,
+                                                           slope=None: {"overdrives": overdrives, "slope": slope,
+                                                                        "cpu_s": 3.0}))
     monkeypatch.setattr(characterise, "aperture_overdrives", lambda figures: (figures["vref_ripple_mv"],))
     monkeypatch.setattr(characterise.delayline, "characterise", stand_in("delay", {"table": "delays", "cpu_s": 4.0,
                                                                                    "delay_range_ps": 1300.0}))
@@ -705,13 +706,14 @@ def fake_block_runs(monkeypatch, fail=None):
 def test_block_runs_go_side_by_side_each_in_its_own_folder(monkeypatch, tmp_path):
     seen = fake_block_runs(monkeypatch)
     started = time.time()
-    measured, cpu = characterise.block_runs(tmp_path, "header", ["cells"], "tt", {"vdd": VDD}, jobs=9,
+    measured, cpu = characterise.block_runs(tmp_path, "header", ["cells"], "tt", {"vdd": VDD}, jobs=10,
                                             note=lambda text: None)
     assert time.time() - started < 1.5
     assert seen["most"] >= 7
-    assert len(seen["folders"]) == 9 and len(set(seen["folders"])) == 9
+    assert len(seen["folders"]) == 10 and len(set(seen["folders"])) == 10
     assert measured["delay_table"] == "delays" and measured["tree"] == {"skew_ps": 2.5}
-    assert measured["aperture"]["overdrives"] == (4.25,)
+    assert measured["aperture"]["overdrives"] == (4.25,) and measured["aperture"]["slope"] is None
+    assert measured["aperture_lane"]["slope"] == characterise.LANE_SLOPE_MV_PER_PS
     assert cpu["launch"] == 2.0 and cpu["strobe"] == 7.0 and cpu["delay_table"] == 4.0
     assert set(cpu) == set(measured) - {"strobe_rx", "tree"}
 
@@ -721,7 +723,7 @@ def test_block_runs_keep_what_was_measured(monkeypatch, tmp_path):
     given = {"vref": {"vref_ripple_mv": 9.5}, "delay_table": "given"}
     measured, cpu = characterise.block_runs(tmp_path, "header", ["cells"], "tt", {"vdd": VDD}, jobs=9,
                                             measured=given, note=lambda text: None)
-    assert len(seen["folders"]) == 7 and "vref" not in cpu and "delay_table" not in cpu
+    assert len(seen["folders"]) == 8 and "vref" not in cpu and "delay_table" not in cpu
     assert measured["delay_table"] == "given" and measured["aperture"]["overdrives"] == (9.5,)
     assert given == {"vref": {"vref_ripple_mv": 9.5}, "delay_table": "given"}
 

@@ -22,18 +22,18 @@ def test_budget_sums_to_its_terms(char):
     assert found["strobe path against supply noise"].value == pytest.approx(25.0)
     assert found["delay quantisation"].value == pytest.approx(20.0)
     assert found["Vref quantisation"].value == pytest.approx(16.0, abs=0.01)
-    # code 31 sits at 0.596 V, 49.67 % of VDD, so 0.016 of the way from the 7 mV point to the 7.5 mV one
-    assert found["slicer offset across the ladder"].value == pytest.approx(2 * 3.3336 * 7.008, abs=0.01)
+    # code 31 sits at 0.596 V, 49.67 % of VDD, so 0.016 of the way from the 7 mV point to the 8 mV one
+    assert found["slicer offset across the ladder"].value == pytest.approx(2 * 3.3336 * 7.016, abs=0.01)
     assert found["thermal noise"].value == pytest.approx(28.0)
-    assert found["strobe_rx duty mismatch"].value == pytest.approx(3 * 3.0)
-    assert found["clock tree even against odd mismatch"].value == pytest.approx(3 * 3.0)
+    assert found["strobe_rx duty mismatch"].value == pytest.approx(3 * 3.5)
+    assert found["clock tree even against odd mismatch"].value == pytest.approx(3 * 5.0)
     assert found["delay line rise against fall mismatch"].value == pytest.approx(3 * budget.LINE_RISE_FALL_SIGMA_PS)
     assert found["slicer sampling instant across the slice"].value == pytest.approx(2 * 3.3336 * 1.0, abs=0.01)
     line = 3 * budget.LINE_RISE_FALL_SIGMA_PS
-    assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20 + 9 + 9 + line + 6.667
+    assert budget.charged(found.values(), "timing") == pytest.approx(20 + 25 + 2 + 10 + 20 + 10.5 + 15 + line + 6.667
                                                                      + TX_TERMS,
                                                                      abs=0.01)
-    assert budget.charged(found.values(), "voltage") == pytest.approx(46.72 + 16.0 + 4 + 25 + 28, abs=0.01)
+    assert budget.charged(found.values(), "voltage") == pytest.approx(46.77 + 16.0 + 4 + 25 + 28, abs=0.01)
     timing_band, voltage_band = budget.training_bands(char)
     assert timing_band == pytest.approx((20 + 25 + 2) / 2 * 1e-12)
     assert voltage_band == pytest.approx((4 + 25 + 28) / 2 * 1e-3)
@@ -82,10 +82,10 @@ def test_worst_of_the_ladder_sits_half_the_range_away():
 
 def test_offset_sigma_follows_the_vref_share():
     assert budget.offset_sigma_mv(0.5) == pytest.approx(7.0)
-    assert budget.offset_sigma_mv(0.291) == pytest.approx(7.5)
+    assert budget.offset_sigma_mv(0.291) == pytest.approx(8.0)
     assert budget.offset_sigma_mv(0.709) == pytest.approx(11.0)
     assert budget.offset_sigma_mv(0.6045) == pytest.approx(9.0)
-    assert budget.offset_sigma_mv(0.3955) == pytest.approx(7.25)
+    assert budget.offset_sigma_mv(0.3955) == pytest.approx(7.5)
     assert budget.offset_sigma_mv() == pytest.approx(11.0)
     assert budget.offset_each_mv(0.709) == pytest.approx(3.3336 * 11.0, abs=0.01)
     for share in (0.0, 1.2, -0.5):
@@ -180,7 +180,7 @@ def test_margins_of_an_rc_eye_at_its_centre(char):
     shift = budget.offset_each_mv(level / char["vdd"]) / 1e3
     lefts, rights = zip(*(rc_edges_of_eye(level + sign * shift, band) for sign in (1, -1)))
     position = 260 + 40 * np.log(2) + 250
-    side = (20 + 25 + 2 + 10 + 20 + 9 + 9 + 3 * budget.LINE_RISE_FALL_SIGMA_PS + 6.667 + TX_TERMS) / 2
+    side = (20 + 25 + 2 + 10 + 20 + 10.5 + 15 + 3 * budget.LINE_RISE_FALL_SIGMA_PS + 6.667 + TX_TERMS) / 2
     assert result["setup_ui"] == pytest.approx((position - max(lefts) - side) / 500, abs=0.004)
     assert result["hold_ui"] == pytest.approx((min(rights) - position - side) / 500, abs=0.004)
 
