@@ -26,15 +26,15 @@ channel/channel_%mm.spice: channel/generate.py
 blocks lane lane16 slicer dac: install channel layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the mismatch benches at their rows' sample counts, their ngspice runs taken from the pool of cores; the rows hold tt, and
+# the mismatch benches at their rows' sample counts, their ngspice runs taken from the pool of cores, each run
+# whatever the one before gave; the rows hold tt, and
 # make mismatch CORNER=ss or CORNER=ff runs the same samples at an extreme
 .PHONY: mismatch
 mismatch: install layout
-	signoff sim $(CONFIG) delay_mc --corner $(CORNER) --samples 8 -j 8 --out build/mismatch/$(CORNER)/delay_mc
-	signoff sim $(CONFIG) dac_mc --corner $(CORNER) --samples 8 -j 8 --out build/mismatch/$(CORNER)/dac_mc
-	signoff sim $(CONFIG) slicer_mc --corner $(CORNER) --samples 32 -j 8 --out build/mismatch/$(CORNER)/slicer_mc
-	signoff sim $(CONFIG) clock_mc --corner $(CORNER) --samples 32 -j 8 --out build/mismatch/$(CORNER)/clock_mc
-	signoff sim $(CONFIG) tx_mc --corner $(CORNER) --samples 8 -j 8 --out build/mismatch/$(CORNER)/tx_mc
+	@status=0; for bench in delay_mc:8 dac_mc:8 slicer_mc:32 clock_mc:32 tx_mc:8; do \
+		signoff sim $(CONFIG) $${bench%%:*} --corner $(CORNER) --samples $${bench##*:} -j 8 \
+			--out build/mismatch/$(CORNER)/$${bench%%:*} || status=1; \
+	done; exit $$status
 
 logic: install
 	signoff sim $(CONFIG) logic --corner tt

@@ -245,15 +245,16 @@ def lane16_bench():
 
 
 def train_length(char, tables, folder, length, note):
-    """The RTL sequencer trained on one channel's table, its minimum strength from the model's eye."""
+    """The RTL sequencer trained on one channel's table, its minimum strength the larger of the model's eye's and
+    the controller's setting for the length, which the charged margins chose."""
     from kobus import logic
 
-    minimum = minimum_strength(char, length)
+    minimum = max(minimum_strength(char, length), model_bench.MIN_STRENGTH.get(length, 1))
     result = logic.train(tables[length], sub(folder, f"train{length}"), case=dict(min_strength=minimum),
                          build_dir=sub(folder, "logic"))
     if not result["failure"]:
-        note(f"{length} mm: trained in {result['cycles']} word clocks, minimum strength {minimum} from the model's "
-             f"eye at the bump, passing run {result['run_first']} to {result['run_last']}, "
+        note(f"{length} mm: trained in {result['cycles']} word clocks, minimum strength {minimum} (the model's "
+             f"eye at the bump and the controller's setting), passing run {result['run_first']} to {result['run_last']}, "
              f"Vref {result['vref_first']} to {result['vref_last']}, {result['cpu_s']:.2f} CPU s in Verilator")
     return result
 
@@ -463,23 +464,32 @@ def clock_mc():
 
 
 def tx_mc():
-    """One data pin's launch and bit widths at its pad, and at the far pad, under one mismatch sample."""
+    """One data pin's launch and bit widths at its pad, and at the far pad, under one mismatch sample, at strength
+    1 and at strength 2 (which stands for 2 to 4 in the budget), one ngspice run each, side by side."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from kobus import txmc
     from kobus.waves import read_wrdata
     from model import characterise
 
     corner_name, corner, folder, header, netlists = sample_setup("tx_mc", txmc.CELLS)
-    run = sub(folder, "tx")
-    log = sim.run_testbench("tx_mc", run, txmc.parts(header, netlists, corner))
-    waves = read_wrdata(run / "tx_mc.data", txmc.VECTORS)
-    for node, prefix in (("v(pad)", ""), ("v(core)", "far_")):
-        figures = txmc.launch_figures(waves["time"], waves["v(ck1)"], waves["v(ck1b)"], waves[node], txmc.PATTERN,
-                                      corner["vdd"])
-        for name, value in figures.items():
-            say(prefix + name, value)
-    note(f"{txmc.PATTERN.size} bits at strength {txmc.STRENGTH} over {txmc.LENGTH} mm, {corner_name}, "
-         f"{sample_name()}, {characterise.cpu_seconds(log):.1f} CPU s in ngspice for "
-         f"{txmc.stop_time(txmc.PATTERN.size) * 1e9:.1f} ns")
+
+    def one(strength):
+        run = sub(folder, f"tx_s{strength}")
+        log = sim.run_testbench("tx_mc", run, txmc.parts(header, netlists, corner, strength=strength))
+        return read_wrdata(run / "tx_mc.data", txmc.VECTORS), characterise.cpu_seconds(log)
+
+    with ThreadPoolExecutor(max_workers=len(txmc.STRENGTHS)) as pool:
+        results = dict(zip(txmc.STRENGTHS, pool.map(one, txmc.STRENGTHS)))
+    for strength, (waves, cpu) in results.items():
+        for node, prefix in (("v(pad)", ""), ("v(core)", "far_")):
+            figures = txmc.launch_figures(waves["time"], waves["v(ck1)"], waves["v(ck1b)"], waves[node],
+                                          txmc.PATTERN, corner["vdd"])
+            for name, value in figures.items():
+                say(f"s{strength}_{prefix}{name}", value)
+        note(f"{txmc.PATTERN.size} bits at strength {strength} over {txmc.LENGTH} mm, {corner_name}, "
+             f"{sample_name()}, {cpu:.1f} CPU s in ngspice for {txmc.stop_time(txmc.PATTERN.size) * 1e9:.1f} ns")
+
 
 # plain testbenches in benches/ and the function that writes each one's generated parts at a corner
 HAND_RUNS = {

@@ -703,3 +703,36 @@ A reader of the two items that finish the specification worked cases through the
      - The own rows ``strobe_rx_duty_sigma_inn``, ``strobe_rx_duty_sigma_inp``, ``even_odd_skew_sigma``,
        ``sampling_rise_sigma`` and ``sampling_fall_sigma``; ``strobe_rx_duty`` in ``signoff/pending``
        (10.1 ps against the plan's 10 ps).
+
+Fourth review
+-------------
+
+Two readers with no part in the work read the slice of the first release beside a clean-clone run of its whole
+check on 8 cores, one the logic's flow and its constraints at the analog side, one the mismatch benches, the
+16 mm lane and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - rx_demux4's outputs change on ck4's rising edge and rx_gearbox's rings captured on the rising edge of the
+       same clock after the logic's own tree, so the capture was a race between the tree's latency and the
+       demux's clock-to-output; the lane's replay read the demux at the bare rising edge.
+     - Serious
+     - The rings and the Gray write pointer capture on the falling edge of ``even_clk`` and ``odd_clk``, half a
+       ck4 period from the launch either way, and the FIFO's read point moves with them (latency stays 4 word
+       clocks). ``blocks`` prints the demux's clock-to-output range from its transistor runs with its real
+       load, the SDC times the group ports against the port clock with that range (-max 0.27 ns from ss,
+       -min 0.10 ns from ff), and the flow prints these ports' worst slack on its own line. The replay reads
+       the groups at the falling edge.
+     - ``demux_clock_to_output_min_ps`` and ``_max_ps`` printed by ``blocks`` at every corner; the flow's
+       ``groups_setup_slack_ns`` and ``groups_hold_slack_ns``; the latency rows of the lanes and the
+       logic bench; ``tests/test_lane.py::test_replay_of_groups_that_change_just_after_the_rise`` (a group that
+       changes 30 ps after the rise reads the group of the edge before at the fall and the new one at the
+       rise).

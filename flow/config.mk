@@ -10,6 +10,10 @@ export SDC_FILE = $(KOBUS_ROOT)/flow/kobus_slice.sdc
 # repair and report at both Liberty corners
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
+# The repair times nominal RC while the final timing takes max RC at slow, which took 0.21 to 0.23 ns of setup
+# slack from the routed layout (design notes, Timing the routed layout as sign-off does), so the repair keeps
+# 0.25 ns in hand.
+export SETUP_SLACK_MARGIN = 0.25
 export TNS_END_PERCENT = 100
 
 # floorplan and placement

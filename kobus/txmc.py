@@ -8,10 +8,12 @@ from kobus.txbench import (CLOCKS, FIRST_LAUNCH, OUTPUT_DELAY, UI, _check_vdd, c
                            serial_bit_time)
 from kobus.waves import as_waveform, crossings
 
-# Strength 1 is what training chooses over 4 mm and 8 mm at tt, and its single segment averages the least
-# mismatch. The pattern is a clock that changes phase after its first byte, so that each kind of
-# transition (rising or falling, at an even or odd bit) follows two lone bits two or three times.
+# Strength 1 has a single segment, whose mismatch its slow edge at the pad turns into the most time; strength 2
+# stands for 2 to 4 in the budget (design notes, Mismatch). The pattern is a clock that changes phase after its
+# first byte, so that each kind of transition (rising or falling, at an even or odd bit) follows two lone bits
+# two or three times.
 STRENGTH = 1
+STRENGTHS = (1, 2)
 LENGTH = 8
 PATTERN = np.array([1, 0] * 4 + [0, 1] * 4, dtype=np.uint8)
 CELLS = ("tx_mux2", "tx_driver", "pad_esd_tx", "pad_esd_rx", "rx_slicer")

@@ -11,6 +11,14 @@ from model import agreement, budget, characterise, margins, table
 LENGTHS = (8, 4)
 WORD_CLOCK_NS = 8.0
 
+# The specification's setup and hold limit, against which the charged margins choose the strength.
+MARGIN_LIMIT_UI = 0.15
+
+# Training's minimum-strength register as the controller writes it for each length: the weakest strength whose
+# setup and hold, every budget term charged, meet MARGIN_LIMIT_UI at every corner of the blocks runs (design
+# notes, Every mismatch charged). blocks prints the strength each corner needs as charged_strength_<L>mm.
+MIN_STRENGTH = {8: 2, 4: 1}
+
 
 def prepare(folder, header, netlists, corner_name, corner, note, measured=None, jobs=3, lengths=LENGTHS):
     """Characterisation of the corner over lengths, with the strobe path's supply sensitivity at the code that
@@ -80,7 +88,7 @@ def print_budget(char, say, note, codes):
     """Every term at the 8 mm codes as a figure, and a note after it with its name, whether it is charged and its
     source, which the datasheet reads."""
     strength, vref_code, delay_code = codes
-    for term in budget.terms(char, delay_code, vref_code):
+    for term in budget.terms(char, delay_code, vref_code, strength):
         say(budget_figure(term), term.value)
         note(f"{budget_figure(term)} is {'charged' if term.charged else 'printed, not charged'}: {term.name}; "
              f"{term.source}")
@@ -182,15 +190,21 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
     paths = write_tables(char, folder)
     found = {length: table.read_memh(path) for length, path in paths.items()}
 
-    # training on each channel
+    # training on each channel, from the strength that the charged margins need
     codes, cycles = {}, {}
     for length in LENGTHS:
         found_table, info = found[length]
+        needed, by_strength = margins.charged_minimum_strength(char, found_table, length, MARGIN_LIMIT_UI)
+        say(f"charged_strength_{length}mm", 5 if needed is None else needed)
+        note(f"{length} mm: setup and hold with every term charged at each strength's best codes: " + ", ".join(
+            f"{strength} seg {'no passing code' if pair is None else f'{pair[0]:.3f} / {pair[1]:.3f} UI'}"
+            for strength, pair in by_strength.items())
+            + f"; training starts at strength {MIN_STRENGTH[length]}")
         trained = None
         if train is not None:
             workdir = folder / f"train_{length}mm"
             workdir.mkdir(exist_ok=True)
-            trained = train(paths[length], workdir)
+            trained = train(paths[length], workdir, case=dict(min_strength=MIN_STRENGTH[length]))
             cycles[length] = trained["cycles"]
             note(f"{length} mm: training run {trained['cpu_s']:.2f} CPU s")
             if trained["failure"]:
@@ -214,7 +228,7 @@ def run(folder, header, netlists, corner_name, corner, say, note, train=None, me
 
     # the budget at the 8 mm codes
     print_budget(char, say, note, codes[8])
-    found_terms = budget.terms(char, codes[8][2], codes[8][1])
+    found_terms = budget.terms(char, codes[8][2], codes[8][1], codes[8][0])
     height, left = margins.voltage_left_mv(char, 8, codes[8][0], codes[8][2], found_terms)
     say("budget_voltage_left_8mm_mv", left)
     for length in LENGTHS:

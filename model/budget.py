@@ -40,19 +40,30 @@ SAMPLING_SIGMA_PS = 1.0
 # is the largest of those codes over three seed sets, rounded up to the next half ps. It stands for every
 # code, since the trained code moves with the length, the corner and re-centring.
 LINE_RISE_FALL_SIGMA_PS = 11.5
+LINE_RISE_FALL_CODES = {"even": 160, "odd": 240}
 
 # one strobe_rx, one strobe_delay and one rx_clktree a slice
 ONE_INSTANCE_SIGMAS = 3.0
 
-# The transmit half of one pin at strength 1 over 8 mm (tx_mc). One delay code serves every pin,
-# so the launch is charged, like the slicers' sampling instants, at half the range of the pins
-# on either side. The stated sigmas are the largest of three fixed-seed sets of 8 samples at tt,
-# rounded up to the next half ps: 13.17 ps for the rising launch (9.16 on the rows' own seeds)
-# and 4.94 ps for the even bits' width (design notes, Mismatch).
+# The transmit half of one pin over 8 mm (tx_mc), at strength 1 and at strength 2. One delay code serves
+# every pin, so the launch is charged, like the slicers' sampling instants, at half the range of the pins
+# on either side. Each stated sigma is the largest of three fixed-seed sets of 8 samples at tt, rounded up
+# to the next half ps (design notes, Mismatch). At strength 1 the rising launch gave 9.16, 13.17 and
+# 9.73 ps and the even bits' width 4.94 ps at most. One segment drives the pad alone there, and its slow
+# edge turns its own mismatch into time; at strength 2 the launch sigma is about a third of it, and one
+# set at strengths 3 and 4 gave no more than at 2, so strength 2's figures stand for 2 to 4.
 TX_PINS = 18
-TX_STRENGTH = 1
-TX_LAUNCH_SIGMA_PS = 13.5
-TX_WIDTH_SIGMA_PS = 5.0
+TX_STRENGTHS = (1, 2)
+TX_LAUNCH_SIGMA_PS = {1: 13.5, 2: 5.0}
+TX_WIDTH_SIGMA_PS = {1: 5.0, 2: 2.0}
+
+# Stated sigmas at ss and ff where one run of make mismatch at that corner measured more than the typical
+# corner's stated figure, rounded up to the next half ps (design notes, Mismatch at ss and ff). The rows
+# hold the typical figures at tt; at ss and ff the budget charges the larger of the two.
+CORNER_SIGMAS_PS = {
+    "ss": {"line_rise_fall": 22.0},
+    "ff": {},
+}
 
 
 @dataclass
@@ -117,6 +128,22 @@ def sampling_each_ps():
     return offset_sigmas() * SAMPLING_SIGMA_PS
 
 
+def stated_sigma_ps(key, typical, corner=None):
+    """A stated sigma at a corner: the typical figure, or the corner's where it is larger."""
+    if corner is not None and corner not in ("tt", *CORNER_SIGMAS_PS):
+        raise ValueError(f"no stated sigmas for corner {corner!r}")
+    return max(typical, CORNER_SIGMAS_PS.get(corner, {}).get(key, 0.0))
+
+
+def tx_strength(strength=None):
+    """The strength whose transmit sigmas stand for strength: 1 alone, 2 for 2 to 4, 1 (the largest) for None."""
+    if strength is None:
+        return 1
+    if strength not in (1, 2, 3, 4):
+        raise ValueError(f"strength {strength!r} is not 1 to 4")
+    return 1 if strength == 1 else 2
+
+
 def launch_sigmas():
     """Worst pin's launch from the middle of the pins on one delay code, in launch sigmas."""
     return range_quantile(TX_PINS, OFFSET_SHARE) / 2
@@ -137,8 +164,9 @@ def aperture_overdrives_mv(ripple_mv):
     return (round(edge_overdrive_mv(ripple_mv), 1), *APERTURE_ABOVE_MV)
 
 
-def terms(char, delay_code=None, vref_code=None):
-    """The budget's terms at the given codes (the table's worst step where a code is not given).
+def terms(char, delay_code=None, vref_code=None, strength=None):
+    """The budget's terms at the given codes and strength (the table's worst step where a code is not given,
+    the weakest strength's transmit sigmas where no strength is).
 
     Each value is the whole width or height that the term takes, shared between the two
     sides of the eye. Terms the training run sees are marked, since the error table
@@ -179,6 +207,15 @@ def terms(char, delay_code=None, vref_code=None):
     line_skew = float(np.max(np.abs(fall - rise))) if delay_code is None else float(abs(fall[delay_code]
                                                                                       - rise[delay_code]))
     code_text = "all codes" if delay_code is None else f"code {delay_code}"
+    corner = char.get("corner")
+    duty_sigma = stated_sigma_ps("strobe_rx_duty", STROBE_RX_DUTY_SIGMA_PS, corner)
+    line_sigma = stated_sigma_ps("line_rise_fall", LINE_RISE_FALL_SIGMA_PS, corner)
+    tree_sigma = stated_sigma_ps("even_odd", EVEN_ODD_SKEW_SIGMA_PS, corner)
+    sampling_sigma = stated_sigma_ps("sampling", SAMPLING_SIGMA_PS, corner)
+    tx = tx_strength(strength)
+    launch_sigma = stated_sigma_ps(f"tx_launch_{tx}", TX_LAUNCH_SIGMA_PS[tx], corner)
+    width_sigma = stated_sigma_ps(f"tx_width_{tx}", TX_WIDTH_SIGMA_PS[tx], corner)
+    strength_text = f"strength {strength}" if strength is not None else "the weakest strength"
     return [
         Term("slicer aperture", "timing", aperture["aperture_ps"],
              f"rx_slicer aperture deck: spread of the decision flip time over {taken[0]:g} to {taken[-1]:g} mV, "
@@ -191,28 +228,29 @@ def terms(char, delay_code=None, vref_code=None):
              f"{SUPPLY_NOISE_MV:g} mV peak to peak (stated)", seen_in_training=True),
         Term("strobe_rx duty error", "timing", char["strobe_rx"]["duty_ps"],
              "kobus.strobe characterise_rx, sign unknown", seen_in_training=True),
-        Term("strobe_rx duty mismatch", "timing", ONE_INSTANCE_SIGMAS * STROBE_RX_DUTY_SIGMA_PS,
-             f"stated sigma of {STROBE_RX_DUTY_SIGMA_PS:g} ps (clock_mc), one receiver a slice, "
-             f"{ONE_INSTANCE_SIGMAS:g} sigma"),
+        Term("strobe_rx duty mismatch", "timing", ONE_INSTANCE_SIGMAS * duty_sigma,
+             f"stated sigma of {duty_sigma:g} ps (clock_mc), one receiver a slice, {ONE_INSTANCE_SIGMAS:g} sigma"),
         Term("delay line rise against fall", "timing", line_skew,
              f"kobus.delayline table at {code_text}; in the odd slicer's phase, not charged again", charged=False),
-        Term("delay line rise against fall mismatch", "timing", ONE_INSTANCE_SIGMAS * LINE_RISE_FALL_SIGMA_PS,
-             f"stated sigma of {LINE_RISE_FALL_SIGMA_PS:g} ps (delay_mc), the largest over the codes of both mux "
-             f"paths, charged at every code, one line a slice, {ONE_INSTANCE_SIGMAS:g} sigma"),
+        Term("delay line rise against fall mismatch", "timing", ONE_INSTANCE_SIGMAS * line_sigma,
+             f"stated sigma of {line_sigma:g} ps (delay_mc), taken at codes "
+             f"{LINE_RISE_FALL_CODES['even']} (even mux) and {LINE_RISE_FALL_CODES['odd']} (odd mux), the largest "
+             f"over the codes of both mux paths, charged at {code_text}, one line a slice, "
+             f"{ONE_INSTANCE_SIGMAS:g} sigma"),
         Term("clock tree even against odd", "timing", abs(char["tree"]["duty_ps"]),
              "kobus.rxclock duty error; in the odd slicer's phase, not charged again", charged=False),
-        Term("clock tree even against odd mismatch", "timing", ONE_INSTANCE_SIGMAS * EVEN_ODD_SKEW_SIGMA_PS,
-             f"stated sigma of {EVEN_ODD_SKEW_SIGMA_PS:g} ps (clock_mc), one tree a slice, {ONE_INSTANCE_SIGMAS:g} sigma"),
-        Term("slicer sampling instant across the slice", "timing", 2 * sampling_each_ps(),
-             f"stated sigma of {SAMPLING_SIGMA_PS:g} ps a slicer (slicer_mc), half the range of {SLICERS_ON_LADDER} "
+        Term("clock tree even against odd mismatch", "timing", ONE_INSTANCE_SIGMAS * tree_sigma,
+             f"stated sigma of {tree_sigma:g} ps (clock_mc), one tree a slice, {ONE_INSTANCE_SIGMAS:g} sigma"),
+        Term("slicer sampling instant across the slice", "timing", 2 * offset_sigmas() * sampling_sigma,
+             f"stated sigma of {sampling_sigma:g} ps a slicer (slicer_mc), half the range of {SLICERS_ON_LADDER} "
              f"instants on one trained code ({offset_sigmas():.2f} sigma), as the offset"),
-        Term("pin launch across the slice", "timing", 2 * launch_sigmas() * TX_LAUNCH_SIGMA_PS,
-             f"stated sigma of {TX_LAUNCH_SIGMA_PS:g} ps a pin for rising and for falling bits (tx_mc, tx_ser8 and "
-             f"tx_driver at strength {TX_STRENGTH}, 8 mm), half the range of {TX_PINS} pins on one trained code "
+        Term("pin launch across the slice", "timing", 2 * launch_sigmas() * launch_sigma,
+             f"stated sigma of {launch_sigma:g} ps a pin for rising and for falling bits at {strength_text} (tx_mc, "
+             f"tx_ser8 and tx_driver at strength {tx}, 8 mm), half the range of {TX_PINS} pins on one trained code "
              f"({launch_sigmas():.2f} sigma)"),
-        Term("pin bit width mismatch", "timing", ONE_INSTANCE_SIGMAS * TX_WIDTH_SIGMA_PS,
-             f"stated sigma of {TX_WIDTH_SIGMA_PS:g} ps of a pin's even bit width (tx_mc, tx_ser8 and tx_driver at "
-             f"strength {TX_STRENGTH}, 8 mm), {ONE_INSTANCE_SIGMAS:g} sigma"),
+        Term("pin bit width mismatch", "timing", ONE_INSTANCE_SIGMAS * width_sigma,
+             f"stated sigma of {width_sigma:g} ps of a pin's even bit width at {strength_text} (tx_mc, tx_ser8 and "
+             f"tx_driver at strength {tx}, 8 mm), {ONE_INSTANCE_SIGMAS:g} sigma"),
         Term("skew across the slice", "timing", char["tree"]["skew_ps"],
              "kobus.rxclock nearest to farthest slicer clock (no per-bit deskew)"),
         Term("delay quantisation", "timing", 2 * step, f"one step each side, largest step near {code_text}"),

@@ -46,7 +46,7 @@ def margins(char, length, strength, vref_code, delay_code, found=None):
     (ripple, supply and thermal). Half of every charged timing term is taken from each
     side. Returns dict(setup_ui, hold_ui, and the parts).
     """
-    found = found if found is not None else budget.terms(char, delay_code, vref_code)
+    found = found if found is not None else budget.terms(char, delay_code, vref_code, strength)
     positions = slicer_positions(char, length, strength, delay_code)
     centre = timing.data_flight_ps(char, length, strength) + UI_PS / 2
     phases = (centre - UI_PS + np.arange(0, 2 * UI_PS, PHASE_STEP * 1e12)) * 1e-12
@@ -102,6 +102,27 @@ def best_codes(found_table, strength):
     return vref_code, start + length // 2
 
 
+def charged_minimum_strength(char, found_table, length, limit_ui):
+    """Weakest strength whose setup and hold, every term charged, both meet limit_ui at the error table's best
+    codes for that strength (the middle of its widest passing run, as training centres it).
+
+    Returns the strength, or None when none meets it, and each strength's (setup_ui, hold_ui), None where
+    nothing passes in the table at that strength.
+    """
+    found = {}
+    chosen = None
+    for strength in range(1, np.asarray(found_table).shape[0] + 1):
+        best = best_codes(found_table, strength)
+        if best is None:
+            found[strength] = None
+            continue
+        result = margins(char, length, strength, *best)
+        found[strength] = (result["setup_ui"], result["hold_ui"])
+        if chosen is None and min(found[strength]) >= limit_ui:
+            chosen = strength
+    return chosen, found
+
+
 def fewest_errors(found_table, strength):
     """Vref and delay code with the fewest errors, the middle one of a tie; for a table where nothing passes."""
     counts = np.asarray(found_table)[strength - 1]
@@ -150,7 +171,7 @@ def log10_ber(char, length, strength, vref_code, delay_code, found=None):
     as fixed shifts in their worst direction. The jitter is followed across the whole UI
     about the eye's centre and its mass beyond counts as errors.
     """
-    found = found if found is not None else budget.terms(char, delay_code, vref_code)
+    found = found if found is not None else budget.terms(char, delay_code, vref_code, strength)
     supply = char["supply"]
     sigma_v = 1e-3 * np.hypot(budget.THERMAL_SIGMA_MV, budget.SUPPLY_NOISE_MV / 7)
     sigma_t = 1e-12 * supply["ps_per_mv"] * budget.SUPPLY_NOISE_MV / 7
@@ -188,4 +209,4 @@ def voltage_left_mv(char, length, strength, delay_code, found):
 def budget_rows(char, length, strength, vref_code, delay_code):
     """(name, kind, value, unit, charged, source) for every term at the given codes."""
     return [(term.name, term.kind, term.value, term.unit, term.charged, term.source)
-            for term in budget.terms(char, delay_code, vref_code)]
+            for term in budget.terms(char, delay_code, vref_code, strength)]

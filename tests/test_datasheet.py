@@ -74,7 +74,7 @@ def budget_lines(index, extra=()):
         *extra,
     ]
     lines = []
-    with mock.patch.object(model_bench.budget, "terms", lambda char, delay_code, vref_code: terms):
+    with mock.patch.object(model_bench.budget, "terms", lambda char, delay_code, vref_code, strength: terms):
         model_bench.print_budget(None, lambda name, value: lines.append(f"{name} = {value:.6g}"),
                                  lambda text: lines.append(f"# {text}"), (3, 40, 110))
     return lines + ["budget_voltage_left_8mm_mv = 120.5"]

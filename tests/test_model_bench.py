@@ -18,13 +18,15 @@ def run_bench(tmp_path, monkeypatch, train):
 
 def stand_in(failure=0, cycles=5000):
     """Training stand-in: the middle of the first passing run at strength 4, Vref 31, that does not touch code 0."""
-    def train(path, workdir):
+    def train(path, workdir, case=None):
+        train.cases.append(case)
         row = table.read_memh(path)[0][3, 31]
         first = next(code for code in range(256) if row[code])
         first = next(code for code in range(first, 256) if not row[code])
         last = next(code for code in range(first, 256) if row[code]) - 1
         return dict(strength=4, vref_code=31, delay_code=(first + last) // 2, failure=failure,
                     failure_name="none" if not failure else "margin", cycles=cycles, cpu_s=0.1)
+    train.cases = []
     return train
 
 
@@ -48,7 +50,16 @@ def test_bench_prints_margins_when_training_fails(tmp_path, monkeypatch):
 
 
 def test_training_error_fails_the_bench(tmp_path, monkeypatch):
-    def broken(path, workdir):
+    def broken(path, workdir, case=None):
         raise RuntimeError("iverilog not found")
     with pytest.raises(RuntimeError):
         run_bench(tmp_path, monkeypatch, broken)
+
+
+def test_training_starts_at_each_length_s_minimum_strength(tmp_path, monkeypatch):
+    train = stand_in()
+    figures, notes = run_bench(tmp_path, monkeypatch, train)
+    assert train.cases == [dict(min_strength=bench.MIN_STRENGTH[8]), dict(min_strength=bench.MIN_STRENGTH[4])]
+    for length in (8, 4):
+        assert figures[f"charged_strength_{length}mm"] in (1, 2, 3, 4, 5)
+        assert any(text.startswith(f"{length} mm: setup and hold with every term charged") for text in notes)

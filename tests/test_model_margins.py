@@ -7,8 +7,10 @@ from model import agreement, budget, characterise, margins
 from model_synthetic import characterisation, with_early_edges
 
 
-# the transmit half: 13.5 ps at half the range of 18 pins (6.253 sigma) and 3 x 5 ps
+# the transmit half at strength 1: 13.5 ps at half the range of 18 pins (6.253 sigma) and 3 x 5 ps; at
+# strengths 2 to 4, 5 ps and 3 x 2 ps
 TX_TERMS = 6.2529 * 13.5 + 3 * 5.0
+TX_TERMS_S2 = 6.2529 * 5.0 + 3 * 2.0
 
 
 @pytest.fixture(scope="module")
@@ -44,8 +46,8 @@ def test_transmit_half_is_charged_everywhere(char):
     launch, width = found["pin launch across the slice"], found["pin bit width mismatch"]
     # the 99.865 % point of the range of 18 is 6.253 sigma, below the 6.667 of 36
     assert budget.launch_sigmas() == pytest.approx(6.2529 / 2, abs=0.001)
-    assert launch.value == pytest.approx(6.2529 * budget.TX_LAUNCH_SIGMA_PS, abs=0.01)
-    assert width.value == pytest.approx(3 * budget.TX_WIDTH_SIGMA_PS)
+    assert launch.value == pytest.approx(6.2529 * budget.TX_LAUNCH_SIGMA_PS[1], abs=0.01)
+    assert width.value == pytest.approx(3 * budget.TX_WIDTH_SIGMA_PS[1])
     for term in (launch, width):
         assert term.kind == "timing" and term.charged and not term.seen_in_training
         assert "tx_mc" in term.source and "strength 1" in term.source
@@ -119,6 +121,7 @@ def test_line_rise_fall_mismatch_is_charged_at_every_code(char):
         assert term.charged and not term.seen_in_training
         assert term.value == pytest.approx(3 * budget.LINE_RISE_FALL_SIGMA_PS)
         assert "largest over the codes of both mux paths" in term.source
+        assert "codes 160 (even mux) and 240 (odd mux)" in term.source and f"charged at code {code}" in term.source
         assert not found["delay line rise against fall"].charged
 
 
@@ -166,6 +169,44 @@ def test_budget_needs_the_supply_run():
         budget.terms(partial)
 
 
+@pytest.mark.parametrize("strength, launch, width", [(1, 13.5, 5.0), (2, 5.0, 2.0), (3, 5.0, 2.0), (4, 5.0, 2.0),
+                                                     (None, 13.5, 5.0)])
+def test_transmit_sigmas_follow_the_strength(char, strength, launch, width):
+    found = {term.name: term for term in budget.terms(char, 35, 31, strength)}
+    assert found["pin launch across the slice"].value == pytest.approx(6.2529 * launch, abs=0.01)
+    assert found["pin bit width mismatch"].value == pytest.approx(3 * width)
+    assert f"tx_driver at strength {1 if strength in (1, None) else 2}" in found["pin launch across the slice"].source
+
+
+def test_margins_charge_the_transmit_half_of_their_strength(char):
+    weak = margins.margins(char, 8, 1, 31, 35)
+    found = budget.terms(char, 35, 31, 4)
+    strong = margins.margins(char, 8, 1, 31, 35, found)
+    # the same eye, less transmit time charged at strength 4's sigmas
+    assert strong["setup_ui"] - weak["setup_ui"] == pytest.approx((TX_TERMS - TX_TERMS_S2) / 2 / 500, abs=1e-6)
+
+
+def test_a_strength_beyond_the_driver_fails(char):
+    for strength in (0, 5):
+        with pytest.raises(ValueError):
+            budget.terms(char, 35, 31, strength)
+
+
+@pytest.mark.parametrize("corner, line", [("tt", 11.5), ("ss", 22.0), ("ff", 11.5), (None, 11.5)])
+def test_stated_sigmas_by_corner(char, corner, line):
+    other = dict(char, corner=corner)
+    found = {term.name: term for term in budget.terms(other, 35, 31, 2)}
+    assert found["delay line rise against fall mismatch"].value == pytest.approx(3 * line)
+    assert f"stated sigma of {line:g} ps" in found["delay line rise against fall mismatch"].source
+    # a corner's own figure is never below the typical one
+    assert budget.stated_sigma_ps("line_rise_fall", 30.0, corner) == 30.0
+
+
+def test_stated_sigmas_refuse_an_unknown_corner(char):
+    with pytest.raises(ValueError):
+        budget.terms(dict(char, corner="nokit"), 35, 31, 2)
+
+
 def rc_edges_of_eye(threshold, band, tau=40.0, start=260.0, ui=500.0, vdd=1.2):
     """Ends of the open span of an RC eye (ps from the driver edge), lone ones and zeros worst."""
     left = max(-tau * np.log(1 - (threshold + band) / vdd), -tau * np.log((threshold - band) / vdd))
@@ -180,7 +221,7 @@ def test_margins_of_an_rc_eye_at_its_centre(char):
     shift = budget.offset_each_mv(level / char["vdd"]) / 1e3
     lefts, rights = zip(*(rc_edges_of_eye(level + sign * shift, band) for sign in (1, -1)))
     position = 260 + 40 * np.log(2) + 250
-    side = (20 + 25 + 2 + 10 + 20 + 10.5 + 15 + 3 * budget.LINE_RISE_FALL_SIGMA_PS + 6.667 + TX_TERMS) / 2
+    side = (20 + 25 + 2 + 10 + 20 + 10.5 + 15 + 3 * budget.LINE_RISE_FALL_SIGMA_PS + 6.667 + TX_TERMS_S2) / 2
     assert result["setup_ui"] == pytest.approx((position - max(lefts) - side) / 500, abs=0.004)
     assert result["hold_ui"] == pytest.approx((min(rights) - position - side) / 500, abs=0.004)
 
@@ -380,3 +421,54 @@ def test_clock_offsets_of_the_model_against_the_lane():
     assert found["odd"] == pytest.approx(12.0, abs=1.0)
     with pytest.raises(ValueError):
         agreement.clock_offsets(char, t, np.zeros_like(t), clock(odd[35], 0.0), 1.2, 8, 4, 35, 5e-9)
+
+
+# the weakest strength whose charged margins meet the limit
+
+def planted_table(passing):
+    """An error table of 4 strengths, 64 Vref codes and 256 delay codes, error-free from code 100 to 140 at the
+    strengths in passing."""
+    found = np.full((4, 64, 256), 10, dtype=int)
+    for strength in passing:
+        found[strength - 1, :, 100:141] = 0
+    return found
+
+
+def planted_margins(monkeypatch, by_strength):
+    seen = []
+
+    def fake(char, length, strength, vref_code, delay_code, found=None):
+        seen.append((strength, vref_code, delay_code))
+        setup, hold = by_strength[strength]
+        return {"setup_ui": setup, "hold_ui": hold}
+
+    monkeypatch.setattr(margins, "margins", fake)
+    return seen
+
+
+@pytest.mark.parametrize("second", [(0.16, 0.14), (0.14, 0.16)])
+def test_charged_minimum_strength_needs_setup_and_hold(monkeypatch, second):
+    seen = planted_margins(monkeypatch, {1: (0.08, 0.09), 2: second, 3: (0.20, 0.21), 4: (0.25, 0.24)})
+    chosen, found = margins.charged_minimum_strength(None, planted_table((1, 2, 3, 4)), 8, 0.15)
+    assert chosen == 3
+    assert found[2] == second and found[4] == (0.25, 0.24)
+    # each strength read at the middle of its passing run
+    assert {delay for _, _, delay in seen} == {120}
+
+
+def test_charged_minimum_strength_takes_the_limit_itself(monkeypatch):
+    planted_margins(monkeypatch, {1: (0.08, 0.09), 2: (0.15, 0.15), 3: (0.20, 0.21), 4: (0.25, 0.24)})
+    assert margins.charged_minimum_strength(None, planted_table((1, 2, 3, 4)), 8, 0.15)[0] == 2
+    assert margins.charged_minimum_strength(None, planted_table((1, 2, 3, 4)), 8, 0.151)[0] == 3
+
+
+def test_charged_minimum_strength_skips_a_strength_that_never_passes(monkeypatch):
+    planted_margins(monkeypatch, {1: (0.30, 0.30), 2: (0.30, 0.30), 3: (0.20, 0.21), 4: (0.25, 0.24)})
+    chosen, found = margins.charged_minimum_strength(None, planted_table((3, 4)), 8, 0.15)
+    assert chosen == 3 and found[1] is None and found[2] is None
+
+
+def test_charged_minimum_strength_none_when_no_strength_meets(monkeypatch):
+    planted_margins(monkeypatch, {strength: (0.10, 0.12) for strength in range(1, 5)})
+    chosen, found = margins.charged_minimum_strength(None, planted_table((1, 2, 3, 4)), 8, 0.15)
+    assert chosen is None and len(found) == 4
