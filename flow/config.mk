@@ -14,6 +14,9 @@ export HOLD_SLACK_MARGIN = 0.05
 # slack from the routed layout (design notes, Timing the routed layout as sign-off does), so the repair keeps
 # 0.25 ns in hand.
 export SETUP_SLACK_MARGIN = 0.25
+# Liberty allows a slew of 2.5 ns. One long net at that margin still took 1.2 ns in one gate at slow on max RC
+# after routing, so the repair of slew and capacitance keeps slews within 40 % of Liberty's limit (1.0 ns).
+export SLEW_MARGIN = 60
 export TNS_END_PERCENT = 100
 
 # floorplan and placement
