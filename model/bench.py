@@ -15,9 +15,10 @@ WORD_CLOCK_NS = 8.0
 MARGIN_LIMIT_UI = 0.15
 
 # Training's minimum-strength register as the controller writes it for each length: the weakest strength whose
-# setup and hold, every budget term charged, meet MARGIN_LIMIT_UI at every corner of the blocks runs (design
-# notes, Every mismatch charged). blocks prints the strength each corner needs as charged_strength_<L>mm.
-MIN_STRENGTH = {8: 2, 4: 1}
+# setup and hold, every budget term charged, meet MARGIN_LIMIT_UI at every corner, read from the blocks runs at
+# tt, ss and ff of commit 3d2a6c5 with the budget's present sigmas (design notes, Every mismatch charged). ss
+# needs 3 segments over 8 mm and 2 over 4 mm; blocks prints what each corner needs as charged_strength_<L>mm.
+MIN_STRENGTH = {8: 3, 4: 2}
 
 
 def prepare(folder, header, netlists, corner_name, corner, note, measured=None, jobs=3, lengths=LENGTHS):

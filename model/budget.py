@@ -61,9 +61,11 @@ TX_WIDTH_SIGMA_PS = {1: 5.0, 2: 2.0}
 # corner's stated figure, rounded up to the next half ps (design notes, Mismatch at ss and ff). The rows
 # hold the typical figures at tt; at ss and ff the budget charges the larger of the two.
 CORNER_SIGMAS_PS = {
-    "ss": {"line_rise_fall": 22.0},
+    "ss": {"line_rise_fall": 22.0, "even_odd": 5.5, "tx_launch_1": 16.0, "tx_width_1": 12.0},
     "ff": {},
 }
+# the slicer's offset sigma by share of VDD at a corner, where that corner's run measured more
+CORNER_OFFSET_SIGMA_MV = {"ff": {0.709: 11.5}}
 
 
 @dataclass
@@ -107,10 +109,13 @@ def offset_sigmas():
     return range_quantile(SLICERS_ON_LADDER, OFFSET_SHARE) / 2
 
 
-def offset_sigma_mv(share=None):
-    """Stated offset sigma of one slicer with ref at share of VDD, between the stated points; the largest
-    where no share is given."""
-    shares, sigmas = zip(*OFFSET_SIGMA_BY_SHARE)
+def offset_sigma_mv(share=None, corner=None):
+    """Stated offset sigma of one slicer with ref at share of VDD, between the stated points, each the larger of
+    the typical figure and the corner's; the largest where no share is given."""
+    if corner is not None and corner not in ("tt", *CORNER_SIGMAS_PS):
+        raise ValueError(f"no stated sigmas for corner {corner!r}")
+    extra = CORNER_OFFSET_SIGMA_MV.get(corner, {})
+    shares, sigmas = zip(*((point, max(sigma, extra.get(point, 0.0))) for point, sigma in OFFSET_SIGMA_BY_SHARE))
     if share is None:
         return max(sigmas)
     if not 0 < share < 1:
@@ -118,9 +123,9 @@ def offset_sigma_mv(share=None):
     return float(np.interp(share, shares, sigmas))
 
 
-def offset_each_mv(share=None):
+def offset_each_mv(share=None, corner=None):
     """Offset of the worst slicer from the trained Vref, either way."""
-    return offset_sigmas() * offset_sigma_mv(share)
+    return offset_sigmas() * offset_sigma_mv(share, corner)
 
 
 def sampling_each_ps():
@@ -254,8 +259,8 @@ def terms(char, delay_code=None, vref_code=None, strength=None):
         Term("skew across the slice", "timing", char["tree"]["skew_ps"],
              "kobus.rxclock nearest to farthest slicer clock (no per-bit deskew)"),
         Term("delay quantisation", "timing", 2 * step, f"one step each side, largest step near {code_text}"),
-        Term("slicer offset across the ladder", "voltage", 2 * offset_each_mv(share),
-             f"stated sigma of {offset_sigma_mv(share):.2f} mV a slicer with ref at "
+        Term("slicer offset across the ladder", "voltage", 2 * offset_each_mv(share, corner),
+             f"stated sigma of {offset_sigma_mv(share, corner):.2f} mV a slicer with ref at "
              f"{'the worst Vref' if share is None else f'{100 * share:.1f} % of VDD'}, half the range of {SLICERS_ON_LADDER} offsets "
              f"({offset_sigmas():.2f} sigma, {100 * OFFSET_SHARE:g} %); the eye is judged at Vref moved by half of it"),
         Term("Vref quantisation", "voltage", 2 * vref_step, "one Vref step each side, kobus.vref table"),

@@ -54,7 +54,7 @@ def margins(char, length, strength, vref_code, delay_code, found=None):
     band = sum(term.value for term in found if term.kind == "voltage" and term.seen_in_training) / 2e3
     side_terms = budget.charged(found, "timing") / 2
     threshold = characterise.vref_levels(char)[vref_code]
-    shift = budget.offset_each_mv(threshold / char["vdd"]) / 1e3
+    shift = budget.offset_each_mv(threshold / char["vdd"], char.get("corner")) / 1e3
     result = {"setup_ui": np.inf, "hold_ui": np.inf, "side_terms_ps": side_terms, "band_mv": band * 1e3,
               "offset_mv": shift * 1e3, "threshold_v": float(threshold)}
     for name, position in positions.items():
@@ -178,7 +178,8 @@ def log10_ber(char, length, strength, vref_code, delay_code, found=None):
     fixed_t = 1e-12 * sum(term.value for term in found if term.kind == "timing" and term.charged
                           and not term.name.startswith("strobe path")) / 2
     threshold = characterise.vref_levels(char)[vref_code]
-    fixed_v = 1e-3 * (budget.offset_each_mv(threshold / char["vdd"]) + char["vref"]["ripple_mv"] / 2)
+    fixed_v = 1e-3 * (budget.offset_each_mv(threshold / char["vdd"], char.get("corner"))
+                      + char["vref"]["ripple_mv"] / 2)
 
     bits, positions, samples, guard = table.bit_samples(char, length, strength, "prbs")
     step = float(positions[1] - positions[0])

@@ -472,3 +472,18 @@ def test_charged_minimum_strength_none_when_no_strength_meets(monkeypatch):
     planted_margins(monkeypatch, {strength: (0.10, 0.12) for strength in range(1, 5)})
     chosen, found = margins.charged_minimum_strength(None, planted_table((1, 2, 3, 4)), 8, 0.15)
     assert chosen is None and len(found) == 4
+
+
+def test_offset_sigma_takes_the_corner_where_it_measured_more():
+    assert budget.offset_sigma_mv(0.709, "ff") == pytest.approx(11.5)
+    assert budget.offset_sigma_mv(0.709, "tt") == pytest.approx(11.0)
+    assert budget.offset_sigma_mv(0.5, "ff") == pytest.approx(7.0)
+    assert budget.offset_sigma_mv(None, "ff") == pytest.approx(11.5)
+    with pytest.raises(ValueError):
+        budget.offset_sigma_mv(0.5, "nokit")
+
+
+@pytest.mark.parametrize("corner, launch", [("tt", 13.5), ("ss", 16.0), ("ff", 13.5)])
+def test_transmit_sigma_of_strength_1_by_corner(char, corner, launch):
+    found = {term.name: term for term in budget.terms(dict(char, corner=corner), 35, 31, 1)}
+    assert found["pin launch across the slice"].value == pytest.approx(6.2529 * launch, abs=0.01)
