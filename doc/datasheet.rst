@@ -267,9 +267,13 @@ A controller brings the slice up in four steps:
 
 1. Run the word and byte clocks and the transmit clocks, and so the strobe, and hold ``rst`` for a few word
    clocks.
-2. Write MIN_STRENGTH for the channel's length. The safe value is the weakest strength whose eye meets the eye
-   rows at the slow corner, which is the strength trained at ss in the tables below. Over 16 mm at ss one
-   segment does not carry the strobe to ``strobe_rx``'s output at all, so MIN_STRENGTH must be at least 2 there.
+2. Write MIN_STRENGTH for the channel's length: 3 over 8 mm and 2 over 4 mm. These are the weakest strengths
+   whose setup and hold, with every budget term charged (mismatch of the pins' launch, the delay line, the clock
+   tree and the slicers included), meet 0.15 UI at every corner; ss sets both (model on the ``blocks`` runs,
+   design notes, "Every mismatch charged"), and ``blocks`` prints the strength its own corner needs. Over
+   16 mm, the weakest strength whose eye meets the eye rows at the slow corner; one segment does not carry the
+   strobe to ``strobe_rx``'s output at ss, so MIN_STRENGTH must be at least 2 there. Per-bit deskew, the next
+   block, will lower the 8 mm and 4 mm values.
 3. Write CONTROL. For example 0xB starts training with re-centring and bus inversion on and PRBS traffic off.
 4. Wait for ``trained``, or for ``failed`` and the failure code in STATUS.
 

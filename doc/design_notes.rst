@@ -732,6 +732,13 @@ Ring capture racing the demux
    ``opt`` after ``dfflibmap`` maps the rings to the rising-edge flip-flop behind one inverter on each demux
    clock.
 
+Lane with the groups on the falling edge
+   ``signoff sim ... lane --corner tt`` of commit 38783e3 (schematic, strobe_delay extracted, 352 bits sent and
+   256 compared a length) trained strength 3, Vref 31 and delay 126 over 8 mm and strength 2, Vref 31 and
+   delay 128 over 4 mm, with no error at either length, latency 4 word clocks, and the write-to-read slack
+   through the FIFO at 11.1 ns over 8 mm, against about 5 ns when the rings wrote on the rising edge. The
+   bench took 50.7 CPU minutes and 26.0 minutes of wall time beside other runs.
+
 Clock-to-output of the demux
    The SDC times the group ports against the clock at the port with the demux's clock-to-output from the
    clock tree run of the blocks bench: one pin's even and odd demux on the loaded tree, each output driving a
@@ -888,6 +895,22 @@ Timing the routed layout as sign-off does
    two unconstrained endpoints (``rx_valid`` and ``byte_rst``'s register, which ``rst`` feeds). The timing step now takes about
    2 CPU minutes (1.5 to 3 minutes of wall time on 2 threads), most of it in writing and reading the two SPEF
    copies.
+
+Setup slack at slow on max RC
+   The first flow run with the demux groups on their falling edge (``signoff sim ... flow`` of commit 3d2a6c5,
+   67.8 CPU minutes, 26.3 minutes of wall time) missed setup at slow by 0.13 ns, in ``word_clk``: a path from
+   ``tx_data`` through byte lane 1's bus inversion to ``pin[12].transmit.held[6]``, where one xnor2_1 drove
+   0.11 pF of wire with a slew of 1.43 ns and took 1.18 ns. The repair times nominal RC and the final timing
+   max RC, about 0.2 ns apart at slow, and Liberty's 2.5 ns slew limit left the net alone. Attempt 1: the
+   repair keeps 0.25 ns of setup in hand (``SETUP_SLACK_MARGIN``); the same net still took 1.23 ns and the
+   slack was -0.05 ns (82.7 CPU minutes, 34.4 minutes of wall time). Attempt 2: the slew repair also aims at
+   40 % of Liberty's limit (``SLEW_MARGIN = 60``). The slack at slow came to 0.00 ns (66.0 CPU minutes, 25.6
+   minutes of wall time): met, with nothing to spare, and the worst path is the same kind, byte lane 1's bus
+   inversion into ``pin[10].transmit.held[3]`` through one xnor2_1 driving 0.12 pF at a slew of 1.54 ns, so the
+   slew repair did not reach that net either. The demux groups had 1.50 / 1.72 ns of setup slack and
+   1.59 / 1.83 ns of hold slack at slow / fast. A flow run gives the same layout for the same inputs, so the
+   whole check's flow is expected to repeat these figures; a design limit on slew in the SDC, which the
+   repair and the report would both read, is the next step if it does not.
 
 Model
 -----
@@ -1505,3 +1528,125 @@ Stated sigmas and the margins
    0.363 / 0.384 UI at ff (computed from the whole check of commit e88da0b, not run). The whole check of
    commit ebd3f3a then ran every corner: 0.263 / 0.234 and 0.232 / 0.222 UI at ss, 0.322 / 0.322 and
    0.364 / 0.385 UI at ff, with the same codes, and log10 BER over 8 mm of -68.9, -53.3 and -197 (model).
+
+Every mismatch charged
+~~~~~~~~~~~~~~~~~~~~~~
+
+Seed sets
+   Every sigma row was run once on two more seed sets, ``signoff sim signoff/kobus.toml BENCH --corner tt
+   --samples N --seed S`` with S = 2 and 3, outside CI (schematic, strobe_delay extracted, this machine shared
+   with other runs). The default set is the rows' own (no ``--seed``). Sigmas in mV or ps:
+
+   ===================================== ======= ======= ======= ======= =========
+   Row (bench, samples)                  Default Seed 2  Seed 3  Stated  Was
+   ===================================== ======= ======= ======= ======= =========
+   slicer offset at 50 % (slicer_mc, 32)  6.62    4.60    5.03    7       7
+   slicer offset at 29 %                  6.42    7.92    7.54    8       7.5
+   slicer offset at 71 %                  9.84    10.73   8.88    11      11
+   sampling instant, rising data          0.892   0.792   0.763   1       1
+   sampling instant, falling data         0.718   0.619   0.654   1       1
+   strobe_rx duty inn (clock_mc, 32)      2.64    3.43    2.62    3.5     3
+   strobe_rx duty inp                     2.69    2.33    2.60    3.5     3
+   tree even against odd                  3.86    4.70    4.79    5       3
+   line rise less fall 160 (delay_mc, 8)  (a)     7.53    6.02    11.5    new
+   line rise less fall 240                (a)     7.92    4.10    11.5    new
+   launch, rising, strength 1 (tx_mc, 8)  9.16    13.17   9.73    13.5    new
+   launch, falling, strength 1            6.09    5.63    7.37    13.5    new
+   even bit width, strength 1             3.14    2.49    4.94    5       new
+   launch, rising, strength 2             4.60    5.14    4.44    5.5     new
+   launch, falling, strength 2            3.50    3.76    5.18    5.5     new
+   even bit width, strength 2             1.70    1.53    2.89    3       new
+   ===================================== ======= ======= ======= ======= =========
+
+   The slicer and clock rows took 32 samples on every set, the rows now 32 too. Each stated sigma that a set
+   exceeded was raised to the largest figure rounded up to the next half unit, and none was lowered: the
+   offset at 29 % from 7.5 to 8 mV (seed 2's 7.92 mV), strobe_rx's duty from 3 to 3.5 ps (3.43 ps) and the
+   tree's even against odd from 3 to 5 ps (the default set's 3.86 ps already passed the old 3 ps at 32
+   samples, where it had given 2.77 ps at 8). With the duty sigma at 3.5 ps, 3 sigma and the 1.75 ps of the
+   typical run give 12.0 ps against the plan's 10 ps (``strobe_rx_duty`` in ``signoff/pending``). The
+   line's rise less fall took its stated 11.5 ps from the largest code of the three sets at the time the
+   rows were written; (a) the default set's figures at codes 160 and 240 are those of the whole check.
+
+The line's rise against fall
+   ``delay_mc`` prints rise less fall at the 16 codes that one mux carries whole (32m on the even mux,
+   32m + 16 on the odd) and its change from each of them to the next, 16 codes on. The odd slicer's clock is
+   the line's falling output, so this is an error of the same kind as strobe_rx's duty, and the budget
+   charges 3 sigma of a stated sigma at every code, one line a slice. The nominal figure at the trained code
+   stays in the odd slicer's clock, as before.
+
+The transmit half
+   ``tx_mc`` runs one data pin's tx_ser8 and tx_driver into pad_esd_tx, the bump, the 8 mm channel between
+   its two neighbours held low, and pad_esd_rx with both slicers, under one mismatch sample, and prints the
+   launch of rising and falling bits at the pad from the mean of the bench's ck1 and ck1b edges, and the
+   width of the even and odd bits. Each kind of transition after two lone bits is averaged, so the history
+   at the pad is the same for all of them. It runs at strength 1 and at strength 2, one ngspice run each
+   (about 20 CPU s for 14 ns at tt). At strength 1 the single segment's slow edge at the pad turns its own
+   mismatch into 9 to 13 ps of launch sigma; at 2 segments it is 4.4 to 5.2 ps. One set at strengths 3 and 4
+   gave 4.54 and 4.54 ps (rising) and 1.73 and 1.66 ps (width), no more than at 2, so the budget takes
+   strength 2's sigmas for strengths 2 to 4. One delay code serves 18 pins, so the launch is charged at half
+   the range of 18 pins (3.13 sigma a side) and the width at 3 sigma: 84.4 and 15 ps of width at strength 1,
+   34.4 and 9 ps at 2 to 4.
+
+Mismatch at ss and ff
+   ``make mismatch CORNER=ss`` and ``CORNER=ff`` ran once (the rows' sample counts, schematic but for the
+   extracted line, default seeds; tx_mc at strength 2 by a run of its own). Sigmas unless said:
+
+   ================================= ============ ============ ============
+   Figure                            tt (rows)    ss           ff
+   ================================= ============ ============ ============
+   line's weakest step, 8 samples    1.96 to      1.77 ps      1.46 ps
+                                     2.1 ps
+   line rise less fall, code 160     6.0 to 7.5   21.9         7.14
+   line rise less fall, code 240     4.1 to 7.9   17.4         6.78
+   Vref DAC's largest step           8.69 mV      8.09 mV      11.39 mV
+   slicer offset at 50 / 29 / 71 %   6.62 / 6.42  not measured 6.95 / 7.71
+                                     / 9.84                    / 11.46
+   sampling instant rising / falling 0.89 / 0.72  not measured 0.95 / 0.91
+   strobe_rx duty inn / inp          2.64 / 2.69  3.14 / 3.38  2.24 / 2.15
+   tree even against odd             3.86         5.18         2.85
+   launch rising / falling, s1       9.16 / 6.09  15.6 / 12.7  4.21 / 2.83
+   even width, s1                    3.14         11.5         1.87
+   launch rising / falling, s2       4.60 / 3.50  5.72 / 5.51  4.87 / 2.59
+   even width, s2                    1.70         4.19         1.67
+   ================================= ============ ============ ============
+
+   The slowest corner has the largest mismatch in time: its devices have the least overdrive, so the same
+   threshold mismatch moves a delay most. The budget now charges, at ss and ff, the larger of the typical
+   stated sigma and the corner's figure rounded up (``model.budget.CORNER_SIGMAS_PS``): at ss the line's rise
+   against fall 22 ps, the tree's even against odd 5.5 ps and strength 1's launch and width 16 and 12 ps; at ff
+   the slicer's offset at 71 % 11.5 mV. The rows still hold tt.
+
+   Two figures miss: the Vref DAC's largest step at ff was 11.39 mV in one of 8 samples against the
+   specification's 10 mV, which its row holds at tt (``vref_step_ff`` in ``signoff/pending``), and at ss the
+   sampling-instant search of ``slicer_mc`` left the slicer undecided (q between 20 and 80 % of the supply
+   440 ps after the clock edge) at an end of the search in 21 of 32 samples, so the slicer's sigmas are not
+   measured at ss (``slicer_mc_ss``). Its cause is not found yet.
+
+Margins with every term charged
+   The ``blocks`` runs at tt, ss and ff of commit 3d2a6c5 (``signoff sim ... blocks``, model on transistor
+   block runs, strobe_delay extracted) trained from strength 1 as before and read 0.039 / 0.052 UI over 8 mm
+   and 0.172 / 0.173 UI over 4 mm at tt, and 0.118 / 0.098 and 0.086 / 0.085 UI at ss, with 124 and 148 ps a
+   side charged: every new term but the corner sigmas and strength 2's transmit sigmas, which came after.
+   Strength 1 over 8 mm spends 84 ps of width on the pins' launch alone. The charged margins at each
+   strength's best codes (the middle of its widest passing run in the error table, as training centres it),
+   from the same characterisations with the present budget:
+
+   ======== ======== ============= ============= ============= =============
+   Corner   Length   1 segment     2 segments    3 segments    4 segments
+   ======== ======== ============= ============= ============= =============
+   tt       8 mm     0.082 / 0.064 0.240 / 0.257 0.293 / 0.273 0.295 / 0.285
+   tt       4 mm     0.188 / 0.185 0.271 / 0.272 0.301 / 0.281 0.298 / 0.294
+   ss       8 mm     closed        0.155 / 0.137 0.196 / 0.182 0.207 / 0.209
+   ss       4 mm     0.057 / 0.003 0.207 / 0.205 0.216 / 0.209 0.225 / 0.210
+   ff       8 mm     0.204 / 0.184 0.297 / 0.316 0.318 / 0.305 0.316 / 0.312
+   ff       4 mm     0.229 / 0.243 0.314 / 0.307 0.320 / 0.308 0.321 / 0.308
+   ======== ======== ============= ============= ============= =============
+
+   (setup / hold in UI, with strength 2's transmit sigmas at 5 and 2 ps at every corner, before the seed sets
+   raised them to 5.5 and 3 ps and ss's run to 6 and 4.5 ps there, which takes about 0.01 UI more from the 2 to
+   4 segment columns at tt and ff and about 0.02 UI at ss.) ss is the worst corner, and it
+   needs 3 segments over 8 mm and 2 over 4 mm. The slice's answer for now is training's minimum-strength
+   register, which the controller writes with 3 for 8 mm and 2 for 4 mm (``model.bench.MIN_STRENGTH``);
+   ``blocks`` and the lanes train from it, and ``blocks`` prints the strength that its own corner needs
+   (``charged_strength_8mm`` and ``_4mm``). Per-bit deskew, the next block, removes the static part of these
+   terms.

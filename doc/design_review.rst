@@ -736,3 +736,69 @@ check on 8 cores, one the logic's flow and its constraints at the analog side, o
        logic bench; ``tests/test_lane.py::test_replay_of_groups_that_change_just_after_the_rise`` (a group that
        changes 30 ps after the rise reads the group of the edge before at the fall and the new one at the
        rise).
+   * - W2
+     - Under mismatch the delay line's rise against fall had a sigma of 6.4 to 10.9 ps by code over the eight
+       delay_mc samples, and the budget charged the line's term at its nominal only.
+     - Serious
+     - ``delay_mc`` prints rise less fall at every code that one mux carries whole, by mux path, and its
+       change over 16 codes. The budget charges 3 sigma of a stated sigma at every code, in every margin and
+       in the BER's fixed shifts: 11.5 ps at tt and ff (the largest code over three seed sets) and 22 ps at ss,
+       where ``make mismatch CORNER=ss`` measured 21.9 ps.
+     - The own rows ``delay_rise_fall_even_sigma`` (code 160) and ``delay_rise_fall_odd_sigma`` (code 240);
+       ``tests/test_delayline.py`` (paths, signs, changes, garbled tables) and
+       ``tests/test_model_margins.py::test_line_rise_fall_mismatch_enters_margins_and_ber``.
+   * - W3
+     - Each stated sigma was the first fixed-seed result rounded up, and the rows drew the same seeds every run.
+     - Moderate
+     - Every sigma row was run once more on seed sets 2 and 3 outside CI and the figures are in the design
+       notes (Mismatch); a stated sigma that a set exceeded was raised to it: the slicer's offset at 29 % to
+       8 mV, strobe_rx's duty to 3.5 ps, the tree's even against odd to 5 ps. ``slicer_mc`` and ``clock_mc``
+       take 32 samples.
+     - The sigma rows at their sample counts in every whole check; the seed sets in the design notes.
+   * - W4
+     - The transmit half had no mismatch run and no term, though one delay code serves 18 pins.
+     - Moderate
+     - ``tx_mc`` runs one pin's tx_ser8 and tx_driver with its pads, bump and 8 mm channel at strengths 1 and 2
+       under each sample and prints the launch of rising and falling bits and the width of even and odd
+       bits at the pad. The budget charges the launch at half the range of 18 pins and the bit width at
+       3 sigma, with strength 1's sigmas (13.5 and 5 ps) at strength 1 and strength 2's (5.5 and 3 ps) at 2
+       to 4.
+     - The own rows ``tx_launch_rise_sigma``, ``tx_launch_fall_sigma``, ``tx_even_width_sigma`` and their
+       ``_s2`` rows; ``tests/test_txbench.py`` (known pins, both orders, missing and extra crossings) and
+       ``tests/test_model_margins.py::test_transmit_half_is_charged_everywhere``.
+   * - W5
+     - A failed 16 mm training gated nothing, and the datasheet labelled the model's codes as trained.
+     - Moderate
+     - Own stretch rows on the 16 mm training failure and on the bits compared; the datasheet shows a failed
+       training as a failure.
+     - The stretch rows ``training_16mm`` (at most 0) and ``prbs_16mm_bits`` (at least 127);
+       ``tests/test_datasheet.py``.
+   * - W6
+     - The final timing read the SDC before the parasitics, took one RC for both Liberty corners, and counted
+       no electrical or unconstrained violators.
+     - Moderate
+     - ``flow/timing.tcl`` reads the SPEF, the SDC and the SPEF again, times slow on max RC (capacitance times
+       1.12) and fast on min RC (times 0.88), and prints check_setup's warnings and the slew, capacitance and
+       fanout violators at each corner. Route violations are counted before the fill cells go in.
+     - The own rows ``flow_unconstrained``, ``flow_setup_checks``, ``flow_max_slew``,
+       ``flow_max_capacitance`` and ``flow_max_fanout``; ``tests/test_flowreport.py`` (each count, both
+       orders, a missing section).
+   * - W7
+     - The whole check ran at 4.45 cores busy on average on 8, the flow starting 32 minutes in.
+     - Moderate
+     - The benches are listed longest first, every run of the check asks the machine's pool of cores at once
+       and is served by rank (the flow, then the lanes' transistor runs, then their block runs), and
+       ``blocks`` runs its block runs side by side. ``.ci/run`` prints the cores busy on average.
+     - ``tests/test_cores.py``; ``check_time`` in ``signoff/pending`` with the measured figure.
+   * - W8
+     - The line's stand-in load was smaller than rx_clktree's input, the sampling-instant search used a faster
+       edge than the lane's, mismatch ran at tt alone, and the line's 10 ps aim was not in the pending list.
+     - Note
+     - The line's load is the tree's 2/4 um input inverter with 30 fF for its phase splitter; the aperture
+       search runs again at 1.9 mV/ps and the budget charges the wider; ``make mismatch`` ran once at ss and
+       at ff (design notes, Mismatch at ss and ff) and the budget charges a corner's sigma where it is
+       larger; the aim stands in ``signoff/pending`` as ``line_rise_fall``.
+     - ``aperture_lane_slope_ps`` printed by ``blocks`` at every corner;
+       ``tests/test_model_margins.py::test_aperture_is_the_wider_of_the_two_edges`` and
+       ``test_stated_sigmas_by_corner``; ``line_rise_fall``, ``vref_step_ff`` and ``slicer_mc_ss`` in
+       ``signoff/pending``.

@@ -77,7 +77,11 @@ Width in codes
 Strength
    The hardware sees passing codes only and cannot confirm a 500 mV eye, since the DAC spans 63/151 of VDD. So
    the eye-height part of the strength rule is a minimum-strength register per channel, set from the model's
-   worst corner; training picks the weakest strength at or above it whose width meets the margin rule.
+   worst corner; training picks the weakest strength at or above it whose width meets the margin rule. The
+   error table leaves out the mismatch terms that the budget charges (the pins' launch, the delay line's rise
+   against fall, the tree and the slicers), since training's codes do not move with them, so the register also
+   carries them: the controller writes the weakest strength whose margins with every term charged meet
+   0.15 UI at the worst corner, 3 over 8 mm and 2 over 4 mm.
 
 Re-centring
    Training stores the offsets from the chosen code to both edges of its passing run. Once RECENTRE_INTERVAL

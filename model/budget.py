@@ -48,20 +48,22 @@ ONE_INSTANCE_SIGMAS = 3.0
 # The transmit half of one pin over 8 mm (tx_mc), at strength 1 and at strength 2. One delay code serves
 # every pin, so the launch is charged, like the slicers' sampling instants, at half the range of the pins
 # on either side. Each stated sigma is the largest of three fixed-seed sets of 8 samples at tt, rounded up
-# to the next half ps (design notes, Mismatch). At strength 1 the rising launch gave 9.16, 13.17 and
-# 9.73 ps and the even bits' width 4.94 ps at most. One segment drives the pad alone there, and its slow
-# edge turns its own mismatch into time; at strength 2 the launch sigma is about a third of it, and one
-# set at strengths 3 and 4 gave no more than at 2, so strength 2's figures stand for 2 to 4.
+# to the next half ps (design notes, Mismatch). At strength 1 the launch gave 9.16, 13.17 and 9.73 ps
+# (rising bits) and the even bits' width 3.14, 2.49 and 4.94 ps. One segment drives the pad alone there,
+# and its slow edge turns its own mismatch into time; at strength 2 the launch gave 4.60, 5.14 and 5.18 ps
+# at most and the width 1.70, 1.53 and 2.89 ps, and one set at strengths 3 and 4 gave no more than at 2,
+# so strength 2's figures stand for 2 to 4.
 TX_PINS = 18
 TX_STRENGTHS = (1, 2)
-TX_LAUNCH_SIGMA_PS = {1: 13.5, 2: 5.0}
-TX_WIDTH_SIGMA_PS = {1: 5.0, 2: 2.0}
+TX_LAUNCH_SIGMA_PS = {1: 13.5, 2: 5.5}
+TX_WIDTH_SIGMA_PS = {1: 5.0, 2: 3.0}
 
 # Stated sigmas at ss and ff where one run of make mismatch at that corner measured more than the typical
 # corner's stated figure, rounded up to the next half ps (design notes, Mismatch at ss and ff). The rows
 # hold the typical figures at tt; at ss and ff the budget charges the larger of the two.
 CORNER_SIGMAS_PS = {
-    "ss": {"line_rise_fall": 22.0, "even_odd": 5.5, "tx_launch_1": 16.0, "tx_width_1": 12.0},
+    "ss": {"line_rise_fall": 22.0, "even_odd": 5.5, "tx_launch_1": 16.0, "tx_width_1": 12.0, "tx_launch_2": 6.0,
+           "tx_width_2": 4.5},
     "ff": {},
 }
 # the slicer's offset sigma by share of VDD at a corner, where that corner's run measured more

@@ -8,9 +8,9 @@ from model_synthetic import characterisation, with_early_edges
 
 
 # the transmit half at strength 1: 13.5 ps at half the range of 18 pins (6.253 sigma) and 3 x 5 ps; at
-# strengths 2 to 4, 5 ps and 3 x 2 ps
+# strengths 2 to 4, 5.5 ps and 3 x 3 ps
 TX_TERMS = 6.2529 * 13.5 + 3 * 5.0
-TX_TERMS_S2 = 6.2529 * 5.0 + 3 * 2.0
+TX_TERMS_S2 = 6.2529 * 5.5 + 3 * 3.0
 
 
 @pytest.fixture(scope="module")
@@ -169,7 +169,7 @@ def test_budget_needs_the_supply_run():
         budget.terms(partial)
 
 
-@pytest.mark.parametrize("strength, launch, width", [(1, 13.5, 5.0), (2, 5.0, 2.0), (3, 5.0, 2.0), (4, 5.0, 2.0),
+@pytest.mark.parametrize("strength, launch, width", [(1, 13.5, 5.0), (2, 5.5, 3.0), (3, 5.5, 3.0), (4, 5.5, 3.0),
                                                      (None, 13.5, 5.0)])
 def test_transmit_sigmas_follow_the_strength(char, strength, launch, width):
     found = {term.name: term for term in budget.terms(char, 35, 31, strength)}

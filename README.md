@@ -8,17 +8,6 @@ centre. Every block of the data path is a hand-written transistor netlist simula
 The logic (`rtl/`, SystemVerilog) trains the slice: the same RTL sequencer, run in Verilator around the model's error
 tables, chooses the drive strength, the Vref code and the delay code that the transistor lane then runs with.
 
-The strobe delay line departs from the specification's description. The specification describes buffer taps with
-switched cap_cmim loads; the line drawn here has 17 buffer taps two cap-loaded stages apart, with fixed cap_cmim
-loads, feeding an even and an odd mux, and 16 identical legs interpolate between the two. One code step moves one
-leg to the later tap, so every step has the same sign at every corner and under mismatch. We made that change for
-two measured reasons (design review, "Strobe delay line before drawing"): the fixed loaded chain put 1.15 to
-1.97 ns of delay on the strobe that the data does not share, which left the trained margins at ss under 0.20 UI once
-supply noise was charged against it, and switching a load while the strobe runs cut a pulse in 15 to 30 % of
-changes. The logic steps the applied code one code at a time, and a mux only changes while no leg, or one leg,
-uses it, so a code change cannot cut or swallow a strobe pulse. The line is drawn by a short klayout.db script
-(`layout/strobe_delay.py`), passes the kit's DRC and LVS, and its extracted netlist is what every bench simulates.
-
 ## Block diagram
 
 ```
@@ -33,6 +22,37 @@ logic: kobus_slice = prbs7 per pin, dbi_ac per byte, tx_gearbox, rx_gearbox with
        delay_select (the delay line's 33 control lines)
 ```
 
+## Results
+
+The whole check of commit TBD (`.ci/run` on a clean clone with an empty HOME, 8 cores) gave, at the trained codes
+of each corner and length:
+
+| Corner | Length | Errors / bits compared | Eye at the RX bump | Trained setup / hold, every term charged | Energy per bit | Latency |
+|---|---|---|---|---|---|---|
+TBDROWS
+
+Errors, bits, the eye, energy and latency are from the transistor lanes (`lane` and `lane16`: 256 bits compared
+over 4 mm and 8 mm, 144 over 16 mm, through `rx_gearbox` at the trained alignment); the margins are the model's
+(`blocks`, on transistor block runs at the corner) at the trained codes with every term of the budget charged,
+against the specification's 0.15 UI; the 16 mm lane is a stretch row. Training starts at 3 segments over 8 mm
+and 2 over 4 mm (the minimum-strength register, set from these margins at ss). The datasheet
+(`doc/datasheet.rst`) gives the rest: the trained codes, the lanes' own margins and the model's BER estimates
+with the noise and jitter they assume, every budget term with its source, the blocks, mismatch, the logic and
+the flow.
+
+## Design
+
+The strobe delay line departs from the specification's description. The specification describes buffer taps with
+switched cap_cmim loads; the line drawn here has 17 buffer taps two cap-loaded stages apart, with fixed cap_cmim
+loads, feeding an even and an odd mux, and 16 identical legs interpolate between the two. One code step moves one
+leg to the later tap, so every step has the same sign at every corner and under mismatch. We made that change for
+two measured reasons (design review, "Strobe delay line before drawing"): the fixed loaded chain put 1.15 to
+1.97 ns of delay on the strobe that the data does not share, which left the trained margins at ss under 0.20 UI once
+supply noise was charged against it, and switching a load while the strobe runs cut a pulse in 15 to 30 % of
+changes. The logic steps the applied code one code at a time, and a mux only changes while no leg, or one leg,
+uses it, so a code change cannot cut or swallow a strobe pulse. The line is drawn by a short klayout.db script
+(`layout/strobe_delay.py`), passes the kit's DRC and LVS, and its extracted netlist is what every bench simulates.
+
 The model (`model/`) superposes the driver's edge responses through the channel, the neighbours' crosstalk and a
 correction for short runs, all from transistor block runs at the corner, takes the worst-case eye by peak-distortion
 analysis, and writes for every strength, Vref code and delay code the errors that one pin's PRBS7 checker would count
@@ -40,7 +60,7 @@ in a training window (the error table). `train_seq` trains against that table in
 and the transistor lane then runs at the codes it found; its demux outputs are replayed through `rx_gearbox` in
 Icarus at the fixed read latency of 4 word clocks.
 
-## Results
+## Datasheet and benches
 
 The datasheet (`doc/datasheet.rst`) is written for an integrator: the slice's pins, registers, controller
 handshake, training and re-centring, and the figures of one whole check at tt, ss and ff. Its tables cover the
@@ -91,7 +111,7 @@ From a fresh clone:
 |---|---|
 | `make test` | the layout, pytest, then `signoff run` of `signoff/strobe_delay.toml` and `signoff/kobus.toml` (CI runs this) |
 | `make lane`, `make lane16`, `make blocks`, `make slicer`, `make dac` | one bench at the typical corner through `signoff sim` (`CORNER=ss` or `ff` for another) |
-| `make mismatch` | the four mismatch benches with their rows' sample counts at the typical corner through `signoff sim` |
+| `make mismatch` | the five mismatch benches (`delay_mc`, `dac_mc`, `slicer_mc`, `clock_mc`, `tx_mc`) with their rows' sample counts through `signoff sim`, at the typical corner or at `CORNER=ss` or `ff` |
 | `make logic` | the logic bench: the cases of `kobus_slice` around the model's typical-corner tables |
 | `make tb TB=tb_slicer_aperture CORNER=ss` | one plain testbench of `benches/` by hand, its generated includes written into `build/bench/tb/` |
 | `make case` | remakes `tests/cases/model_tt.json`, the typical-corner characterisation the logic bench trains on, with a digest of the files it was made from (a test fails when they change) |
