@@ -1401,6 +1401,14 @@ Estimate of the whole check
    the whole check comes to about 60 minutes on 8 cores, so ``check_time`` stays until a whole check
    measures it. The flow holds 4 cores and uses about 2.7 on average, about 27 core-minutes of the hour.
 
+Measured whole check
+   The whole check of commit 4b1db68, with the samples and runs added since (32 samples of ``slicer_mc`` and
+   ``clock_mc``, ``tx_mc`` at two strengths, the aperture at the lane's slope, 3 segments over 8 mm), took
+   3856 s and 446.8 CPU minutes on 8 cores alone on the machine, 6.95 cores busy on average (7.44 held from
+   the pool): its rows 3361 s and its three faults 353 s. The flow started at once and took 24.3 minutes of
+   wall time; ``blocks`` took 55.8 minutes of wall time at each corner, its runs asking at the pool's lowest rank, behind the
+   lanes'. The hour is missed by 256 s, and ``check_time`` stays in ``signoff/pending`` with that figure.
+
 Mismatch
 --------
 
@@ -1548,8 +1556,8 @@ Seed sets
    strobe_rx duty inn (clock_mc, 32)      2.64    3.43    2.62    3.5     3
    strobe_rx duty inp                     2.69    2.33    2.60    3.5     3
    tree even against odd                  3.86    4.70    4.79    5       3
-   line rise less fall 160 (delay_mc, 8)  (a)     7.53    6.02    11.5    new
-   line rise less fall 240                (a)     7.92    4.10    11.5    new
+   line rise less fall 160 (delay_mc, 8)  11.01   7.53    6.02    11.5    new
+   line rise less fall 240                9.76    7.92    4.10    11.5    new
    launch, rising, strength 1 (tx_mc, 8)  9.16    13.17   9.73    13.5    new
    launch, falling, strength 1            6.09    5.63    7.37    13.5    new
    even bit width, strength 1             3.14    2.49    4.94    5       new
@@ -1565,7 +1573,8 @@ Seed sets
    samples, where it had given 2.77 ps at 8). With the duty sigma at 3.5 ps, 3 sigma and the 1.75 ps of the
    typical run give 12.0 ps against the plan's 10 ps (``strobe_rx_duty`` in ``signoff/pending``). The
    line's rise less fall took its stated 11.5 ps from the largest code of the three sets at the time the
-   rows were written; (a) the default set's figures at codes 160 and 240 are those of the whole check.
+   rows were written; the default set's figures at codes 160 and 240 are those of the whole check of commit
+   4b1db68.
 
 The line's rise against fall
    ``delay_mc`` prints rise less fall at the 16 codes that one mux carries whole (32m on the even mux,
@@ -1650,3 +1659,11 @@ Margins with every term charged
    ``blocks`` and the lanes train from it, and ``blocks`` prints the strength that its own corner needs
    (``charged_strength_8mm`` and ``_4mm``). Per-bit deskew, the next block, removes the static part of these
    terms.
+
+   The whole check of commit 4b1db68 (``.ci/run`` on a clean clone, 8 cores) then trained 3 segments over 8 mm
+   and 2 over 4 mm at every corner and read, with every term charged, 0.267 / 0.272 and 0.263 / 0.264 UI at tt,
+   0.161 / 0.175 and 0.187 / 0.187 UI at ss, and 0.300 / 0.304 and 0.297 / 0.306 UI at ff (model on that
+   check's block runs). ``blocks`` gave ``charged_strength_8mm`` of 2, 3 and 1 and ``charged_strength_4mm``
+   of 1, 2 and 1 at tt, ss and ff. Both lanes carried 256 bits with no error at every corner, and the energy
+   over 8 mm at tt is 1.52 pJ per bit at 3 segments (1.31 pJ at 1 segment in the whole check of commit
+   fddb6be), against the specification's 8 pJ.

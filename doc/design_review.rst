@@ -746,7 +746,9 @@ check on 8 cores, one the logic's flow and its constraints at the analog side, o
        where ``make mismatch CORNER=ss`` measured 21.9 ps.
      - The own rows ``delay_rise_fall_even_sigma`` (code 160) and ``delay_rise_fall_odd_sigma`` (code 240);
        ``tests/test_delayline.py`` (paths, signs, changes, garbled tables) and
-       ``tests/test_model_margins.py::test_line_rise_fall_mismatch_enters_margins_and_ber``.
+       ``tests/test_model_margins.py::test_line_rise_fall_mismatch_enters_margins_and_ber``; the margin rows,
+       met at every corner with every term charged in the whole check of commit 4b1db68 (0.161 / 0.175 UI
+       over 8 mm at ss the least), with training's minimum strength at 3 over 8 mm and 2 over 4 mm.
    * - W3
      - Each stated sigma was the first fixed-seed result rounded up, and the rows drew the same seeds every run.
      - Moderate
@@ -789,7 +791,9 @@ check on 8 cores, one the logic's flow and its constraints at the analog side, o
      - The benches are listed longest first, every run of the check asks the machine's pool of cores at once
        and is served by rank (the flow, then the lanes' transistor runs, then their block runs), and
        ``blocks`` runs its block runs side by side. ``.ci/run`` prints the cores busy on average.
-     - ``tests/test_cores.py``; ``check_time`` in ``signoff/pending`` with the measured figure.
+     - ``tests/test_cores.py``; the whole check of commit 4b1db68 took 3856 s and 446.8 CPU minutes on 8 cores,
+       6.95 cores busy on average, against 4,913 s at 4.45 before; ``check_time`` in ``signoff/pending`` with
+       that figure, since the hour is still missed.
    * - W8
      - The line's stand-in load was smaller than rx_clktree's input, the sampling-instant search used a faster
        edge than the lane's, mismatch ran at tt alone, and the line's 10 ps aim was not in the pending list.

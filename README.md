@@ -24,17 +24,26 @@ logic: kobus_slice = prbs7 per pin, dbi_ac per byte, tx_gearbox, rx_gearbox with
 
 ## Results
 
-The whole check of commit TBD (`.ci/run` on a clean clone with an empty HOME, 8 cores) gave, at the trained codes
-of each corner and length:
+The whole check of commit 4b1db68 (`.ci/run` on a clean clone with an empty HOME, 8 cores; `SIGNOFF PASS` on
+both configurations) gave, at the trained codes of each corner and length:
 
 | Corner | Length | Errors / bits compared | Eye at the RX bump | Trained setup / hold, every term charged | Energy per bit | Latency |
 |---|---|---|---|---|---|---|
-TBDROWS
+| tt | 8 mm | 0 / 256 | 1196 mV, 0.96 UI | 0.267 / 0.272 UI (strength 3) | 1.52 pJ | 4 word clocks |
+| tt | 4 mm | 0 / 256 | 1200 mV, 0.95 UI | 0.263 / 0.264 UI (strength 2) | 1.20 pJ | 4 word clocks |
+| tt | 16 mm (stretch) | 0 / 144 | 871 mV, 0.74 UI | 0.089 / 0.137 UI (strength 2) | 1.85 pJ | 4 word clocks |
+| ss | 8 mm | 0 / 256 | 1068 mV, 0.91 UI | 0.161 / 0.175 UI (strength 3) | 1.34 pJ | 4 word clocks |
+| ss | 4 mm | 0 / 256 | 1095 mV, 0.94 UI | 0.187 / 0.187 UI (strength 2) | 1.06 pJ | 4 word clocks |
+| ss | 16 mm (stretch) | 0 / 144 | 736 mV, 0.71 UI | 0.039 / 0.070 UI (strength 3) | 1.68 pJ | 4 word clocks |
+| ff | 8 mm | 0 / 256 | 1268 mV, 0.86 UI | 0.300 / 0.304 UI (strength 3) | 1.72 pJ | 4 word clocks |
+| ff | 4 mm | 0 / 256 | 1267 mV, 0.81 UI | 0.297 / 0.306 UI (strength 2) | 1.35 pJ | 4 word clocks |
+| ff | 16 mm (stretch) | 0 / 144 | 1152 mV, 0.94 UI | 0.258 / 0.275 UI (strength 2) | 2.22 pJ | 4 word clocks |
 
 Errors, bits, the eye, energy and latency are from the transistor lanes (`lane` and `lane16`: 256 bits compared
 over 4 mm and 8 mm, 144 over 16 mm, through `rx_gearbox` at the trained alignment); the margins are the model's
 (`blocks`, on transistor block runs at the corner) at the trained codes with every term of the budget charged,
-against the specification's 0.15 UI; the 16 mm lane is a stretch row. Training starts at 3 segments over 8 mm
+against the specification's 0.15 UI. Over 16 mm, a stretch with no margin row, they are `lane16`'s model margins
+at its trained codes, below 0.15 UI at tt and ss once every mismatch term is charged. Training starts at 3 segments over 8 mm
 and 2 over 4 mm (the minimum-strength register, set from these margins at ss). The datasheet
 (`doc/datasheet.rst`) gives the rest: the trained codes, the lanes' own margins and the model's BER estimates
 with the noise and jitter they assume, every budget term with its source, the blocks, mismatch, the logic and
@@ -71,7 +80,7 @@ and says transistors or model. `doc/datasheet.py` writes those tables (`doc/data
 datasheet's plots in `doc/plots` from a whole check's run folders: `make datasheet` after `make test`, or
 `python3 doc/datasheet.py BUILD/signoff --commit COMMIT` for a check run elsewhere. It fails on a missing log,
 figure or plot input rather than leave a cell blank. The committed tables and plots are from the whole check
-of commit fddb6be, whose `build/signoff/kobus/spec/values.csv` holds every row's figure. strobe_delay is
+of commit 4b1db68, whose `build/signoff/kobus/spec/values.csv` holds every row's figure. strobe_delay is
 simulated from its extracted layout (capacitance only), the other blocks from their schematics.
 
 `signoff/strobe_delay.toml` (kind analog) holds the drawn line to the kit's KLayout DRC deck, to an LVS match
@@ -144,30 +153,39 @@ brings.
 of the whole, the most cores its jobs held at once from the machine's pool (`kobus/cores.py`), then each run's
 own CPU and wall time after its folder.
 
-The last whole check, of commit fddb6be (with `lane16`), ran on a clean clone with an empty HOME on 8 cores
-while the release check below ran beside it from its own pool of cores, so 16 ngspice runs shared the machine.
+The last whole check, of commit 4b1db68, ran on a clean clone with an empty HOME on 8 cores, alone on the
+machine. It took 3856 s of wall time and 446.8 CPU minutes, 6.95 cores busy on average, and exited 0: 735 pytest
+tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its
+73 rows met (spec 3361 s) and its three planted faults caught (353 s). Its jobs held at most 8 of the 8 cores of
+its pool at once (703 jobs), 7.44 on average. The lane benches took 50.8, 50.1 and 59.4 CPU minutes at tt, ss and
+ff, `lane16` 24.2, 22.1 and 23.8, `blocks` 12.0, 11.9 and 11.9, and the flow 62.2 CPU minutes and 24.3 minutes of
+wall time. The results table above, the datasheet's tables and its plots come from this check's run folders. The
+release check was not run on this commit.
+
+## Release check
+
+`signoff run signoff/strobe_delay.toml --release` and `signoff run signoff/kobus.toml --release` last ran on a
+clean clone of commit fddb6be, before the work of commit 4b1db68, with an empty HOME, from 09:33 to 11:20 on 23 December 2026, beside
+that commit's whole check (Earlier whole checks). Both exited 0. strobe_delay printed `SIGNOFF PASS strobe_delay: 5 passed; not applicable: lock, lef,
+rebuilt, goals`, with its rows (2 of 2) met and its layout fault caught. kobus printed `SIGNOFF PASS kobus: 2
+passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with all 60 rows met at every
+corner (spec 5315 s), the stretch row `prbs_16mm` met at tt, ss and ff (0 errors in 144 bits each), and the
+three faults caught (1018 s). signoff judges no row of `signoff/pending`: the rows that stand there now are the
+project's own aims and findings outside the rows of the specification: `lane_cpu`, `flow_cpu` and `check_time`
+(the cost of the check, not the slice, each with its recorded attempts in the design notes), `strobe_rx_duty` and
+`line_rise_fall` (the plan's 10 ps aims, missed under mismatch and charged by the budget while the margin rows are
+met), `vref_step_ff` (the Vref DAC's step under mismatch at ff, outside its row's corner) and `slicer_mc_ss` (the
+slicer's mismatch bench, which does not finish at ss).
+
+## Earlier whole checks
+
+The whole check of commit fddb6be (with `lane16`) ran on a clean clone with an empty HOME on 8 cores
+while the release check above ran beside it from its own pool of cores, so 16 ngspice runs shared the machine.
 It took 6442 s of wall time and 365.6 CPU minutes and exited 0: 620 pytest tests passed,
 `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its 60 rows
 met (spec 5304 s) and its three planted faults caught (1008 s). Its jobs held at most 8 of the 8 cores of its
 pool at once (501 jobs). The lane benches took 45.2, 44.4 and 47.7 CPU minutes, `lane16` 21.6, 21.8 and 22.4,
-`blocks` 11.0, 11.6 and 10.2, and the flow 56.2 CPU minutes and 21.3 minutes of wall time. The datasheet's
-tables and plots come from this check's run folders.
-
-## Release check
-
-`signoff run signoff/strobe_delay.toml --release` and `signoff run signoff/kobus.toml --release` ran once on a
-clean clone of commit fddb6be, with an empty HOME, from 09:33 to 11:20 on 23 December 2026, beside the whole check
-above. Both exited 0. strobe_delay printed `SIGNOFF PASS strobe_delay: 5 passed; not applicable: lock, lef,
-rebuilt, goals`, with its rows (2 of 2) met and its layout fault caught. kobus printed `SIGNOFF PASS kobus: 2
-passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with all 60 rows met at every
-corner (spec 5315 s), the stretch row `prbs_16mm` met at tt, ss and ff (0 errors in 144 bits each), and the
-three faults caught (1018 s). signoff judges no row of `signoff/pending`: the rows that still stand there are
-the project's own aims, not rows of the specification. They are `lane_cpu`, `flow_cpu` and `check_time` (the
-cost of the check, not the slice, each with its recorded attempts in the design notes) and `strobe_rx_duty`
-(the plan's 10 ps of strobe_rx duty error, 10.1 ps under mismatch, which the budget charges while the margin
-rows are met).
-
-## Earlier whole checks
+`blocks` 11.0, 11.6 and 10.2, and the flow 56.2 CPU minutes and 21.3 minutes of wall time.
 
 On a clean clone of commit ebd3f3a with an empty HOME on 8 cores it took
 4551 s of wall time and 333.7 CPU minutes and exited 0: 578 pytest tests passed, `signoff/strobe_delay.toml` gave
