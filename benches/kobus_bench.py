@@ -443,9 +443,9 @@ def slicer_mc():
 
 def clock_mc():
     """strobe_rx's duty error and the even against odd skew of rx_clktree under one mismatch sample."""
-    from kobus import rxclock, strobe
-
     from concurrent.futures import ThreadPoolExecutor
+
+    from kobus import rxclock, strobe
 
     corner_name, corner, folder, header, netlists = sample_setup(
         "clock_mc", ("strobe_rx", "rx_clktree", "rx_slicer", "rx_demux4"))
@@ -460,7 +460,6 @@ def clock_mc():
     say("even_odd_skew_ps", tree["clktree_duty_error_ps"])
     note(f"strobe_rx with one leg 10 % short either way, rx_clktree with the clock load of 18 slicers and 18 "
          f"demuxes a phase, {corner_name}, {sample_name()}")
-
 
 
 def tx_mc():

@@ -104,18 +104,26 @@ def corner_slacks(text, label="corner"):
     return slacks
 
 
-def setup_warnings(text):
-    """{kind: count} from the 'check_setup KIND COUNT' lines, one for each kind of warning."""
+def counted_lines(text, prefix):
+    """{name: count} from the lines 'PREFIX NAME COUNT' that timing.tcl prints; an unreadable or repeated line
+    fails."""
     counts = {}
     for line in text.splitlines():
-        if not line.startswith("check_setup "):
+        if not line.startswith(prefix + " "):
             continue
-        row = re.fullmatch(r"check_setup (\w+) (\d+)", line.strip())
-        if not row or row.group(1) not in SETUP_WARNINGS:
-            raise FlowReportError(f"unreadable check_setup line {line!r}")
-        if row.group(1) in counts:
-            raise FlowReportError(f"two counts of {row.group(1)}")
+        row = re.fullmatch(rf"{re.escape(prefix)} (\S+) (\d+)", line.strip())
+        if not row or row.group(1) in counts:
+            raise FlowReportError(f"unreadable or repeated {prefix} line {line!r}")
         counts[row.group(1)] = int(row.group(2))
+    return counts
+
+
+def setup_warnings(text):
+    """{kind: count} from the 'check_setup KIND COUNT' lines, one for each kind of warning."""
+    counts = counted_lines(text, "check_setup")
+    unknown = [kind for kind in counts if kind not in SETUP_WARNINGS]
+    if unknown:
+        raise FlowReportError(f"unknown check_setup warning {', '.join(unknown)}")
     missing = [kind for kind in SETUP_WARNINGS if kind not in counts]
     if missing:
         raise FlowReportError(f"check_setup gave no count of {', '.join(missing)}")
@@ -124,15 +132,7 @@ def setup_warnings(text):
 
 def antenna_diodes(text):
     """{driver pin: antenna diodes on its net} from the 'antenna diodes PIN COUNT' lines."""
-    diodes = {}
-    for line in text.splitlines():
-        if not line.startswith("antenna diodes "):
-            continue
-        row = re.fullmatch(r"antenna diodes (\S+) (\d+)", line.strip())
-        if not row or row.group(1) in diodes:
-            raise FlowReportError(f"unreadable antenna diode line {line!r}")
-        diodes[row.group(1)] = int(row.group(2))
-    return diodes
+    return counted_lines(text, "antenna diodes")
 
 
 def limit_violations(text, diodes):

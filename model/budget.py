@@ -54,7 +54,6 @@ ONE_INSTANCE_SIGMAS = 3.0
 # at most and the width 1.70, 1.53 and 2.89 ps, and one set at strengths 3 and 4 gave no more than at 2,
 # so strength 2's figures stand for 2 to 4.
 TX_PINS = 18
-TX_STRENGTHS = (1, 2)
 TX_LAUNCH_SIGMA_PS = {1: 13.5, 2: 5.5}
 TX_WIDTH_SIGMA_PS = {1: 5.0, 2: 3.0}
 
@@ -111,11 +110,17 @@ def offset_sigmas():
     return range_quantile(SLICERS_ON_LADDER, OFFSET_SHARE) / 2
 
 
+def check_corner(corner):
+    """A corner the stated sigmas know, or None for the typical figures alone."""
+    if corner is not None and corner not in ("tt", *CORNER_SIGMAS_PS):
+        raise ValueError(f"no stated sigmas for corner {corner!r}")
+    return corner
+
+
 def offset_sigma_mv(share=None, corner=None):
     """Stated offset sigma of one slicer with ref at share of VDD, between the stated points, each the larger of
     the typical figure and the corner's; the largest where no share is given."""
-    if corner is not None and corner not in ("tt", *CORNER_SIGMAS_PS):
-        raise ValueError(f"no stated sigmas for corner {corner!r}")
+    check_corner(corner)
     extra = CORNER_OFFSET_SIGMA_MV.get(corner, {})
     shares, sigmas = zip(*((point, max(sigma, extra.get(point, 0.0))) for point, sigma in OFFSET_SIGMA_BY_SHARE))
     if share is None:
@@ -130,16 +135,14 @@ def offset_each_mv(share=None, corner=None):
     return offset_sigmas() * offset_sigma_mv(share, corner)
 
 
-def sampling_each_ps():
+def sampling_each_ps(corner=None):
     """Sampling instant of the worst slicer from the middle of the ladder's slicers, either way."""
-    return offset_sigmas() * SAMPLING_SIGMA_PS
+    return offset_sigmas() * stated_sigma_ps("sampling", SAMPLING_SIGMA_PS, corner)
 
 
 def stated_sigma_ps(key, typical, corner=None):
     """A stated sigma at a corner: the typical figure, or the corner's where it is larger."""
-    if corner is not None and corner not in ("tt", *CORNER_SIGMAS_PS):
-        raise ValueError(f"no stated sigmas for corner {corner!r}")
-    return max(typical, CORNER_SIGMAS_PS.get(corner, {}).get(key, 0.0))
+    return max(typical, CORNER_SIGMAS_PS.get(check_corner(corner), {}).get(key, 0.0))
 
 
 def tx_strength(strength=None):
@@ -218,7 +221,6 @@ def terms(char, delay_code=None, vref_code=None, strength=None):
     duty_sigma = stated_sigma_ps("strobe_rx_duty", STROBE_RX_DUTY_SIGMA_PS, corner)
     line_sigma = stated_sigma_ps("line_rise_fall", LINE_RISE_FALL_SIGMA_PS, corner)
     tree_sigma = stated_sigma_ps("even_odd", EVEN_ODD_SKEW_SIGMA_PS, corner)
-    sampling_sigma = stated_sigma_ps("sampling", SAMPLING_SIGMA_PS, corner)
     tx = tx_strength(strength)
     launch_sigma = stated_sigma_ps(f"tx_launch_{tx}", TX_LAUNCH_SIGMA_PS[tx], corner)
     width_sigma = stated_sigma_ps(f"tx_width_{tx}", TX_WIDTH_SIGMA_PS[tx], corner)
@@ -248,8 +250,8 @@ def terms(char, delay_code=None, vref_code=None, strength=None):
              "kobus.rxclock duty error; in the odd slicer's phase, not charged again", charged=False),
         Term("clock tree even against odd mismatch", "timing", ONE_INSTANCE_SIGMAS * tree_sigma,
              f"stated sigma of {tree_sigma:g} ps (clock_mc), one tree a slice, {ONE_INSTANCE_SIGMAS:g} sigma"),
-        Term("slicer sampling instant across the slice", "timing", 2 * offset_sigmas() * sampling_sigma,
-             f"stated sigma of {sampling_sigma:g} ps a slicer (slicer_mc), half the range of {SLICERS_ON_LADDER} "
+        Term("slicer sampling instant across the slice", "timing", 2 * sampling_each_ps(corner),
+             f"stated sigma of {stated_sigma_ps('sampling', SAMPLING_SIGMA_PS, corner):g} ps a slicer (slicer_mc), half the range of {SLICERS_ON_LADDER} "
              f"instants on one trained code ({offset_sigmas():.2f} sigma), as the offset"),
         Term("pin launch across the slice", "timing", 2 * launch_sigmas() * launch_sigma,
              f"stated sigma of {launch_sigma:g} ps a pin for rising and for falling bits at {strength_text} (tx_mc, "
