@@ -1631,6 +1631,10 @@ Mismatch at ss and ff
    440 ps after the clock edge) at an end of the search in 21 of 32 samples, so the slicer's sigmas are not
    measured at ss (``slicer_mc_ss``). Its cause is not found yet.
 
+   The first ``make mismatch CORNER=ss`` stopped after ``delay_mc``, whose rows at ss missed the typical corner's
+   stated sigma, because make ends a recipe at the first command that fails, so the other benches never ran at
+   that corner. The recipe now runs every bench and fails at the end if any failed.
+
 Margins with every term charged
    The ``blocks`` runs at tt, ss and ff of commit 3d2a6c5 (``signoff sim ... blocks``, model on transistor
    block runs, strobe_delay extracted) trained from strength 1 as before and read 0.039 / 0.052 UI over 8 mm
