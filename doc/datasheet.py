@@ -607,11 +607,11 @@ def flow_section(check, rows):
     log = check.log("flow", "tt")
     entries = [
         ("Worst setup slack, slow / fast corner", ("setup_slack_slow_ns", "setup_slack_fast_ns"),
-         "{0:.2f} / {1:.2f} ns", ("flow_setup_slack",)),
+         "{0:.4f} / {1:.4f} ns", ("flow_setup_slack",)),
         ("Worst hold slack, slow / fast corner", ("hold_slack_slow_ns", "hold_slack_fast_ns"),
-         "{0:.2f} / {1:.2f} ns", ("flow_hold_slack",)),
+         "{0:.4f} / {1:.4f} ns", ("flow_hold_slack",)),
         ("Worst setup / hold slack from the demux groups", ("groups_setup_slack_ns", "groups_hold_slack_ns"),
-         "{0:.2f} / {1:.2f} ns", ()),
+         "{0:.4f} / {1:.4f} ns", ("flow_groups_setup_slack", "flow_groups_hold_slack")),
         ("Derate, early and late", ("derate_pct",), "{0:.0f} %", ("flow_derate",)),
         ("Unconstrained endpoints / all check_setup warnings", ("unconstrained_endpoints", "setup_check_warnings"),
          "{0:d} / {1:d}", ("flow_unconstrained", "flow_setup_checks")),

@@ -912,6 +912,39 @@ Setup slack at slow on max RC
    whole check's flow is expected to repeat these figures; a design limit on slew in the SDC, which the
    repair and the report would both read, is the next step if it does not.
 
+Slack to the picosecond
+   ``flow/timing.tcl`` read every slack from ``report_checks -format slack_only``, which prints two decimals,
+   so a path 4 ps short printed ``0.00`` and met the rows' 0 ns. OpenSTA 3.1 on a two-register case with the
+   kit's slow Liberty prints that path as ``-0.0040`` with ``-digits 4``. Every slack table now has 4 digits,
+   and ``kobus.flowreport`` refuses a slack row with fewer.
+
+   The routed layout of commit b47962a, read with 4 digits (``flow/run.sh`` by hand on 4 cores of its own
+   pool, 68.7 CPU minutes and 25.6 minutes of wall time), had 0.0009 ns of setup at slow and 0.0753 ns of hold
+   at fast: met, by 0.9 ps. The worst setup path was the one named above, ``tx_data[177]`` through byte lane 1's
+   inversion into ``pin[10].transmit.held[3]``, where the encoder's last xnor2_1 drove 0.119 pF at a slew of
+   1.54 ns and took 1.21 ns. The worst hold path ran from ``reg_write_data[15]`` into ``registers.timeout``.
+   The repair after global routing had ended at 0.229 ns of estimated setup slack on nominal RC and found 48
+   slew violations.
+
+   Attempt 1: the repair after global routing times each corner on the RC that the final timing reads,
+   the platform's capacitance times 1.12 at slow and 0.88 at fast (``flow/corner_rc.tcl``, run before global
+   routing), and keeps 0.15 ns of hold in hand instead of 0.05 ns. The repair then found 138 slew violations
+   and 795 setup endpoints under its 0.25 ns margin. The flow (by hand on 4 cores, 71.3 CPU minutes and
+   26.6 minutes of wall time, 38,614 cells against 38,290) gave:
+
+   ========== ============ ============ ============ ============ ================ ================
+   Run        Setup, slow  Setup, fast  Hold, slow   Hold, fast   Groups setup     Groups hold
+   ========== ============ ============ ============ ============ ================ ================
+   before     0.0009 ns    1.3109 ns    0.2259 ns    0.0753 ns    1.4973 ns        1.5911 ns
+   attempt 1  0.2647 ns    1.2910 ns    0.3479 ns    0.1439 ns    1.4747 ns        1.5931 ns
+   ========== ============ ============ ============ ============ ================ ================
+
+   That meets the aim of 0.1 ns at both corners. The worst setup path is now the release of ``divider_reset``
+   into the rings under its 2 ns bound, and the worst ``word_clk`` path has 0.4028 ns. Hold at fast is
+   ``window_dead_high`` into the sequencer. No slew, capacitance or fanout limit was passed, and routing
+   ended with no violation. The clocks, port budgets, drive and load, derate, RC scales and Liberty corners
+   are as they were, and no path has an exception added.
+
 Model
 -----
 
@@ -1408,6 +1441,23 @@ Measured whole check
    the pool): its rows 3361 s and its three faults 353 s. The flow started at once and took 24.3 minutes of
    wall time; ``blocks`` took 55.8 minutes of wall time at each corner, its runs asking at the pool's lowest rank, behind the
    lanes'. The hour is missed by 256 s, and ``check_time`` stays in ``signoff/pending`` with that figure.
+
+Time-outs
+   A clean clone of commit b47962a checked on another 8-core machine ran 1.76 times slower in wall time and
+   CPU alike (6,770 s and 787.2 CPU minutes) and failed: ``blocks`` at every corner, ``logic`` and one
+   ``delay_mc`` sample passed their 90 minutes while their runs waited in the pool behind the lanes', so
+   26 rows gave no value and two faults could not be judged. A bench's minutes count from its start, waits
+   included, and any bench can wait out most of the rows' 56 minutes of wall time on this machine, so every
+   bench of ``signoff/kobus.toml`` now has 120 minutes, at least twice the longest wall time of the check of
+   commit 4b1db68 (``blocks``, 55.8 minutes). The guards against a hung run are the runs' own time-outs,
+   which count once a run holds its cores: one hour for a block run and two for a lane run
+   (``kobus.sim.run``), 10 minutes for a Verilator build, and now 90 minutes for the flow's make and 15 for
+   its final timing (``flow/run.sh``), about three times their wall time on 4 cores here.
+
+   ``.ci/run`` prints every bench run's wall time against its bench's minutes, flags one under twice, and
+   doubles the check's own wall time against the 120 minutes of CI less what ran before the check
+   (``kobus.checktime``). Twice as slow, the check of commit 4b1db68 would need about 128 minutes, so no
+   time-out can save such a machine, and ``check_time`` stays in ``signoff/pending`` until the CPU is cut.
 
 Mismatch
 --------

@@ -806,3 +806,61 @@ check on 8 cores, one the logic's flow and its constraints at the analog side, o
        ``tests/test_model_margins.py::test_aperture_is_the_wider_of_the_two_edges`` and
        ``test_stated_sigmas_by_corner``; ``line_rise_fall``, ``vref_step_ff`` and ``slicer_mc_ss`` in
        ``signoff/pending``.
+
+Fifth review
+------------
+
+Two readers with no part in the work read the slice of commit b47962a beside a clean-clone run of its whole
+check on another 8-core machine, one the circuits, benches and budget, one the logic, the flow, the check and
+the claims, and a third read the repair items drawn from their findings (Z1 to Z9). The rows below are the
+findings fixed so far; Y2 to Y7, Y9 and the findings Z1 to Z4 and Z7 to Z9 on the items that follow are not
+fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - ``flow/timing.tcl`` read every slack to two decimals, so a path 3 ps short printed ``0.00`` and met the
+       slack rows' 0 ns; the setup at slow was recorded as 0.00 ns with its sign unknown.
+     - Serious
+     - Every slack table is printed with 4 digits and ``kobus.flowreport`` refuses fewer. Read so, the layout
+       of commit b47962a had 0.0009 ns of setup at slow and 0.0753 ns of hold at fast. The repair after global
+       routing now times max RC at slow and min RC at fast as the final timing does, and keeps 0.15 ns of hold
+       in hand: 0.2647 ns of setup and 0.1439 ns of hold by hand (design notes, Slack to the picosecond),
+       nothing changed in the clocks, port budgets, derate, RC scales or path exceptions. The demux groups'
+       slack and the demux's clock-to-output against the SDC's bounds have rows of their own.
+     - ``tests/test_flowreport.py::test_a_path_4_ps_short_fails_the_setup_row`` (OpenSTA's line for a path
+       4 ps short reads -0.004 ns, under the row's 0) and ``test_a_slack_table_to_two_decimals_fails``; the
+       rows ``flow_setup_slack`` and ``flow_hold_slack`` and the own rows ``flow_groups_setup_slack``,
+       ``flow_groups_hold_slack``, ``demux_clock_to_output_late`` (at most 270 ps) and
+       ``demux_clock_to_output_early`` (at least 100 ps) in every whole check.
+   * - Y8
+     - On a machine 1.76 times slower the whole check failed: ``blocks``, ``logic`` and one ``delay_mc`` sample
+       passed their 90 minutes while waiting in the pool behind the lanes, so 26 rows gave no value and two
+       faults could not be judged.
+     - Serious
+     - Every bench has 120 minutes, at least twice the longest bench's wall time in the check of commit
+       4b1db68 (``blocks``, 55.8 minutes); the hang guards are the runs' own time-outs, counted once a run
+       holds its cores, and the flow's make and final timing have 90 and 15 minutes. ``.ci/run`` prints each
+       bench run's wall time against its minutes and the check's wall time doubled against CI's 120 minutes
+       less what ran before the check. The CPU cut that would let a machine twice as slow fit is the next
+       item, and ``check_time`` stays in ``signoff/pending``.
+     - ``kobus.checktime`` in every CI log, with ``tests/test_checktime.py`` (a run at more than half its
+       minutes flagged, the margin both ways, missing or garbled logs fail); ``check_time`` in
+       ``signoff/pending``.
+   * - Z5
+     - The flow's repair was left open in the draft of the repair items.
+     - Serious
+     - The repair is part of the fix of Y1 above, within the repairs that the item names.
+     - As Y1.
+   * - Z6
+     - No time-out setting saves a machine twice as slow.
+     - Serious
+     - As Y8: the minutes guard against waits only, and the margin for a slower machine is printed.
+     - As Y8.

@@ -9,10 +9,10 @@ export SDC_FILE = $(KOBUS_ROOT)/flow/kobus_slice.sdc
 
 # repair and report at both Liberty corners
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.05
-# The repair times nominal RC while the final timing takes max RC at slow, which took 0.21 to 0.23 ns of setup
-# slack from the routed layout (design notes, Timing the routed layout as sign-off does), so the repair keeps
-# 0.25 ns in hand.
+# The repair after global routing times max RC at slow and min RC at fast, as the final timing does
+# (corner_rc.tcl), and keeps 0.25 ns of setup and 0.15 ns of hold in hand against its estimate of the routed
+# wires, for 0.1 ns at least in the final timing (design notes, Slack to the picosecond).
+export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.25
 # Liberty allows a slew of 2.5 ns. One long net at that margin still took 1.2 ns in one gate at slow on max RC
 # after routing, so the repair of slew and capacitance keeps slews within 40 % of Liberty's limit (1.0 ns).
@@ -35,6 +35,7 @@ export CTS_BUF_DISTANCE = 100
 
 # routing
 export FASTROUTE_TCL = $(KOBUS_ROOT)/flow/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(KOBUS_ROOT)/flow/corner_rc.tcl
 
 # Decap cells break rule M1.b next to some cells, so fill with fillers alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -26,12 +26,14 @@ hold() {
     KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$cores" "$@"
 }
 
+# Each step's time-out counts from when it holds its cores, about three times its wall time on 4 cores here,
+# so a hung step fails and a slow machine's wait for cores does not.
 flow() {
-    hold make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" KOBUS_ROOT="$root" WORK_HOME="$work" \
-        NUM_CORES="$cores" "$work/logs/ihp-sg13g2/kobus_slice/base/6_report.log" > flow.log 2>&1 \
-        || failed "the flow" flow.log
-    hold openroad -no_init -exit -threads "$cores" "$root/flow/timing.tcl" > timing.log 2>&1 \
-        || failed "the final timing" timing.log
+    hold timeout 90m make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" KOBUS_ROOT="$root" \
+        WORK_HOME="$work" NUM_CORES="$cores" "$work/logs/ihp-sg13g2/kobus_slice/base/6_report.log" > flow.log 2>&1 \
+        || failed "the flow (or its 90-minute time-out)" flow.log
+    hold timeout 15m openroad -no_init -exit -threads "$cores" "$root/flow/timing.tcl" > timing.log 2>&1 \
+        || failed "the final timing (or its 15-minute time-out)" timing.log
 }
 
 rm -rf "$work"

@@ -55,7 +55,7 @@ close $file
 foreach corner {slow fast} {
   foreach {check delay} {setup max hold min} {
     puts "corner $corner $check"
-    report_checks -path_delay $delay -scenes $corner -format slack_only
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4
   }
 }
 
@@ -64,7 +64,7 @@ set groups [get_ports {even_groups* odd_groups*}]
 foreach corner {slow fast} {
   foreach {check delay} {setup max hold min} {
     puts "groups $corner $check"
-    report_checks -from $groups -path_delay $delay -scenes $corner -format slack_only
+    report_checks -from $groups -path_delay $delay -scenes $corner -format slack_only -digits 4
   }
 }
 

@@ -10,6 +10,8 @@ from kobus import cores
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+# A slack to two decimals reads a path 4 ps short as 0.00, so every slack is printed to 4 and read to no fewer.
+SLACK = r"-?\d+\.\d{4,}"
 
 # check_setup's kinds of warning, as timing.tcl names them
 SETUP_WARNINGS = ("inputs_without_delay", "outputs_without_delay", "multiple_clock_pins", "unclocked_register_pins",
@@ -67,8 +69,8 @@ def derate_pct(text):
 
 
 def corner_slacks(text, label="corner"):
-    """{(corner, check): worst slack in ns} from report_checks -format slack_only tables, each behind a line
-    'LABEL CORNER CHECK'."""
+    """{(corner, check): worst slack in ns} from report_checks -format slack_only -digits 4 tables, each behind a
+    line 'LABEL CORNER CHECK'."""
     slacks = {}
     lines = text.splitlines()
     index = 0
@@ -90,9 +92,9 @@ def corner_slacks(text, label="corner"):
         while index < len(lines) and lines[index].strip():
             if lines[index].strip() == "No paths found.":
                 raise FlowReportError(f"no path for {label} {key[0]} {key[1]}")
-            row = re.fullmatch(rf"(\S.*?)\s+({NUMBER})", lines[index].strip())
+            row = re.fullmatch(rf"(\S.*?)\s+({SLACK})", lines[index].strip())
             if not row:
-                raise FlowReportError(f"unreadable slack row {lines[index]!r}")
+                raise FlowReportError(f"unreadable slack row {lines[index]!r}, or one with fewer than 4 decimals")
             groups.append(float(row.group(2)))
             index += 1
         if not groups:

@@ -127,8 +127,8 @@ def check(tmp_path):
     step = ("# case mission_step_granted_4mm: pass [mission] words_between_step_and_probe=64 "
             "word_errors_before_retraining=67 errors_after_retraining=0 words=3123")
     write(spec / "logic/tt/command.log", log_text(logic, [step]))
-    flow = {"setup_slack_slow_ns": 0.12, "setup_slack_fast_ns": 1.23, "hold_slack_slow_ns": 0.21,
-            "hold_slack_fast_ns": 0.08, "groups_setup_slack_ns": 1.85, "groups_hold_slack_ns": 0.16,
+    flow = {"setup_slack_slow_ns": 0.1237, "setup_slack_fast_ns": 1.23, "hold_slack_slow_ns": 0.21,
+            "hold_slack_fast_ns": 0.0418, "groups_setup_slack_ns": 1.85, "groups_hold_slack_ns": 0.16,
             "derate_pct": 5, "unconstrained_endpoints": 0, "setup_check_warnings": 2, "max_slew_violations": 0,
             "max_capacitance_violations": 1, "max_fanout_violations": 3, "route_violations": 0,
             "antenna_violations": 0, "cells": 37233, "area_um2": 567016, "utilisation_pct": 36}
@@ -260,10 +260,10 @@ def test_vref_training_logic_and_flow_tables(made):
     assert cells(made, "Training time, the longer channel")[:3] == ["31.2 us", "32.2 us", "33.2 us"]
     assert cells(made, "Share of word clocks paused at the reset values, 8 mm")[0] == "0.41 %"
     assert cells(made, "Training on the typical-corner case, 8 / 4 mm")[0] == "4529 / 4474 word clocks"
-    assert cells(made, "Worst setup slack, slow / fast corner")[0] == "0.12 / 1.23 ns"
-    assert cells(made, "Worst hold slack, slow / fast corner")[0] == "0.21 / 0.08 ns"
+    assert cells(made, "Worst setup slack, slow / fast corner")[0] == "0.1237 / 1.2300 ns"
+    assert cells(made, "Worst hold slack, slow / fast corner")[0] == "0.2100 / 0.0418 ns"
     assert cells(made, "Cells, fill, taps and diodes aside")[0] == "37,233"
-    assert cells(made, "Worst setup / hold slack from the demux groups")[0] == "1.85 / 0.16 ns"
+    assert cells(made, "Worst setup / hold slack from the demux groups")[0] == "1.8500 / 0.1600 ns"
     assert cells(made, "Unconstrained endpoints / all check_setup warnings")[0] == "0 / 2"
     assert cells(made, "Pins over the maximum slew / capacitance / fanout, worse corner")[:2] == [
         "0 / 1 / 3", "at most 0 pins (own row)"]

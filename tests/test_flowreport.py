@@ -1,4 +1,5 @@
 import shutil
+import tomllib
 
 import pytest
 
@@ -30,8 +31,8 @@ def slack_tables(slow_setup, fast_setup, slow_hold, fast_hold):
     text = ""
     for corner, check, value in (("slow", "setup", slow_setup), ("slow", "hold", slow_hold),
                                  ("fast", "setup", fast_setup), ("fast", "hold", fast_hold)):
-        text += (f"corner {corner} {check}\nGroup                                  Slack\n"
-                 f"{'-' * 44}\nword_clk   {value + 1.0:.2f}\nbyte_clk   {value:.2f}\n\n")
+        text += (f"corner {corner} {check}\nGroup                                    Slack\n"
+                 f"{'-' * 46}\nword_clk   {value + 1.0:.4f}\nbyte_clk   {value:.4f}\n\n")
     return text
 
 
@@ -39,8 +40,8 @@ def slack_tables(slow_setup, fast_setup, slow_hold, fast_hold):
 
 def test_the_case_gives_its_figures(work):
     figures, corners = flowreport.read(work)
-    assert figures["setup_slack_ns"] == pytest.approx(0.12)
-    assert figures["hold_slack_ns"] == pytest.approx(0.04)
+    assert figures["setup_slack_ns"] == pytest.approx(0.1237)
+    assert figures["hold_slack_ns"] == pytest.approx(0.0418)
     assert corners == dict(setup="slow", hold="fast")
     assert figures["setup_slack_fast_ns"] == pytest.approx(0.82)
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.21)
@@ -78,11 +79,45 @@ def test_the_case_gives_its_electrical_violators(work):
 
 
 def test_negative_slack_and_violations_read_as_such(work):
-    edit(work / "timing.log", "byte_clk                                0.12", "byte_clk                               -1.35")
+    edit(work / "timing.log", "byte_clk                                0.1237", "byte_clk                               -1.3500")
     edit(work / "timing.log", "Found 0 net violations", "Found 3 net violations")
     figures, _ = flowreport.read(work)
     assert figures["setup_slack_ns"] == pytest.approx(-1.35)
     assert figures["antenna_violations"] == 3
+
+
+
+# A path 4 ps short, as OpenSTA 3.1 printed it for a two-register case on the kit's slow Liberty: with -digits 4,
+# and in its default two decimals, where it reads as met.
+SHORT_BY_4PS = ("Group                                    Slack\n----------------------------------------------\n"
+                "clk                                    -0.0040\n")
+SHORT_BY_4PS_TWO_DECIMALS = ("Group                                  Slack\n--------------------------------------------\n"
+                             "clk                                     0.00\n")
+
+
+def limit_min(row):
+    with open(ROOT / "signoff/kobus.limits.toml", "rb") as stream:
+        rows = tomllib.load(stream)["spec"]
+    return next(entry["min"] for entry in rows if entry["name"] == row)
+
+
+def test_a_path_4_ps_short_fails_the_setup_row(work):
+    text = (work / "timing.log").read_text()
+    start = text.index("corner slow setup\n") + len("corner slow setup\n")
+    end = text.index("\n\n", start) + 1
+    (work / "timing.log").write_text(text[:start] + SHORT_BY_4PS + text[end:])
+    figures, corners = flowreport.read(work)
+    assert figures["setup_slack_ns"] == pytest.approx(-0.004) and corners["setup"] == "slow"
+    assert figures["setup_slack_ns"] < limit_min("flow_setup_slack")
+
+
+def test_a_slack_table_to_two_decimals_fails(work):
+    text = (work / "timing.log").read_text()
+    start = text.index("corner slow setup\n") + len("corner slow setup\n")
+    end = text.index("\n\n", start) + 1
+    (work / "timing.log").write_text(text[:start] + SHORT_BY_4PS_TWO_DECIMALS + text[end:])
+    with pytest.raises(flowreport.FlowReportError, match="fewer than 4 decimals"):
+        flowreport.read(work)
 
 
 # the worst, in both orders
@@ -110,7 +145,7 @@ def test_setup_and_hold_are_not_swapped():
 def test_the_worst_group_of_a_table_counts_in_both_orders():
     table = "corner slow setup\nGroup Slack\n----\n{}\n{}\n\n"
     rest = slack_tables(1, 1, 1, 1).split("corner slow hold")[1]
-    for rows in (("a 0.50", "b -0.25"), ("b -0.25", "a 0.50")):
+    for rows in (("a 0.5000", "b -0.2500"), ("b -0.2500", "a 0.5000")):
         slacks = flowreport.corner_slacks(table.format(*rows) + "corner slow hold" + rest)
         assert slacks[("slow", "setup")] == pytest.approx(-0.25)
 
@@ -188,18 +223,18 @@ def test_a_missing_check_fails(work, line):
 
 
 def test_demux_groups_without_a_path_fail(work):
-    edit(work / "timing.log", "even_clk                                0.41\nodd_clk                                 0.35",
+    edit(work / "timing.log", "even_clk                                0.4100\nodd_clk                                 0.3500",
          "No paths found.")
     with pytest.raises(flowreport.FlowReportError, match="no path for groups slow hold"):
         flowreport.read(work)
 
 
 def test_demux_groups_are_read_apart_from_the_whole_design(work):
-    edit(work / "timing.log", "even_clk                                0.12\nodd_clk                                 0.14",
-         "even_clk                               -0.20\nodd_clk                                 0.14")
+    edit(work / "timing.log", "even_clk                                0.1200\nodd_clk                                 0.1400",
+         "even_clk                               -0.2000\nodd_clk                                 0.1400")
     figures, _ = flowreport.read(work)
     assert figures["groups_hold_slack_ns"] == pytest.approx(-0.20)
-    assert figures["hold_slack_ns"] == pytest.approx(0.04)
+    assert figures["hold_slack_ns"] == pytest.approx(0.0418)
 
 
 # derate
@@ -250,7 +285,7 @@ def test_a_missing_slack_table_fails(work):
 
 
 def test_a_slack_row_it_cannot_read_fails(work):
-    edit(work / "timing.log", "word_clk                                0.04", "word_clk                                INF")
+    edit(work / "timing.log", "word_clk                                0.0418", "word_clk                                INF")
     with pytest.raises(flowreport.FlowReportError, match="unreadable slack row"):
         flowreport.read(work)
 
@@ -297,7 +332,7 @@ def test_the_figures_print_as_name_and_number(work, capsys):
     status = flowreport.main([str(work), "--user-seconds", "600", "--system-seconds", "60", "--wall-seconds", "420"])
     out = capsys.readouterr().out
     assert status == 0
-    assert "setup_slack_ns = 0.12\n" in out and "hold_slack_ns = 0.04\n" in out
+    assert "setup_slack_ns = 0.1237\n" in out and "hold_slack_ns = 0.0418\n" in out
     assert "groups_setup_slack_ns = 1.74\n" in out and "unconstrained_endpoints = 3\n" in out
     assert "max_fanout_violations = 2\n" in out
     assert "before the fill cells go in" in out
