@@ -1452,12 +1452,48 @@ Time-outs
    commit 4b1db68 (``blocks``, 55.8 minutes). The guards against a hung run are the runs' own time-outs,
    which count once a run holds its cores: one hour for a block run and two for a lane run
    (``kobus.sim.run``), 10 minutes for a Verilator build, and now 90 minutes for the flow's make and 15 for
-   its final timing (``flow/run.sh``), about three times their wall time on 4 cores here.
+   its final timing (``flow/run.sh``), about three times their wall time on 4 cores here. The flow's make
+   is now one time-out a step (see below).
 
    ``.ci/run`` prints every bench run's wall time against its bench's minutes, flags one under twice, and
    doubles the check's own wall time against the 120 minutes of CI less what ran before the check
    (``kobus.checktime``). Twice as slow, the check of commit 4b1db68 would need about 128 minutes, so no
    time-out can save such a machine, and ``check_time`` stays in ``signoff/pending`` until the CPU is cut.
+
+The check on a slower machine
+   The whole check of commit 431a701 (``.ci/run`` on a clean clone, empty HOME, 8 cores, alone) ran on a
+   machine about 1.7 times slower than the one of commit 4b1db68: the same lane decks took 84.5, 83.5 and
+   98.6 CPU minutes at tt, ss and ff against 50.8, 50.1 and 59.4, and the flow 135.1 against 62.2. It passed,
+   ``SIGNOFF PASS`` on both configurations with 77 rows met and the three faults caught, but took 7,230 s
+   (829.6 CPU minutes, 6.88 cores busy): more than CI's 7,200. Its rows took 6,316 s and its faults 657 s;
+   44 of its 113 bench runs had less than twice their wall time in their 120 minutes, the longest
+   ``blocks`` at 104.9 minutes, most of it waiting at the pool's lowest rank. The CPU of its rows: the lanes
+   266.6 minutes, ``lane16`` 125.6, the flow 135.1, ``blocks`` 69.5, ``delay_mc`` 68.7, ``clock_mc`` 44.1,
+   ``slicer_mc`` 22.1, ``tx_mc`` 10.5, the rest under 5. The pool was held by 7.5 to 8 cores from the fifth
+   minute to the last five, so the rows' wall time is their CPU over the cores, and only less CPU or fewer
+   idle holds shorten it. Four changes, none of which moves a figure beyond the numerical noise:
+
+   - The flow held 4 cores for all of its 54.9 minutes, and its steps kept 1.0 (synthesis), 1.1
+     (floorplan), 1.2 to 2.3 (placement, clock tree), 2.0 (global routing), 3.6 (detailed routing) and 1.3
+     (final report) of them busy, about 70 core-minutes held idle. ``flow/run.sh`` now makes the stock flow
+     one step at a time, each holding 1, 2 or 4 cores as it keeps them busy and each with its own time-out
+     (90 minutes for the routing, 30 or 40 for the others, at least three times its wall time here), all
+     with the same 4 threads, so that the layout does not change.
+   - ``slicer_tail_width`` is caught at ss only, but a fault simulates its row at every corner of the row,
+     so its copy ran ``blocks`` three times (20.0 to 23.1 CPU minutes each). It is aimed at the own row
+     ``setup_8mm_ss``, ``setup_8mm``'s figure at ss alone, and its copy runs ``blocks`` once; ``setup_8mm``
+     still holds every corner.
+   - The delay table's 36 codes, the longest block run (426 to 489 s), set the wall time of a ``blocks`` run
+     alone, such as the fault's copy (9.3 to 10.8 minutes). It runs in two parts side by side now
+     (``characterise.DELAY_PARTS``): ``signoff sim`` of ``blocks`` at tt alone took 5.1 minutes of wall time
+     and 20.8 CPU minutes, the table 426 CPU s against 428, and the figures moved by at most 0.03 ps of the
+     delay range (1,375.68 against 1,375.65 ps), 0.00004 UI of setup over 8 mm (0.267487 against 0.267452)
+     and 0.02 ps of the line's rise against fall, at the same trained codes.
+   - The drawn line's check, about 2.5 minutes in which the pool was mostly free, runs beside the slice's
+     (``make signoff``), its report printed after the slice's.
+
+   A bench's minutes are now 240, twice the longest wait seen here and more than the 120 of CI, so that no
+   bench times out by waiting before CI does.
 
 Mismatch
 --------

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-# 4 cores of the pool, or all of a smaller one: the flow sets the check's wall time (design notes, Routing time)
+# 4 threads, or all the cores of a smaller pool: the flow sets the check's wall time (design notes, Routing time)
 cores=${FLOW_CORES:-$(PYTHONPATH=$root python3 -c 'from kobus import cores; print(min(4, cores.size()))')}
 work=${SIGNOFF_DIR:-$root/build}/flow
 platform=$FLOW_HOME/platforms/ihp-sg13g2
@@ -22,17 +22,37 @@ failed() {
 
 # The flow's threads come from the machine's pool of cores, shared with every other job of the check. It asks
 # at the pool's top rank (kobus.cores FLOW_RANK), since it is the longest job and starts late otherwise.
+# Each step holds the cores it keeps busy, not its thread count: in the whole check of commit 431a701 synthesis,
+# floorplan and the final report ran 1.0 to 1.3 cores busy, placement, clock tree and global routing 1.2 to 2.3,
+# detailed routing 3.6, so one hold of 4 for the whole flow left about 70 core-minutes idle (design notes,
+# The check on a slower machine). Every step keeps the same threads, so its results do not change.
+most=1
 hold() {
-    KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$cores" "$@"
+    local count=$(( $1 < cores ? $1 : cores ))
+    shift
+    most=$(( count > most ? count : most ))
+    KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$count" "$@"
 }
 
-# Each step's time-out counts from when it holds its cores, about three times its wall time on 4 cores here,
-# so a hung step fails and a slow machine's wait for cores does not.
+# Each step's time-out counts from when it holds its cores, at least three times its wall time here on the
+# slower machine of the whole check of commit 431a701, so a hung step fails and a wait for cores does not.
+step() {
+    local target=$1 count=$2 limit=$3
+    hold "$count" timeout "$limit" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+        KOBUS_ROOT="$root" WORK_HOME="$work" NUM_CORES="$cores" "$target" >> flow.log 2>&1 \
+        || failed "the flow's step $target (or its $limit time-out)" flow.log
+}
+
 flow() {
-    hold timeout 90m make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" KOBUS_ROOT="$root" \
-        WORK_HOME="$work" NUM_CORES="$cores" "$work/logs/ihp-sg13g2/kobus_slice/base/6_report.log" > flow.log 2>&1 \
-        || failed "the flow (or its 90-minute time-out)" flow.log
-    hold timeout 15m openroad -no_init -exit -threads "$cores" "$root/flow/timing.tcl" > timing.log 2>&1 \
+    : > flow.log
+    step synth 1 30m
+    step floorplan 1 30m
+    step place 2 30m
+    step cts 2 30m
+    step grt 2 40m
+    step route 4 90m
+    step "$work/logs/ihp-sg13g2/kobus_slice/base/6_report.log" 1 30m
+    hold 2 timeout 15m openroad -no_init -exit -threads "$cores" "$root/flow/timing.tcl" > timing.log 2>&1 \
         || failed "the final timing (or its 15-minute time-out)" timing.log
 }
 
@@ -47,4 +67,4 @@ read -r user system < cpu.txt
 wall=$(($(date +%s) - start))
 
 PYTHONPATH=$root python3 -m kobus.flowreport "$work" --user-seconds "$user" --system-seconds "$system" \
-    --wall-seconds "$wall" --cores "$cores"
+    --wall-seconds "$wall" --threads "$cores" --cores "$most"

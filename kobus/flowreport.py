@@ -258,7 +258,8 @@ def main(argv=None):
     parser.add_argument("--user-seconds", type=float, required=True)
     parser.add_argument("--system-seconds", type=float, required=True)
     parser.add_argument("--wall-seconds", type=float, required=True)
-    parser.add_argument("--cores", type=int, help="cores of the pool that each step of the flow held")
+    parser.add_argument("--cores", type=int, help="the most cores of the pool that a step of the flow held")
+    parser.add_argument("--threads", type=int, help="threads of every step of the flow")
     options = parser.parse_args(argv)
     try:
         figures, corners = read(options.work)
@@ -273,8 +274,9 @@ def main(argv=None):
     print(f"cpu_min = {cpu_min:.1f}")
     print(f"wall_min = {options.wall_seconds / 60:.1f}")
     if options.cores:
+        threads = f"{options.threads} threads, " if options.threads else ""
         print(f"# bench CPU flow: {cpu_min:.2f} min, wall {options.wall_seconds / 60:.1f} min, "
-              f"each step held {options.cores} cores of a pool of {cores.size()}")
+              f"{threads}a step held at most {options.cores} cores of a pool of {cores.size()}")
     return 0
 
 

@@ -29,6 +29,12 @@ LAUNCH_BITS = 32
 LAUNCH_STRENGTH = 4
 LAUNCH_LENGTH = 8
 
+# The delay table's codes in two ngspice runs side by side. As one run it was the longest block run (489 s of
+# about 1,400 CPU s at ss in the whole check of commit 431a701) and set the wall time of a bench run alone, such
+# as a fault's copy. In two, blocks alone at tt took 5.1 minutes of wall time against about 10, the table 426
+# against 428 CPU s, and its delays moved by at most 0.03 ps (design notes, The check on a slower machine).
+DELAY_PARTS = 2
+
 CODE_OHMS = 100.0
 SUPPLY_STEP_MV = 25.0
 SUPPLY_FIRST = 1.0e-9
@@ -1050,7 +1056,7 @@ def block_runs(folder, header, netlists, corner_name, corner, jobs=3, measured=N
         "aperture": lambda: aperture(sub("aperture"), header, netlists, corner, aperture_overdrives(measured["vref"])),
         "aperture_lane": lambda: aperture(sub("aperture_lane"), header, netlists, corner,
                                           aperture_overdrives(measured["vref"]), LANE_SLOPE_MV_PER_PS),
-        "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner),
+        "delay_table": lambda: delayline.characterise(sub("delay"), header, netlists, corner, parts=DELAY_PARTS),
         "vref": lambda: vref.characterise(sub("vref"), header, netlists, corner),
         "strobe_rx": lambda: strobe.characterise_rx(sub("strobe_rx"), header, netlists, corner),
         "tree": lambda: rxclock.characterise(sub("rxclock"), header, netlists, corner),

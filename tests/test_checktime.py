@@ -22,7 +22,7 @@ minutes = 90
 LOGS = {
     "spec/blocks/tt": "# bench CPU blocks tt: 12.03 min, wall 55.8 min, most ngspice runs at once 6 of a pool of 8 cores\n",
     "spec/blocks/ss": "# bench CPU blocks ss: 11.90 min, wall 20.0 min, most ngspice runs at once 6 of a pool of 8 cores\n",
-    "spec/flow/tt": "worst setup at the slow corner\n# bench CPU flow: 62.20 min, wall 24.3 min, each step held 4 cores of a pool of 8\n",
+    "spec/flow/tt": "worst setup at the slow corner\n# bench CPU flow: 62.20 min, wall 24.3 min, 4 threads, a step held at most 4 cores of a pool of 8\n",
     "spec/logic/tt": "# logic bench wall time 600 s with 4 case(s) at a time: Verilator build 27.0 CPU s\n",
 }
 

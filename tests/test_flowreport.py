@@ -342,7 +342,7 @@ def test_the_figures_print_as_name_and_number(work, capsys):
 def test_the_bench_cpu_line_names_the_cores_held(work, capsys, monkeypatch):
     monkeypatch.setenv("KOBUS_CORES", "8")
     status = flowreport.main([str(work), "--user-seconds", "600", "--system-seconds", "60", "--wall-seconds", "420",
-                              "--cores", "2"])
+                              "--threads", "4", "--cores", "2"])
     out = capsys.readouterr().out
     assert status == 0
-    assert "# bench CPU flow: 11.00 min, wall 7.0 min, each step held 2 cores of a pool of 8\n" in out
+    assert "# bench CPU flow: 11.00 min, wall 7.0 min, 4 threads, a step held at most 2 cores of a pool of 8\n" in out
