@@ -74,15 +74,11 @@ pytest:
 # at once and the pool serves them by rank, the flow and the lanes first.
 SIGNOFF_JOBS ?= 48
 
-# strobe_delay's check runs beside the slice's, whose first minutes leave cores of the pool free, and its
-# report is printed after the slice's.
 signoff:
 	@echo "Pending (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
-	@status=0; mkdir -p build; \
-	signoff run signoff/strobe_delay.toml > build/strobe_delay.signoff.log 2>&1 & delay=$$!; \
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
-	wait $$delay || status=1; cat build/strobe_delay.signoff.log; exit $$status
+	@status=0; signoff run signoff/strobe_delay.toml || status=1; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; exit $$status
 
 # the drawn line's netlist with its wiring, build/extracted/strobe_delay.spice
 extract: layout

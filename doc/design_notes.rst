@@ -1471,7 +1471,7 @@ The check on a slower machine
    266.6 minutes, ``lane16`` 125.6, the flow 135.1, ``blocks`` 69.5, ``delay_mc`` 68.7, ``clock_mc`` 44.1,
    ``slicer_mc`` 22.1, ``tx_mc`` 10.5, the rest under 5. The pool was held by 7.5 to 8 cores from the fifth
    minute to the last five, so the rows' wall time is their CPU over the cores, and only less CPU or fewer
-   idle holds shorten it. Four changes, none of which moves a figure beyond the numerical noise:
+   idle holds shorten it. Three changes, none of which moves a figure beyond the numerical noise:
 
    - The flow held 4 cores for all of its 54.9 minutes, and its steps kept 1.0 (synthesis), 1.1
      (floorplan), 1.2 to 2.3 (placement, clock tree), 2.0 (global routing), 3.6 (detailed routing) and 1.3
@@ -1489,8 +1489,11 @@ The check on a slower machine
      and 20.8 CPU minutes, the table 426 CPU s against 428, and the figures moved by at most 0.03 ps of the
      delay range (1,375.68 against 1,375.65 ps), 0.00004 UI of setup over 8 mm (0.267487 against 0.267452)
      and 0.02 ps of the line's rise against fall, at the same trained codes.
-   - The drawn line's check, about 2.5 minutes in which the pool was mostly free, runs beside the slice's
-     (``make signoff``), its report printed after the slice's.
+
+   The drawn line's check, about 2.5 minutes in which the pool was mostly free, was also run beside the
+   slice's (``make signoff``) in a first try of the closing check, and failed: its ``delay`` bench asks the
+   pool at rank 0, behind the lanes' block and transistor runs, and its 20 minutes passed before it got a
+   core (``delay_range_drawn`` gave no value at any corner). The two checks run one after the other again.
 
    A bench's minutes are now 240, twice the longest wait seen here and more than the 120 of CI, so that no
    bench times out by waiting before CI does.
