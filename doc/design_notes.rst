@@ -1471,14 +1471,20 @@ The check on a slower machine
    266.6 minutes, ``lane16`` 125.6, the flow 135.1, ``blocks`` 69.5, ``delay_mc`` 68.7, ``clock_mc`` 44.1,
    ``slicer_mc`` 22.1, ``tx_mc`` 10.5, the rest under 5. The pool was held by 7.5 to 8 cores from the fifth
    minute to the last five, so the rows' wall time is their CPU over the cores, and only less CPU or fewer
-   idle holds shorten it. Three changes, none of which moves a figure beyond the numerical noise:
+   idle holds shorten it. Three changes, meant to move no figure beyond the numerical noise:
 
    - The flow held 4 cores for all of its 54.9 minutes, and its steps kept 1.0 (synthesis), 1.1
      (floorplan), 1.2 to 2.3 (placement, clock tree), 2.0 (global routing), 3.6 (detailed routing) and 1.3
-     (final report) of them busy, about 70 core-minutes held idle. ``flow/run.sh`` now makes the stock flow
-     one step at a time, each holding 1, 2 or 4 cores as it keeps them busy and each with its own time-out
-     (90 minutes for the routing, 30 or 40 for the others, at least three times its wall time here), all
-     with the same 4 threads, so that the layout does not change.
+     (final report) of them busy, about 70 core-minutes held idle. Attempt 1 made the stock flow one step at
+     a time, each holding 1, 2 or 4 cores as it keeps them busy, all with the same 4 threads. In the whole
+     check of commit 78d3097 the routing then waited 19.5 minutes for its fourth core (09:39 to 09:58 in its
+     pool log), holding the three it had collected, since every other slot was held by a lane's run of about
+     half an hour. Attempt 2, in ``flow/run.sh`` now, holds 3 cores once for every step, 4 threads each, so
+     the flow never waits after its start, holds about 35 core-minutes idle and runs 0.6 of a thread over its
+     cores while it routes. Each step keeps its own time-out (90 minutes for the routing, 30 or 40 for the
+     others, at least three times its wall time here). Attempt 2 was run only on a stand-in of the stock
+     flow's Makefile (each step made in order under one hold of 3, a failing step failing the flow), not
+     through the flow itself.
    - ``slicer_tail_width`` is caught at ss only, but a fault simulates its row at every corner of the row,
      so its copy ran ``blocks`` three times (20.0 to 23.1 CPU minutes each). It is aimed at the own row
      ``setup_8mm_ss``, ``setup_8mm``'s figure at ss alone, and its copy runs ``blocks`` once; ``setup_8mm``

@@ -845,12 +845,16 @@ fixed yet.
        passed their 90 minutes while waiting in the pool behind the lanes, so 26 rows gave no value and two
        faults could not be judged.
      - Serious
-     - Every bench has 120 minutes, at least twice the longest bench's wall time in the check of commit
-       4b1db68 (``blocks``, 55.8 minutes); the hang guards are the runs' own time-outs, counted once a run
-       holds its cores, and the flow's make and final timing have 90 and 15 minutes. ``.ci/run`` prints each
-       bench run's wall time against its minutes and the check's wall time doubled against CI's 120 minutes
-       less what ran before the check. The CPU cut that would let a machine twice as slow fit is the next
-       item, and ``check_time`` stays in ``signoff/pending``.
+     - Every bench has 240 minutes, at least twice the longest bench's wall time in the check of commit
+       431a701 on a machine about 1.7 times slower (``blocks``, 104.9 minutes, most of it waiting); the hang
+       guards are the runs' own time-outs, counted once a run holds its cores, and each step of the flow
+       and its final timing have their own (90 minutes for the routing, 15 for the timing). ``.ci/run``
+       prints each bench run's wall time against its minutes and the check's wall time doubled against CI's
+       120 minutes less what ran before the check. That check of commit 431a701 passed but took 7230 s, over
+       CI's 7200; the flow now holds 3 cores once for 4 threads rather than 4, ``slicer_tail_width`` reruns
+       ``blocks`` at ss alone (the own row ``setup_8mm_ss``), and the delay table runs in two parts (design
+       notes, The check on a slower machine). The CPU cut that would let a machine twice as slow fit is the
+       next item, and ``check_time`` stays in ``signoff/pending``.
      - ``kobus.checktime`` in every CI log, with ``tests/test_checktime.py`` (a run at more than half its
        minutes flagged, the margin both ways, missing or garbled logs fail); ``check_time`` in
        ``signoff/pending``.

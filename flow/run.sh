@@ -21,39 +21,42 @@ failed() {
 }
 
 # The flow's threads come from the machine's pool of cores, shared with every other job of the check. It asks
-# at the pool's top rank (kobus.cores FLOW_RANK), since it is the longest job and starts late otherwise.
-# Each step holds the cores it keeps busy, not its thread count: in the whole check of commit 431a701 synthesis,
-# floorplan and the final report ran 1.0 to 1.3 cores busy, placement, clock tree and global routing 1.2 to 2.3,
-# detailed routing 3.6, so one hold of 4 for the whole flow left about 70 core-minutes idle (design notes,
-# The check on a slower machine). Every step keeps the same threads, so its results do not change.
-most=1
-hold() {
-    local count=$(( $1 < cores ? $1 : cores ))
-    shift
-    most=$(( count > most ? count : most ))
-    KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$count" "$@"
-}
+# at the pool's top rank (kobus.cores FLOW_RANK), since it is the longest job and starts late otherwise, and
+# holds its cores once, for every step: a step that asks again waits for the lanes' long runs to end, and
+# in the whole check of commit 78d3097 the routing waited 19.5 minutes so, holding what it had collected.
+# It holds 3 cores for 4 threads: synthesis, floorplan and the final report keep 1.0 to 1.3 busy,
+# placement, clock tree and global routing 1.2 to 2.3, detailed routing 3.6, so one hold of 4 left about
+# 70 core-minutes idle (design notes, The check on a slower machine). The threads stay 4, so the layout
+# does not change.
+held=$(( cores < 3 ? cores : 3 ))
 
-# Each step's time-out counts from when it holds its cores, at least three times its wall time here on the
+# Each step's time-out counts from when the flow holds its cores, at least three times its wall time on the
 # slower machine of the whole check of commit 431a701, so a hung step fails and a wait for cores does not.
 step() {
-    local target=$1 count=$2 limit=$3
-    hold "$count" timeout "$limit" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+    local target=$1 limit=$2
+    timeout "$limit" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         KOBUS_ROOT="$root" WORK_HOME="$work" NUM_CORES="$cores" "$target" >> flow.log 2>&1 \
         || failed "the flow's step $target (or its $limit time-out)" flow.log
 }
 
-flow() {
+# the steps, run by this script again once it holds its cores
+if [ "${1:-}" = "--held" ]; then
+    cd "$work"
     : > flow.log
-    step synth 1 30m
-    step floorplan 1 30m
-    step place 2 30m
-    step cts 2 30m
-    step grt 2 40m
-    step route 4 90m
-    step "$work/logs/ihp-sg13g2/kobus_slice/base/6_report.log" 1 30m
-    hold 2 timeout 15m openroad -no_init -exit -threads "$cores" "$root/flow/timing.tcl" > timing.log 2>&1 \
+    step synth 30m
+    step floorplan 30m
+    step place 30m
+    step cts 30m
+    step grt 40m
+    step route 90m
+    step "$work/logs/ihp-sg13g2/kobus_slice/base/6_report.log" 30m
+    timeout 15m openroad -no_init -exit -threads "$cores" "$root/flow/timing.tcl" > timing.log 2>&1 \
         || failed "the final timing (or its 15-minute time-out)" timing.log
+    exit 0
+fi
+
+flow() {
+    KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$held" bash "$root/flow/run.sh" --held
 }
 
 rm -rf "$work"
@@ -67,4 +70,4 @@ read -r user system < cpu.txt
 wall=$(($(date +%s) - start))
 
 PYTHONPATH=$root python3 -m kobus.flowreport "$work" --user-seconds "$user" --system-seconds "$system" \
-    --wall-seconds "$wall" --threads "$cores" --cores "$most"
+    --wall-seconds "$wall" --threads "$cores" --cores "$held"
