@@ -1501,6 +1501,13 @@ The check on a slower machine
    pool at rank 0, behind the lanes' block and transistor runs, and its 20 minutes passed before it got a
    core (``delay_range_drawn`` gave no value at any corner). The two checks run one after the other again.
 
+   The closing check of commit 78d3097 (attempt 1 of the flow's holds, the fault at ss, the table in two
+   parts) on the same slower machine exited 0 in 7034 s and 822.0 CPU minutes, 7.01 cores busy:
+   ``SIGNOFF PASS`` on both configurations, 78 rows met (spec 6446 s), three faults caught (361 s against
+   657), 749 pytest tests. The flow gave the same slack (setup 0.2647 ns, hold 0.1439 ns) in 147.1 CPU
+   minutes and 80.7 minutes of wall time, the routing's wait included. 166 s under CI's 7200 is no margin,
+   so ``check_time`` stays, and the CPU cut of the next item is needed on such a machine.
+
    A bench's minutes are now 240, twice the longest wait seen here and more than the 120 of CI, so that no
    bench times out by waiting before CI does.
 
