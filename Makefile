@@ -63,8 +63,25 @@ datasheet: install
 lint:
 	verilator --lint-only -Wall --top-module kobus_slice rtl/*.sv
 
-# the check CI runs
-test: install channel layout pytest signoff
+# The check CI runs: the tests and the drawn line's check beside the slice's check. Run before it, they left
+# the machine with one or two cores busy for about 4 minutes (92 s of tests, 150 s of the line's check on the
+# slower machine); beside it their jobs take the pool's top rank, so that the lanes' long runs do not hold
+# them back. Each short one's output is printed when it ends, so the slice's verdict stays the log's last line.
+CHECK_LOGS := build/check-logs
+
+test: install channel layout
+	@echo "Pending (signoff/pending):"
+	@sed -e 's/^/  /' signoff/pending
+	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
+	@status=0; \
+	( KOBUS_RANK=9 $(PYTHON) -m kobus.cores hold 1 $(PYTHON) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1; \
+	  code=$$?; cat $(CHECK_LOGS)/pytest.log; exit $$code ) & tests=$$!; \
+	( KOBUS_RANK=9 signoff run signoff/strobe_delay.toml > $(CHECK_LOGS)/strobe_delay.log 2>&1; \
+	  code=$$?; cat $(CHECK_LOGS)/strobe_delay.log; exit $$code ) & drawn=$$!; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	wait $$tests || { echo "pytest failed"; status=1; }; \
+	wait $$drawn || { echo "signoff of strobe_delay failed"; status=1; }; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

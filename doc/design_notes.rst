@@ -1511,6 +1511,24 @@ The check on a slower machine
    A bench's minutes are now 240, twice the longest wait seen here and more than the 120 of CI, so that no
    bench times out by waiting before CI does.
 
+   The check of commit ca39ab7 (the flow's one hold of 3 cores) did not finish within CI's 7,200 s on the
+   machine that runs CI, so that machine is at least a few per cent slower than this one, where commit
+   78d3097, whose flow held about 20 core-minutes more idle, took 7,034 s. Two changes that move no figure,
+   each measured here:
+
+   - The bench processes' own CPU, beyond the analysis time of their ngspice runs, was 25 CPU minutes in the
+     check of commit 78d3097 (``blocks`` 8.0, ``clock_mc`` 5.8, ``slicer_mc`` 4.2, ``lane16`` 2.8, the rest
+     under 2), most of it jobs waiting in the pool: each polled the queue five times a second, listing and
+     sorting it, so the cost grew with the square of the jobs waiting (``blocks`` spent 98.5 to 109 s in
+     Python in the rows, where the fault's copy, which hardly waited, spent 9.1 s). A waiting job now blocks
+     on the lock of the ticket just ahead of it (``kobus.cores``), and each job that takes its cores wakes
+     only the one behind it: 200 jobs waiting 19.5 s for one core held cost 41.8 CPU s polling and 1.5 CPU s
+     blocking (one Python process, this machine, the two flows below running).
+   - The tests (92 s) and the drawn line's check (about 150 s, its three ``delay`` runs of about 2 minutes and
+     its layout checks) ran before the slice's check with one or two cores busy. They run beside it now, at
+     the pool's top rank (``make test``), so that the lanes' runs cannot hold them back as they held the
+     ``delay`` bench in the try above.
+
 Mismatch
 --------
 

@@ -116,6 +116,30 @@ def _first(pool, name):
     return True
 
 
+def _wait_ahead(pool, name):
+    """Wait until the live ticket just ahead of name leaves the queue; tickets left by dead jobs are removed.
+
+    A waiting job blocks on that ticket's lock instead of polling the queue: with a hundred jobs waiting,
+    polling five times a second cost about a core, and each job ending wakes only the one behind it.
+    """
+    queue = pool / "queue"
+    ahead = sorted((entry for entry in os.listdir(queue) if not entry.startswith(".") and entry < name),
+                   reverse=True)
+    for other in ahead:
+        try:
+            stream = open(queue / other)
+        except FileNotFoundError:
+            continue
+        with stream:
+            try:
+                fcntl.flock(stream, fcntl.LOCK_SH | fcntl.LOCK_NB)
+            except BlockingIOError:
+                fcntl.flock(stream, fcntl.LOCK_SH)
+                return
+            with contextlib.suppress(FileNotFoundError):
+                os.unlink(queue / other)
+
+
 @contextlib.contextmanager
 def slots(count=1, what="job", rank=None):
     """Hold count cores of the pool while the block runs, waiting until they are free.
@@ -141,7 +165,7 @@ def slots(count=1, what="job", rank=None):
         with _ticket(pool, rank) as name, open(pool / "gate", "a") as gate:
             while len(taken) < count:
                 if not _first(pool, name):
-                    time.sleep(POLL_S)
+                    _wait_ahead(pool, name)
                     continue
                 fcntl.flock(gate, fcntl.LOCK_EX)
                 try:

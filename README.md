@@ -118,7 +118,7 @@ From a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make test` | the layout, pytest, then `signoff run` of `signoff/strobe_delay.toml` and `signoff/kobus.toml` (CI runs this) |
+| `make test` | the layout, then pytest and `signoff run` of `signoff/strobe_delay.toml` beside that of `signoff/kobus.toml` (CI runs this) |
 | `make lane`, `make lane16`, `make blocks`, `make slicer`, `make dac` | one bench at the typical corner through `signoff sim` (`CORNER=ss` or `ff` for another) |
 | `make mismatch` | the five mismatch benches (`delay_mc`, `dac_mc`, `slicer_mc`, `clock_mc`, `tx_mc`) with their rows' sample counts through `signoff sim`, at the typical corner or at `CORNER=ss` or `ff` |
 | `make logic` | the logic bench: the cases of `kobus_slice` around the model's typical-corner tables |
