@@ -256,3 +256,35 @@ def test_flow_asks_at_the_flow_rank():
     text = (cores.Path(__file__).resolve().parent.parent / "flow/run.sh").read_text()
     assert f"KOBUS_RANK={cores.FLOW_RANK} " in text
     assert cores.FLOW_RANK > cores.LANE_RUN_RANK > cores.LANE_BLOCKS_RANK > 0
+
+
+def test_waiting_jobs_block_rather_than_poll(pool, monkeypatch):
+    # 100 jobs waiting 2 s for the one core: polling the queue five times a second cost about 3 CPU s here,
+    # blocking on the ticket ahead costs well under one
+    monkeypatch.setenv("KOBUS_CORES", "1")
+    release = threading.Event()
+
+    def holder():
+        with cores.slots(1, "holder", rank=9):
+            release.wait()
+
+    def waiter():
+        with cores.slots(1, "waiter"):
+            pass
+
+    first = threading.Thread(target=holder)
+    first.start()
+    time.sleep(0.3)
+    waiting = [threading.Thread(target=waiter) for _ in range(100)]
+    for thread in waiting:
+        thread.start()
+    time.sleep(0.5)
+    before = time.process_time()
+    time.sleep(2)
+    spent = time.process_time() - before
+    release.set()
+    first.join()
+    for thread in waiting:
+        thread.join()
+    assert spent < 0.5
+    assert most(pool) == (1, 101)
