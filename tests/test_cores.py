@@ -259,8 +259,8 @@ def test_flow_asks_at_the_flow_rank():
 
 
 def test_waiting_jobs_block_rather_than_poll(pool, monkeypatch):
-    # 100 jobs waiting 2 s for the one core: polling the queue five times a second cost about 3 CPU s here,
-    # blocking on the ticket ahead costs well under one
+    # 100 jobs waiting 2 s for the one core: polling the queue five times a second cost 0.44 to 0.56 CPU s
+    # on the machine of the slower whole check, blocking on the ticket ahead 0.004
     monkeypatch.setenv("KOBUS_CORES", "1")
     release = threading.Event()
 
@@ -286,5 +286,5 @@ def test_waiting_jobs_block_rather_than_poll(pool, monkeypatch):
     first.join()
     for thread in waiting:
         thread.join()
-    assert spent < 0.5
+    assert spent < 0.1
     assert most(pool) == (1, 101)
