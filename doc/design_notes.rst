@@ -1529,6 +1529,20 @@ The check on a slower machine
      the pool's top rank (``make test``), so that the lanes' runs cannot hold them back as they held the
      ``delay`` bench in the try above.
 
+   The flow of commit ca39ab7 (one hold of 3 cores, 4 threads) then ran for real, alone on this machine beside
+   a second flow: 120.4 CPU minutes and 42.8 minutes of wall time, with the same slack as the check of commit
+   78d3097 (setup 0.2647 ns, hold 0.1439 ns) and detailed routing 84 CPU minutes of it. Two tries at its CPU:
+
+   - The stock flow's timing, power and skew reports after every step (``report_metrics``), which no figure
+     reads, are skipped (``SKIP_REPORT_METRICS``). Beside a ``blocks`` bench it gave the same figures, and the
+     same databases after placement, the clock tree, detailed routing and the final one (their SHA-1 sums
+     equal; only the global route's database differs, and the routed one made from it does not). The steps
+     other than detailed routing took 1,780 CPU s against 2,010; detailed routing, 84 to 94 CPU minutes here,
+     varies with the machine's load by more than the whole saving, so the run's total (127.5 CPU minutes)
+     does not show it. Kept.
+   - Yosys's area script for ABC (``ABC_AREA``) left 41,859 cells against 38,614, cost 117.6 CPU minutes and
+     lost setup slack (0.0755 ns at slow). Not kept.
+
 Mismatch
 --------
 

@@ -7,6 +7,10 @@ export VERILOG_FILES = $(sort $(wildcard $(KOBUS_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(KOBUS_ROOT)/flow/kobus_slice.sdc
 
+# The stock flow's timing and power reports after every step, which no figure reads: flow/timing.tcl times
+# the routed layout itself. They change no database of any step (design notes, The check on a slower machine).
+export SKIP_REPORT_METRICS = 1
+
 # repair and report at both Liberty corners
 export CORNERS = slow fast
 # The repair after global routing times max RC at slow and min RC at fast, as the final timing does
