@@ -1543,6 +1543,16 @@ The check on a slower machine
    - Yosys's area script for ABC (``ABC_AREA``) left 41,859 cells against 38,614, cost 117.6 CPU minutes and
      lost setup slack (0.0755 ns at slow). Not kept.
 
+   The closing check of commit 1fe0d6d (``.ci/run`` on a clean clone, empty HOME, 8 cores, alone on this
+   machine) passed every step in 6,485 s and 789.5 CPU minutes (its exit status was not kept), 7.30 cores busy, against 7,034 s and 822.0 for commit
+   78d3097: ``SIGNOFF PASS`` on both configurations, 78 rows met (spec 6,117 s against 6,446), three faults
+   caught (357 s), 750 pytest tests (390 s beside the check). The pool was held by 7.53 cores on average
+   against 7.13. The flow took 129.5 CPU minutes and 46.6 minutes of wall time (147.1 and 80.7 before) with
+   the same slack; ``blocks`` spent 9.5 to 10.5 s in Python against 98.5 to 109; the lanes took 92.3, 84.7
+   and 104.9 CPU minutes at tt, ss and ff (87.7, 83.8 and 103.3 before), ``lane16`` 41.1, 43.2 and 42.4.
+   The check's 108.1 minutes doubled still do not fit CI's 120, so ``check_time`` stays; on the machine that
+   runs CI the margin is the 715 s under 7,200 here less however much slower it is.
+
 Mismatch
 --------
 

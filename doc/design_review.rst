@@ -853,10 +853,17 @@ fixed yet.
        120 minutes less what ran before the check. That check of commit 431a701 passed but took 7230 s, over
        CI's 7200; the flow now holds 3 cores once for 4 threads rather than 4, ``slicer_tail_width`` reruns
        ``blocks`` at ss alone (the own row ``setup_8mm_ss``), and the delay table runs in two parts (design
-       notes, The check on a slower machine). The CPU cut that would let a machine twice as slow fit is the
-       next item, and ``check_time`` stays in ``signoff/pending``.
+       notes, The check on a slower machine). The check of commit ca39ab7 then did not finish within 7200 s
+       on the machine that runs CI. Waiting jobs now block on the ticket ahead instead of polling the pool
+       (about 25 CPU minutes of polling in the check of commit 78d3097), the tests and the drawn line's check
+       run beside the slice's at the pool's top rank, and the flow skips the stock reports no figure reads
+       (same databases and slack). The closing check of commit 1fe0d6d took 6485 s and 789.5 CPU minutes
+       on the slower machine (7034 s and 822.0 for commit 78d3097), every bench under half its minutes. The
+       CPU cut that would let a machine twice as slow fit is the next item, and ``check_time`` stays in
+       ``signoff/pending``.
      - ``kobus.checktime`` in every CI log, with ``tests/test_checktime.py`` (a run at more than half its
-       minutes flagged, the margin both ways, missing or garbled logs fail); ``check_time`` in
+       minutes flagged, the margin both ways, missing or garbled logs fail); ``tests/test_cores.py``
+       (100 waiting jobs spend under 0.1 CPU s in 2 s, where polling spent 0.44 to 0.56); ``check_time`` in
        ``signoff/pending``.
    * - Z5
      - The flow's repair was left open in the draft of the repair items.

@@ -129,7 +129,7 @@ From a fresh clone:
 | `make delay-sweep`, `make code-step`, `make crossed-corners` | longer runs outside CI: all 256 codes, code steps with the strobe running, each block at four crossings |
 | `make strobe-drift` | outside CI: the strobe path against the data path at -40, 25 and 110 C at tt, and the drift rate re-centring must follow |
 | `make lint` | Verilator's lint of the RTL with -Wall |
-| `make flow`, `make flow-plot` | the logic through the stock OpenROAD flow in `build/flow` (about 62 CPU minutes, 35 minutes of wall time on 2 cores), and its placement picture |
+| `make flow`, `make flow-plot` | the logic through the stock OpenROAD flow in `build/flow` (129.5 CPU minutes and 46.6 minutes of wall time, 4 threads on 3 cores, in the whole check of commit 1fe0d6d on the slower machine), and its placement picture |
 
 Every block run is a plain ngspice testbench in `benches/` (`tb_<block>_<what>.sp`, and `lane.sp` for the whole
 lane), completed by generated includes of the corner, the cells, its parameters and stimulus. Benches share no
@@ -153,14 +153,20 @@ brings.
 of the whole, the most cores its jobs held at once from the machine's pool (`kobus/cores.py`), then each run's
 own CPU and wall time after its folder.
 
-The last whole check, of commit 4b1db68, ran on a clean clone with an empty HOME on 8 cores, alone on the
-machine. It took 3856 s of wall time and 446.8 CPU minutes, 6.95 cores busy on average, and exited 0: 735 pytest
-tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its
-73 rows met (spec 3361 s) and its three planted faults caught (353 s). Its jobs held at most 8 of the 8 cores of
-its pool at once (703 jobs), 7.44 on average. The lane benches took 50.8, 50.1 and 59.4 CPU minutes at tt, ss and
-ff, `lane16` 24.2, 22.1 and 23.8, `blocks` 12.0, 11.9 and 11.9, and the flow 62.2 CPU minutes and 24.3 minutes of
-wall time. The results table above, the datasheet's tables and its plots come from this check's run folders. The
-release check was not run on this commit.
+The last whole check, of commit 1fe0d6d, ran on a clean clone with an empty HOME on 8 cores, alone on a
+machine about 1.7 times slower than that of commit 4b1db68 (the same lane decks took 1.5 to 1.8 times the CPU).
+It took 6485 s of wall time and 789.5 CPU minutes, 7.30 cores busy on average, and every step passed (its exit status was not kept; `kobus.checktime`, run
+again on its folders, exits 0): 750 pytest tests
+passed and `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, both beside the slice's check, and
+`signoff/kobus.toml` gave `SIGNOFF PASS` with its 78 rows met (spec 6117 s) and its three planted faults caught
+(357 s). Its jobs held at most 8 of the 8 cores of its pool at once (647 jobs), 7.53 on average. The lane
+benches took 92.3, 84.7 and 104.9 CPU minutes at tt, ss and ff, `lane16` 41.1, 43.2 and 42.4, `blocks` 22.3,
+24.0 and 22.7, and the flow 129.5 CPU minutes and 46.6 minutes of wall time. `kobus.checktime` printed that no
+bench run came within half its minutes (the tightest `blocks` at ff, 101.6 of 240) and that the check's 108.1
+minutes doubled do not fit CI's 120 by 96.2 minutes. The check of commit ca39ab7 did not finish within CI's
+7200 s on the machine that runs CI (design notes, The check on a slower machine). The results table above,
+the datasheet's tables and its plots still come from the check of commit 4b1db68 (Earlier whole checks). The
+release check was not run on these commits.
 
 ## Release check
 
@@ -178,6 +184,15 @@ met), `vref_step_ff` (the Vref DAC's step under mismatch at ff, outside its row'
 slicer's mismatch bench, which does not finish at ss).
 
 ## Earlier whole checks
+
+The whole check of commit 4b1db68 ran on a clean clone with an empty HOME on 8 cores, alone on the
+machine. It took 3856 s of wall time and 446.8 CPU minutes, 6.95 cores busy on average, and exited 0: 735 pytest
+tests passed, `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its
+73 rows met (spec 3361 s) and its three planted faults caught (353 s). Its jobs held at most 8 of the 8 cores of
+its pool at once (703 jobs), 7.44 on average. The lane benches took 50.8, 50.1 and 59.4 CPU minutes at tt, ss and
+ff, `lane16` 24.2, 22.1 and 23.8, `blocks` 12.0, 11.9 and 11.9, and the flow 62.2 CPU minutes and 24.3 minutes of
+wall time. The results table, the datasheet's tables and its plots come from this check's run folders. The
+release check was not run on this commit.
 
 The whole check of commit fddb6be (with `lane16`) ran on a clean clone with an empty HOME on 8 cores
 while the release check above ran beside it from its own pool of cores, so 16 ngspice runs shared the machine.
