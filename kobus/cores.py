@@ -96,23 +96,33 @@ def _ticket(pool, rank):
         stream.close()
 
 
+def _live(queue, other):
+    """An open file on the ticket other while its job waits, locked by that job; None where the ticket is
+    gone, and a ticket left by a dead job is removed."""
+    try:
+        stream = open(queue / other)
+    except FileNotFoundError:
+        return None
+    try:
+        fcntl.flock(stream, fcntl.LOCK_SH | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return stream
+    with contextlib.suppress(FileNotFoundError):
+        os.unlink(queue / other)
+    stream.close()
+    return None
+
+
 def _first(pool, name):
     """Whether no waiting job stands ahead of the ticket name; tickets left by dead jobs are removed."""
     queue = pool / "queue"
     for other in sorted(entry for entry in os.listdir(queue) if not entry.startswith(".")):
         if other >= name:
             return True
-        try:
-            stream = open(queue / other)
-        except FileNotFoundError:
-            continue
-        with stream:
-            try:
-                fcntl.flock(stream, fcntl.LOCK_SH | fcntl.LOCK_NB)
-            except BlockingIOError:
-                return False
-            with contextlib.suppress(FileNotFoundError):
-                os.unlink(queue / other)
+        stream = _live(queue, other)
+        if stream:
+            stream.close()
+            return False
     return True
 
 
@@ -126,18 +136,11 @@ def _wait_ahead(pool, name):
     ahead = sorted((entry for entry in os.listdir(queue) if not entry.startswith(".") and entry < name),
                    reverse=True)
     for other in ahead:
-        try:
-            stream = open(queue / other)
-        except FileNotFoundError:
-            continue
-        with stream:
-            try:
-                fcntl.flock(stream, fcntl.LOCK_SH | fcntl.LOCK_NB)
-            except BlockingIOError:
+        stream = _live(queue, other)
+        if stream:
+            with stream:
                 fcntl.flock(stream, fcntl.LOCK_SH)
-                return
-            with contextlib.suppress(FileNotFoundError):
-                os.unlink(queue / other)
+            return
 
 
 @contextlib.contextmanager
