@@ -129,8 +129,8 @@ def _first(pool, name):
 def _wait_ahead(pool, name):
     """Wait until the live ticket just ahead of name leaves the queue; tickets left by dead jobs are removed.
 
-    A waiting job blocks on that ticket's lock instead of polling the queue: with a hundred jobs waiting,
-    polling five times a second cost about a core, and each job ending wakes only the one behind it.
+    A waiting job blocks on that ticket's lock instead of polling the queue: with 200 jobs waiting in one
+    process, polling five times a second kept two cores busy, and each job leaving wakes only the one behind it.
     """
     queue = pool / "queue"
     ahead = sorted((entry for entry in os.listdir(queue) if not entry.startswith(".") and entry < name),
