@@ -63,24 +63,16 @@ datasheet: install
 lint:
 	verilator --lint-only -Wall --top-module kobus_slice rtl/*.sv
 
-# The check CI runs: the tests and the drawn line's check beside the slice's check. Run before it, they left
-# the machine with one or two cores busy for about 4 minutes (92 s of tests, 150 s of the line's check on the
-# slower machine); beside it their jobs take the pool's top rank, so that the lanes' long runs do not hold
-# them back. Each short one's output is printed when it ends, so the slice's verdict stays the log's last line.
+# The check CI runs: the tests beside make signoff, at the pool's top rank, their output printed when they end.
 CHECK_LOGS := build/check-logs
 
 test: install channel layout
-	@echo "Pending (signoff/pending):"
-	@sed -e 's/^/  /' signoff/pending
 	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
 	@status=0; \
 	( KOBUS_RANK=9 $(PYTHON) -m kobus.cores hold 1 $(PYTHON) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1; \
 	  code=$$?; cat $(CHECK_LOGS)/pytest.log; exit $$code ) & tests=$$!; \
-	( KOBUS_RANK=9 signoff run signoff/strobe_delay.toml > $(CHECK_LOGS)/strobe_delay.log 2>&1; \
-	  code=$$?; cat $(CHECK_LOGS)/strobe_delay.log; exit $$code ) & drawn=$$!; \
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	wait $$tests || { echo "pytest failed"; status=1; }; \
-	wait $$drawn || { echo "signoff of strobe_delay failed"; status=1; }; \
 	exit $$status
 
 pytest:
@@ -91,11 +83,20 @@ pytest:
 # at once and the pool serves them by rank, the flow and the lanes first.
 SIGNOFF_JOBS ?= 48
 
+# The drawn line's check runs beside the slice's. Run before it, it and the tests left the machine with one or
+# two cores busy for about 4 minutes (150 s of the line's check, 92 s of tests, on the slower machine); beside
+# it their jobs take the pool's top rank (kobus.cores TOP_RANK), so that the lanes' long runs do not hold them
+# back. Each short one's output is printed when it ends, so the slice's verdict stays the log's last line.
 signoff:
 	@echo "Pending (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
-	@status=0; signoff run signoff/strobe_delay.toml || status=1; \
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; exit $$status
+	@mkdir -p $(CHECK_LOGS)
+	@status=0; \
+	( KOBUS_RANK=9 signoff run signoff/strobe_delay.toml > $(CHECK_LOGS)/strobe_delay.log 2>&1; \
+	  code=$$?; cat $(CHECK_LOGS)/strobe_delay.log; exit $$code ) & drawn=$$!; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	wait $$drawn || { echo "signoff of strobe_delay failed"; status=1; }; \
+	exit $$status
 
 # the drawn line's netlist with its wiring, build/extracted/strobe_delay.spice
 extract: layout

@@ -258,6 +258,11 @@ def test_flow_asks_at_the_flow_rank():
     assert cores.FLOW_RANK > cores.LANE_RUN_RANK > cores.LANE_BLOCKS_RANK > 0
 
 
+def test_check_runs_the_tests_and_the_drawn_line_at_the_top_rank():
+    text = (cores.Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    assert text.count(f"KOBUS_RANK={cores.TOP_RANK} ") == 2
+
+
 def test_waiting_jobs_block_rather_than_poll(pool, monkeypatch):
     # 100 jobs waiting 2 s for the one core: polling the queue five times a second cost 0.44 to 0.56 CPU s
     # on the machine of the slower whole check, blocking on the ticket ahead 0.004
