@@ -1526,8 +1526,9 @@ The check on a slower machine
      blocking (one Python process, this machine, the two flows below running).
    - The tests (92 s) and the drawn line's check (about 150 s, its three ``delay`` runs of about 2 minutes and
      its layout checks) ran before the slice's check with one or two cores busy. They run beside it now, at
-     the pool's top rank (``make test`` runs the tests beside ``make signoff``, which runs the line's check beside the slice's), so that the lanes' runs cannot hold them back as they held the
-     ``delay`` bench in the try above.
+     the pool's top rank (``make test`` runs the tests beside ``make signoff``, which runs the line's check
+     beside the slice's), so that the lanes' runs cannot hold them back as they held the ``delay`` bench in
+     the try above.
 
    The flow of commit ca39ab7 (one hold of 3 cores, 4 threads) then ran for real, alone on this machine beside
    a second flow: 120.4 CPU minutes and 42.8 minutes of wall time, with the same slack as the check of commit
