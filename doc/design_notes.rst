@@ -1528,7 +1528,9 @@ The check on a slower machine
      its layout checks) ran before the slice's check with one or two cores busy. They run beside it now, at
      the pool's top rank (``make test`` runs the tests beside ``make signoff``, which runs the line's check
      beside the slice's), so that the lanes' runs cannot hold them back as they held the ``delay`` bench in
-     the try above.
+     the try above. The line's DRC, LVS and extraction are signoff's own tools and take no core from
+     the pool, so for about a minute (15 to 32 s each in the closing check) one job more than the cores runs;
+     the flow's fourth thread on its 3 held cores does the same while it routes.
 
    The flow of commit ca39ab7 (one hold of 3 cores, 4 threads) then ran for real, alone on this machine beside
    a second flow: 120.4 CPU minutes and 42.8 minutes of wall time, with the same slack as the check of commit
