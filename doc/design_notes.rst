@@ -1556,6 +1556,34 @@ The check on a slower machine
    The check's 108.1 minutes doubled still do not fit CI's 120, so ``check_time`` stays; on the machine that
    runs CI the margin is the 715 s under 7,200 here less however much slower it is.
 
+   The check of the commit after it (the tests and the drawn line's check beside the slice's) did not finish
+   within CI's 7,200 s on the machine that runs CI either: ``make signoff`` was stopped by CI's time-out
+   with no row failed. Three more tries at the CPU, on this machine:
+
+   - The delay table's time step. ``tb_delay_codes`` spends 90 % of its CPU loading the devices (144 of
+     162 CPU s, 36 codes in one run at tt, alone), at about 4 Newton iterations a time point, and its
+     time points are set by the step limit, since some edge is always in flight in the line. At a limit of
+     5, 10 (today), 20 and 40 ps it took 360, 162, 121 and 113 CPU s, and gave a range of 1,372.2, 1,375.7,
+     1,389.4 and 1,410.8 ps, a largest step of 6.06, 6.16, 6.42 and 14.15 ps, a smallest step of 3.03,
+     2.99, 2.92 and -5.83 ps, and rise against fall of 5.79, 6.06, 7.07 and 13.70 ps. 20 ps saves a quarter
+     of the table for a picosecond of rise against fall and 0.26 ps of the largest step, so the limit stays
+     at 10 ps.
+   - The same runs cost about half as much CPU with the machine less loaded: ``signoff sim`` of ``blocks``
+     beside a flow took 10.6 CPU minutes and 2.9 minutes of wall time at tt, and 12.1 and 4.2 at ss,
+     against 22.3 and 24.0 CPU minutes in the whole check of commit 1fe0d6d, where eight ngspice runs share
+     the cores all the time. The check's CPU minutes are therefore about twice what its runs cost alone, and
+     only less work shortens it.
+   - The flow's routing. Yosys's ABC leaves 10,341 buffers in the netlist (8,545 of 39,211 cells are
+     ``buf_1``, on flip-flop outputs of fanout 2 to 10 above all), inserted by its own buffering for its
+     delay target. The stock flow's ``REMOVE_ABC_BUFFERS`` removes them at the floorplan, and the
+     placement's repair then buffered what Liberty's limits need (59 buffers on 43 nets). The flow, run
+     alone with ``bash flow/run.sh`` beside two ``blocks`` benches, took 56.3 CPU minutes and 21.5 minutes of
+     wall time against 120.4 and 42.8 for commit ca39ab7, with 0 route, antenna, slew, capacitance and fanout
+     violations, setup 0.2787 ns at slow (0.2647 before), hold 0.1255 ns at fast (0.1439), the demux groups'
+     setup 1.458 ns and hold 1.493 ns, 38,867 cells after routing, 38 % utilisation. Kept; the stock flow
+     marks the variable deprecated in favour of the slack margins, which ``flow/config.mk`` already sets.
+     ``flow_cpu`` stays pending at its aim of 30 CPU minutes.
+
 Mismatch
 --------
 
