@@ -457,7 +457,7 @@ routing ends, before the fill cells go in.
 
 .. figure:: plots/logic_placement.png
 
-   The placed cells of ``kobus_slice`` from a flow run of the flow settings of commit 6cc1ea5 alone, ``bash flow/run.sh``
+   The placed cells of ``kobus_slice`` from a flow run of the flow settings of commit ab67586 alone, ``bash flow/run.sh``
    (``flow/plot.py``).
 
 What the figures assume

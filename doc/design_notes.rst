@@ -1558,7 +1558,7 @@ The check on a slower machine
 
    The check of the commit after it (the tests and the drawn line's check beside the slice's) did not finish
    within CI's 7,200 s on the machine that runs CI either: ``make signoff`` was stopped by CI's time-out
-   with no row failed. Three more tries at the CPU, on this machine:
+   with no row failed. Three more tries at the CPU:
 
    - The delay table's time step. ``tb_delay_codes`` spends 90 % of its CPU loading the devices (144 of
      162 CPU s, 36 codes in one run at tt, alone), at about 4 Newton iterations a time point, and its
@@ -1568,21 +1568,43 @@ The check on a slower machine
      2.99, 2.92 and -5.83 ps, and rise against fall of 5.79, 6.06, 7.07 and 13.70 ps. 20 ps saves a quarter
      of the table for a picosecond of rise against fall and 0.26 ps of the largest step, so the limit stays
      at 10 ps.
-   - The same runs cost about half as much CPU with the machine less loaded: ``signoff sim`` of ``blocks``
-     beside a flow took 10.6 CPU minutes and 2.9 minutes of wall time at tt, and 12.1 and 4.2 at ss,
-     against 22.3 and 24.0 CPU minutes in the whole check of commit 1fe0d6d, where eight ngspice runs share
-     the cores all the time. The check's CPU minutes are therefore about twice what its runs cost alone, and
-     only less work shortens it.
+   - The same runs alone: ``signoff sim`` of ``blocks`` beside a flow took 10.6 CPU minutes and 2.9 minutes of
+     wall time at tt, and 12.1 and 4.2 at ss, against 22.3 and 24.0 CPU minutes in the whole check of commit
+     1fe0d6d. This was first read as the cost of the check's load, eight ngspice runs sharing the cores all
+     the time. It was not: the closing check of commit f286746 below gave 12.6, 13.0 and 12.7 CPU minutes
+     for ``blocks`` in the check, and its lanes took what they took on the faster machine of commit 4b1db68,
+     so these runs were made on a faster machine than the check of commit 1fe0d6d, and the check's load adds
+     about a fifth to a block run, not its double.
    - The flow's routing. Yosys's ABC leaves 10,341 buffers in the netlist (8,545 of 39,211 cells are
      ``buf_1``, on flip-flop outputs of fanout 2 to 10 above all), inserted by its own buffering for its
      delay target. The stock flow's ``REMOVE_ABC_BUFFERS`` removes them at the floorplan, and the
      placement's repair then buffered what Liberty's limits need (59 buffers on 43 nets). The flow, run
      alone with ``bash flow/run.sh`` beside two ``blocks`` benches, took 56.3 CPU minutes and 21.5 minutes of
-     wall time against 120.4 and 42.8 for commit ca39ab7, with 0 route, antenna, slew, capacitance and fanout
-     violations, setup 0.2787 ns at slow (0.2647 before), hold 0.1255 ns at fast (0.1439), the demux groups'
-     setup 1.458 ns and hold 1.493 ns, 38,867 cells after routing, 38 % utilisation. Kept; the stock flow
-     marks the variable deprecated in favour of the slack margins, which ``flow/config.mk`` already sets.
-     ``flow_cpu`` stays pending at its aim of 30 CPU minutes.
+     wall time, with 0 route, antenna, slew, capacitance and fanout violations, setup 0.2787 ns at slow
+     (0.2647 before), hold 0.1255 ns at fast (0.1439), the demux groups' setup 1.458 ns and hold 1.493 ns,
+     38,867 cells after routing, 38 % utilisation. It was first compared with the 120.4 CPU minutes and
+     42.8 minutes of the flow of commit ca39ab7, which had run on the slower machine, and kept as a halving.
+     Run again side by side on one machine, each flow from its own clean clone with ``bash flow/run.sh``,
+     the flow with the variable (commit f286746) took 61.4 CPU minutes and 22.0 minutes of wall time and the
+     flow without it (commit ab67586) 60.8 and 21.9, with the figures above and 38,614 cells (37 %, setup
+     0.2647 ns, hold 0.1439 ns, groups 1.4747 and 1.5931 ns) respectively. The variable saves no CPU, costs
+     1.8 % of area and 18 ps of hold at fast, and the stock flow marks it deprecated, so it is taken out
+     again: the flow is that of commit ab67586. ``flow_cpu`` stays pending at its aim of 30 CPU minutes.
+
+   The closing check of commit f286746 (with ``REMOVE_ABC_BUFFERS``; ``.ci/run`` on a clean clone, empty HOME,
+   8 cores, alone on a machine as fast as that of commit 4b1db68) exited 0 in 3,585 s and 435.6 CPU
+   minutes, 7.30 cores busy: ``SIGNOFF PASS`` on both configurations, 78 rows met (spec 3,342 s), three
+   faults caught (214 s), 751 pytest tests. Its CPU, in minutes: the lanes 52.1, 50.8 and 60.4 at tt, ss and
+   ff, ``lane16`` 24.3, 22.6 and 25.2, ``blocks`` 12.6, 13.0 and 12.7, ``slicer_tail_width``'s copy of
+   ``blocks`` at ss 13.1, the flow 61.4 (23.9 minutes of wall time), ``delay_mc`` 37.5 (8 samples),
+   ``clock_mc`` 21.5 (32), ``slicer_mc`` 10.9 (32), ``tx_mc`` 5.2 (8), ``dac_mc`` 1.5 (8), the drawn line's
+   ``delay`` 4.1, the rest under 2 together. Against 446.8 for commit 4b1db68 on such a machine, the fault
+   at ss alone saved about 20. ``kobus.checktime`` printed no bench run
+   within half its minutes (the tightest ``blocks`` at ff, 55.4 of 240) and the check's 59.6 minutes
+   doubled, 119.3, fitting CI's 120 minutes less 0.1 before the check by 0.7 minutes. The aim of 370 CPU
+   minutes is missed by 66: with the lane bench at its target of 40 CPU minutes a corner and the flow at its
+   aim of 30, and every other bench as here, the check would take about 361. ``lane_cpu``, ``flow_cpu`` and
+   ``check_time`` stay in ``signoff/pending``.
 
 Mismatch
 --------

@@ -859,8 +859,14 @@ fixed yet.
        run beside the slice's at the pool's top rank, and the flow skips the stock reports no figure reads
        (same databases and slack). The closing check of commit 1fe0d6d took 6485 s and 789.5 CPU minutes
        on the slower machine (7034 s and 822.0 for commit 78d3097), every bench under half its minutes. The
-       CPU cut that would let a machine twice as slow fit is the next item, and ``check_time`` stays in
-       ``signoff/pending``.
+       closing check of commit f286746, on a machine as fast as that of commit 4b1db68, exited 0 in 3585 s and
+       435.6 CPU minutes (446.8 for commit 4b1db68), every bench run under half its minutes (the tightest
+       ``blocks`` at ff, 55.4 of 240), and its 59.6 minutes doubled fit CI's 120 by 0.7 minutes. Its CPU is
+       stated per bench in the README (CI) against the aim of 370 CPU minutes, which is missed by 66: the
+       lane bench's 40 a corner and the flow's 30 would bring it to about 361. The stock flow's
+       ``REMOVE_ABC_BUFFERS``, first read as halving the flow, saved none side by side on one machine (61.4
+       against 60.8 CPU minutes) and was taken out again (design notes, The check on a slower machine).
+       ``lane_cpu``, ``flow_cpu`` and ``check_time`` stay in ``signoff/pending`` with these figures.
      - ``kobus.checktime`` in every CI log, with ``tests/test_checktime.py`` (a run at more than half its
        minutes flagged, the margin both ways, missing or garbled logs fail); ``tests/test_cores.py``
        (100 waiting jobs spend under 0.1 CPU s in 2 s, where polling spent 0.44 to 0.56); ``check_time`` in

@@ -11,13 +11,6 @@ export SDC_FILE = $(KOBUS_ROOT)/flow/kobus_slice.sdc
 # the routed layout itself. They change no database of any step (design notes, The check on a slower machine).
 export SKIP_REPORT_METRICS = 1
 
-# Synthesis leaves ABC's buffers (10,341 of 39,211 cells, 8,545 of them buf_1), which the floorplan removes;
-# the placement's repair buffers what Liberty's slew, capacitance and fanout limits need (59 buffers), and
-# the timing repairs after it add what timing needs. Routing the smaller netlist took half the CPU of the flow
-# with the same slack aims met (design notes, The check on a slower machine). The stock flow marks the
-# variable deprecated, in favour of the slack margins set below, which already stop its floorplan repair.
-export REMOVE_ABC_BUFFERS = 1
-
 # repair and report at both Liberty corners
 export CORNERS = slow fast
 # The repair after global routing times max RC at slow and min RC at fast, as the final timing does

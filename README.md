@@ -129,7 +129,7 @@ From a fresh clone:
 | `make delay-sweep`, `make code-step`, `make crossed-corners` | longer runs outside CI: all 256 codes, code steps with the strobe running, each block at four crossings |
 | `make strobe-drift` | outside CI: the strobe path against the data path at -40, 25 and 110 C at tt, and the drift rate re-centring must follow |
 | `make lint` | Verilator's lint of the RTL with -Wall |
-| `make flow`, `make flow-plot` | the logic through the stock OpenROAD flow in `build/flow` (129.5 CPU minutes and 46.6 minutes of wall time, 4 threads on 3 cores, in the whole check of commit 1fe0d6d on the slower machine), and its placement picture |
+| `make flow`, `make flow-plot` | the logic through the stock OpenROAD flow in `build/flow` (61.4 CPU minutes and 23.9 minutes of wall time, 4 threads on 3 cores, in the whole check of commit f286746; 60.8 and 21.9 for the flow of commit ab67586, run alone beside another flow), and its placement picture |
 
 Every block run is a plain ngspice testbench in `benches/` (`tb_<block>_<what>.sp`, and `lane.sp` for the whole
 lane), completed by generated includes of the corner, the cells, its parameters and stimulus. Benches share no
@@ -153,20 +153,33 @@ brings.
 of the whole, the most cores its jobs held at once from the machine's pool (`kobus/cores.py`), then each run's
 own CPU and wall time after its folder.
 
-The last whole check, of commit 1fe0d6d, ran on a clean clone with an empty HOME on 8 cores, alone on a
-machine about 1.7 times slower than that of commit 4b1db68 (the same lane decks took 1.5 to 1.8 times the CPU).
-It took 6485 s of wall time and 789.5 CPU minutes, 7.30 cores busy on average, and every step passed (its exit status was not kept; `kobus.checktime`, run
-again on its folders, exits 0): 750 pytest tests
-passed and `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, both beside the slice's check, and
-`signoff/kobus.toml` gave `SIGNOFF PASS` with its 78 rows met (spec 6117 s) and its three planted faults caught
-(357 s). Its jobs held at most 8 of the 8 cores of its pool at once (647 jobs), 7.53 on average. The lane
-benches took 92.3, 84.7 and 104.9 CPU minutes at tt, ss and ff, `lane16` 41.1, 43.2 and 42.4, `blocks` 22.3,
-24.0 and 22.7, and the flow 129.5 CPU minutes and 46.6 minutes of wall time. `kobus.checktime` printed that no
-bench run came within half its minutes (the tightest `blocks` at ff, 101.6 of 240) and that the check's 108.1
-minutes doubled do not fit CI's 120 by 96.2 minutes. The check of commit ca39ab7 did not finish within CI's
-7200 s on the machine that runs CI (design notes, The check on a slower machine). The results table above,
-the datasheet's tables and its plots still come from the check of commit 4b1db68 (Earlier whole checks). The
+The last whole check, of commit f286746, ran on a clean clone with an empty HOME on 8 cores, alone on a
+machine as fast as that of commit 4b1db68 (the same lane decks took the same CPU within 3 %). It took 3585 s of
+wall time and 435.6 CPU minutes, 7.30 cores busy on average, and exited 0: 751 pytest tests passed and
+`signoff/strobe_delay.toml` gave `SIGNOFF PASS`, both beside the slice's check, and `signoff/kobus.toml` gave
+`SIGNOFF PASS` with its 78 rows met (spec 3342 s) and its three planted faults caught (214 s). Its jobs held at
+most 8 of the 8 cores of its pool at once (647 jobs), 7.65 on average. `kobus.checktime` printed that no bench run
+came within half its minutes (the tightest `blocks` at ff, 55.4 of 240) and that the check's 59.6 minutes
+doubled, 119.3, fit CI's 120 minutes less 0.1 before the check by 0.7 minutes. That commit's flow set the stock
+flow's `REMOVE_ABC_BUFFERS`, which was then found to save no CPU and taken out again (design notes, The check
+on a slower machine); the flow is that of commit ab67586, of the earlier checks. The results table above, the
+datasheet's tables and its plots still come from the check of commit 4b1db68 (Earlier whole checks). The
 release check was not run on these commits.
+
+The check's CPU by bench, in CPU minutes, against the aim of 370 for the whole check on the machine that runs
+it. The aim column takes the lane bench at its target of 40 a corner (`lane_cpu`), the flow at its aim of 30
+(`flow_cpu`) and every other bench as in the check of commit f286746; it comes to about 361. The check of
+commit 1fe0d6d ran on a machine about 1.7 times slower.
+
+| Bench | Runs in one check | f286746 | 4b1db68 | 1fe0d6d (slower machine) | Aim |
+|---|---|---|---|---|---|
+| `lane` | 3 | 52.1 / 50.8 / 60.4 | 50.8 / 50.1 / 59.4 | 92.3 / 84.7 / 104.9 | 40 / 40 / 40 |
+| `lane16` | 3 | 24.3 / 22.6 / 25.2 | 24.2 / 22.1 / 23.8 | 41.1 / 43.2 / 42.4 | as f286746 |
+| `blocks` | 3, and 1 at ss for `slicer_tail_width` | 12.6 / 13.0 / 12.7, and 13.1 | 12.0 / 11.9 / 11.9 (the fault's three runs not stated) | 22.3 / 24.0 / 22.7 (the fault's run not stated) | as f286746 |
+| `flow` | 1 | 61.4 (23.9 minutes of wall time) | 62.2 (24.3) | 129.5 (46.6) | 30 |
+| `delay_mc`, `clock_mc`, `slicer_mc`, `tx_mc`, `dac_mc` | 8, 32, 32, 8 and 8 samples at tt | 37.5, 21.5, 10.9, 5.2 and 1.5 | not stated per bench | not stated per bench | as f286746 |
+| `delay` (strobe_delay), `dac`, `slicer`, `logic` and the faults' `dac` and `logic` | 3, 3, 1 at ss, 1, 3 and 1 | 4.1, 0.5, 0.3, under 1, 0.5 and under 1 | | | as f286746 |
+| Whole check, pytest and layout checks included | | 435.6 | 446.8 | 789.5 | 370 |
 
 ## Release check
 
@@ -184,6 +197,20 @@ met), `vref_step_ff` (the Vref DAC's step under mismatch at ff, outside its row'
 slicer's mismatch bench, which does not finish at ss).
 
 ## Earlier whole checks
+
+The whole check of commit 1fe0d6d ran on a clean clone with an empty HOME on 8 cores, alone on a
+machine about 1.7 times slower than that of commit 4b1db68 (the same lane decks took 1.5 to 1.8 times the CPU).
+It took 6485 s of wall time and 789.5 CPU minutes, 7.30 cores busy on average, and every step passed (its exit status was not kept; `kobus.checktime`, run
+again on its folders, exits 0): 750 pytest tests
+passed and `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, both beside the slice's check, and
+`signoff/kobus.toml` gave `SIGNOFF PASS` with its 78 rows met (spec 6117 s) and its three planted faults caught
+(357 s). Its jobs held at most 8 of the 8 cores of its pool at once (647 jobs), 7.53 on average. The lane
+benches took 92.3, 84.7 and 104.9 CPU minutes at tt, ss and ff, `lane16` 41.1, 43.2 and 42.4, `blocks` 22.3,
+24.0 and 22.7, and the flow 129.5 CPU minutes and 46.6 minutes of wall time. `kobus.checktime` printed that no
+bench run came within half its minutes (the tightest `blocks` at ff, 101.6 of 240) and that the check's 108.1
+minutes doubled do not fit CI's 120 by 96.2 minutes. The check of commit ca39ab7 did not finish within CI's
+7200 s on the machine that runs CI (design notes, The check on a slower machine). The release check was not run on
+these commits.
 
 The whole check of commit 4b1db68 ran on a clean clone with an empty HOME on 8 cores, alone on the
 machine. It took 3856 s of wall time and 446.8 CPU minutes, 6.95 cores busy on average, and exited 0: 735 pytest
