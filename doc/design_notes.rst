@@ -1606,6 +1606,20 @@ The check on a slower machine
    aim of 30, and every other bench as here, the check would take about 361. ``lane_cpu``, ``flow_cpu`` and
    ``check_time`` stay in ``signoff/pending``.
 
+   The closing check of commit 3b86d0f (the flow of commit ab67586 again; ``.ci/run`` on a clean clone, empty
+   HOME, 8 cores, alone) exited 0 in 3,901 s (the check 3,893 s) and 473.0 CPU minutes, 7.29 cores busy:
+   ``SIGNOFF PASS`` on both configurations, 78 rows met (spec 3,676 s), three faults caught (192 s), 751
+   pytest tests. Its CPU, in minutes: the lanes 56.9, 57.0 and 64.8 at tt, ss and ff, ``lane16`` 28.0, 27.0
+   and 29.0, ``blocks`` 12.5, 13.8 and 12.9, the fault's copy at ss 11.2, the flow 72.3 (27.7 minutes of
+   wall time, setup 0.2647 ns, hold 0.1439 ns), ``delay_mc`` 37.5, ``clock_mc`` 22.1, ``slicer_mc`` 10.9,
+   ``tx_mc`` 4.6, ``dac_mc`` 1.4, the drawn line's ``delay`` 4.0. Against the check of commit f286746 the
+   mismatch benches and ``blocks`` took the same CPU within 6 %, but the lanes 7 to 12 % more, ``lane16`` 15
+   to 20 % and the flow 18 % more, with the same decks and, for the flow, the same result as the flow of
+   commit ab67586 alone (60.8 CPU minutes); the cause was not traced. No bench run came within half its
+   minutes (the tightest ``blocks`` at ss, 61.0 of 240), but the check's 64.9 minutes doubled, 129.8, do not
+   fit CI's 120 minutes less 0.1 before the check, by 9.9 minutes. ``check_time`` stays in
+   ``signoff/pending``.
+
 Mismatch
 --------
 

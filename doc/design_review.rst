@@ -865,7 +865,11 @@ fixed yet.
        stated per bench in the README (CI) against the aim of 370 CPU minutes, which is missed by 66: the
        lane bench's 40 a corner and the flow's 30 would bring it to about 361. The stock flow's
        ``REMOVE_ABC_BUFFERS``, first read as halving the flow, saved none side by side on one machine (61.4
-       against 60.8 CPU minutes) and was taken out again (design notes, The check on a slower machine).
+       against 60.8 CPU minutes) and was taken out again (design notes, The check on a slower machine). The
+       closing check of commit 3b86d0f, without it, exited 0 in 3901 s and 473.0 CPU minutes, every bench run
+       under half its minutes (the tightest ``blocks`` at ss, 61.0 of 240), but its 64.9 minutes doubled do
+       not fit CI's 120, by 9.9 minutes; its lanes, ``lane16`` and flow took 7 to 20 % more CPU than in the
+       check of commit f286746, the cause not traced.
        ``lane_cpu``, ``flow_cpu`` and ``check_time`` stay in ``signoff/pending`` with these figures.
      - ``kobus.checktime`` in every CI log, with ``tests/test_checktime.py`` (a run at more than half its
        minutes flagged, the margin both ways, missing or garbled logs fail); ``tests/test_cores.py``
