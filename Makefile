@@ -45,7 +45,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r 
 layout:
 	$(KLAYOUT)
 
-# the logic through the stock OpenROAD flow, in build/flow; FLOW_CORES sets its threads (4 unless given)
+# the logic through the stock OpenROAD flow, in build/flow; FLOW_CORES sets its threads and the cores it holds (3 unless given)
 .PHONY: flow flow-plot
 flow:
 	bash flow/run.sh
@@ -83,19 +83,24 @@ pytest:
 # at once and the pool serves them by rank, the flow and the lanes first.
 SIGNOFF_JOBS ?= 48
 
-# The drawn line's check runs beside the slice's. Run before it, it and the tests left the machine with one or
-# two cores busy for about 4 minutes (150 s of the line's check, 92 s of tests, on the slower machine); beside
-# it their jobs take the pool's top rank (kobus.cores TOP_RANK), so that the lanes' long runs do not hold them
-# back. Each short one's output is printed when it ends, so the slice's verdict stays the log's last line.
+# The drawn line's check runs first, beside the tests, then the slice's check, whose verdict is the log's
+# last line. signoff's own DRC of the line runs its three KLayout decks at once, and its extraction beside
+# them, outside the pool, and in the closing check of commit 3b86d0f, run beside the slice's check, they
+# overlapped the line's delay benches for about 10 s with every core of the pool held. So the line's check
+# holds DRAWN_CORES of the pool for all it runs (all but the tests' core on 8), and its benches take their
+# cores from a pool of their own of DRAWN_CORES less the decks' three, so that it never runs more jobs than
+# it holds (on a pool of 4 cores or fewer the decks alone are more). Run before the slice's check, its hold
+# cannot wait behind the lanes' long runs, as the flow's hold did in the check of commit 78d3097.
+DRAWN_CORES ?= 7
 signoff:
 	@echo "Pending (signoff/pending):"
 	@sed -e 's/^/  /' signoff/pending
-	@mkdir -p $(CHECK_LOGS)
 	@status=0; \
-	( KOBUS_RANK=9 signoff run signoff/strobe_delay.toml > $(CHECK_LOGS)/strobe_delay.log 2>&1; \
-	  code=$$?; cat $(CHECK_LOGS)/strobe_delay.log; exit $$code ) & drawn=$$!; \
+	held=$$($(PYTHON) -c 'from kobus import cores; print(min($(DRAWN_CORES), cores.size()))'); \
+	KOBUS_RANK=9 $(PYTHON) -m kobus.cores hold $$held \
+	  env KOBUS_CORE_POOL=$$(mktemp -d) KOBUS_CORES=$$(( held > 4 ? held - 3 : 1 )) \
+	  signoff run signoff/strobe_delay.toml || { echo "signoff of strobe_delay failed"; status=1; }; \
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
-	wait $$drawn || { echo "signoff of strobe_delay failed"; status=1; }; \
 	exit $$status
 
 # the drawn line's netlist with its wiring, build/extracted/strobe_delay.spice

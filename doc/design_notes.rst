@@ -1614,11 +1614,28 @@ The check on a slower machine
    wall time, setup 0.2647 ns, hold 0.1439 ns), ``delay_mc`` 37.5, ``clock_mc`` 22.1, ``slicer_mc`` 10.9,
    ``tx_mc`` 4.6, ``dac_mc`` 1.4, the drawn line's ``delay`` 4.0. Against the check of commit f286746 the
    mismatch benches and ``blocks`` took the same CPU within 6 %, but the lanes 7 to 12 % more, ``lane16`` 15
-   to 20 % and the flow 18 % more, with the same decks and, for the flow, the same result as the flow of
-   commit ab67586 alone (60.8 CPU minutes); the cause was not traced. No bench run came within half its
+   to 20 % and the flow 18 % more, with the same decks, and the flow with the same slack as the flow of
+   commit ab67586 run alone (60.8 CPU minutes). The lanes' step counts were not kept for the check of commit
+   f286746; against those of commit ebd3f3a (README, Earlier whole checks) the lanes at tt and ss took about
+   the same accepted time points (16,662 to 17,365 against 16,598 to 17,212) and 15 to 29 % more ngspice CPU
+   per time point, and those at ff 19,106 and 19,354 against 16,798 and 17,463. The cause was not traced
+   further. No bench run came within half its
    minutes (the tightest ``blocks`` at ss, 61.0 of 240), but the check's 64.9 minutes doubled, 129.8, do not
    fit CI's 120 minutes less 0.1 before the check, by 9.9 minutes. ``check_time`` stays in
    ``signoff/pending``.
+
+   That check still ran more jobs than its pool's cores twice, both written down above as they were made: the
+   flow's fourth thread on its 3 held cores while it routed (about 15 minutes), and the drawn line's DRC,
+   whose three KLayout decks and extraction signoff runs at once outside the pool, beside the line's delay
+   benches for about 10 s (01:26:54 to 01:27:13 in its folder) with every core held. Cause: both holds were
+   sized to save idle cores, not to cover every job. Fix: the flow runs 3 threads on its 3 held cores; run
+   alone with ``bash flow/run.sh`` (a 78 s check of the drawn line beside it at its start), it took 64.7 CPU
+   minutes and 26.7 minutes of wall time, with the same slack to the picosecond (setup 0.2647 ns, hold
+   0.1439 ns, groups 1.4747 and 1.5931 ns) and the same 38,614 cells and 37 %. The drawn line's check runs
+   before the slice's again, beside the tests, and holds 7 of the pool's cores for all it runs, its benches
+   taking theirs from a pool of their own of 4, so its decks and benches never exceed what it holds: by hand
+   it took 78 s of wall time and 3.8 CPU minutes, ``SIGNOFF PASS``. Run first, its hold cannot wait behind
+   the lanes' runs; it costs about 5 idle core-minutes.
 
 Mismatch
 --------

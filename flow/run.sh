@@ -3,8 +3,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-# 4 threads, or all the cores of a smaller pool: the flow sets the check's wall time (design notes, Routing time)
-cores=${FLOW_CORES:-$(PYTHONPATH=$root python3 -c 'from kobus import cores; print(min(4, cores.size()))')}
+# 3 threads on the 3 cores it holds, or all the cores of a smaller pool (see the hold below)
+cores=${FLOW_CORES:-$(PYTHONPATH=$root python3 -c 'from kobus import cores; print(min(3, cores.size()))')}
 work=${SIGNOFF_DIR:-$root/build}/flow
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 
@@ -24,11 +24,10 @@ failed() {
 # at the pool's top rank (kobus.cores FLOW_RANK), since it is the longest job and starts late otherwise, and
 # holds its cores once, for every step: a step that asks again waits for the lanes' long runs to end, and
 # in the whole check of commit 78d3097 the routing waited 19.5 minutes so, holding what it had collected.
-# It holds 3 cores for 4 threads: synthesis, floorplan and the final report keep 1.0 to 1.3 busy,
-# placement, clock tree and global routing 1.2 to 2.3, detailed routing 3.6, so one hold of 4 left about
-# 70 core-minutes idle (design notes, The check on a slower machine). The threads stay 4, so the layout
-# does not change.
-held=$(( cores < 3 ? cores : 3 ))
+# It holds 3 cores for 3 threads: with 4 threads synthesis, floorplan and the final report kept 1.0 to 1.3
+# busy, placement, clock tree and global routing 1.2 to 2.3 and detailed routing 3.6, so one hold of 4 left
+# about 70 core-minutes idle, and 4 threads on 3 held cores ran one job more than the pool's cores while it
+# routed (design notes, The check on a slower machine).
 
 # Each step's time-out counts from when the flow holds its cores, at least three times its wall time on the
 # slower machine of the whole check of commit 431a701, so a hung step fails and a wait for cores does not.
@@ -56,7 +55,7 @@ if [ "${1:-}" = "--held" ]; then
 fi
 
 flow() {
-    KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$held" bash "$root/flow/run.sh" --held
+    KOBUS_RANK=3 PYTHONPATH=$root python3 -m kobus.cores hold "$cores" bash "$root/flow/run.sh" --held
 }
 
 rm -rf "$work"
@@ -70,4 +69,4 @@ read -r user system < cpu.txt
 wall=$(($(date +%s) - start))
 
 PYTHONPATH=$root python3 -m kobus.flowreport "$work" --user-seconds "$user" --system-seconds "$system" \
-    --wall-seconds "$wall" --threads "$cores" --cores "$held"
+    --wall-seconds "$wall" --threads "$cores" --cores "$cores"

@@ -118,7 +118,7 @@ From a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make test` | the layout, then pytest and `signoff run` of `signoff/strobe_delay.toml` beside that of `signoff/kobus.toml` (CI runs this) |
+| `make test` | the layout, then pytest beside `signoff run` of `signoff/strobe_delay.toml` (7 cores of the pool held) and, after it, of `signoff/kobus.toml` (CI runs this) |
 | `make lane`, `make lane16`, `make blocks`, `make slicer`, `make dac` | one bench at the typical corner through `signoff sim` (`CORNER=ss` or `ff` for another) |
 | `make mismatch` | the five mismatch benches (`delay_mc`, `dac_mc`, `slicer_mc`, `clock_mc`, `tx_mc`) with their rows' sample counts through `signoff sim`, at the typical corner or at `CORNER=ss` or `ff` |
 | `make logic` | the logic bench: the cases of `kobus_slice` around the model's typical-corner tables |
@@ -129,7 +129,7 @@ From a fresh clone:
 | `make delay-sweep`, `make code-step`, `make crossed-corners` | longer runs outside CI: all 256 codes, code steps with the strobe running, each block at four crossings |
 | `make strobe-drift` | outside CI: the strobe path against the data path at -40, 25 and 110 C at tt, and the drift rate re-centring must follow |
 | `make lint` | Verilator's lint of the RTL with -Wall |
-| `make flow`, `make flow-plot` | the logic through the stock OpenROAD flow in `build/flow` (61.4 CPU minutes and 23.9 minutes of wall time, 4 threads on 3 cores, in the whole check of commit f286746; 60.8 and 21.9 for the flow of commit ab67586, run alone beside another flow), and its placement picture |
+| `make flow`, `make flow-plot` | the logic through the stock OpenROAD flow in `build/flow` (3 threads on the 3 cores it holds: 64.7 CPU minutes and 26.7 minutes of wall time run alone; 72.3 and 27.7 with 4 threads on 3 cores in the whole check of commit 3b86d0f), and its placement picture |
 
 Every block run is a plain ngspice testbench in `benches/` (`tb_<block>_<what>.sp`, and `lane.sp` for the whole
 lane), completed by generated includes of the corner, the cells, its parameters and stimulus. Benches share no
@@ -162,7 +162,15 @@ average. `kobus.checktime` printed that no bench run came within half its minute
 61.0 of 240) and that the check's 64.9 minutes doubled, 129.8, do not fit CI's 120 minutes less 0.1 before the
 check, by 9.9 minutes. Its lanes, `lane16` and flow took 7 to 20 % more CPU than in the check of commit f286746
 with the same decks and flow, its other benches the same within 6 % (design notes, The check on a slower
-machine). The check of commit f286746 (3585 s, 435.6 CPU minutes, 59.6 minutes doubled fitting by 0.7) set the
+machine). Its lane runs, as the lane bench printed them (schematic, 352 bits each over 191 ns):
+
+| Lane run | tt | ss | ff |
+|---|---|---|---|
+| ngspice CPU, 8 / 4 mm | 1256 / 1309 s | 1293 / 1359 s | 1547 / 1513 s |
+| Accepted time points, 8 / 4 mm | 17,010 / 17,365 | 16,662 / 17,304 | 19,354 / 19,106 |
+| Newton iterations, 8 / 4 mm | 72,820 / 75,265 | 66,429 / 70,851 | 90,254 / 88,068 |
+
+ The check of commit f286746 (3585 s, 435.6 CPU minutes, 59.6 minutes doubled fitting by 0.7) set the
 stock flow's `REMOVE_ABC_BUFFERS`, which was then found to save no CPU and taken out again; the flow is that of
 commit ab67586, of the earlier checks. The results table above, the datasheet's tables and its plots still come
 from the check of commit 4b1db68 (Earlier whole checks). The release check was not run on these commits.
