@@ -1637,6 +1637,19 @@ The check on a slower machine
    it took 78 s of wall time and 3.8 CPU minutes, ``SIGNOFF PASS``. Run first, its hold cannot wait behind
    the lanes' runs; it costs about 5 idle core-minutes.
 
+   The closing check of commit c1f513e (those two fixes; ``.ci/run`` on a clean clone, empty HOME, 8 cores,
+   alone) exited 0 in 3,700 s (the check 3,694 s) and 442.6 CPU minutes, 7.19 cores busy: ``SIGNOFF PASS``
+   for the drawn line first (spec 84 s) and for the slice, 78 rows met (spec 3,392 s), three faults caught
+   (204 s), 751 pytest tests. Its CPU, in minutes: the lanes 53.1, 50.2 and 61.6 at tt, ss and ff, ``lane16``
+   25.6, 25.0 and 25.7, ``blocks`` 12.9, 13.2 and 13.6, the fault's copy at ss 12.3, the flow 64.4 (27.6
+   minutes of wall time, 3 threads, the same slack and 38,614 cells), ``delay_mc`` 37.4, ``clock_mc`` 21.0,
+   ``slicer_mc`` 10.7, ``tx_mc`` 4.7, ``dac_mc`` 1.3, the drawn line's ``delay`` 3.7. Its lanes took the same
+   accepted time points and iterations as in the check of commit 3b86d0f, count for count, in 4 to 18 % less
+   ngspice CPU (1,151 against 1,256 s for the 8 mm lane at tt), so that check's machine did each step
+   slower. No bench run came within half its minutes (the tightest ``blocks`` at ff, 56.4 of 240), and the
+   check's 61.6 minutes doubled, 123.1, do not fit CI's 120 minutes less 0.1 before the check, by 3.2
+   minutes. ``check_time`` stays in ``signoff/pending``.
+
 Mismatch
 --------
 

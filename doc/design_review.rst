@@ -871,7 +871,9 @@ fixed yet.
        not fit CI's 120, by 9.9 minutes; its lanes, ``lane16`` and flow took 7 to 20 % more CPU than in the
        check of commit f286746, the cause not traced. The flow now runs 3 threads on its 3 held cores, and
        the drawn line's check runs before the slice's holding 7 cores, its benches in a pool of 4 of them, so
-       that neither runs more jobs than it holds (design notes, The check on a slower machine).
+       that neither runs more jobs than it holds (design notes, The check on a slower machine). The closing
+       check of commit c1f513e exited 0 in 3700 s and 442.6 CPU minutes, every bench run under half its
+       minutes (the tightest ``blocks`` at ff, 56.4 of 240); its 61.6 minutes doubled miss CI's 120 by 3.2.
        ``lane_cpu``, ``flow_cpu`` and ``check_time`` stay in ``signoff/pending`` with these figures.
      - ``kobus.checktime`` in every CI log, with ``tests/test_checktime.py`` (a run at more than half its
        minutes flagged, the margin both ways, missing or garbled logs fail); ``tests/test_cores.py``

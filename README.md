@@ -153,42 +153,45 @@ brings.
 of the whole, the most cores its jobs held at once from the machine's pool (`kobus/cores.py`), then each run's
 own CPU and wall time after its folder.
 
-The last whole check, of commit 3b86d0f, ran on a clean clone with an empty HOME on 8 cores, alone on the
-machine. It took 3893 s of wall time (3901 s for all of `.ci/run`) and 473.0 CPU minutes, 7.29 cores busy on
-average, and exited 0: 751 pytest tests passed and `signoff/strobe_delay.toml` gave `SIGNOFF PASS`, both beside
-the slice's check, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its 78 rows met (spec 3676 s) and its three
-planted faults caught (192 s). Its jobs held at most 8 of the 8 cores of its pool at once (647 jobs), 7.66 on
-average. `kobus.checktime` printed that no bench run came within half its minutes (the tightest `blocks` at ss,
-61.0 of 240) and that the check's 64.9 minutes doubled, 129.8, do not fit CI's 120 minutes less 0.1 before the
-check, by 9.9 minutes. Its lanes, `lane16` and flow took 7 to 20 % more CPU than in the check of commit f286746
-with the same decks and flow, its other benches the same within 6 % (design notes, The check on a slower
-machine). Its lane runs, as the lane bench printed them (schematic, 352 bits each over 191 ns):
+The last whole check, of commit c1f513e, ran on a clean clone with an empty HOME on 8 cores, alone on the
+machine. It took 3694 s of wall time (3700 s for all of `.ci/run`) and 442.6 CPU minutes, 7.19 cores busy on
+average, and exited 0: `signoff/strobe_delay.toml` gave `SIGNOFF PASS` first (spec 84 s), holding 7 cores of the
+pool, 751 pytest tests passed beside the checks, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its 78 rows
+met (spec 3392 s) and its three planted faults caught (204 s). Its jobs held at most 8 of the 8 cores of its
+pool at once (645 jobs), 7.67 on average. `kobus.checktime` printed that no bench run came within half its
+minutes (the tightest `blocks` at ff, 56.4 of 240) and that the check's 61.6 minutes doubled, 123.1, do not fit
+CI's 120 minutes less 0.1 before the check, by 3.2 minutes (`check_time` in `signoff/pending`). Its lane runs,
+as the lane bench printed them (schematic, 352 bits each over 191 ns):
 
 | Lane run | tt | ss | ff |
 |---|---|---|---|
-| ngspice CPU, 8 / 4 mm | 1256 / 1309 s | 1293 / 1359 s | 1547 / 1513 s |
+| ngspice CPU, 8 / 4 mm | 1151 / 1224 s | 1067 / 1132 s | 1487 / 1432 s |
 | Accepted time points, 8 / 4 mm | 17,010 / 17,365 | 16,662 / 17,304 | 19,354 / 19,106 |
 | Newton iterations, 8 / 4 mm | 72,820 / 75,265 | 66,429 / 70,851 | 90,254 / 88,068 |
 
- The check of commit f286746 (3585 s, 435.6 CPU minutes, 59.6 minutes doubled fitting by 0.7) set the
-stock flow's `REMOVE_ABC_BUFFERS`, which was then found to save no CPU and taken out again; the flow is that of
-commit ab67586, of the earlier checks. The results table above, the datasheet's tables and its plots still come
-from the check of commit 4b1db68 (Earlier whole checks). The release check was not run on these commits.
+The check of commit 3b86d0f before it (3893 s, 473.0 CPU minutes, 64.9 minutes doubled missing by 9.9) ran the
+same lanes in the same time points and iterations, count for count, in 4 to 18 % more ngspice CPU, so its
+machine did each step slower (design notes, The check on a slower machine); its flow ran 4 threads on 3 held
+cores and its drawn line's check beside the slice's, both more jobs than held cores, which commit c1f513e
+ended. The check of commit f286746 (3585 s, 435.6 CPU minutes, 59.6 minutes doubled fitting by 0.7) set the
+stock flow's `REMOVE_ABC_BUFFERS`, which was then found to save no CPU and taken out again. The results table
+above, the datasheet's tables and its plots still come from the check of commit 4b1db68 (Earlier whole
+checks). The release check was not run on these commits.
 
 The check's CPU by bench, in CPU minutes, against the aim of 370 for the whole check on the machine that runs
 it. The aim column takes the lane bench at its target of 40 a corner (`lane_cpu`), the flow at its aim of 30
 (`flow_cpu`) and every other bench as in the check of commit f286746; it comes to about 361. The check of
 commit 1fe0d6d ran on a machine about 1.7 times slower.
 
-| Bench | Runs in one check | 3b86d0f | f286746 | 4b1db68 | 1fe0d6d (slower machine) | Aim |
-|---|---|---|---|---|---|---|
-| `lane` | 3 | 56.9 / 57.0 / 64.8 | 52.1 / 50.8 / 60.4 | 50.8 / 50.1 / 59.4 | 92.3 / 84.7 / 104.9 | 40 / 40 / 40 |
-| `lane16` | 3 | 28.0 / 27.0 / 29.0 | 24.3 / 22.6 / 25.2 | 24.2 / 22.1 / 23.8 | 41.1 / 43.2 / 42.4 | as f286746 |
-| `blocks` | 3, and 1 at ss for `slicer_tail_width` | 12.5 / 13.8 / 12.9, and 11.2 | 12.6 / 13.0 / 12.7, and 13.1 | 12.0 / 11.9 / 11.9 (the fault's three runs not stated) | 22.3 / 24.0 / 22.7 (the fault's run not stated) | as f286746 |
-| `flow` | 1 | 72.3 (27.7 minutes of wall time) | 61.4 (23.9) | 62.2 (24.3) | 129.5 (46.6) | 30 |
-| `delay_mc`, `clock_mc`, `slicer_mc`, `tx_mc`, `dac_mc` | 8, 32, 32, 8 and 8 samples at tt | 37.5, 22.1, 10.9, 4.6 and 1.4 | 37.5, 21.5, 10.9, 5.2 and 1.5 | not stated per bench | not stated per bench | as f286746 |
-| `delay` (strobe_delay), `dac`, `slicer`, `logic` and the faults' `dac` and `logic` | 3, 3, 1 at ss, 1, 3 and 1 | 4.0, 0.4, 0.2, under 1, 0.5 and under 1 | 4.1, 0.5, 0.3, under 1, 0.5 and under 1 | | | as f286746 |
-| Whole check, pytest and layout checks included | | 473.0 | 435.6 | 446.8 | 789.5 | 370 |
+| Bench | Runs in one check | c1f513e | 3b86d0f | f286746 | 4b1db68 | 1fe0d6d (slower machine) | Aim |
+|---|---|---|---|---|---|---|---|
+| `lane` | 3 | 53.1 / 50.2 / 61.6 | 56.9 / 57.0 / 64.8 | 52.1 / 50.8 / 60.4 | 50.8 / 50.1 / 59.4 | 92.3 / 84.7 / 104.9 | 40 / 40 / 40 |
+| `lane16` | 3 | 25.6 / 25.0 / 25.7 | 28.0 / 27.0 / 29.0 | 24.3 / 22.6 / 25.2 | 24.2 / 22.1 / 23.8 | 41.1 / 43.2 / 42.4 | as f286746 |
+| `blocks` | 3, and 1 at ss for `slicer_tail_width` | 12.9 / 13.2 / 13.6, and 12.3 | 12.5 / 13.8 / 12.9, and 11.2 | 12.6 / 13.0 / 12.7, and 13.1 | 12.0 / 11.9 / 11.9 (the fault's three runs not stated) | 22.3 / 24.0 / 22.7 (the fault's run not stated) | as f286746 |
+| `flow` | 1 | 64.4 (27.6 minutes of wall time, 3 threads on 3 cores) | 72.3 (27.7, 4 threads on 3 cores) | 61.4 (23.9) | 62.2 (24.3) | 129.5 (46.6) | 30 |
+| `delay_mc`, `clock_mc`, `slicer_mc`, `tx_mc`, `dac_mc` | 8, 32, 32, 8 and 8 samples at tt | 37.4, 21.0, 10.7, 4.7 and 1.3 | 37.5, 22.1, 10.9, 4.6 and 1.4 | 37.5, 21.5, 10.9, 5.2 and 1.5 | not stated per bench | not stated per bench | as f286746 |
+| `delay` (strobe_delay), `dac`, `slicer`, `logic` and the faults' `dac` and `logic` | 3, 3, 1 at ss, 1, 3 and 1 | 3.7, 0.5, 0.2, under 1, 0.4 and under 1 | 4.0, 0.4, 0.2, under 1, 0.5 and under 1 | 4.1, 0.5, 0.3, under 1, 0.5 and under 1 | | | as f286746 |
+| Whole check, pytest and layout checks included | | 442.6 | 473.0 | 435.6 | 446.8 | 789.5 | 370 |
 
 ## Release check
 
