@@ -111,9 +111,12 @@ extract: layout
 delay-sweep: install extract
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/kobus_bench.py delay-sweep
 
-# the logic bench's typical case, remade whenever a circuit, a testbench or the characterisation changes
+# the logic bench's characterisations at tt, ss and ff, remade whenever a circuit, a testbench or the
+# characterisation changes
 case: install extract
-	$(PYTHON) -m model.characterise --case tests/cases/model_tt.json
+	@for corner in tt ss ff; do \
+		$(PYTHON) -m model.characterise --case tests/cases/model_$$corner.json --corner $$corner || exit 1; \
+	done
 
 # one plain testbench of benches/ at one corner, by hand: make tb TB=tb_slicer_aperture CORNER=ss
 tb: install extract

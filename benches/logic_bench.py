@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kobus import logic  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 UI = logic.UI_PS
 MARGIN_UI = 0.15
@@ -20,27 +21,43 @@ RECENTRE = dict(recentre=1, interval=32)
 
 
 _tables = {}
+CORNERS = ("tt", "ss", "ff")
 
 
-def table_source(length_mm, workdir, neighbours="prbs"):
-    """The error table the bench trains on: the model's, from the committed typical-corner characterisation,
+def table_source(length_mm, workdir, neighbours="prbs", corner="tt", quiet=False):
+    """The error table the bench trains on: the model's, from a committed characterisation,
     written once a bench run so that cases running side by side never see it half written."""
-    key = (length_mm, str(workdir), neighbours)
+    key = (length_mm, str(workdir), neighbours, corner, quiet)
     if key not in _tables:
-        _tables[key] = model_table(length_mm, workdir, neighbours)
+        _tables[key] = model_table(length_mm, workdir, neighbours, corner, quiet)
     return _tables[key]
 
 
-def model_table(length_mm, workdir, neighbours="prbs"):
-    """The model's table at the typical corner, with the neighbours at their own PRBS phases, together or opposed."""
-    from model import table
+def case_path(corner):
+    return ROOT / f"tests/cases/model_{corner}.json"
 
-    suffix = "" if neighbours == "prbs" else f"_{neighbours}"
+
+def model_table(length_mm, workdir, neighbours="prbs", corner="tt", quiet=False):
+    """The model's table at a corner, with the neighbours at their own PRBS phases, together or opposed, and
+    with the training bands of the budget or, quiet, those left with no supply or thermal noise."""
+    from model import budget, characterise, table
+
+    suffix = ("" if neighbours == "prbs" else f"_{neighbours}") + ("" if corner == "tt" else f"_{corner}")
+    suffix += "_quiet" if quiet else ""
     Path(workdir).mkdir(parents=True, exist_ok=True)
     path = Path(workdir) / f"model_table_{length_mm}mm{suffix}.memh"
-    errors, info = table.tables_from_case(ROOT / "tests/cases/model_tt.json", length_mm, neighbours)
-    table.write_memh(path, errors, info)
+    char = characterise.read_case(case_path(corner))
+    bands = budget.training_bands(char, quiet=True) if quiet else None
+    table.write_memh(path, table.error_table(char, length_mm, neighbours, bands=bands), table.info(char, length_mm))
     return path
+
+
+def mean_step_ps(corner):
+    """The delay line's mean step at a corner, from its committed characterisation."""
+    from model import characterise
+
+    rise, _ = characterise.delay_codes(characterise.read_case(case_path(corner)))
+    return float((rise[-1] - rise[0]) / (len(rise) - 1))
 
 
 def say(name, value):
@@ -92,7 +109,7 @@ MISSION = dict(mission=1, run_us=10.0)
 # re-centring on and PRBS traffic off, every other register at its reset value (interval=-1 leaves it unwritten)
 RESET_PAUSES = 3
 AT_RESET = dict(mission=1, recentre=1, interval=-1, dbi=0, grant=1, grant_delay=8, requests=RESET_PAUSES)
-GROUPS = ("training", "drift", "mission", "failure_codes", "dbi")
+GROUPS = ("training", "quiet_eye", "drift", "mission", "failure_codes", "dbi")
 
 
 def judge_edges(result, run):
@@ -112,6 +129,12 @@ def judge_trained(result, extra=""):
         text = "chosen code outside the lane's passing region " if result["trained"] else ""
     return passed, (text + codes_text(result) + f" latency={result['latency_words']} "
                     f"failure={result['failure_name']} {extra}").strip()
+
+
+def judge_weakest(result, minimum, extra=""):
+    """Trained as judge_trained does, at the minimum strength, which a quiet eye always opens."""
+    passed, text = judge_trained(result, extra)
+    return passed and result["strength"] == minimum, f"min_strength={minimum} " + text
 
 
 def mission_text(result):
@@ -266,6 +289,18 @@ def case_list():
         judge_trained(r)[0] and r["strength"] == 3,
         f"min_strength=3 " + judge_trained(r)[1]))
 
+    # A quiet supply and no thermal noise leave a closed region between eyes of a few codes, narrower than the
+    # coarse sweep's step. The strobe is shifted by one code at a time across eight.
+    for corner in CORNERS:
+        step = mean_step_ps(corner)
+        for length in (8, 4):
+            for shift_codes in range(8):
+                shift = shift_codes * step
+                minimum = model_bench.MIN_STRENGTH[length]
+                add("quiet_eye", f"quiet_{corner}_{length}mm_{shift_codes}of8", length,
+                    dict(corner=corner, quiet=True, min_strength=minimum, insertion_shift_ps=shift),
+                    lambda r, s=shift, m=minimum: judge_weakest(r, m, f"shift={s:.1f}ps"))
+
     # supply drift after training with PRBS traffic: a ramp re-centring follows, and a step that must slip
     ramp_us = SUPPLY_SHIFT_PS / RAMP_PS_PER_US
     add("drift", "drift_ramp_4mm", 4, dict(RECENTRE, drift_ps=SUPPLY_SHIFT_PS, drift_rate=RAMP_PS_PER_US,
@@ -325,9 +360,10 @@ def run_one(case, workdir):
         if settings is None:
             return dict(passed=False, text="its reference case did not train", cpu=0.0, result=None)
     settings = dict(settings)
-    neighbours = settings.pop("neighbours", "prbs")
+    source = table_source(length, workdir, settings.pop("neighbours", "prbs"), settings.pop("corner", "tt"),
+                          settings.pop("quiet", False))
     try:
-        result = logic.train(table_source(length, workdir, neighbours), workdir, case=settings, run_name=name)
+        result = logic.train(source, workdir, case=settings, run_name=name)
     except logic.TrainingHang as hang:
         return dict(passed=False, text=f"sequencer hung: {hang}", cpu=0.0, result=None)
     except logic.LogicError as failure:
@@ -347,6 +383,8 @@ def run_cases(workdir, jobs):
     for length in (4, 8):
         for neighbours in ("prbs", "together", "opposition"):
             table_source(length, workdir, neighbours)
+        for corner in CORNERS:
+            table_source(length, workdir, corner=corner, quiet=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     logic.build_verilator(workdir, "tb_train.sv")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -77,6 +77,7 @@ class Term:
     source: str
     charged: bool = True
     seen_in_training: bool = False
+    noise: bool = False
 
     @property
     def unit(self):
@@ -234,7 +235,7 @@ def terms(char, delay_code=None, vref_code=None, strength=None):
              seen_in_training=True),
         Term("strobe path against supply noise", "timing", supply["ps_per_mv"] * SUPPLY_NOISE_MV,
              f"supply-step deck at code {supply['code']}: {supply['ps_per_mv']:.2f} ps/mV times "
-             f"{SUPPLY_NOISE_MV:g} mV peak to peak (stated)", seen_in_training=True),
+             f"{SUPPLY_NOISE_MV:g} mV peak to peak (stated)", seen_in_training=True, noise=True),
         Term("strobe_rx duty error", "timing", char["strobe_rx"]["duty_ps"],
              "kobus.strobe characterise_rx, sign unknown", seen_in_training=True),
         Term("strobe_rx duty mismatch", "timing", ONE_INSTANCE_SIGMAS * duty_sigma,
@@ -269,17 +270,22 @@ def terms(char, delay_code=None, vref_code=None, strength=None):
              f"({offset_sigmas():.2f} sigma, {100 * OFFSET_SHARE:g} %); the eye is judged at Vref moved by half of it"),
         Term("Vref quantisation", "voltage", 2 * vref_step, "one Vref step each side, kobus.vref table"),
         Term("Vref kickback ripple", "voltage", ripple, "kobus.vref transient with 36 slicers", seen_in_training=True),
-        Term("supply noise", "voltage", SUPPLY_NOISE_MV, "stated peak to peak", seen_in_training=True),
+        Term("supply noise", "voltage", SUPPLY_NOISE_MV, "stated peak to peak", seen_in_training=True, noise=True),
         Term("thermal noise", "voltage", thermal_mv(),
-             f"stated sigma of {THERMAL_SIGMA_MV:g} mV, {THERMAL_SIGMAS:g} sigma a side", seen_in_training=True),
+             f"stated sigma of {THERMAL_SIGMA_MV:g} mV, {THERMAL_SIGMAS:g} sigma a side", seen_in_training=True,
+             noise=True),
     ]
 
 
-def training_bands(char):
-    """Half-widths (s, V) around the threshold crossing within which the hardware may decide either way."""
-    found = terms(char)
-    timing = sum(term.value for term in found if term.kind == "timing" and term.seen_in_training) / 2
-    voltage = sum(term.value for term in found if term.kind == "voltage" and term.seen_in_training) / 2
+def training_bands(char, quiet=False):
+    """Half-widths (s, V) around the threshold crossing within which the hardware may decide either way.
+
+    quiet leaves out the stated supply and thermal noise: a supply inside its range that does not move and no
+    random noise, which leaves the narrowest closed region between eyes that training can meet.
+    """
+    found = [term for term in terms(char) if term.seen_in_training and not (quiet and term.noise)]
+    timing = sum(term.value for term in found if term.kind == "timing") / 2
+    voltage = sum(term.value for term in found if term.kind == "voltage") / 2
     return timing * 1e-12, voltage * 1e-3
 
 

@@ -7,7 +7,7 @@ import pytest
 from model import sources
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests/cases/model_tt.json"
+CASES = [ROOT / f"tests/cases/model_{corner}.json" for corner in ("tt", "ss", "ff")]
 
 
 def copy_sources(target):
@@ -17,9 +17,10 @@ def copy_sources(target):
     return target
 
 
-def test_committed_case_matches_its_sources():
-    case = json.loads(CASE.read_text())
-    assert sources.stale(case) is None, f"{CASE.name}: {sources.stale(case)}; remake it with make case"
+@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def test_committed_case_matches_its_sources(path):
+    case = json.loads(path.read_text())
+    assert sources.stale(case) is None, f"{path.name}: {sources.stale(case)}; remake it with make case"
 
 
 def test_digest_follows_a_circuit_change(tmp_path):

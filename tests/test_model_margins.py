@@ -40,6 +40,11 @@ def test_budget_sums_to_its_terms(char):
     assert timing_band == pytest.approx((20 + 25 + 2) / 2 * 1e-12)
     assert voltage_band == pytest.approx((4 + 25 + 28) / 2 * 1e-3)
 
+    # a quiet supply and no thermal noise leave the aperture, the duty error and the ripple
+    timing_band, voltage_band = budget.training_bands(char, quiet=True)
+    assert timing_band == pytest.approx((20 + 2) / 2 * 1e-12)
+    assert voltage_band == pytest.approx(4 / 2 * 1e-3)
+
 
 def test_transmit_half_is_charged_everywhere(char):
     found = {term.name: term for term in budget.terms(char, delay_code=35, vref_code=31)}

@@ -97,7 +97,7 @@ and the fixed latency of 4 word clocks. Each `lane16` bench does the same over 1
 that length: 240 bits sent, one PRBS7 period and the start-up, 144 compared. The `blocks` bench characterises every block at the corner, builds the
 model, trains on it and reads the margins of the worse slicer at the trained codes with every budget term
 charged. The logic bench runs 51 cases in five groups (training, drift, mission, failure codes, DBI), each group
-a row of its own, on `tests/cases/model_tt.json`, the typical-corner characterisation that `make case` writes.
+a row of its own, on `tests/cases/model_tt.json`, the typical-corner characterisation that `make case` writes, and a sixth group, the quiet eye, on the model's tables at tt, ss and ff (`tests/cases/model_ss.json` and `model_ff.json`) with no supply or thermal noise.
 `flow/run.sh` (`make flow`, and the `flow` bench) takes `kobus_slice` through the stock OpenROAD-flow-scripts
 flow in `build/flow`, or the bench's own folder, with `FLOW_CORES` threads (4 unless given) from the machine's
 pool of cores. The flow's own `make lvs` fails as installed, and the script runs neither it nor the kit's DRC.
@@ -123,7 +123,7 @@ From a fresh clone:
 | `make mismatch` | the five mismatch benches (`delay_mc`, `dac_mc`, `slicer_mc`, `clock_mc`, `tx_mc`) with their rows' sample counts through `signoff sim`, at the typical corner or at `CORNER=ss` or `ff` |
 | `make logic` | the logic bench: the cases of `kobus_slice` around the model's typical-corner tables |
 | `make tb TB=tb_slicer_aperture CORNER=ss` | one plain testbench of `benches/` by hand, its generated includes written into `build/bench/tb/` |
-| `make case` | remakes `tests/cases/model_tt.json`, the typical-corner characterisation the logic bench trains on, with a digest of the files it was made from (a test fails when they change) |
+| `make case` | remakes `tests/cases/model_tt.json`, `model_ss.json` and `model_ff.json`, the characterisations the logic bench trains on, each with a digest of the files it was made from (a test fails when they change) |
 | `make layout`, `make extract` | draws the delay line, and its netlist with wiring through `signoff extract` |
 | `make datasheet` | the datasheet's tables and plots from the whole check in `build/signoff` |
 | `make delay-sweep`, `make code-step`, `make crossed-corners` | longer runs outside CI: all 256 codes, code steps with the strobe running, each block at four crossings |
