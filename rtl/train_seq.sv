@@ -1,6 +1,7 @@
 // Training and re-centring sequencer. For each drive strength from the minimum-strength register
 // up, it checks the strobe, sweeps the delay in steps of 8 at mid Vref, searches Vref at the best
-// point, finds the earliest complete passing run at that Vref and rechecks Vref at its centre; the
+// point, finds the earliest complete passing run at that Vref, in finer steps where the closed
+// region between eyes is narrow, and rechecks Vref at its centre; the
 // weakest strength whose run keeps 0.2 UI each side is written and the word aligned for a latency
 // of 4 word clocks. After training the slice carries mission words, or PRBS windows that are judged
 // for a slip; every RECENTRE_INTERVAL words it requests a pause, and only once the controller grants
@@ -122,10 +123,12 @@ module train_seq #(
     logic        seek_up, seek_want, seek_found;
     logic [4:0]  seek_left;
 
-    // Runs of the second coarse sweep, followed as the results come in: the earliest run that
-    // touches neither end of the scan, the start of the run after it and the end of the run before.
-    logic [4:0]  open_start, run_start, run_end, next_start, previous_end;
+    // Runs of the second sweep, followed as the results come in: the earliest run that touches
+    // neither end of the scan, the start of the run after it and the end of the run before, each
+    // the code of a sweep point. The sweep steps by stride codes.
+    logic [7:0]  open_start, run_start, run_end, next_start, previous_end;
     logic        open_run, run_found, next_found, previous_found;
+    logic [3:0]  stride;
 
     // re-centring
     logic [7:0]  offset_low, offset_high;
@@ -225,6 +228,18 @@ module train_seq #(
         state <= SEED_LOAD;
     endtask
 
+    // the second sweep at the present Vref, from code 0 in steps of step codes
+    task automatic sweep(input logic [3:0] step);
+        stride <= step;
+        open_run <= 1'b0;
+        run_found <= 1'b0;
+        next_found <= 1'b0;
+        previous_found <= 1'b0;
+        previous_pass <= 1'b0;
+        delay_code <= '0;
+        measure(FINE_COARSE);
+    endtask
+
     task automatic start_probes();
         probe_high <= 1'b0;
         low_pass <= 1'b0;
@@ -257,6 +272,7 @@ module train_seq #(
             vref_ok <= 1'b0;
             open_run <= 1'b0;
             open_start <= '0;
+            stride <= 4'd8;
             run_found <= 1'b0;
             run_start <= '0;
             run_end <= '0;
@@ -473,88 +489,93 @@ module train_seq #(
                     state <= after_vref;
                 end
 
-                // second coarse sweep at the searched Vref, then each edge found code by code
+                // Second sweep at the searched Vref, then each edge found code by code. A closed region
+                // between eyes narrower than the step can fall between two points and merge two runs, so
+                // the sweep is repeated in finer steps until its earliest complete run is bounded by a
+                // closed region at least two steps wide. The line's mean step over two or more codes
+                // changes by less than 1.5 to 1 along the line, so no region is then missed.
                 FINE_START:
                     if (!vref_ok) begin
                         unusable[strength_index] <= 1'b1;
                         state <= NEXT_STRENGTH;
-                    end else begin
-                        coarse_index <= '0;
-                        open_run <= 1'b0;
-                        run_found <= 1'b0;
-                        next_found <= 1'b0;
-                        previous_found <= 1'b0;
-                        previous_pass <= 1'b0;
-                        delay_code <= '0;
-                        measure(FINE_COARSE);
-                    end
+                    end else sweep(4'd8);
                 FINE_COARSE: begin
+                    logic [8:0] following;
+                    following = {1'b0, delay_code} + {5'd0, stride};
                     previous_pass <= measured_pass;
-                    if (measured_pass && !previous_pass && coarse_index != 5'd0) begin
+                    if (measured_pass && !previous_pass && delay_code != 8'd0) begin
                         if (!run_found && !open_run) begin
                             open_run <= 1'b1;
-                            open_start <= coarse_index;
+                            open_start <= delay_code;
                         end else if (run_found && !next_found) begin
                             next_found <= 1'b1;
-                            next_start <= coarse_index;
+                            next_start <= delay_code;
                         end
                     end
                     if (!measured_pass && previous_pass && !run_found) begin
                         if (open_run) begin
                             run_found <= 1'b1;
                             run_start <= open_start;
-                            run_end <= coarse_index - 5'd1;
+                            run_end <= delay_code - {4'd0, stride};
                             open_run <= 1'b0;
                         end else begin
                             previous_found <= 1'b1;
-                            previous_end <= coarse_index - 5'd1;
+                            previous_end <= delay_code - {4'd0, stride};
                         end
                     end
-                    if (coarse_index == 5'd31) state <= FINE_PLAN;
+                    if (following > 9'd255) state <= FINE_PLAN;
                     else begin
-                        coarse_index <= coarse_index + 5'd1;
-                        delay_code <= {coarse_index + 5'd1, 3'd0};
+                        delay_code <= following[7:0];
                         measure(FINE_COARSE);
                     end
                 end
                 FINE_PLAN:
                     if (!run_found || !(next_found || previous_found)) begin
-                        unusable[strength_index] <= 1'b1;
-                        state <= NEXT_STRENGTH;
-                    end else seek({run_start - 5'd1, 3'd1}, 1'b1, 1'b1, 5'd7, FINE_LEAD);
+                        if (stride != 4'd1) sweep(stride >> 1);
+                        else begin
+                            unusable[strength_index] <= 1'b1;
+                            state <= NEXT_STRENGTH;
+                        end
+                    end else seek(run_start - {4'd0, stride} + 8'd1, 1'b1, 1'b1, {1'b0, stride - 4'd1}, FINE_LEAD);
                 FINE_LEAD: begin
-                    run_first <= seek_found ? delay_code : {run_start, 3'd0};
-                    seek({run_end, 3'd1}, 1'b1, 1'b0, 5'd7, FINE_TRAIL);
+                    run_first <= seek_found ? delay_code : run_start;
+                    seek(run_end + 8'd1, 1'b1, 1'b0, {1'b0, stride - 4'd1}, FINE_TRAIL);
                 end
                 FINE_TRAIL: begin
-                    run_last <= seek_found ? delay_code - 8'd1 : {run_end, 3'd7};
-                    if (next_found) seek({next_start - 5'd1, 3'd1}, 1'b1, 1'b1, 5'd7, FINE_LIKE);
-                    else seek({previous_end, 3'd1}, 1'b1, 1'b0, 5'd7, FINE_LIKE);
+                    run_last <= seek_found ? delay_code - 8'd1 : run_end + {4'd0, stride} - 8'd1;
+                    if (next_found) seek(next_start - {4'd0, stride} + 8'd1, 1'b1, 1'b1, {1'b0, stride - 4'd1}, FINE_LIKE);
+                    else seek(previous_end + 8'd1, 1'b1, 1'b0, {1'b0, stride - 4'd1}, FINE_LIKE);
                 end
                 FINE_LIKE: begin
-                    logic [7:0] like;
+                    logic [7:0] like, closed;
                     if (next_found) begin
-                        like = seek_found ? delay_code : {next_start, 3'd0};
+                        like = seek_found ? delay_code : next_start;
+                        closed = like - run_last - 8'd1;
                         codes_per_ui <= {1'b0, like - run_first};
                     end else begin
-                        like = seek_found ? delay_code - 8'd1 : {previous_end, 3'd7};
+                        like = seek_found ? delay_code - 8'd1 : previous_end + {4'd0, stride} - 8'd1;
+                        closed = run_first - like - 8'd1;
                         codes_per_ui <= {1'b0, run_last - like};
                     end
-                    complete_run_seen <= 1'b1;
-                    centre <= 8'(({1'b0, run_first} + {1'b0, run_last}) >> 1);
-                    delay_code <= 8'(({1'b0, run_first} + {1'b0, run_last}) >> 1);
-                    after_vref <= EDGE_START;
-                    measure(VREF_CHECK);
+                    if (stride != 4'd1 && {1'b0, closed} < {4'd0, stride, 1'b0}) sweep(closed < 8'd2 ? 4'd1 : closed[4:1]);
+                    else begin
+                        complete_run_seen <= 1'b1;
+                        centre <= 8'(({1'b0, run_first} + {1'b0, run_last}) >> 1);
+                        delay_code <= 8'(({1'b0, run_first} + {1'b0, run_last}) >> 1);
+                        after_vref <= EDGE_START;
+                        measure(VREF_CHECK);
+                    end
                 end
 
                 // Edges of the run again at the rechecked Vref. The run may have widened, so each
-                // walk goes outward from a few codes outside the old edge until a code fails, and
-                // then back to the first code that passes.
+                // walk goes outward from the code just outside the old edge until a code fails, and
+                // then back to the first code that passes. A start further out could lie beyond a
+                // narrow closed region, inside the next run.
                 EDGE_START:
                     if (!vref_ok) begin
                         narrow[strength_index] <= 1'b1;
                         state <= NEXT_STRENGTH;
-                    end else seek(run_first > 8'd4 ? run_first - 8'd4 : 8'd0, 1'b0, 1'b0, 5'd31, EDGE_LOW_OUT);
+                    end else seek(run_first - 8'd1, 1'b0, 1'b0, 5'd31, EDGE_LOW_OUT);
                 EDGE_LOW_OUT:
                     if (!seek_found) begin
                         narrow[strength_index] <= 1'b1;
@@ -566,7 +587,7 @@ module train_seq #(
                         state <= NEXT_STRENGTH;
                     end else begin
                         run_first <= delay_code;
-                        seek(run_last < 8'd251 ? run_last + 8'd4 : 8'd255, 1'b1, 1'b0, 5'd31, EDGE_HIGH_OUT);
+                        seek(run_last + 8'd1, 1'b1, 1'b0, 5'd31, EDGE_HIGH_OUT);
                     end
                 EDGE_HIGH_OUT:
                     if (!seek_found) begin

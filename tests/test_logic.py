@@ -150,3 +150,18 @@ def test_delay_select_matches_the_line_controls(workdir):
         assert table[code] == delayline.controls(code), code
     # one clock to take the code, then 255 steps
     assert jump == dict(clocks=256, largest_step=1, applied=0)
+
+
+def test_training_finds_a_run_between_one_code_closures(workdir):
+    # Vref codes 20 to 44 pass at strength 1 but for one code a UI (83 codes of 6 ps), each off the grid of
+    # every coarser sweep, and nothing else passes
+    table = np.full((logic.STRENGTHS, logic.VREF_CODES, logic.DELAY_CODES), 8)
+    table[0, 20:45, :] = 0
+    table[0, :, [43, 126, 209]] = 8
+    path = workdir / "closures.memh"
+    logic.write_table(path, table)
+    path.with_suffix(".json").write_text((CASES / "logic_table_8mm.json").read_text())
+    result = logic.train(path, workdir, run_name="closures")
+    assert result["trained"] and result["strength"] == 1
+    assert (result["run_first"], result["run_last"], result["codes_per_ui"]) == (44, 125, 83)
+    assert result["centre"] == 84 and result["latency_words"] == logic.FIXED_LATENCY
