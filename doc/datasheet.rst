@@ -296,7 +296,8 @@ Training
 
 For each strength from MIN_STRENGTH up, the sequencer checks that the strobe toggles, sweeps the delay in
 steps of 8 codes at mid Vref, searches Vref at the best coarse point, centres the delay on the earliest complete
-passing run at that Vref and rechecks Vref once. Every pin sends PRBS7 at its own phase while the neighbours
+passing run at that Vref, sweeping again in finer steps where the closed region between eyes is narrow, and
+rechecks Vref once. Every pin sends PRBS7 at its own phase while the neighbours
 switch both together and in opposition, and the error counters of all 18 pins judge each window. The weakest
 strength whose run keeps 0.15 UI plus a 0.05 UI guard on each side is written, the dividers are reset on a
 known strobe edge and the words are aligned for the fixed latency. Every loop is bounded, and the watchdog

@@ -713,6 +713,24 @@ Re-centring overhead at reset
    2,048 for its 2 ps/us ramp. The planted fault ``recentre_sign``, made again on the new lines, fails the
    drift group with three hung cases in a copy.
 
+Training on a quiet eye
+   With no supply or thermal noise in the training bands, the model's tables of tt, ss and ff (``quiet_eye``
+   group of the logic bench, 8 and 4 mm, the strobe shifted one code at a time across eight) have closed
+   regions between eyes of 5 to 8 codes at mid Vref, under the second sweep's step of 8. The sequencer of
+   commit 4913874 missed 15 of the 48 cases: 3 ended with no passing point, one took two eyes and the closed
+   region between them for one run of 210 codes (4 mm at ss) and 11 trained a strength above the minimum.
+   A closed region that falls between two sweep points merges two runs into one, which then touches an end of
+   the scan and is rejected, or reaches across a closed region. The second sweep now runs again in finer
+   steps: halved while it finds no complete run, and once it finds one, half the closed region's width in
+   codes while that width is under two steps. The delay of two or more adjacent codes changes by at most
+   1.47 to 1 along the line (the committed characterisations at tt, ss and ff), so no closed region is then
+   missed. The edges after the Vref recheck were walked from 4 codes outside the old edge, which lies past a
+   closed region narrower than that, and now start from the code just outside it. All 48 cases train at the
+   minimum strength with latency 4, in 6,501 to 11,129 word clocks (52 to 89 us), and a table with one-code
+   closed regions off every coarser grid trains to its known run (``tests/test_logic.py``). On the model's
+   noisy tables of the three corners training finds the same codes as before, 177 word clocks sooner (4,227
+   over 8 mm at tt in the logic bench, against 4,403), since the edge walks are shorter.
+
 Demux groups into the logic
 ---------------------------
 

@@ -889,3 +889,21 @@ fixed yet.
      - Serious
      - As Y8: the minutes guard against waits only, and the margin for a slower machine is printed.
      - As Y8.
+
+Findings after the fifth review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Quiet eye
+     - Closed regions between eyes under the 8-code step merged two runs, and 15 of 48 quiet-eye cases missed.
+     - Moderate
+     - The second sweep repeats in finer steps until two steps of closed region bound its run.
+     - ``logic_quiet_eye``

@@ -11,9 +11,10 @@ Normal operation
 
 Training starts from Vref at mid-scale with the demux dividers released from reset on a known strobe edge. For
 each strength, weakest first, the sequencer checks that the strobe toggles, sweeps the delay coarsely (every
-8th code) at mid Vref, searches Vref at the best coarse point, centres the delay finely on the earliest complete
-passing run at that Vref and rechecks Vref once. A run that touches either end of the scan is rejected. A
-strength with no passing point is marked unusable, and training fails only if no strength qualifies.
+8th code) at mid Vref, searches Vref at the best coarse point, sweeps again at that Vref to find the earliest
+complete passing run, centres the delay finely on it and rechecks Vref once. A run that touches either end of
+the scan is rejected. A strength with no passing point is marked unusable, and training fails only if no
+strength qualifies.
 
 Once training ends, ``trained`` rises and the slice carries the controller's words (``tx_data`` to ``rx_data``,
 with DBI when it is enabled), unless CONTROL keeps PRBS traffic on. A word presented on ``tx_data`` is taken at
@@ -68,6 +69,18 @@ Vref settling
    After every Vref write the error counters are blanked for 20 words (160 ns). ``vref_dac`` must settle to
    half an LSB within that time at every corner with 36 slicers kicking back, which the project's own row
    ``vref_settle`` holds.
+
+Sweep step
+   The second sweep starts in steps of 8 codes, and a closed region between eyes narrower than the step can fall
+   between two points and merge two runs. So the sweep is run again from code 0 at the same Vref while it finds
+   no complete run, with the step halved each time, and again once it finds one whose closed region (from its
+   edge to the like edge of the next run) is under two steps wide, now with half that width as the step. The
+   delay of two or more adjacent codes changes by less than 1.5 to 1 along the line at every corner, so at that
+   step no closed region is missed. On the model's tables of tt, ss and ff the closed regions at mid Vref are 16
+   to 21 codes wide at the minimum strengths, and one sweep is enough. With no supply or thermal noise they are
+   5 to 8 codes wide (the logic bench's quiet-eye group), and training takes 52 to 89 us instead of about
+   35 us. After the Vref recheck each edge is walked from the code just outside it, which failed at the old
+   Vref, so a closed region of one code is not stepped over.
 
 Width in codes
    The delay step changes by more than two to one across corners, so widths are never judged against a fixed
@@ -128,8 +141,8 @@ Codes no longer checked
 Slip
    A probe whose new code fails, or a PRBS traffic window with errors or too few transitions, is a slip. The
    slice then retrains at once, without asking for another pause: ``trained`` falls and STATUS slip is set
-   until the controller starts training again. A retraining lasts as long as training, about 4,500 word clocks
-   (36 us) over 8 mm at the typical corner. Words carried between the drift and the probe that finds it can be
+   until the controller starts training again. A retraining lasts as long as training, about 4,200 word clocks
+   (34 us) over 8 mm at the typical corner. Words carried between the drift and the probe that finds it can be
    wrong, and the bench prints how many. With a 350 ps step 9 us after training and a pause granted every 512
    words, 62 words were carried between the step and the probe that found it, and 65 words came back wrong in
    the logic bench.

@@ -96,8 +96,10 @@ pair's neighbour sending PRBS7 at their own phases, 256 compared through `rx_gea
 and the fixed latency of 4 word clocks. Each `lane16` bench does the same over 16 mm with its own block runs over
 that length: 240 bits sent, one PRBS7 period and the start-up, 144 compared. The `blocks` bench characterises every block at the corner, builds the
 model, trains on it and reads the margins of the worse slicer at the trained codes with every budget term
-charged. The logic bench runs 51 cases in five groups (training, drift, mission, failure codes, DBI), each group
-a row of its own, on `tests/cases/model_tt.json`, the typical-corner characterisation that `make case` writes, and a sixth group, the quiet eye, on the model's tables at tt, ss and ff (`tests/cases/model_ss.json` and `model_ff.json`) with no supply or thermal noise.
+charged. The logic bench runs 99 cases in six groups (training, quiet eye, drift, mission, failure codes, DBI),
+each group a row of its own. The quiet eye trains on the model's tables of tt, ss and ff with no supply or thermal
+noise (`tests/cases/model_tt.json`, `model_ss.json` and `model_ff.json`, which `make case` writes), and the other
+groups on the typical corner's.
 `flow/run.sh` (`make flow`, and the `flow` bench) takes `kobus_slice` through the stock OpenROAD-flow-scripts
 flow in `build/flow`, or the bench's own folder, with `FLOW_CORES` threads (4 unless given) from the machine's
 pool of cores. The flow's own `make lvs` fails as installed, and the script runs neither it nor the kit's DRC.
