@@ -314,10 +314,15 @@ def window(waves, start, stop):
     return {name: values[keep] for name, values in waves.items()}
 
 
+# The channel delay searched from the nominal bit time. It starts two UI early because at ff over 4 and 8 mm the
+# bits reach the bump before the nominal time, and a search from 0 cut the eye at its start.
+EYE_SEARCH_PS = (-1000, 3000)
+
+
 def eye_at(waves, name, bits, threshold, start):
     part = window(waves, start, waves["time"][-1])
     t_first = float(txbench.serial_bit_time(0)) - UI / 2
-    return eye_opening(part["time"], part[name], bits, UI, t_first, threshold, search_ps=(0, 3000))
+    return eye_opening(part["time"], part[name], bits, UI, t_first, threshold, search_ps=EYE_SEARCH_PS)
 
 
 def energy(waves, vdd, start, stop):

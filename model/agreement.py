@@ -8,7 +8,6 @@ from kobus.prbs import prbs7_shifted
 from model import characterise, edges
 
 LENGTH = 8
-SEARCH_PS = (0, 3000)
 UI_PS = txbench.UI * 1e12
 
 
@@ -29,7 +28,7 @@ def eye(time, values, bits, threshold, start):
     keep = np.asarray(time) >= start
     t_first = float(txbench.serial_bit_time(0)) - txbench.UI / 2
     return eye_opening(np.asarray(time)[keep], np.asarray(values)[keep], bits, txbench.UI, t_first, threshold,
-                       search_ps=SEARCH_PS)
+                       search_ps=lane.EYE_SEARCH_PS)
 
 
 def error_pct(model, reference):

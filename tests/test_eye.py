@@ -43,6 +43,15 @@ def test_delay_found(delay):
     assert abs(eye_opening(t, v, bits, UI, T_FIRST, 0.5)["delay_s"] - delay) <= STEP
 
 
+def test_bits_ahead_of_the_search_start_cut_the_eye():
+    bits = prbs7(254)
+    t, v = trapezoid(bits, -60e-12)
+    cut = eye_opening(t, v, bits, UI, T_FIRST, 0.5)
+    assert cut["delay_s"] == 0.0 and cut["width_ui"] == pytest.approx(0.88, abs=0.005)
+    whole = eye_opening(t, v, bits, UI, T_FIRST, 0.5, (-1000, 2000))
+    assert whole["delay_s"] == pytest.approx(-60e-12, abs=STEP) and whole["width_ui"] == pytest.approx(0.99, abs=0.005)
+
+
 @pytest.mark.parametrize("jitter", [20e-12, 60e-12])
 def test_jitter_narrows_width(jitter):
     bits = prbs7(254)

@@ -368,3 +368,15 @@ def test_the_16_mm_lane_judges_a_whole_prbs7_period_one_word_late():
     words = lane.LANE16_BITS // 16
     # aligned on sent word 3 (or 4), judged from the next word, the last word not judged
     assert 16 * (words - 1 - 5) >= 127
+
+
+def test_eye_at_finds_bits_that_reach_the_bump_early():
+    # edges 60 ps ahead of the nominal bit boundaries, as over 4 and 8 mm at ff
+    bits = prbs7(254)
+    boundaries = txbench.serial_bit_time(np.arange(1, bits.size)) - txbench.UI / 2 - 60e-12
+    t = np.arange(0.0, float(boundaries[-1]) + 5e-9, 1e-12)
+    v = 1.2 * np.interp(t, np.ravel(np.column_stack([boundaries - 20e-12, boundaries + 20e-12])),
+                        np.ravel(np.column_stack([bits[:-1], bits[1:]])).astype(float))
+    eye = lane.eye_at(dict(time=t, bump=v), "bump", bits, 0.6, lane.SETTLE)
+    assert eye["delay_s"] == pytest.approx(-60e-12, abs=5e-12)
+    assert eye["width_ui"] == pytest.approx(0.99, abs=0.005) and eye["height_v"] == pytest.approx(1.2, rel=0.01)
