@@ -458,8 +458,8 @@ routing ends, before the fill cells go in.
 
 .. figure:: plots/logic_placement.png
 
-   The placed cells of ``kobus_slice`` from a flow run of the flow settings of commit ab67586 alone, ``bash flow/run.sh``
-   (``flow/plot.py``).
+   The placed cells of ``kobus_slice`` (39,951 cells) from a flow run of the logic of commit b3b13a3,
+   ``bash flow/run.sh`` (``flow/plot.py``).
 
 What the figures assume
 -----------------------
