@@ -1,11 +1,11 @@
 // Training and re-centring sequencer. For each drive strength from the minimum-strength register
 // up, it checks the strobe, sweeps the delay in steps of 8 at mid Vref, searches Vref at the best
 // point, finds the earliest complete passing run at that Vref, in finer steps where the closed
-// region between eyes is narrow, and rechecks Vref at its centre; the
-// weakest strength whose run keeps 0.2 UI each side is written and the word aligned for a latency
-// of 4 word clocks. After training the slice carries mission words, or PRBS windows that are judged
-// for a slip; every RECENTRE_INTERVAL words it requests a pause, and only once the controller grants
-// it does it probe both edges, move the delay one code and retrain if the new code fails.
+// region between eyes is narrow, and rechecks Vref at its centre; the weakest strength whose run
+// keeps 0.2 UI each side is written and the word aligned for a latency of 4 word clocks. After
+// training the slice carries mission words, or PRBS windows that are judged for a slip; every
+// RECENTRE_INTERVAL words it requests a pause, and only once the controller grants it does it probe
+// both edges, move the delay one code and retrain if the new code fails.
 module train_seq #(
     parameter int DELAY_GUARD = 8,
     parameter int VREF_GUARD = 20,
