@@ -729,7 +729,11 @@ Training on a quiet eye
    minimum strength with latency 4, in 6,501 to 11,129 word clocks (52 to 89 us), and a table with one-code
    closed regions off every coarser grid trains to its known run (``tests/test_logic.py``). On the model's
    noisy tables of the three corners training finds the same codes as before, 177 word clocks sooner (4,227
-   over 8 mm at tt in the logic bench, against 4,403), since the edge walks are shorter.
+   over 8 mm at tt in the logic bench, against 4,403), since the edge walks are shorter. Run side by side on
+   one machine, about 1.5 times slower than that of the check of commit c1f513e, the flow took 111.1 CPU
+   minutes and 44.6 minutes of wall time for this logic (39,951 cells, 0.1916 ns of setup at slow, 0.144 ns of
+   hold at fast, no route violation) against 109.0 and 44.1 for that of commit 4913874 (38,614 cells,
+   0.2647 and 0.1439 ns).
 
 Demux groups into the logic
 ---------------------------
