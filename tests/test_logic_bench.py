@@ -170,3 +170,22 @@ def test_reset_judge_passes_three_clean_pauses():
                                     dict(moves_without_grant=1), dict(windows_without_grant=1)])
 def test_reset_judge_fails_short_of_three_pauses_or_unchecked(change):
     assert not logic_bench.judge_at_reset(at_reset(**change))[0]
+
+
+def trained_result(table_4mm, strength):
+    table, info = table_4mm
+    return dict(trained=True, table=table, delays=np.asarray(info["delay_ps"]), insertion_shift_ps=0.0,
+                strength=strength, vref_code=32, delay_code=53, centre=53, run_first=29, run_last=77,
+                vref_first=18, vref_last=46, codes_per_ui=83, cycles=4000, latency_words=4, latency_changes=0,
+                failure_name="none")
+
+
+def test_quiet_eye_wants_the_minimum_strength(table_4mm):
+    assert logic_bench.judge_weakest(trained_result(table_4mm, 1), 1)[0]
+    # strength 2's run is wider than the stored edges, and a stronger strength than the minimum misses too
+    stronger = trained_result(table_4mm, 2)
+    run = logic_bench.margins(stronger)
+    stronger.update(run_first=run["first"], run_last=run["last"])
+    assert logic_bench.judge_trained(stronger)[0]
+    assert not logic_bench.judge_weakest(stronger, 1)[0]
+    assert not logic_bench.judge_weakest(dict(trained_result(table_4mm, 1), latency_words=5), 1)[0]
