@@ -24,7 +24,7 @@ logic: kobus_slice = prbs7 per pin, dbi_ac per byte, tx_gearbox, rx_gearbox with
 
 ## Results
 
-The whole check of commit 4b1db68 (`.ci/run` on a clean clone with an empty HOME, 8 cores; `SIGNOFF PASS` on
+The whole check of commit 6247c46 (`.ci/run` on a clean clone with an empty HOME, 8 cores; `SIGNOFF PASS` on
 both configurations) gave, at the trained codes of each corner and length:
 
 | Corner | Length | Errors / bits compared | Eye at the RX bump | Trained setup / hold, every term charged | Energy per bit | Latency |
@@ -35,8 +35,8 @@ both configurations) gave, at the trained codes of each corner and length:
 | ss | 8 mm | 0 / 256 | 1068 mV, 0.91 UI | 0.161 / 0.175 UI (strength 3) | 1.34 pJ | 4 word clocks |
 | ss | 4 mm | 0 / 256 | 1095 mV, 0.94 UI | 0.187 / 0.187 UI (strength 2) | 1.06 pJ | 4 word clocks |
 | ss | 16 mm (stretch) | 0 / 144 | 736 mV, 0.71 UI | 0.039 / 0.070 UI (strength 3) | 1.68 pJ | 4 word clocks |
-| ff | 8 mm | 0 / 256 | 1268 mV, 0.86 UI | 0.300 / 0.304 UI (strength 3) | 1.72 pJ | 4 word clocks |
-| ff | 4 mm | 0 / 256 | 1267 mV, 0.81 UI | 0.297 / 0.306 UI (strength 2) | 1.35 pJ | 4 word clocks |
+| ff | 8 mm | 0 / 256 | 1268 mV, 0.97 UI | 0.300 / 0.304 UI (strength 3) | 1.72 pJ | 4 word clocks |
+| ff | 4 mm | 0 / 256 | 1267 mV, 0.97 UI | 0.297 / 0.306 UI (strength 2) | 1.35 pJ | 4 word clocks |
 | ff | 16 mm (stretch) | 0 / 144 | 1152 mV, 0.94 UI | 0.258 / 0.275 UI (strength 2) | 2.22 pJ | 4 word clocks |
 
 Errors, bits, the eye, energy and latency are from the transistor lanes (`lane` and `lane16`: 256 bits compared
@@ -80,7 +80,7 @@ and says transistors or model. `doc/datasheet.py` writes those tables (`doc/data
 datasheet's plots in `doc/plots` from a whole check's run folders: `make datasheet` after `make test`, or
 `python3 doc/datasheet.py BUILD/signoff --commit COMMIT` for a check run elsewhere. It fails on a missing log,
 figure or plot input rather than leave a cell blank. The committed tables and plots are from the whole check
-of commit 4b1db68, whose `build/signoff/kobus/spec/values.csv` holds every row's figure. strobe_delay is
+of commit 6247c46, whose `build/signoff/kobus/spec/values.csv` holds every row's figure. strobe_delay is
 simulated from its extracted layout (capacitance only), the other blocks from their schematics.
 
 `signoff/strobe_delay.toml` (kind analog) holds the drawn line to the kit's KLayout DRC deck, to an LVS match
@@ -155,7 +155,19 @@ brings.
 of the whole, the most cores its jobs held at once from the machine's pool (`kobus/cores.py`), then each run's
 own CPU and wall time after its folder.
 
-The last whole check, of commit c1f513e, ran on a clean clone with an empty HOME on 8 cores, alone on the
+The last whole check, of commit 6247c46, ran on a clean clone with an empty HOME on 8 cores, alone on a machine
+about 1.8 times slower than that of commit c1f513e (its lanes ran the same time points and iterations, count for
+count, in 1.7 to 1.9 times the ngspice CPU: 2162 / 2207 s at tt, 1958 / 2102 s at ss and 2562 / 2442 s at ff over
+8 / 4 mm). It took 7058 s of wall time and 829.7 CPU minutes, 7.05 cores busy on average, and exited 0:
+`signoff/strobe_delay.toml` gave `SIGNOFF PASS` (spec 119 s), 756 pytest tests passed beside the checks, and
+`signoff/kobus.toml` gave `SIGNOFF PASS` with its 79 rows met (spec 6465 s) and its three planted faults caught
+(454 s). Its jobs held at most 8 of the 8 cores of its pool at once (742 jobs), 7.46 on average.
+`kobus.checktime` printed that every bench run stayed within half its minutes (the tightest `blocks` at ff, 107.4
+of 240) and that the check's 117.6 minutes doubled, 235.3, do not fit CI's 120 minutes, by 115.3 minutes. The
+check itself fitted CI's 120 minutes by 2.4. The results table above, the datasheet's tables and its plots come
+from this check.
+
+The whole check before it, of commit c1f513e, ran on a clean clone with an empty HOME on 8 cores, alone on the
 machine. It took 3694 s of wall time (3700 s for all of `.ci/run`) and 442.6 CPU minutes, 7.19 cores busy on
 average, and exited 0: `signoff/strobe_delay.toml` gave `SIGNOFF PASS` first (spec 84 s), holding 7 cores of the
 pool, 751 pytest tests passed beside the checks, and `signoff/kobus.toml` gave `SIGNOFF PASS` with its 78 rows
@@ -176,24 +188,23 @@ same lanes in the same time points and iterations, count for count, in 4 to 18 %
 machine did each step slower (design notes, The check on a slower machine); its flow ran 4 threads on 3 held
 cores and its drawn line's check beside the slice's, both more jobs than held cores, which commit c1f513e
 ended. The check of commit f286746 (3585 s, 435.6 CPU minutes, 59.6 minutes doubled fitting by 0.7) set the
-stock flow's `REMOVE_ABC_BUFFERS`, which was then found to save no CPU and taken out again. The results table
-above, the datasheet's tables and its plots still come from the check of commit 4b1db68 (Earlier whole
-checks). The release check was not run on these commits.
+stock flow's `REMOVE_ABC_BUFFERS`, which was then found to save no CPU and taken out again. The release check
+was not run on these commits.
 
 The check's CPU by bench, in CPU minutes, against the aim of 370 for the whole check on the machine that runs
 it. The aim column takes the lane bench at its target of 40 a corner (`lane_cpu`), the flow at its aim of 30
-(`flow_cpu`) and every other bench as in the check of commit f286746; it comes to about 361. The check of
-commit 1fe0d6d ran on a machine about 1.7 times slower.
+(`flow_cpu`) and every other bench as in the check of commit f286746; it comes to about 361. The checks of
+commits 6247c46 and 1fe0d6d ran on machines about 1.8 and 1.7 times slower.
 
-| Bench | Runs in one check | c1f513e | 3b86d0f | f286746 | 4b1db68 | 1fe0d6d (slower machine) | Aim |
-|---|---|---|---|---|---|---|---|
-| `lane` | 3 | 53.1 / 50.2 / 61.6 | 56.9 / 57.0 / 64.8 | 52.1 / 50.8 / 60.4 | 50.8 / 50.1 / 59.4 | 92.3 / 84.7 / 104.9 | 40 / 40 / 40 |
-| `lane16` | 3 | 25.6 / 25.0 / 25.7 | 28.0 / 27.0 / 29.0 | 24.3 / 22.6 / 25.2 | 24.2 / 22.1 / 23.8 | 41.1 / 43.2 / 42.4 | as f286746 |
-| `blocks` | 3, and 1 at ss for `slicer_tail_width` | 12.9 / 13.2 / 13.6, and 12.3 | 12.5 / 13.8 / 12.9, and 11.2 | 12.6 / 13.0 / 12.7, and 13.1 | 12.0 / 11.9 / 11.9 (the fault's three runs not stated) | 22.3 / 24.0 / 22.7 (the fault's run not stated) | as f286746 |
-| `flow` | 1 | 64.4 (27.6 minutes of wall time, 3 threads on 3 cores) | 72.3 (27.7, 4 threads on 3 cores) | 61.4 (23.9) | 62.2 (24.3) | 129.5 (46.6) | 30 |
-| `delay_mc`, `clock_mc`, `slicer_mc`, `tx_mc`, `dac_mc` | 8, 32, 32, 8 and 8 samples at tt | 37.4, 21.0, 10.7, 4.7 and 1.3 | 37.5, 22.1, 10.9, 4.6 and 1.4 | 37.5, 21.5, 10.9, 5.2 and 1.5 | not stated per bench | not stated per bench | as f286746 |
-| `delay` (strobe_delay), `dac`, `slicer`, `logic` and the faults' `dac` and `logic` | 3, 3, 1 at ss, 1, 3 and 1 | 3.7, 0.5, 0.2, under 1, 0.4 and under 1 | 4.0, 0.4, 0.2, under 1, 0.5 and under 1 | 4.1, 0.5, 0.3, under 1, 0.5 and under 1 | | | as f286746 |
-| Whole check, pytest and layout checks included | | 442.6 | 473.0 | 435.6 | 446.8 | 789.5 | 370 |
+| Bench | Runs in one check | 6247c46 (slower machine) | c1f513e | 3b86d0f | f286746 | 4b1db68 | 1fe0d6d (slower machine) | Aim |
+|---|---|---|---|---|---|---|---|---|
+| `lane` | 3 | 96.0 / 90.7 / 104.1 | 53.1 / 50.2 / 61.6 | 56.9 / 57.0 / 64.8 | 52.1 / 50.8 / 60.4 | 50.8 / 50.1 / 59.4 | 92.3 / 84.7 / 104.9 | 40 / 40 / 40 |
+| `lane16` | 3 | 43.1 / 41.7 / 43.5 | 25.6 / 25.0 / 25.7 | 28.0 / 27.0 / 29.0 | 24.3 / 22.6 / 25.2 | 24.2 / 22.1 / 23.8 | 41.1 / 43.2 / 42.4 | as f286746 |
+| `blocks` | 3, and 1 at ss for `slicer_tail_width` | 25.4 / 26.7 / 24.9, and 27.1 | 12.9 / 13.2 / 13.6, and 12.3 | 12.5 / 13.8 / 12.9, and 11.2 | 12.6 / 13.0 / 12.7, and 13.1 | 12.0 / 11.9 / 11.9 (the fault's three runs not stated) | 22.3 / 24.0 / 22.7 (the fault's run not stated) | as f286746 |
+| `flow` | 1 | 130.2 (54.1 minutes of wall time, 3 threads on 3 cores) | 64.4 (27.6 minutes of wall time, 3 threads on 3 cores) | 72.3 (27.7, 4 threads on 3 cores) | 61.4 (23.9) | 62.2 (24.3) | 129.5 (46.6) | 30 |
+| `delay_mc`, `clock_mc`, `slicer_mc`, `tx_mc`, `dac_mc` | 8, 32, 32, 8 and 8 samples at tt | 76.1, 45.4, 20.3, 13.0 and 2.7 | 37.4, 21.0, 10.7, 4.7 and 1.3 | 37.5, 22.1, 10.9, 4.6 and 1.4 | 37.5, 21.5, 10.9, 5.2 and 1.5 | not stated per bench | not stated per bench | as f286746 |
+| `delay` (strobe_delay), `dac`, `slicer`, `logic` and the faults' `dac` and `logic` | 3, 3, 1 at ss, 1, 3 and 1 | 5.5, 0.7, 0.5, under 1, 1.0 and under 1 | 3.7, 0.5, 0.2, under 1, 0.4 and under 1 | 4.0, 0.4, 0.2, under 1, 0.5 and under 1 | 4.1, 0.5, 0.3, under 1, 0.5 and under 1 | | | as f286746 |
+| Whole check, pytest and layout checks included | | 829.7 | 442.6 | 473.0 | 435.6 | 446.8 | 789.5 | 370 |
 
 ## Release check
 
