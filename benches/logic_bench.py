@@ -40,15 +40,14 @@ def case_path(corner):
 def model_table(length_mm, workdir, neighbours="prbs", corner="tt", quiet=False):
     """The model's table at a corner, with the neighbours at their own PRBS phases, together or opposed, and
     with the training bands of the budget or, quiet, those left with no supply or thermal noise."""
-    from model import budget, characterise, table
+    from model import table
 
     suffix = ("" if neighbours == "prbs" else f"_{neighbours}") + ("" if corner == "tt" else f"_{corner}")
     suffix += "_quiet" if quiet else ""
     Path(workdir).mkdir(parents=True, exist_ok=True)
     path = Path(workdir) / f"model_table_{length_mm}mm{suffix}.memh"
-    char = characterise.read_case(case_path(corner))
-    bands = budget.training_bands(char, quiet=True) if quiet else None
-    table.write_memh(path, table.error_table(char, length_mm, neighbours, bands=bands), table.info(char, length_mm))
+    errors, info = table.tables_from_case(case_path(corner), length_mm, neighbours, quiet=quiet)
+    table.write_memh(path, errors, info)
     return path
 
 

@@ -158,10 +158,12 @@ def info(char, channel_mm):
             "codes_per_ui": float(timing.codes_per_ui(char))}
 
 
-def tables_from_case(path, channel_mm, neighbours="prbs", insertion_shift_ps=0.0):
-    """Error table and its description from a committed characterisation."""
+def tables_from_case(path, channel_mm, neighbours="prbs", insertion_shift_ps=0.0, quiet=False):
+    """Error table and its description from a committed characterisation; quiet takes the training bands
+    with no supply or thermal noise."""
     char = characterise.read_case(path)
-    return error_table(char, channel_mm, neighbours, insertion_shift_ps), info(char, channel_mm)
+    bands = budget.training_bands(char, quiet=True) if quiet else None
+    return error_table(char, channel_mm, neighbours, insertion_shift_ps, bands), info(char, channel_mm)
 
 
 # memory file
